@@ -1,0 +1,44 @@
+* coqara conversion gain, LO leakage and power
+.include ../spice/coqara.spice
+
+.param f_rf=2.44g f_lo=2.34g a_rf=2.5m
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Iref vdd iref 100u
+Ven en 0 {vdd}
+
+* RF AND LO SOURCES, 50 OHM
+* The LO source's EMF is twice its available 316 mV peak (0 dBm into 50 ohm).
+Vrf rf_src 0 dc 0 sin(0 {a_rf} {f_rf})
+Rrf rf_src rf_in 50
+Vlo lo_src 0 dc 0 sin(0 0.632456 {f_lo})
+Rlo lo_src lo_in 50
+
+Xdut rf_in lo_in if_p if_n iref en vdd 0 coqara
+
+* IF LOADS
+Ccp if_p load_p 100n
+Rlp load_p 0 1k
+Clp load_p 0 1p
+Ccn if_n load_n 100n
+Rln load_n 0 1k
+Cln load_n 0 1p
+
+.control
+save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n) v(rf_in) v(vdd) i(vdd) @c.xdut.xcore.xcx_p.c1[i] @m.xdut.xcore.xgm.xmin_p.msky130_fd_pr__nfet_01v8[id]
+tran 5p 250n 0 5p
+
+* POWER OVER THE WINDOW
+meas tran ivdd avg i(vdd) from=150n to=250n
+let power_mw = (-ivdd + 100u) * v(vdd)[0] * 1000
+print power_mw
+
+* VECTORS FOR THE FFT
+let rf_p = v(xdut.rf_p)
+let rf_n = v(xdut.rf_n)
+let i_cx = @c.xdut.xcore.xcx_p.c1[i]
+let i_gm = @m.xdut.xcore.xgm.xmin_p.msky130_fd_pr__nfet_01v8[id]
+write conversion.raw rf_p rf_n load_p load_n rf_in i_cx i_gm
+.endc
+.end

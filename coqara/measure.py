@@ -1,0 +1,268 @@
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from coqara import raw
+from coqara.tone import compression_point, dbv, largest_tone, mean, tone, worst
+
+F_RF = 2.44e9
+F_LO = 2.34e9
+F_IF = 100e6
+LO_AVAILABLE = 0.316228  # V peak, 0 dBm available into 50 ohm
+
+WINDOW = 100e-9  # last part of every tran record
+STEP_SETTLE = 100e-9
+STEP_MIN_WINDOW = 50e-9
+STEP_BEFORE = (20e-9, 2e-9)
+STEP_AFTER = 20e-9
+
+BAND = (10e6, 1e9)
+
+SUFFIXES = {
+    "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+}
+TIME = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?s?")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORM ACCESS
+
+def _differential(plot, positive, negative):
+    return plot.find(positive) - plot.find(negative)
+
+
+def _window(plot):
+    time = plot.scale.real
+    end = time[-1]
+    if end - time[0] < WINDOW * (1 - 1e-9):
+        raise MeasureError(
+            f"{plot.source}: record of {(end - time[0]) * 1e9:.1f} ns is shorter than "
+            f"the {WINDOW * 1e9:.0f} ns window"
+        )
+    return time, end - WINDOW, end
+
+
+def _current(plot, currents, name):
+    spelled = currents.get(name, name)
+    if not plot.has(spelled):
+        raise MeasureError(
+            f"{plot.source}: no current vector {spelled!r} for {name} "
+            f"(map one with --current {name}=NAME)"
+        )
+    return plot.find(spelled)
+
+
+def _conversion_tones(plot):
+    time, start, end = _window(plot)
+    rf = tone(time, _differential(plot, "rf_p", "rf_n"), F_RF, start, end)
+    intermediate = tone(time, _differential(plot, "load_p", "load_n"), F_IF, start, end)
+    if abs(rf) == 0 or abs(intermediate) == 0:
+        raise MeasureError(f"{plot.source}: no RF tone at the gates or no IF tone at the loads")
+    return rf, intermediate
+
+
+def _gain_db(rf, intermediate):
+    return 20 * math.log10(abs(intermediate) / abs(rf))
+
+
+# BENCHES
+
+def conversion(plots, options):
+    plot = _single_tran(plots)
+    time, start, end = _window(plot)
+    rf, intermediate = _conversion_tones(plot)
+
+    load_p = plot.find("load_p")
+    load_n = plot.find("load_n")
+    leakage = worst(
+        [abs(tone(time, wave, F_LO, start, end)) for wave in (load_p, load_n, load_p - load_n)],
+        "largest",
+    )
+    lo_at_rf = abs(tone(time, plot.find("rf_in"), F_LO, start, end))
+
+    i_cx = tone(time, _current(plot, options.currents, "i_cx"), F_RF, start, end)
+    i_gm = tone(time, _current(plot, options.currents, "i_gm"), F_RF, start, end)
+    if abs(i_gm) == 0:
+        raise MeasureError(f"{plot.source}: no RF current in i_gm")
+
+    return {
+        "gain_db": _gain_db(rf, intermediate),
+        "lo_if_isolation_db": _ratio_db(LO_AVAILABLE, leakage, "LO at the IF loads"),
+        "lo_rf_isolation_db": _ratio_db(LO_AVAILABLE, lo_at_rf, "LO at the RF port"),
+        "rf_share": abs(i_cx) / abs(i_gm),
+        "if_phase_deg": math.degrees(math.atan2(intermediate.imag, intermediate.real)),
+    }
+
+
+def compression(plots, options):
+    levels = []
+    gains = []
+    for plot in plots:
+        rf, intermediate = _conversion_tones(plot)
+        levels.append(1e3 * abs(rf))
+        gains.append(_gain_db(rf, intermediate))
+    try:
+        p1db, small_signal = compression_point(levels, gains)
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
+
+    figures = {"gain_small_db": small_signal, "p1db_mv": p1db}
+    if options.details:
+        for index, (level, gain) in enumerate(sorted(zip(levels, gains)), start=1):
+            figures[f"level_{index}_mv"] = level
+            figures[f"level_{index}_gain_db"] = gain
+    return figures
+
+
+def step(plots, options):
+    if options.step_at is None:
+        raise MeasureError("step bench needs --step-at T")
+    plot = _single_tran(plots)
+    time = plot.scale.real
+    instant = options.step_at
+    start = instant + STEP_SETTLE
+    end = time[-1]
+    if end - start < STEP_MIN_WINDOW:
+        raise MeasureError(
+            f"{plot.source}: only {max(end - start, 0) * 1e9:.1f} ns of record after the "
+            f"step settles, at least {STEP_MIN_WINDOW * 1e9:.0f} ns needed"
+        )
+
+    output = _differential(plot, "load_p", "load_n")
+    frequency, peak = largest_tone(time, output, start, end, *BAND)
+    supply = plot.find("vdd")
+    before = mean(time, supply, instant - STEP_BEFORE[0], instant - STEP_BEFORE[1])
+    after = mean(time, supply, end - STEP_AFTER, end)
+
+    figures = {"if_tone_dbv": dbv(peak), "step_mv": 1e3 * (before - after)}
+    if options.details:
+        figures["if_tone_hz"] = frequency
+    return figures
+
+
+BENCHES = {"conversion": conversion, "compression": compression, "step": step}
+
+
+# HELPERS
+
+def _ratio_db(reference, amplitude, what):
+    if amplitude <= 0:
+        raise MeasureError(f"{what} measures exactly zero, isolation is undefined")
+    return 20 * math.log10(reference / amplitude)
+
+
+def _number(value):
+    text = f"{value:.9g}"
+    if not any(mark in text for mark in ".e"):
+        text += ".0"
+    return text
+
+
+def _single_tran(plots):
+    tran = [plot for plot in plots if plot.types[0].lower() == "time"]
+    if len(tran) != 1:
+        source = plots[0].source if plots else "raw file"
+        raise MeasureError(f"{source}: expected one transient plot, found {len(tran)}")
+    return tran[0]
+
+
+def _load(directory, bench):
+    """Plots of a bench, either BENCH.raw or BENCH_1.raw .. BENCH_N.raw."""
+    single = directory / f"{bench}.raw"
+    pattern = re.compile(rf"{re.escape(bench)}_(\d+)\.raw")
+    numbered = []
+    if directory.is_dir():
+        for path in directory.iterdir():
+            match = pattern.fullmatch(path.name)
+            if match:
+                numbered.append((int(match.group(1)), path))
+    numbered.sort()
+
+    if bench == "compression" and numbered:
+        if single.exists():
+            raise MeasureError(f"{directory}: both {single.name} and {bench}_N.raw exist")
+        plots = []
+        for _, path in numbered:
+            plots.append(_single_tran(raw.read(path)))
+        return plots
+
+    if not single.exists():
+        raise MeasureError(f"{single}: no such raw file")
+    plots = raw.read(single)
+    if bench == "compression":
+        plots = [plot for plot in plots if plot.types[0].lower() == "time"]
+    return plots
+
+
+def _seconds(text):
+    """A time in seconds, plain or with a SPICE suffix (50n)."""
+    match = TIME.fullmatch(text.strip().lower())
+    if not match:
+        raise argparse.ArgumentTypeError(f"expected a time in seconds, got {text!r}")
+    value = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"expected a finite time, got {text!r}")
+    return value
+
+
+def _current_option(text):
+    name, separator, vector = text.partition("=")
+    name = name.strip().lower()
+    if not separator or name not in ("i_cx", "i_gm") or not vector.strip():
+        raise argparse.ArgumentTypeError(f"expected i_cx=NAME or i_gm=NAME, got {text!r}")
+    return name, vector.strip()
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
+def _parser():
+    parser = _Parser(prog="python3 -m coqara.measure")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="raw file folder when SIGNOFF_DIR is not set")
+    parser.add_argument("--current", action="append", default=[], type=_current_option,
+                        metavar="i_cx=NAME", help="raw vector carrying i_cx or i_gm")
+    parser.add_argument("--step-at", type=_seconds, help="supply step instant in seconds")
+    parser.add_argument("--details", action="store_true",
+                        help="also print per-level and frequency figures")
+    return parser
+
+
+# ENTRY POINT
+
+def main(argv=None):
+    options = _parser().parse_args(argv)
+    options.currents = dict(options.current)
+    try:
+        # An explicit --dir wins so that a hand run is never redirected by a stale environment.
+        folder = options.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("set SIGNOFF_DIR or pass --dir")
+        plots = _load(Path(folder), options.bench)
+        figures = BENCHES[options.bench](plots, options)
+        lines = []
+        for name, value in figures.items():
+            value = float(value)
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite ({value})")
+            lines.append(f"{name} = {_number(value)}")
+    except Exception as error:
+        known = isinstance(error, (MeasureError, raw.RawFileError, ValueError))
+        kind = "" if known else f"{type(error).__name__}: "
+        message = " ".join(str(error).split())
+        print(f"coqara.measure {options.bench}: {kind}{message}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,319 @@
+import argparse
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+MODEL_PREFIX = "sky130_fd_pr__"
+
+DEVICES = {
+    "nfet_01v8": {"polarity": "n", "lengths": (0.15, 0.25, 0.5, 1.0, 2.0)},
+    "nfet_01v8_lvt": {"polarity": "n", "lengths": (0.35, 0.5, 1.0, 2.0)},
+    "pfet_01v8": {"polarity": "p", "lengths": (0.15, 0.35, 0.5, 1.0, 2.0)},
+}
+
+CORNERS = {
+    "tt": {"process": "tt", "temperature": 27},
+    "ss_cold": {"process": "ss", "temperature": -40},
+    "ff_hot": {"process": "ff", "temperature": 85},
+}
+
+TEST_WIDTH = 5.0  # um, one finger
+VGS_STOP = 1.8
+VGS_STEP = 0.01
+VGS_POINTS = round(VGS_STOP / VGS_STEP) + 1
+VDS = 0.9
+DIFFUSION_LENGTH = 0.29  # um
+NGSPICE_TIMEOUT = 900  # s
+
+COLUMNS = ("l_um", "vgs_v", "id_w_a_per_um", "gm_id_per_v", "ft_hz", "gm_gds")
+HEADER = ",".join(COLUMNS)
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class TableError(Exception):
+    pass
+
+
+@dataclass
+class Curve:
+    vgs: np.ndarray
+    id_w: np.ndarray
+    gm_id: np.ndarray
+    ft: np.ndarray
+    gm_gds: np.ndarray
+
+
+def finger_geometry(width, fingers):
+    finger_width = width / fingers
+    drains = (fingers + 1) // 2
+    sources = (fingers + 2) // 2
+    return {
+        "ad": drains * finger_width * DIFFUSION_LENGTH,
+        "as": sources * finger_width * DIFFUSION_LENGTH,
+        "pd": 2 * drains * (finger_width + DIFFUSION_LENGTH),
+        "ps": 2 * sources * (finger_width + DIFFUSION_LENGTH),
+    }
+
+
+def pdk_library():
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def sweep_points():
+    return [(device, length) for device, spec in DEVICES.items() for length in spec["lengths"]]
+
+
+def instance_name(index):
+    return f"xd{index}"
+
+
+def vector_names(index, device):
+    inner = f"@m.{instance_name(index)}.m{MODEL_PREFIX}{device}"
+    return {quantity: f"{inner}[{quantity}]" for quantity in ("id", "gm", "gds", "cgg")}
+
+
+def build_deck(corner, library):
+    spec = CORNERS[corner]
+    geometry = finger_geometry(TEST_WIDTH, 1)
+    area = " ".join(f"{key}={value:.4f}" for key, value in geometry.items())
+    lines = [
+        f"* coqara gm/ID sweep, corner {corner}",
+        f".lib {library} {spec['process']}",
+        f".temp {spec['temperature']}",
+        "",
+        "vg gn 0 0",
+        "egp gp 0 gn 0 -1",
+        f"vdn dn 0 {VDS}",
+        f"vdp dp 0 {-VDS}",
+        "",
+    ]
+    saves = []
+    for index, (device, length) in enumerate(sweep_points()):
+        polarity = DEVICES[device]["polarity"]
+        drain, gate = ("dn", "gn") if polarity == "n" else ("dp", "gp")
+        lines.append(
+            f"{instance_name(index)} {drain} {gate} 0 0 {MODEL_PREFIX}{device} "
+            f"l={length} w={TEST_WIDTH} nf=1 {area}"
+        )
+        saves.extend(vector_names(index, device).values())
+    lines.append("")
+    lines.extend(f".save {name}" for name in saves)
+    lines += [
+        "",
+        ".control",
+        f"dc vg 0 {VGS_STOP} {VGS_STEP}",
+        "set filetype=ascii",
+        "write sweep.raw",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def bare_vector_name(name):
+    name = name.lower()
+    if name[:2] in ("i(", "v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def read_ascii_raw(path):
+    text = path.read_text()
+    header, separator, body = text.partition("Values:\n")
+    if not separator:
+        raise TableError(f"{path}: no Values section")
+
+    names = []
+    points = None
+    in_variables = False
+    for line in header.splitlines():
+        if line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif in_variables and line.strip():
+            fields = line.split()
+            # ngspice writes an unknown device parameter as an empty vector (dims=0) and then
+            # misaligns the value block, so it is refused here instead of being read.
+            if len(fields) != 3:
+                raise TableError(f"{path}: vector {fields[1]} is empty (unknown device parameter?)")
+            names.append(bare_vector_name(fields[1]))
+
+    tokens = body.split()
+    width = len(names) + 1
+    if not names or points is None or len(tokens) != points * width:
+        raise TableError(f"{path}: malformed value block")
+    values = np.array(tokens, dtype=float).reshape(points, width)
+    if not np.array_equal(values[:, 0], np.arange(points)):
+        raise TableError(f"{path}: point indices out of sequence")
+    return {name: values[:, column + 1] for column, name in enumerate(names)}
+
+
+def curves_from_vectors(vectors, corner):
+    vgs = vectors.get("v-sweep")
+    if vgs is None:
+        raise TableError(f"{corner}: sweep vector missing from the ngspice output")
+    if len(vgs) != VGS_POINTS:
+        raise TableError(f"{corner}: expected {VGS_POINTS} sweep points, got {len(vgs)}")
+
+    curves = {}
+    for index, (device, length) in enumerate(sweep_points()):
+        quantities = {}
+        for quantity, name in vector_names(index, device).items():
+            if name not in vectors:
+                raise TableError(f"{corner}: vector {name} missing from the ngspice output")
+            quantities[quantity] = vectors[name]
+
+        # BSIM4 reports the PMOS id and gm as magnitudes, so both types share the formulas below
+        # and a negative value fails the positivity check.
+        drain_current = quantities["id"]
+        gm = quantities["gm"]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            curve = Curve(
+                vgs=vgs,
+                id_w=drain_current / TEST_WIDTH,
+                gm_id=gm / drain_current,
+                ft=gm / (2 * math.pi * quantities["cgg"]),
+                gm_gds=gm / quantities["gds"],
+            )
+        for column in ("id_w", "gm_id", "ft", "gm_gds"):
+            data = getattr(curve, column)
+            bad = ~np.isfinite(data) | (data <= 0)
+            if bad.any():
+                first = float(vgs[np.argmax(bad)])
+                raise TableError(
+                    f"{corner}: {device} L={length} has a non-finite or non-positive {column} "
+                    f"at VGS={first:.3f} V"
+                )
+        curves[(device, length)] = curve
+    return curves
+
+
+def run_corner(corner):
+    library = pdk_library()
+    with tempfile.TemporaryDirectory(prefix=f"coqara_tables_{corner}_") as folder:
+        run_folder = Path(folder)
+        (run_folder / ".spiceinit").write_text(SPICEINIT)
+        (run_folder / "sweep.spice").write_text(build_deck(corner, library))
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(run_folder))
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", "sweep.spice"],
+                cwd=run_folder,
+                env=environment,
+                capture_output=True,
+                text=True,
+                timeout=NGSPICE_TIMEOUT,
+            )
+        except FileNotFoundError:
+            raise TableError("ngspice not found on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise TableError(f"{corner}: ngspice timed out after {NGSPICE_TIMEOUT} s") from None
+
+        log = (result.stdout + result.stderr).strip().splitlines()
+        tail = "\n".join(log[-20:])
+        raw = run_folder / "sweep.raw"
+        if result.returncode != 0:
+            raise TableError(f"{corner}: ngspice exited with {result.returncode}\n{tail}")
+        if not raw.exists():
+            raise TableError(f"{corner}: ngspice wrote no sweep.raw\n{tail}")
+        return curves_from_vectors(read_ascii_raw(raw), corner)
+
+
+# CSV FILES
+
+def format_row(length, curve, index):
+    return (
+        f"{length:.3f},{curve.vgs[index]:.3f},{curve.id_w[index]:.6e},"
+        f"{curve.gm_id[index]:.6e},{curve.ft[index]:.6e},{curve.gm_gds[index]:.6e}"
+    )
+
+
+def write_tables(curves, corner, out):
+    for device, spec in DEVICES.items():
+        rows = [HEADER]
+        for length in spec["lengths"]:
+            curve = curves[(device, length)]
+            rows.extend(format_row(length, curve, index) for index in range(len(curve.vgs)))
+        (out / f"{device}_{corner}.csv").write_text("\n".join(rows) + "\n")
+
+
+def table_path(folder, device, corner):
+    return Path(folder) / f"{device}_{corner}.csv"
+
+
+def load_table(path):
+    path = Path(path)
+    if not path.exists():
+        raise TableError(f"table {path} not found (run `make tables`)")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != HEADER:
+        raise TableError(f"{path}: header is not {HEADER}")
+    try:
+        data = np.array([line.split(",") for line in lines[1:]], dtype=float)
+    except ValueError as error:
+        raise TableError(f"{path}: unparsed row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or len(data) == 0:
+        raise TableError(f"{path}: expected {len(COLUMNS)} columns")
+    if not np.isfinite(data).all():
+        raise TableError(f"{path}: contains non-finite values")
+
+    curves = {}
+    for length in np.unique(data[:, 0]):
+        block = data[data[:, 0] == length]
+        block = block[np.argsort(block[:, 1])]
+        curves[round(float(length), 3)] = Curve(*(block[:, column] for column in range(1, 6)))
+    return curves
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m coqara.tables",
+        description="Sweep the SKY130 devices in ngspice and write the gm/ID tables.",
+    )
+    parser.add_argument("--out", type=Path, default=Path("build/tables"))
+    parser.add_argument("--corners", nargs="+", choices=list(CORNERS), default=list(CORNERS))
+    args = parser.parse_args(argv)
+
+    if not pdk_library().exists():
+        print(f"tables: error: {pdk_library()} not found (check PDK_ROOT)", file=sys.stderr)
+        return 2
+
+    start = time.monotonic()
+    args.out.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=len(args.corners)) as pool:
+        jobs = {corner: pool.submit(run_corner, corner) for corner in args.corners}
+        failures = []
+        for corner, job in jobs.items():
+            try:
+                write_tables(job.result(), corner, args.out)
+            except TableError as error:
+                failures.append(str(error))
+                # Stale tables of a failed corner are removed so that the sizer never reads them.
+                for device in DEVICES:
+                    table_path(args.out, device, corner).unlink(missing_ok=True)
+
+    if failures:
+        for failure in failures:
+            print(f"tables: error: {failure}", file=sys.stderr)
+        return 1
+    elapsed = time.monotonic() - start
+    print(f"tables: {len(args.corners)} corners written to {args.out} in {elapsed:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,58 @@
+.subckt bias_gen iref en nb_gm nb_sw nb_buf pb_load vcm_rf vcm_lo vdd vss
+
+* REFERENCE
+XMref iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=2 w=11.26 ad=1.6327 as=3.2654 pd=11.84 ps=23.68 $ gm/ID 10 at 0.1 mA
+XMref_p pb_load iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=2 w=11.26 ad=1.6327 as=3.2654 pd=11.84 ps=23.68 $ gm/ID 10 at 0.1 mA
+
+* PMOS MASTER
+* pb_load is the diode at ML's density, so the load current is a fixed fraction a of the quad current.
+XMpd pb_load pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=2 w=19.3 ad=2.7985 as=5.597 pd=19.88 ps=39.76 $ gm/ID 10 at 0.1 mA, ML's density
+
+* BRANCHES
+XMp_gm nb_gm pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=9.65 ad=2.7985 as=2.7985 pd=19.88 ps=19.88 $ gm/ID 10 at 0.05 mA
+XMp_sw nb_sw pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=9.65 ad=2.7985 as=2.7985 pd=19.88 ps=19.88 $ gm/ID 10 at 0.05 mA
+XMp_buf nb_buf pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=9.65 ad=2.7985 as=2.7985 pd=19.88 ps=19.88 $ gm/ID 10 at 0.05 mA
+XMp_rf vcm_rf pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=9.65 ad=2.7985 as=2.7985 pd=19.88 ps=19.88 $ gm/ID 10 at 0.05 mA
+XMp_lo vcm_lo pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=9.65 ad=2.7985 as=2.7985 pd=19.88 ps=19.88 $ gm/ID 10 at 0.05 mA
+
+* NMOS MASTERS
+XMd_gm nb_gm nb_gm vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=1 w=5.63 ad=1.6327 as=1.6327 pd=11.84 ps=11.84 $ gm/ID 10 at 0.05 mA, one tail finger
+XMd_sw nb_sw nb_sw vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=1 w=5.63 ad=1.6327 as=1.6327 pd=11.84 ps=11.84 $ gm/ID 10 at 0.05 mA, one quad source finger
+XMd_buf nb_buf nb_buf vss vss sky130_fd_pr__nfet_01v8 l=0.25 nf=1 w=9.64 ad=2.7956 as=2.7956 pd=19.86 ps=19.86 $ gm/ID 16 at 0.05 mA, one sink finger
+
+* COMMON-MODE REPLICAS
+* A diode at the stage's own density above a poly resistor, so each current source below the
+* stage keeps I R of Vds whatever the threshold does.
+XMr_rf vcm_rf vcm_rf rep_rf vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=2.47 ad=0.7163 as=0.7163 pd=5.52 ps=5.52 $ gm/ID 11.5 at 0.05 mA, gm pair density
+XRv_rf rep_rf vss vss sky130_fd_pr__res_high_po_1p41 l=25 $ 0.3 V of tail Vds at 0.05 mA
+XMr_lo vcm_lo vcm_lo rep_lo vss sky130_fd_pr__nfet_01v8 l=0.15 nf=2 w=17.3 ad=2.5085 as=5.017 pd=17.88 ps=35.76 $ gm/ID 18 at 0.05 mA, switch density
+XRv_lo rep_lo vss vss sky130_fd_pr__res_high_po_1p41 l=30 $ 0.35 V of quad source Vds at 0.05 mA
+
+* DECOUPLING
+XCd_rf vcm_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
+XCd_lo vcm_lo vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
+XCd_sw nb_sw vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
+
+* ENABLE
+XMinv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter
+XMinv_n en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+XMoff_pb pb_load en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS gates to vdd
+XMoff_ref iref en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks iref
+XMoff_gm nb_gm en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XMoff_sw nb_sw en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XMoff_buf nb_buf en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XMoff_rf vcm_rf en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XMoff_lo vcm_lo en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+
+* WIRE LOADS
+Cw_iref iref vss 5f
+Cw_pb pb_load vss 10f
+Cw_nb_gm nb_gm vss 10f
+Cw_nb_sw nb_sw vss 10f
+Cw_nb_buf nb_buf vss 10f
+Cw_vcm_rf vcm_rf vss 10f
+Cw_vcm_lo vcm_lo vss 10f
+Cw_en_b en_b vss 3f
+Cw_rep_rf rep_rf vss 2f
+Cw_rep_lo rep_lo vss 2f
+.ends bias_gen

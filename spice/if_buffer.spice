@@ -1,0 +1,22 @@
+.subckt if_buffer in_p in_n out_p out_n nb_buf vdd vss
+
+* GATE RESISTORS
+* The follower into 1 pF has a negative input conductance from 2 to 5 GHz. The series resistor
+* keeps the real part of the IF node positive there and costs nothing at 100 MHz.
+XRg_p in_p gate_p vss sky130_fd_pr__res_high_po_2p85 l=2.25 $ 400 ohm
+XRg_n in_n gate_n vss sky130_fd_pr__res_high_po_2p85 l=2.25 $ 400 ohm
+
+* FOLLOWERS
+XMsf_p vdd gate_p out_p vss sky130_fd_pr__nfet_01v8_lvt l=0.35 nf=8 w=86.08 ad=12.4816 as=15.602 pd=88.4 ps=110.5 $ gm/ID 10 at 1.2 mA
+XMsf_n vdd gate_n out_n vss sky130_fd_pr__nfet_01v8_lvt l=0.35 nf=8 w=86.08 ad=12.4816 as=15.602 pd=88.4 ps=110.5 $ gm/ID 10 at 1.2 mA
+
+* SINKS
+XMsink_p out_p nb_buf vss vss sky130_fd_pr__nfet_01v8 l=0.25 nf=24 w=231.36 ad=33.5472 as=36.3428 pd=238.32 ps=258.18 $ gm/ID 16 at 1.2 mA, 24 fingers of the nb_buf master, Vdsat under 0.1 V
+XMsink_n out_n nb_buf vss vss sky130_fd_pr__nfet_01v8 l=0.25 nf=24 w=231.36 ad=33.5472 as=36.3428 pd=238.32 ps=258.18 $ gm/ID 16 at 1.2 mA, 24 fingers of the nb_buf master
+
+* WIRE LOADS
+Cw_gate_p gate_p vss 3f
+Cw_gate_n gate_n vss 3f
+Cw_out_p out_p vss 10f
+Cw_out_n out_n vss 10f
+.ends if_buffer

@@ -1,0 +1,18 @@
+.subckt quad gm_s1 gm_s2 lo_p lo_n ifc_p ifc_n nb_sw vss
+
+* SWITCHES
+XMsw_1p ifc_p lo_p gm_s1 vss sky130_fd_pr__nfet_01v8 l=0.15 nf=8 w=69.2 ad=10.034 as=12.5425 pd=71.52 ps=89.4 $ gm/ID 18 at 0.2 mA
+XMsw_1n ifc_n lo_n gm_s1 vss sky130_fd_pr__nfet_01v8 l=0.15 nf=8 w=69.2 ad=10.034 as=12.5425 pd=71.52 ps=89.4 $ gm/ID 18 at 0.2 mA
+XMsw_2p ifc_n lo_p gm_s2 vss sky130_fd_pr__nfet_01v8 l=0.15 nf=8 w=69.2 ad=10.034 as=12.5425 pd=71.52 ps=89.4 $ gm/ID 18 at 0.2 mA
+XMsw_2n ifc_p lo_n gm_s2 vss sky130_fd_pr__nfet_01v8 l=0.15 nf=8 w=69.2 ad=10.034 as=12.5425 pd=71.52 ps=89.4 $ gm/ID 18 at 0.2 mA
+
+* CURRENT SOURCES
+XMsrc_1 gm_s1 nb_sw vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=8 w=45.04 ad=6.5308 as=8.1635 pd=47.36 ps=59.2 $ gm/ID 10 at 0.4 mA, 8 fingers of the nb_sw master, about 6 mV of offset sigma
+XMsrc_2 gm_s2 nb_sw vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=8 w=45.04 ad=6.5308 as=8.1635 pd=47.36 ps=59.2 $ gm/ID 10 at 0.4 mA, 8 fingers of the nb_sw master
+
+* WIRE LOADS
+Cw_gm_s1 gm_s1 vss 5f
+Cw_gm_s2 gm_s2 vss 5f
+Cw_lo_p lo_p vss 6f
+Cw_lo_n lo_n vss 6f
+.ends quad

@@ -1,0 +1,23 @@
+Compression testbench with a tanh-limited ideal mixer
+* Peak differential RF at the gates is 2*v(amp), limited to 100 mV by the tanh
+v_amp amp 0 dc 1m
+b_rf_p rf_p 0 v = v(amp)*sin(2*pi*2.44e9*time)
+b_rf_n rf_n 0 v = -v(amp)*sin(2*pi*2.44e9*time)
+v_lo lo 0 sin(0 1 2.34g)
+b_load_p load_p 0 v = 0.2*tanh(10*v(rf_p,rf_n))*v(lo)
+b_load_n load_n 0 v = -0.2*tanh(10*v(rf_p,rf_n))*v(lo)
+
+.control
+set num_threads=1
+let index = 1
+foreach level 2.5m 15m 25m 31m 36m 45m
+  alter v_amp dc = $level
+  tran 5p 110n 0 5p
+  write compression_{$&index}.raw rf_p rf_n load_p load_n
+  set appendwrite
+  write plots/compression.raw rf_p rf_n load_p load_n
+  unset appendwrite
+  let index = index + 1
+end
+.endc
+.end
