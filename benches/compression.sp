@@ -25,35 +25,40 @@ Rln load_n 0 1k
 Cln load_n 0 1p
 
 .control
-save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n)
-+ @m.xdut.xbuf.xmsink_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmsink_p.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xbuf.xmsink_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmsink_n.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xquad.xmsw_1p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xquad.xmsw_1p.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xquad.xmsw_1n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xquad.xmsw_1n.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xquad.xmsw_2p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xquad.xmsw_2p.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xquad.xmsw_2n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xquad.xmsw_2n.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xload.xmcc_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xload.xmcc_p.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xcore.xload.xmcc_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xload.xmcc_n.msky130_fd_pr__pfet_01v8[vdsat]
 let index = 0
+
+* THRESHOLDS AT THE OPERATING POINT
+* ngspice gives vdsat only at the operating point, so each margin is Vds less Vgs - Vth over
+* time, with Vth (body effect included) taken from the operating point.
+op
+let vth_sink = @m.xdut.xbuf.xmsink_p.msky130_fd_pr__nfet_01v8[vth]
+let vth_switch = @m.xdut.xcore.xquad.xmsw_1p.msky130_fd_pr__nfet_01v8[vth]
+let vth_pair = abs(@m.xdut.xcore.xload.xmcc_p.msky130_fd_pr__pfet_01v8[vth])
+set vth_sink = $&vth_sink
+set vth_switch = $&vth_switch
+set vth_pair = $&vth_pair
+
+save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n) v(if_p) v(if_n) v(xdut.nb_buf)
++ v(xdut.ifc_p) v(xdut.ifc_n) v(xdut.lo_p) v(xdut.lo_n) v(xdut.xcore.xload.gate_p) v(xdut.xcore.xload.gate_n)
 foreach level 2.5m 8m 14m 20m 26m 32m 40m 50m
   let index = index + 1
   alterparam a_rf = $level
   reset
   tran 5p 250n 0 5p
 
-  * MARGINS, VDS LESS VDSAT
-  let sink_p = @m.xdut.xbuf.xmsink_p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbuf.xmsink_p.msky130_fd_pr__nfet_01v8[vdsat]
-  let sink_n = @m.xdut.xbuf.xmsink_n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbuf.xmsink_n.msky130_fd_pr__nfet_01v8[vdsat]
-  let switch_1p = @m.xdut.xcore.xquad.xmsw_1p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xquad.xmsw_1p.msky130_fd_pr__nfet_01v8[vdsat]
-  let switch_1n = @m.xdut.xcore.xquad.xmsw_1n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xquad.xmsw_1n.msky130_fd_pr__nfet_01v8[vdsat]
-  let switch_2p = @m.xdut.xcore.xquad.xmsw_2p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xquad.xmsw_2p.msky130_fd_pr__nfet_01v8[vdsat]
-  let switch_2n = @m.xdut.xcore.xquad.xmsw_2n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xquad.xmsw_2n.msky130_fd_pr__nfet_01v8[vdsat]
-  let load_pair_p = abs(@m.xdut.xcore.xload.xmcc_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xload.xmcc_p.msky130_fd_pr__pfet_01v8[vdsat])
-  let load_pair_n = abs(@m.xdut.xcore.xload.xmcc_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xload.xmcc_n.msky130_fd_pr__pfet_01v8[vdsat])
+  * MARGINS
+  let sink_p = v(if_p) - v(xdut.nb_buf) + $vth_sink
+  let sink_n = v(if_n) - v(xdut.nb_buf) + $vth_sink
+  let switch_1p = v(xdut.ifc_p) - v(xdut.lo_p) + $vth_switch
+  let switch_1n = v(xdut.ifc_n) - v(xdut.lo_n) + $vth_switch
+  let switch_2p = v(xdut.ifc_n) - v(xdut.lo_p) + $vth_switch
+  let switch_2n = v(xdut.ifc_p) - v(xdut.lo_n) + $vth_switch
+  let load_pair_p = v(xdut.xcore.xload.gate_p) - v(xdut.ifc_p) + $vth_pair
+  let load_pair_n = v(xdut.xcore.xload.gate_n) - v(xdut.ifc_n) + $vth_pair
 
   let rf_p = v(xdut.rf_p)
   let rf_n = v(xdut.rf_n)
-  write compression_$&index.raw rf_p rf_n load_p load_n sink_p sink_n switch_1p switch_1n switch_2p switch_2n load_pair_p load_pair_n
+  write compression_{$&index}.raw rf_p rf_n load_p load_n sink_p sink_n switch_1p switch_1n switch_2p switch_2n load_pair_p load_pair_n
 end
 .endc
 .end

@@ -21,6 +21,13 @@ STEP_AFTER = 20e-9
 
 BAND = (10e6, 1e9)
 
+# Vds less Vdsat of each device group, as the compression deck writes them
+MARGINS = {
+    "sink": ("sink_p", "sink_n"),
+    "switch": ("switch_1p", "switch_1n", "switch_2p", "switch_2n"),
+    "load_pair": ("load_pair_p", "load_pair_n"),
+}
+
 SUFFIXES = {
     "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
 }
@@ -100,19 +107,30 @@ def conversion(plots, options):
     }
 
 
+def _least_margin(plot, names):
+    time, start, end = _window(plot)
+    inside = (time >= start) & (time <= end)
+    return min(float(plot.find(name)[inside].real.min()) for name in names)
+
+
 def compression(plots, options):
     levels = []
     gains = []
+    margins = []
     for plot in plots:
         rf, intermediate = _conversion_tones(plot)
         levels.append(1e3 * abs(rf))
         gains.append(_gain_db(rf, intermediate))
+        margins.append({group: 1e3 * _least_margin(plot, names) for group, names in MARGINS.items()})
     try:
         p1db, small_signal = compression_point(levels, gains)
     except ValueError as error:
         raise MeasureError(str(error)) from None
 
+    # Margins at the first level that reaches the compression point
+    at_p1db = min((level, index) for index, level in enumerate(levels) if level >= p1db)[1]
     figures = {"gain_small_db": small_signal, "p1db_mv": p1db}
+    figures |= {f"{group}_margin_mv": value for group, value in margins[at_p1db].items()}
     if options.details:
         for index, (level, gain) in enumerate(sorted(zip(levels, gains)), start=1):
             figures[f"level_{index}_mv"] = level

@@ -4,16 +4,20 @@
 XMref iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=2 w=11.26 ad=1.6327 as=3.2654 pd=11.84 ps=23.68 $ gm/ID 10 at 0.1 mA
 XMref_p pb_load iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=2 w=11.26 ad=1.6327 as=3.2654 pd=11.84 ps=23.68 $ gm/ID 10 at 0.1 mA
 
-* PMOS MASTER
+XMref_q pbias iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=2 w=11.26 ad=1.6327 as=3.2654 pd=11.84 ps=23.68 $ gm/ID 10 at 0.1 mA
+
+* PMOS MASTERS
 * pb_load is the diode at ML's density, so the load current is a fixed fraction a of the quad current.
-XMpd pb_load pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=2 w=19.3 ad=2.7985 as=5.597 pd=19.88 ps=39.76 $ gm/ID 10 at 0.1 mA, ML's density
+XMpd pb_load pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 nf=2 w=32.08 ad=4.6516 as=9.3032 pd=32.66 ps=65.32 $ gm/ID 10 at 0.1 mA, ML's density
+
+XMpq pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=2 w=85.82 ad=12.4439 as=24.8878 pd=86.4 ps=172.8 $ gm/ID 10 at 0.1 mA, branch master
 
 * BRANCHES
-XMp_gm nb_gm pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=9.65 ad=2.7985 as=2.7985 pd=19.88 ps=19.88 $ gm/ID 10 at 0.05 mA
-XMp_sw nb_sw pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=9.65 ad=2.7985 as=2.7985 pd=19.88 ps=19.88 $ gm/ID 10 at 0.05 mA
-XMp_buf nb_buf pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=9.65 ad=2.7985 as=2.7985 pd=19.88 ps=19.88 $ gm/ID 10 at 0.05 mA
-XMp_rf vcm_rf pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=9.65 ad=2.7985 as=2.7985 pd=19.88 ps=19.88 $ gm/ID 10 at 0.05 mA
-XMp_lo vcm_lo pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=9.65 ad=2.7985 as=2.7985 pd=19.88 ps=19.88 $ gm/ID 10 at 0.05 mA
+XMp_gm nb_gm pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=42.91 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ gm/ID 10 at 0.05 mA
+XMp_sw nb_sw pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=42.91 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ gm/ID 10 at 0.05 mA
+XMp_buf nb_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=42.91 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ gm/ID 10 at 0.05 mA
+XMp_rf vcm_rf pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=42.91 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ gm/ID 10 at 0.05 mA
+XMp_lo vcm_lo pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=42.91 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ gm/ID 10 at 0.05 mA
 
 * NMOS MASTERS
 XMd_gm nb_gm nb_gm vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=1 w=5.63 ad=1.6327 as=1.6327 pd=11.84 ps=11.84 $ gm/ID 10 at 0.05 mA, one tail finger
@@ -37,6 +41,7 @@ XCd_sw nb_sw vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 XMinv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter
 XMinv_n en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
 XMoff_pb pb_load en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS gates to vdd
+XMoff_pq pbias en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS gates to vdd
 XMoff_ref iref en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks iref
 XMoff_gm nb_gm en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 XMoff_sw nb_sw en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
@@ -47,6 +52,7 @@ XMoff_lo vcm_lo en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=
 * WIRE LOADS
 Cw_iref iref vss 5f
 Cw_pb pb_load vss 10f
+Cw_pbias pbias vss 10f
 Cw_nb_gm nb_gm vss 10f
 Cw_nb_sw nb_sw vss 10f
 Cw_nb_buf nb_buf vss 10f

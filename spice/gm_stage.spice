@@ -5,7 +5,13 @@ XMin_p gm_p rf_p tail vss sky130_fd_pr__nfet_01v8 l=0.15 nf=10 w=74.2 ad=10.759 
 XMin_n gm_n rf_n tail vss sky130_fd_pr__nfet_01v8 l=0.15 nf=10 w=74.2 ad=10.759 as=12.9108 pd=77.1 ps=92.52 $ gm/ID 11.5 at 1.5 mA
 
 * TAIL
-XMtail tail nb_gm vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=60 w=337.8 ad=48.981 as=50.6137 pd=355.2 ps=367.04 $ gm/ID 10 at 3 mA, 60 fingers of the nb_gm master
+XMtail tail nb_gm vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=66 w=371.58 ad=53.8791 as=55.5118 pd=390.72 ps=402.56 $ gm/ID 10 at 3.3 mA, 66 fingers of the nb_gm master, 3.0 mA at its 0.3 V of Vds
+
+* KEEPERS
+* Hold the tail at vss and the drains at vdd when the mixer is disabled, where these nodes
+* would touch only off devices.
+XRkeep tail vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm, 2.4 uA when on
+XRkeep_cm vdd cmfb vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm, 9 uA when on
 
 * DRAIN LOADS
 * The gates sit at the drains' midpoint, so the loads are diodes for the common mode and current

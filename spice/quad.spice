@@ -7,8 +7,14 @@ XMsw_2p ifc_n lo_p gm_s2 vss sky130_fd_pr__nfet_01v8 l=0.15 nf=8 w=69.2 ad=10.03
 XMsw_2n ifc_p lo_n gm_s2 vss sky130_fd_pr__nfet_01v8 l=0.15 nf=8 w=69.2 ad=10.034 as=12.5425 pd=71.52 ps=89.4 $ gm/ID 18 at 0.2 mA
 
 * CURRENT SOURCES
-XMsrc_1 gm_s1 nb_sw vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=8 w=45.04 ad=6.5308 as=8.1635 pd=47.36 ps=59.2 $ gm/ID 10 at 0.4 mA, 8 fingers of the nb_sw master, about 6 mV of offset sigma
-XMsrc_2 gm_s2 nb_sw vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=8 w=45.04 ad=6.5308 as=8.1635 pd=47.36 ps=59.2 $ gm/ID 10 at 0.4 mA, 8 fingers of the nb_sw master
+XMsrc_1 gm_s1 nb_sw vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=9 w=50.67 ad=8.1635 as=8.1635 pd=59.2 ps=59.2 $ gm/ID 10 at 0.45 mA, 9 fingers of the nb_sw master, 0.4 mA at its 0.35 V of Vds
+XMsrc_2 gm_s2 nb_sw vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=9 w=50.67 ad=8.1635 as=8.1635 pd=59.2 ps=59.2 $ gm/ID 10 at 0.45 mA, 9 fingers of the nb_sw master
+
+* KEEPERS
+* Hold the common sources at vss when the mixer is disabled, where they would touch only off
+* devices. 100 kohm loads the node by 10 uS against about 7 mS of switch conductance.
+XRkeep_1 gm_s1 vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm
+XRkeep_2 gm_s2 vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm
 
 * WIRE LOADS
 Cw_gm_s1 gm_s1 vss 5f

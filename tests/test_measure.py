@@ -258,9 +258,14 @@ def _tanh_p1db_mv():
 
 def test_compression_point(compression):
     figures = _figures(_measure("compression", signoff_dir=compression))
-    assert set(figures) == {"gain_small_db", "p1db_mv"}
+    assert set(figures) == {"gain_small_db", "p1db_mv", "sink_margin_mv", "switch_margin_mv", "load_pair_margin_mv"}
     assert figures["gain_small_db"] == pytest.approx(20 * math.log10(2), abs=0.02)
     assert figures["p1db_mv"] == pytest.approx(_tanh_p1db_mv(), rel=1e-2)
+
+    # margins of the 72 mV level, the first past the compression point
+    assert figures["sink_margin_mv"] == pytest.approx(356, abs=0.5)
+    assert figures["switch_margin_mv"] == pytest.approx(344, abs=0.5)
+    assert figures["load_pair_margin_mv"] == pytest.approx(200, abs=0.5)
 
     plots = _figures(_measure("compression", "--dir", str(compression / "plots")))
     assert plots == pytest.approx(figures, rel=1e-9)

@@ -13,9 +13,19 @@ let index = 1
 foreach level 2.5m 15m 25m 31m 36m 45m
   alter v_amp dc = $level
   tran 5p 110n 0 5p
-  write compression_{$&index}.raw rf_p rf_n load_p load_n
+
+  * MARGINS THAT FALL WITH THE LEVEL, 356 MV FOR THE SINKS AT 36 MV
+  let sink_p = 0.5 - 4 * v(amp) + 0 * time
+  let sink_n = sink_p + 0.01
+  let switch_1p = 0.4 - v(amp) + 0 * time
+  let switch_1n = switch_1p
+  let switch_2p = switch_1p
+  let switch_2n = switch_1p - 0.02
+  let load_pair_p = 0.2 + 0 * time
+  let load_pair_n = load_pair_p
+  write compression_{$&index}.raw rf_p rf_n load_p load_n sink_p sink_n switch_1p switch_1n switch_2p switch_2n load_pair_p load_pair_n
   set appendwrite
-  write plots/compression.raw rf_p rf_n load_p load_n
+  write plots/compression.raw rf_p rf_n load_p load_n sink_p sink_n switch_1p switch_1n switch_2p switch_2n load_pair_p load_pair_n
   unset appendwrite
   let index = index + 1
 end

@@ -1,0 +1,82 @@
+* coqara disabled operating point and start-up after enable
+.include ../spice/coqara.spice
+
+.param t_en=20n
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Iref vdd iref 100u
+Ven en 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
+
+* RF AND LO PORTS TERMINATED
+Rrf rf_in 0 50
+Rlo lo_in 0 50
+
+Xdut rf_in lo_in if_p if_n iref en vdd 0 coqara
+
+* IF LOADS
+Ccp if_p load_p 100n
+Rlp load_p 0 1k
+Clp load_p 0 1p
+Ccn if_n load_n 100n
+Rln load_n 0 1k
+Cln load_n 0 1p
+
+.control
+* DISABLED, TWO GMIN VALUES
+* A node held only by leakage moves with gmin, so the largest move over a tenfold change is the figure.
+option gmin=1e-12
+op
+let held = vector(16)
+let held[0] = v(xdut.nb_gm)
+let held[1] = v(xdut.nb_sw)
+let held[2] = v(xdut.nb_buf)
+let held[3] = v(xdut.pb_load)
+let held[4] = v(xdut.vcm_rf)
+let held[5] = v(xdut.vcm_lo)
+let held[6] = v(xdut.xcore.xgm.tail)
+let held[7] = v(xdut.xcore.gm_s1)
+let held[8] = v(xdut.xcore.gm_s2)
+let held[9] = v(xdut.xcore.gm_p)
+let held[10] = v(xdut.xcore.xgm.cmfb)
+let held[11] = v(xdut.ifc_p)
+let held[12] = v(xdut.xcore.xload.gate_p)
+let held[13] = v(xdut.xbias.rep_rf)
+let held[14] = v(xdut.xbias.rep_lo)
+let held[15] = v(xdut.xbuf.gate_p)
+* The bench's reference is still sunk to vss, so its 100 uA is left out.
+let off_current_ua = (-i(vdd) - 100u) * 1e6
+print off_current_ua
+option gmin=1e-11
+op
+let moved = vector(16)
+let moved[0] = v(xdut.nb_gm)
+let moved[1] = v(xdut.nb_sw)
+let moved[2] = v(xdut.nb_buf)
+let moved[3] = v(xdut.pb_load)
+let moved[4] = v(xdut.vcm_rf)
+let moved[5] = v(xdut.vcm_lo)
+let moved[6] = v(xdut.xcore.xgm.tail)
+let moved[7] = v(xdut.xcore.gm_s1)
+let moved[8] = v(xdut.xcore.gm_s2)
+let moved[9] = v(xdut.xcore.gm_p)
+let moved[10] = v(xdut.xcore.xgm.cmfb)
+let moved[11] = v(xdut.ifc_p)
+let moved[12] = v(xdut.xcore.xload.gate_p)
+let moved[13] = v(xdut.xbias.rep_rf)
+let moved[14] = v(xdut.xbias.rep_lo)
+let moved[15] = v(xdut.xbuf.gate_p)
+let off_shift_mv = 1000 * vecmax(abs(moved - op1.held))
+print off_shift_mv
+option gmin=1e-12
+
+* START-UP
+* settle_ns is the time from en rising until the IF output stays within 1 mV of its final value.
+tran 20p 220n
+meas tran if_final avg v(if_p) from=200n to=220n
+let error = abs(v(if_p) - if_final)
+meas tran t_last when error=1m fall=last
+let settle_ns = (t_last - 20n) * 1e9
+print settle_ns
+.endc
+.end
