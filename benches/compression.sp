@@ -40,7 +40,7 @@ set vth_pair = $&vth_pair
 
 save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n) v(if_p) v(if_n) v(xdut.nb_buf)
 + v(xdut.ifc_p) v(xdut.ifc_n) v(xdut.lo_p) v(xdut.lo_n) v(xdut.xcore.xload.gate_p) v(xdut.xcore.xload.gate_n)
-foreach level 2.5m 8m 14m 20m 26m 32m 40m 50m
+foreach level 2.5m 8m 14m 20m 26m 32m 40m 50m 65m 85m
   let index = index + 1
   alterparam a_rf = $level
   reset

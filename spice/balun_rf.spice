@@ -1,7 +1,8 @@
 .subckt balun_rf in ct out_p out_n vss
 
 * WINDINGS
-* Q of 10 at 2.44 GHz in each winding, coupling 0.8, 1:2 turns with a centre tap.
+* Q of 10 at 2.44 GHz in each winding and 0.8 coupling between every pair of windings. The two
+* secondary halves in series have about 1.9 times the primary's turns.
 Lpri in pri_r 3.3n
 Rpri pri_r vss 5.06
 Lsec_p out_p sec_p 3.3n
@@ -11,4 +12,10 @@ Rsec_n sec_n out_n 5.06
 Kpp Lpri Lsec_p 0.8
 Kpn Lpri Lsec_n 0.8
 Ksec Lsec_p Lsec_n 0.8
+
+* WIRE LOADS
+Cw_in in vss 5f
+Cw_ct ct vss 3f
+Cw_out_p out_p vss 5f
+Cw_out_n out_n vss 5f
 .ends balun_rf

@@ -61,4 +61,5 @@ Cw_vcm_lo vcm_lo vss 10f
 Cw_en_b en_b vss 3f
 Cw_rep_rf rep_rf vss 2f
 Cw_rep_lo rep_lo vss 2f
+Cw_en en vss 3f
 .ends bias_gen

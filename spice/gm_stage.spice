@@ -26,4 +26,7 @@ Cw_gm_p gm_p vss 8f
 Cw_gm_n gm_n vss 8f
 Cw_tail tail vss 4f
 Cw_cmfb cmfb vss 2f
+Cw_rf_p rf_p vss 4f
+Cw_rf_n rf_n vss 4f
+Cw_nb_gm nb_gm vss 3f
 .ends gm_stage

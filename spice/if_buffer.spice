@@ -19,4 +19,5 @@ Cw_gate_p gate_p vss 3f
 Cw_gate_n gate_n vss 3f
 Cw_out_p out_p vss 10f
 Cw_out_n out_n vss 10f
+Cw_nb_buf nb_buf vss 3f
 .ends if_buffer

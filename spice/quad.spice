@@ -21,4 +21,5 @@ Cw_gm_s1 gm_s1 vss 5f
 Cw_gm_s2 gm_s2 vss 5f
 Cw_lo_p lo_p vss 6f
 Cw_lo_n lo_n vss 6f
+Cw_nb_sw nb_sw vss 3f
 .ends quad

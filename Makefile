@@ -1,0 +1,58 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG := signoff/coqara.toml
+
+GM_ID_SW ?= 18
+CORNER ?= tt
+TEMP ?=
+SAMPLES ?= 0
+BENCHES ?= conversion compression offset ifz step noise enable
+
+# Locked corners by process name or by their own name
+corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(error no locked corner for CORNER=$(1)))))
+
+.PHONY: tables size check-size bench test unit layout model sweeps datasheet clean
+
+# SIZING
+tables:
+	$(PYTHON) -m coqara.tables --out build/tables
+
+size: tables
+	$(PYTHON) -m coqara.size --tables build/tables --targets sizing/targets.toml --gm-id-sw $(GM_ID_SW)
+
+check-size: tables
+	$(PYTHON) -m coqara.size --tables build/tables --targets sizing/targets.toml --gm-id-sw $(GM_ID_SW) --check
+
+# BENCHES
+bench:
+	@for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(call corner_name,$(CORNER)) --samples $(SAMPLES) \
+	    $(if $(TEMP),--at temp=$(TEMP)) || exit 1; \
+	done
+
+# TESTS AND SIGN-OFF
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: unit check-size
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# NOT BUILT YET
+layout:
+	@echo "make layout: not built yet, see core_layout in signoff/pending" >&2; exit 1
+
+model:
+	@echo "make model: not built yet, see model_bench in signoff/pending" >&2; exit 1
+
+sweeps:
+	@echo "make sweeps: not built yet, see sweeps in signoff/pending" >&2; exit 1
+
+datasheet:
+	@echo "make datasheet: not built yet, see datasheet in signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

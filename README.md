@@ -1,0 +1,121 @@
+# coqara
+
+coqara is a folded double-balanced downconversion mixer for the receiver of a low-power 2.4 GHz
+radio on SKY130, at 1.8 V. An NMOS gm stage with its own tail and PMOS drain loads is AC-coupled
+through cap_mim_m3_1 capacitors into an NMOS switching quad that has its own current sources, so
+each stage is biased alone. The load is a res_high_po resistor per side in parallel with a PMOS
+pair whose gates are cross-coupled through C_C and biased through R_B. The pair adds a negative
+conductance at the IF and none at DC, which raises the load by k = 1/(1 - a - b gmL RL0) without
+amplifying offset. NMOS source followers drive the IF outputs, a mirror network fed by a 100 uA
+reference biases every stage, and lumped baluns feed RF and LO. RF from 2.400 to 2.4835 GHz is
+mixed with a low-side LO to a 100 MHz IF.
+
+The load technique is drawn from "A K-Band High-Gain and Low-Noise Folded CMOS Mixer Using
+Current-Reuse and Cross-Coupled Techniques" (IEEE Access, 2019), Section III.C.
+
+```
+            vcm_rf                                                      vdd
+              |                                                          |
+ rf_in --[balun_rf]== rf_p,rf_n ==>[ gm_stage ]==(Cx)==>[ quad ]==> ifc_p,ifc_n ==>[ if_buffer ]==> if_p,if_n
+                                                          |       [ if_load ]
+ lo_in --[balun_lo]== lo_p,lo_n ==========================>|
+              |                                    [ quad sources ]
+            vcm_lo
+ iref, en -->[ bias_gen ]--> nb_gm nb_sw nb_buf pb_load vcm_rf vcm_lo
+             \______ mixer_core: gm_stage, Cx, quad and its sources, if_load ______/
+```
+
+## Cells
+
+Each cell is one hand-written SPICE subcircuit in spice/, with the intent of each size beside the
+device. The leaf cells listed for sign-off are mixer_core, if_buffer, bias_gen, balun_rf and
+balun_lo. The top cell coqara is included by the testbenches.
+
+| Cell | Ports |
+|---|---|
+| coqara | rf_in lo_in if_p if_n iref en vdd vss |
+| mixer_core | rf_p rf_n lo_p lo_n ifc_p ifc_n nb_gm nb_sw pb_load vdd vss |
+| gm_stage | rf_p rf_n gm_p gm_n nb_gm vdd vss |
+| quad | gm_s1 gm_s2 lo_p lo_n ifc_p ifc_n nb_sw vss |
+| if_load | ifc_p ifc_n pb_load vdd vss |
+| if_buffer | in_p in_n out_p out_n nb_buf vdd vss |
+| bias_gen | iref en nb_gm nb_sw nb_buf pb_load vcm_rf vcm_lo vdd vss |
+| balun_rf, balun_lo | in ct out_p out_n vss |
+
+iref takes 100 uA from vdd. en high enables the mixer. With en low every mirror is off, the NMOS
+gates and both common-mode outputs are clamped to vss, and iref is sunk to vss. The IF outputs are
+DC-coupled; the testbenches AC-couple each side into 1 kohm in parallel with 1 pF.
+
+## Results
+
+<!-- results start: written by python3 -m coqara.results -->
+From the whole `signoff run signoff/coqara.toml` of 2026-12-21 (signoff 1.6c), verdict SIGNOFF FAIL. Every figure is from the schematic.
+
+| Row | Worst figure | Limit | Where | Status |
+|---|---|---|---|---|
+| gain_typical | 19.48 dB (schematic) | at least 16 | tt | met |
+| gain | 16.79 dB (schematic) | at least 16 | ff_hot | met |
+| p1db | 35.46 mV (schematic) | at least 25 | ss_cold | met |
+| lo_if_isolation | 141.8 dB (schematic) | at least 35 | ss_cold | met |
+| lo_if_isolation_mismatch | 49.33 dB (schematic) | at least 35 | tt sample 3 | met |
+| offset_lo_high | -21.77 mV (schematic) | at least -40, at most 40 | ss_cold | met |
+| offset_lo_low | 16.2 mV (schematic) | at least -40, at most 40 | ss_cold | met |
+| if_stability | 149.3 ohm (schematic) | at least 0 | ss_cold | met |
+| if_stability_mismatch | 160.3 ohm (schematic) | at least 0 | tt sample 5 | met |
+| supply_step | -192.7 dBV (schematic) | at most -60 | ss_cold | met |
+| power | 12.28 mW (schematic) | at most 18 | tt | met |
+| model_gain | there is no [[bench]] named model yet |  |  | open, in signoff/pending |
+| k_if | 2.327 (schematic) | at most 3 | ss_cold | met |
+| k_1ghz | 2.505 (schematic) | at most 3 | ss_cold | met |
+| off_current | 0.003905 uA (schematic) | at most 1 | ff_hot | met |
+| off_operating_point | 0.003407 mV (schematic) | at most 1 | tt | met |
+| enable_settling | 155 ns (schematic) | at most 200 | ss_cold | met |
+| noise_figure | 9.527 dB (schematic) | at most 10 | ff_hot | stretch, met on the schematic |
+| lo_rf_isolation | 195.4 dB (schematic) | at least 45 | ff_hot | stretch, met on the schematic |
+<!-- results end -->
+
+The noise figure is an estimate from `.noise` with the quad frozen in each LO state, since
+ngspice has no periodic noise analysis. It leaves out the quad's switching-transition noise, noise
+folded from LO harmonics and flicker noise. The rows gain, p1db and both LO-leakage rows are held
+by the specification on the extracted core; the core is not drawn yet, so they stand open in
+signoff/pending although the schematic meets them. Every open item is listed there.
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 and
+the sky130A PDK under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off.
+
+```
+make bench                       # every testbench at tt, through signoff sim
+make bench CORNER=ss TEMP=-40    # the locked corner of that process, at another temperature
+make test                        # unit tests, the sizing check and signoff run on each configuration
+```
+
+Other targets:
+
+| Target | Result |
+|---|---|
+| make tables | gm/ID, ID/W, fT and gm/gds of nfet_01v8, nfet_01v8_lvt and pfet_01v8 at each locked corner, in build/tables |
+| make size GM_ID_SW=18 | widths and junction areas from the tables and sizing/targets.toml, written into the device lines in spice/ |
+| make layout, model, sweeps, datasheet | not built yet; each fails and names its open item |
+
+The netlists carry exactly what `make size` writes from the committed targets, and `make test`
+checks it. The results table above is written into this file by
+`python3 -m coqara.results build/signoff/coqara/report.json` after a whole run.
+
+## Testbenches
+
+| Testbench | Analysis | Figures |
+|---|---|---|
+| conversion | tran, 5 mV peak at the gates, 150 ns settling and a 100 ns window | gain_db, lo_if_isolation_db, lo_rf_isolation_db, power_mw, rf_share |
+| compression | tran at ten RF levels | p1db_mv, least Vds margins of the buffer sinks, the quad switches and the load pair at that level |
+| offset | op with the LO held high, then low | offset_lo_high_mv, offset_lo_low_mv |
+| ifz | ac from 1 MHz to 5 GHz with a differential test current into ifc, each static LO state | re_z_min_ohm, k_if, k_1ghz |
+| step | tran, an RF burst ending at a 100 mV supply step | if_tone_dbv, step_mv |
+| noise | .noise with the quad frozen | nf_dsb_db |
+| enable | op with en low at two gmin values, then tran of en rising | off_current_ua, off_shift_mv, settle_ns |
+
+Gain and compression are referred to the differential RF voltage at the gm-stage gates. The
+static-LO testbenches replace balun_lo by two floating sources of plus and minus the LO peak from
+vcm_lo, because the balun shorts DC across its secondary. The FFT measurement in coqara/measure.py
+reads the raw files that the decks write; its tests use decks of the project's own in tests/cases.
