@@ -12,7 +12,7 @@ BENCHES ?= conversion compression offset ifz step noise enable
 # Locked corners by process name or by their own name
 corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(error no locked corner for CORNER=$(1)))))
 
-.PHONY: tables size check-size bench test unit layout model sweeps datasheet clean
+.PHONY: install tables size check-size bench test unit layout model sweeps datasheet clean
 
 # SIZING
 tables:
@@ -32,7 +32,10 @@ bench:
 	done
 
 # TESTS AND SIGN-OFF
-unit:
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
+
+unit: install
 	$(PYTHON) -m pytest -q tests
 
 test: unit check-size

@@ -37,12 +37,13 @@ Cln load_n 0 1p
 Iz ifc_n ifc_p dc 0 ac 1
 
 .control
+let lo_peak = @vlo_p[dc]
 save v(ifc_p) v(ifc_n) v(vdd) @r.xcore.xload.xrl_p.x0.rbody[i] @m.xcore.xload.xmcc_p.msky130_fd_pr__pfet_01v8[id]
 let state = 0
 while state < 2
   if state = 1
-    alter vlo_p dc = -0.3
-    alter vlo_n dc = 0.3
+    alter @vlo_p[dc] = -const.lo_peak
+    alter @vlo_n[dc] = const.lo_peak
   end
 
   * LOAD AT DC

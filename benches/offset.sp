@@ -28,12 +28,13 @@ Xcore rf_p rf_n lo_p lo_n ifc_p ifc_n nb_gm nb_sw pb_load vdd 0 mixer_core
 Xbuf ifc_p ifc_n if_p if_n nb_buf vdd 0 if_buffer
 
 .control
+let lo_peak = @vlo_p[dc]
 op
 let offset_lo_high_mv = (v(if_p) - v(if_n)) * 1000
 print offset_lo_high_mv
 
-alter vlo_p dc = -0.3
-alter vlo_n dc = 0.3
+alter @vlo_p[dc] = -lo_peak
+alter @vlo_n[dc] = lo_peak
 op
 let offset_lo_low_mv = (v(if_p) - v(if_n)) * 1000
 print offset_lo_low_mv

@@ -256,6 +256,17 @@ def _parser():
 
 # ENTRY POINT
 
+def figure_lines(figures):
+    """The lines 'name = number' that the sign-off tool reads; a figure that is not finite is an error."""
+    lines = []
+    for name, value in figures.items():
+        value = float(value)
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite ({value})")
+        lines.append(f"{name} = {_number(value)}")
+    return lines
+
+
 def main(argv=None):
     options = _parser().parse_args(argv)
     options.currents = dict(options.current)
@@ -265,13 +276,7 @@ def main(argv=None):
         if not folder:
             raise MeasureError("set SIGNOFF_DIR or pass --dir")
         plots = _load(Path(folder), options.bench)
-        figures = BENCHES[options.bench](plots, options)
-        lines = []
-        for name, value in figures.items():
-            value = float(value)
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is not finite ({value})")
-            lines.append(f"{name} = {_number(value)}")
+        lines = figure_lines(BENCHES[options.bench](plots, options))
     except Exception as error:
         known = isinstance(error, (MeasureError, raw.RawFileError, ValueError))
         kind = "" if known else f"{type(error).__name__}: "

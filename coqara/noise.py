@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from coqara import raw
-from coqara.measure import F_IF, F_LO, F_RF
+from coqara.measure import F_IF, F_LO, F_RF, figure_lines
 
 BOLTZMANN = 1.380649e-23
 SIDEBANDS = (F_LO - F_IF, F_RF)
@@ -205,12 +205,7 @@ def main(argv=None):
             if "SIGNOFF_TEMP" not in os.environ:
                 raise NoiseError("set SIGNOFF_TEMP or pass --temp")
             temperature = float(os.environ["SIGNOFF_TEMP"])
-        figures = estimate(Path(folder), temperature)
-        lines = []
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise NoiseError(f"{name} is not finite ({value})")
-            lines.append(f"{name} = {value:.6g}")
+        lines = figure_lines(estimate(Path(folder), temperature))
     except (NoiseError, raw.RawFileError, ValueError) as error:
         print(f"coqara.noise: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

@@ -3,6 +3,7 @@ import datetime
 import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 START = "<!-- results start: written by python3 -m coqara.results -->"
@@ -46,7 +47,15 @@ def pending_rows(path):
     return {key.split(":")[2] for key in keys if key.count(":") == 2 and key.split(":")[1] == "spec"}
 
 
-def table(report, date, pending=frozenset()):
+def extracted_rows(path):
+    """Rows that the specification holds on the extracted core."""
+    if not path.is_file():
+        return set()
+    specs = tomllib.loads(path.read_text()).get("spec", [])
+    return {row["name"] for row in specs if "extracted" in row.get("about", "")}
+
+
+def table(report, date, pending=frozenset(), extracted=frozenset()):
     lines = [
         f"From the whole `signoff run signoff/coqara.toml` of {date} (signoff {report['version']}), "
         f"verdict SIGNOFF {report['verdict']}. Every figure is from the schematic.",
@@ -57,6 +66,8 @@ def table(report, date, pending=frozenset()):
     for row in rows(report):
         if row["row"] in pending:
             row["status"] = "open, in signoff/pending"
+        elif row["row"] in extracted and row["status"] == "met":
+            row["status"] = "met on the schematic, open until the core is extracted"
         worst = f"{row['worst']} (schematic)" if row["worst"] else row["detail"]
         lines.append(f"| {row['row']} | {worst} | {row['limit']} | {row['where']} | {row['status']} |")
     return "\n".join(lines)
@@ -67,6 +78,7 @@ def main(argv=None):
     parser.add_argument("report", type=Path)
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    parser.add_argument("--limits", type=Path, default=Path("signoff/coqara.limits.toml"))
     options = parser.parse_args(argv)
     try:
         report = json.loads(options.report.read_text())
@@ -76,8 +88,8 @@ def main(argv=None):
             raise ResultsError(f"{options.readme} has no results markers")
         head, rest = text.split(START, 1)
         tail = rest.split(END, 1)[1]
-        options.readme.write_text(f"{head}{START}\n{table(report, date, pending_rows(options.pending))}\n{END}{tail}")
-    except (OSError, KeyError, ValueError, ResultsError) as error:
+        options.readme.write_text(f"{head}{START}\n{table(report, date, pending_rows(options.pending), extracted_rows(options.limits))}\n{END}{tail}")
+    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError, ResultsError) as error:
         print(f"coqara.results: {error}", file=sys.stderr)
         return 1
     return 0

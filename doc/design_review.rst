@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work. Each finding below has its failing case, its
-severity, the fix that the first cut carries and the test or run that covers it. Figures quoted
-as met come from the whole sign-off run named in the README, on the schematic.
+severity, the fix that the first cut carries and the test or run that covers it. Figures are from
+the schematic, and each names the run that gave it.
 
 .. list-table::
    :header-rows: 1
@@ -16,8 +16,9 @@ as met come from the whole sign-off run named in the README, on the schematic.
      - Covered by
    * - R1
      - The source followers drive 1 pF and put a negative input conductance on the IF nodes
-       (-0.54 mS at 2.44 GHz), so the real part of the IF-node impedance went negative from
-       about 2 GHz at every corner.
+       (-0.54 mS at 2.44 GHz by the review's hand figures), so the real part of the IF-node
+       impedance went negative from about 2 GHz at every corner. Without the gate resistors the
+       ifz testbench reads -16 to -49 ohm (the fault run of the whole sign-off run).
      - fatal
      - A 400 ohm res_high_po in series with each follower gate, and the buffers and bench loads
        in the stability budget.
@@ -50,8 +51,8 @@ as met come from the whole sign-off run named in the README, on the schematic.
      - Headroom was checked at DC only, and the buffer sinks reach triode at the signal peak at
        ss_cold.
      - serious
-     - Vds budgeted at the signal peak and a sink Vdsat under 0.1 V at ss_cold (71 mV on the
-       schematic).
+     - Vds budgeted at the signal peak and a sink Vdsat under 0.1 V at ss_cold (71 mV in an
+       operating point of the top cell at ss_cold).
      - The least Vds margins printed by the compression bench, row p1db.
    * - R7
      - With en low several nodes are set only by leakage, and a PMOS switch cannot pull an NMOS
@@ -79,5 +80,5 @@ as met come from the whole sign-off run named in the README, on the schematic.
    * - R11
      - A buffer gain of 0.8 V/V is above the body-effect ceiling.
      - minor
-     - Budgeted at 0.75 V/V (0.79 V/V on the schematic at tt).
+     - Budgeted at 0.75 V/V (0.79 V/V in a transient of the conversion testbench at tt).
      - Row gain.

@@ -3,13 +3,12 @@
 * REFERENCE
 XMref iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=2 w=11.26 ad=1.6327 as=3.2654 pd=11.84 ps=23.68 $ gm/ID 10 at 0.1 mA
 XMref_p pb_load iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=2 w=11.26 ad=1.6327 as=3.2654 pd=11.84 ps=23.68 $ gm/ID 10 at 0.1 mA
-
 XMref_q pbias iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=2 w=11.26 ad=1.6327 as=3.2654 pd=11.84 ps=23.68 $ gm/ID 10 at 0.1 mA
 
 * PMOS MASTERS
 * pb_load is the diode at ML's density, so the load current is a fixed fraction a of the quad current.
 XMpd pb_load pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 nf=2 w=32.08 ad=4.6516 as=9.3032 pd=32.66 ps=65.32 $ gm/ID 10 at 0.1 mA, ML's density
-
+* The branches hang from their own master at L = 1 um, since a short PMOS follows its Vds.
 XMpq pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=2 w=85.82 ad=12.4439 as=24.8878 pd=86.4 ps=172.8 $ gm/ID 10 at 0.1 mA, branch master
 
 * BRANCHES

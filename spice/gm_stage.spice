@@ -18,7 +18,7 @@ XRkeep_cm vdd cmfb vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm, 9 uA whe
 * sources for the signal, which leaves the RF current to the coupling capacitors.
 XMload_p gm_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=16 w=162.08 ad=23.5016 as=26.4393 pd=166.72 ps=187.56 $ gm/ID 8 at 1.5 mA
 XMload_n gm_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=16 w=162.08 ad=23.5016 as=26.4393 pd=166.72 ps=187.56 $ gm/ID 8 at 1.5 mA
-XRcm_p gm_p cmfb vss sky130_fd_pr__res_high_po_1p41 l=40 $ 9.5 kohm, light beside the quad input
+XRcm_p gm_p cmfb vss sky130_fd_pr__res_high_po_1p41 l=40 $ 9.5 kohm, a light load beside the quad input
 XRcm_n gm_n cmfb vss sky130_fd_pr__res_high_po_1p41 l=40 $ 9.5 kohm
 
 * WIRE LOADS
