@@ -10,7 +10,7 @@ XMtail tail nb_gm vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=66 w=371.58 ad=53.879
 * KEEPERS
 * Hold the tail at vss and the drains at vdd when the mixer is disabled, where these nodes
 * would touch only off devices.
-XRkeep tail vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm, 2.4 uA when on
+XRkeep tail vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm, 2.9 uA when on
 XRkeep_cm vdd cmfb vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm, 9 uA when on
 
 * DRAIN LOADS

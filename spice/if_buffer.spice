@@ -11,7 +11,7 @@ XMsf_p vdd gate_p out_p vss sky130_fd_pr__nfet_01v8_lvt l=0.35 nf=8 w=86.08 ad=1
 XMsf_n vdd gate_n out_n vss sky130_fd_pr__nfet_01v8_lvt l=0.35 nf=8 w=86.08 ad=12.4816 as=15.602 pd=88.4 ps=110.5 $ gm/ID 10 at 1.2 mA
 
 * SINKS
-XMsink_p out_p nb_buf vss vss sky130_fd_pr__nfet_01v8 l=0.25 nf=26 w=250.64 ad=36.3428 as=39.1384 pd=258.18 ps=278.04 $ gm/ID 16 at 1.3 mA, 26 fingers of the nb_buf master, Vdsat under 0.1 V
+XMsink_p out_p nb_buf vss vss sky130_fd_pr__nfet_01v8 l=0.25 nf=26 w=250.64 ad=36.3428 as=39.1384 pd=258.18 ps=278.04 $ gm/ID 16 at 1.3 mA, 26 fingers of the nb_buf master, Vdsat under 0.1 V at ss_cold
 XMsink_n out_n nb_buf vss vss sky130_fd_pr__nfet_01v8 l=0.25 nf=26 w=250.64 ad=36.3428 as=39.1384 pd=258.18 ps=278.04 $ gm/ID 16 at 1.3 mA, 26 fingers of the nb_buf master
 
 * WIRE LOADS

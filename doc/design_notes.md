@@ -64,7 +64,7 @@ With en low, the tail moved by 0.4 mV, the quad common sources by 7 mV and the g
 
 - Cause: each of these nodes touched only off devices.
 - Fix: 100 kohm res_high_po keepers from the tail and the quad common sources to vss and from
-  the gm-stage midpoint to vdd. They cost 2 to 9 uA each when enabled. The largest move is now
+  the gm-stage midpoint to vdd. They cost 3 to 9 uA each when enabled. The largest move is now
   3.4 uV.
 
 ## Gain at ff_hot
