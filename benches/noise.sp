@@ -1,7 +1,8 @@
 * coqara double-sideband noise figure, estimated with the quad frozen
 .include ../spice/coqara.spice
 
-.param lo_peak=0.3
+* Each gate swings 0.38 V peak about vcm_lo in the conversion testbench at tt (0.76 V differential).
+.param lo_peak=0.38
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}

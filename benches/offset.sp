@@ -4,7 +4,8 @@
 .include ../spice/mixer_core.spice
 .include ../spice/if_buffer.spice
 
-.param lo_peak=0.3
+* Each gate swings 0.38 V peak about vcm_lo in the conversion testbench at tt (0.76 V differential).
+.param lo_peak=0.38
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}

@@ -21,7 +21,7 @@ STEP_AFTER = 20e-9
 
 BAND = (10e6, 1e9)
 
-# Vds less Vdsat of each device group, as the compression deck writes them
+# Vds less Vgs - Vth of each device group, as the compression deck writes them
 MARGINS = {
     "sink": ("sink_p", "sink_n"),
     "switch": ("switch_1p", "switch_1n", "switch_2p", "switch_2n"),
@@ -267,15 +267,19 @@ def figure_lines(figures):
     return lines
 
 
+def run_folder(explicit):
+    """The folder of a run's raw files. An explicit --dir wins, so a hand run is never redirected by a stale environment."""
+    folder = explicit or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("set SIGNOFF_DIR or pass --dir")
+    return Path(folder)
+
+
 def main(argv=None):
     options = _parser().parse_args(argv)
     options.currents = dict(options.current)
     try:
-        # An explicit --dir wins so that a hand run is never redirected by a stale environment.
-        folder = options.dir or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("set SIGNOFF_DIR or pass --dir")
-        plots = _load(Path(folder), options.bench)
+        plots = _load(run_folder(options.dir), options.bench)
         lines = figure_lines(BENCHES[options.bench](plots, options))
     except Exception as error:
         known = isinstance(error, (MeasureError, raw.RawFileError, ValueError))

@@ -2,12 +2,11 @@ import argparse
 import math
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from coqara import raw
-from coqara.measure import F_IF, F_LO, F_RF, figure_lines
+from coqara.measure import F_IF, F_LO, F_RF, figure_lines, run_folder
 
 BOLTZMANN = 1.380649e-23
 SIDEBANDS = (F_LO - F_IF, F_RF)
@@ -197,15 +196,13 @@ def _parser():
 def main(argv=None):
     options = _parser().parse_args(argv)
     try:
-        folder = options.dir or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise NoiseError("set SIGNOFF_DIR or pass --dir")
+        folder = run_folder(options.dir)
         temperature = options.temp
         if temperature is None:
             if "SIGNOFF_TEMP" not in os.environ:
                 raise NoiseError("set SIGNOFF_TEMP or pass --temp")
             temperature = float(os.environ["SIGNOFF_TEMP"])
-        lines = figure_lines(estimate(Path(folder), temperature))
+        lines = figure_lines(estimate(folder, temperature))
     except (NoiseError, raw.RawFileError, ValueError) as error:
         print(f"coqara.noise: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

@@ -58,19 +58,19 @@ From the whole `signoff run signoff/coqara.toml` of 2026-12-21 (signoff 1.6c), v
 | p1db | 35.46 mV (schematic) | at least 25 | ss_cold | met on the schematic, open until the core is extracted |
 | lo_if_isolation | 141.8 dB (schematic) | at least 35 | ss_cold | met on the schematic, open until the core is extracted |
 | lo_if_isolation_mismatch | 49.33 dB (schematic) | at least 35 | tt sample 3 | met on the schematic, open until the core is extracted |
-| offset_lo_high | -21.77 mV (schematic) | at least -40, at most 40 | ss_cold | met |
-| offset_lo_low | 16.2 mV (schematic) | at least -40, at most 40 | ss_cold | met |
-| if_stability | 149.3 ohm (schematic) | at least 0 | ss_cold | met |
-| if_stability_mismatch | 160.3 ohm (schematic) | at least 0 | tt sample 5 | met |
+| offset_lo_high | -21.94 mV (schematic) | at least -40, at most 40 | ss_cold | met |
+| offset_lo_low | 16.32 mV (schematic) | at least -40, at most 40 | ss_cold | met |
+| if_stability | 149.1 ohm (schematic) | at least 0 | ss_cold | met |
+| if_stability_mismatch | 160 ohm (schematic) | at least 0 | tt sample 5 | met |
 | supply_step | -192.7 dBV (schematic) | at most -60 | ss_cold | met |
 | power | 12.28 mW (schematic) | at most 18 | tt | met |
 | model_gain | there is no [[bench]] named model yet |  |  | open, in signoff/pending |
-| k_if | 2.327 (schematic) | at most 3 | ss_cold | met |
-| k_1ghz | 2.505 (schematic) | at most 3 | ss_cold | met |
+| k_if | 2.314 (schematic) | at most 3 | ss_cold | met |
+| k_1ghz | 2.447 (schematic) | at most 3 | ss_cold | met |
 | off_current | 0.003905 uA (schematic) | at most 1 | ff_hot | met |
 | off_operating_point | 0.003407 mV (schematic) | at most 1 | tt | met |
 | enable_settling | 155 ns (schematic) | at most 200 | ss_cold | met |
-| noise_figure | 9.527 dB (schematic) | at most 10 | ff_hot | stretch, met on the schematic |
+| noise_figure | 9.532 dB (schematic) | at most 10 | ff_hot | stretch, met on the schematic |
 | lo_rf_isolation | 195.4 dB (schematic) | at least 45 | ff_hot | stretch, met on the schematic |
 <!-- results end -->
 

@@ -80,6 +80,13 @@ small for extraction. This is left for the corner work.
   with Vth (body effect included) from the operating point.
 - The compression levels stopped at 60 mV at the gates, short of the 1 dB point at ff_hot. The
   levels now reach about 100 mV.
+- The first ifz deck took k from |Z|, so the IF-node capacitance read as a fall of k to 0.51 at
+  1 GHz. k is now 1 / (R_L0 Re Y) per side, which leaves the capacitance out.
+- The static-LO testbenches first held each gate 0.3 V from vcm_lo, short of the 0.38 V peak that
+  the conversion testbench shows at tt. They now use 0.38 V.
+- The planted fault's patch stopped applying after a comment in if_buffer changed, since its
+  context lines had moved. It now carries one line of context. A patch that no longer applies
+  fails the faults check of the whole run.
 - In ngspice's control language `$&index.raw` reads as one variable name, so the file names are
   written `{$&index}.raw`. A vector made with `let` in the operating-point plot is not seen after
   a transient, so the level counter is made before the first analysis.
