@@ -2,20 +2,40 @@
 
 * REFERENCE
 XMref iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=2 w=11.26 ad=1.6327 as=3.2654 pd=11.84 ps=23.68 $ gm/ID 10 at 0.1 mA
-XMref_p pb_load iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=2 w=11.26 ad=1.6327 as=3.2654 pd=11.84 ps=23.68 $ gm/ID 10 at 0.1 mA
 XMref_q pbias iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=2 w=11.26 ad=1.6327 as=3.2654 pd=11.84 ps=23.68 $ gm/ID 10 at 0.1 mA
 
+* CONSTANT-GM CORE
+* A beta multiplier on res_high_po_2p85, the width of RL, so the gm of a device at the core's
+* density goes as 1/R. The gm pair and ML are fed from it, so gm RL and gmL RL0 hold over process
+* and temperature where a fixed reference current let them fall by 6 dB from cold to hot. Long
+* devices keep the current within 5% over the supply range.
+XMc_d nb_c nb_c vss vss sky130_fd_pr__nfet_01v8 l=1 nf=1 w=24.74 ad=1.0759 as=1.0759 pd=7.42 ps=7.42 $ W/L of a gm pair finger, 0.08 mA at tt
+XMc_k pc nb_c rs vss sky130_fd_pr__nfet_01v8 l=1 nf=4 w=98.96 ad=2.1518 as=3.2277 pd=16.84 ps=25.26 $ four units of XMc_d
+XRs rs vss vss sky130_fd_pr__res_high_po_2p85 l=7 $ 1.05 kohm
+XMc_pd nb_c pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=85.82 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ gm/ID 10 at 0.08 mA
+XMc_pk pc pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=85.82 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ gm/ID 10 at 0.08 mA
+
+* START-UP
+* The core also rests with no current. su is pulled up while the core is off, so the kick device
+* pulls pc low. Once nb_c rises, the sense device holds su at vss and the kick device is off.
+XMst_pu su en_b vdd vdd sky130_fd_pr__pfet_01v8 l=8 nf=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
+XMst_sense su nb_c vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=1 w=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats the pull-up at every corner
+XMst_kick pc su vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick
+
+* LOAD PAIR MASTER
+* pb_load is the diode at ML's density. Its current comes from the core, so gmL RL0 holds.
+XMc_l pb_load nb_c vss vss sky130_fd_pr__nfet_01v8 l=1 nf=1 w=24.74 ad=1.0759 as=1.0759 pd=7.42 ps=7.42 $ one unit of XMc_d
+
 * PMOS MASTERS
-* pb_load is the diode at ML's density, so the load current is a fixed fraction a of the quad current.
-XMpd pb_load pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 nf=2 w=32.08 ad=4.6516 as=9.3032 pd=32.66 ps=65.32 $ gm/ID 10 at 0.1 mA, ML's density
-* The branches hang from their own master at L = 1 um, since a short PMOS follows its Vds.
+XMpd pb_load pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 nf=2 w=24.6 ad=4.6516 as=9.3032 pd=32.66 ps=65.32 $ gm/ID 10 at 0.08 mA, ML's density, so ML carries 0.6 of it
+* The iref branches hang from their own master at L = 1 um, since a short PMOS follows its Vds.
 XMpq pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=2 w=85.82 ad=12.4439 as=24.8878 pd=86.4 ps=172.8 $ gm/ID 10 at 0.1 mA, branch master
 
 * BRANCHES
-XMp_gm nb_gm pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=42.91 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ gm/ID 10 at 0.05 mA
+XMp_gm nb_gm pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=57.2 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ two thirds of XMc_pk, 0.05 mA at tt
 XMp_sw nb_sw pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=42.91 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ gm/ID 10 at 0.05 mA
 XMp_buf nb_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=42.91 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ gm/ID 10 at 0.05 mA
-XMp_rf vcm_rf pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=42.91 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ gm/ID 10 at 0.05 mA
+XMp_rf vcm_rf pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=57.2 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ two thirds of XMc_pk, tracks the tail
 XMp_lo vcm_lo pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=42.91 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ gm/ID 10 at 0.05 mA
 
 * NMOS MASTERS
@@ -41,6 +61,9 @@ XMinv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=2 ad=0.58 as=0.58 
 XMinv_n en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
 XMoff_pb pb_load en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS gates to vdd
 XMoff_pq pbias en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS gates to vdd
+XMoff_pc pc en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS gates to vdd
+XMoff_c nb_c en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XMoff_su su en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 XMoff_ref iref en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks iref
 XMoff_gm nb_gm en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 XMoff_sw nb_sw en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
@@ -59,6 +82,10 @@ Cw_vcm_rf vcm_rf vss 10f
 Cw_vcm_lo vcm_lo vss 10f
 Cw_en_b en_b vss 3f
 Cw_rep_rf rep_rf vss 2f
+Cw_nb_c nb_c vss 5f
+Cw_pc pc vss 5f
+Cw_rs rs vss 2f
+Cw_su su vss 2f
 Cw_rep_lo rep_lo vss 2f
 Cw_en en vss 3f
 .ends bias_gen

@@ -1,8 +1,8 @@
 .subckt gm_stage rf_p rf_n gm_p gm_n nb_gm vdd vss
 
 * INPUT PAIR
-XMin_p gm_p rf_p tail vss sky130_fd_pr__nfet_01v8 l=0.15 nf=10 w=74.2 ad=10.759 as=12.9108 pd=77.1 ps=92.52 $ gm/ID 11.5 at 1.5 mA
-XMin_n gm_n rf_n tail vss sky130_fd_pr__nfet_01v8 l=0.15 nf=10 w=74.2 ad=10.759 as=12.9108 pd=77.1 ps=92.52 $ gm/ID 11.5 at 1.5 mA
+XMin_p gm_p rf_p tail vss sky130_fd_pr__nfet_01v8 l=0.15 nf=20 w=74.2 ad=10.759 as=12.9108 pd=77.1 ps=92.52 $ gm/ID 11.5 at 1.5 mA
+XMin_n gm_n rf_n tail vss sky130_fd_pr__nfet_01v8 l=0.15 nf=20 w=74.2 ad=10.759 as=12.9108 pd=77.1 ps=92.52 $ gm/ID 11.5 at 1.5 mA
 
 * TAIL
 XMtail tail nb_gm vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=66 w=371.58 ad=53.8791 as=55.5118 pd=390.72 ps=402.56 $ gm/ID 10 at 3.3 mA, 66 fingers of the nb_gm master, 3.0 mA at its 0.3 V of Vds
@@ -16,8 +16,8 @@ XRkeep_cm vdd cmfb vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm, 9 uA whe
 * DRAIN LOADS
 * The gates sit at the drains' midpoint, so the loads are diodes for the common mode and current
 * sources for the signal, which leaves the RF current to the coupling capacitors.
-XMload_p gm_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=16 w=162.08 ad=23.5016 as=26.4393 pd=166.72 ps=187.56 $ gm/ID 8 at 1.5 mA
-XMload_n gm_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=16 w=162.08 ad=23.5016 as=26.4393 pd=166.72 ps=187.56 $ gm/ID 8 at 1.5 mA
+XMload_p gm_p cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 nf=16 w=162.08 ad=23.5016 as=26.4393 pd=166.72 ps=187.56 $ low threshold, Vsg 0.82 V at ss_cold keeps the drains at 0.8 V
+XMload_n gm_n cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 nf=16 w=162.08 ad=23.5016 as=26.4393 pd=166.72 ps=187.56 $ low threshold
 XRcm_p gm_p cmfb vss sky130_fd_pr__res_high_po_1p41 l=40 $ 9.5 kohm, a light load beside the quad input
 XRcm_n gm_n cmfb vss sky130_fd_pr__res_high_po_1p41 l=40 $ 9.5 kohm
 
