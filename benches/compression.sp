@@ -1,4 +1,4 @@
-* coqara input 1 dB compression and signal-peak Vds margins
+* coqara input 1 dB compression
 .include ../spice/coqara.spice
 
 .param f_rf=2.44g f_lo=2.34g a_rf=2.5m
@@ -26,39 +26,20 @@ Cln load_n 0 1p
 
 .control
 let index = 0
-
-* THRESHOLDS AT THE OPERATING POINT
-* ngspice gives vdsat only at the operating point, so each margin is Vds less Vgs - Vth over
-* time, with Vth (body effect included) taken from the operating point.
-op
-let vth_sink = @m.xdut.xbuf.xmsink_p.msky130_fd_pr__nfet_01v8[vth]
-let vth_switch = @m.xdut.xcore.xquad.xmsw_1p.msky130_fd_pr__nfet_01v8[vth]
-let vth_pair = abs(@m.xdut.xcore.xload.xmcc_p.msky130_fd_pr__pfet_01v8[vth])
-set vth_sink = $&vth_sink
-set vth_switch = $&vth_switch
-set vth_pair = $&vth_pair
-
-save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n) v(if_p) v(if_n) v(xdut.nb_buf)
-+ v(xdut.ifc_p) v(xdut.ifc_n) v(xdut.lo_p) v(xdut.lo_n) v(xdut.xcore.xload.gate_p) v(xdut.xcore.xload.gate_n)
+save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n)
 foreach level 2.5m 8m 14m 20m 26m 32m 40m 50m 65m 85m
   let index = index + 1
   alterparam a_rf = $level
   reset
-  tran 5p 250n 0 5p
 
-  * MARGINS
-  let sink_p = v(if_p) - v(xdut.nb_buf) + $vth_sink
-  let sink_n = v(if_n) - v(xdut.nb_buf) + $vth_sink
-  let switch_1p = v(xdut.ifc_p) - v(xdut.lo_p) + $vth_switch
-  let switch_1n = v(xdut.ifc_n) - v(xdut.lo_n) + $vth_switch
-  let switch_2p = v(xdut.ifc_n) - v(xdut.lo_p) + $vth_switch
-  let switch_2n = v(xdut.ifc_p) - v(xdut.lo_n) + $vth_switch
-  let load_pair_p = v(xdut.xcore.xload.gate_p) - v(xdut.ifc_p) + $vth_pair
-  let load_pair_n = v(xdut.xcore.xload.gate_n) - v(xdut.ifc_n) + $vth_pair
+  * 50 ns of settling, then a 50 ns window that holds whole periods of every mixing product.
+  * Against 150 ns and 100 ns this moves gain and p1db by 0.005 dB and 0.01 mV at tt, and lowers
+  * them by 0.02 dB and 0.18 mV at ss_cold.
+  tran 5p 100n 0 5p
 
   let rf_p = v(xdut.rf_p)
   let rf_n = v(xdut.rf_n)
-  write compression_{$&index}.raw rf_p rf_n load_p load_n sink_p sink_n switch_1p switch_1n switch_2p switch_2n load_pair_p load_pair_n
+  write compression_{$&index}.raw rf_p rf_n load_p load_n
 end
 .endc
 .end

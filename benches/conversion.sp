@@ -26,19 +26,18 @@ Rln load_n 0 1k
 Cln load_n 0 1p
 
 .control
-save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n) v(rf_in) v(vdd) i(vdd) @c.xdut.xcore.xcx_p.c1[i] @m.xdut.xcore.xgm.xmin_p.msky130_fd_pr__nfet_01v8[id]
+save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n) v(rf_in) v(vdd) i(vdd)
 tran 5p 250n 0 5p
 
 * POWER OVER THE WINDOW
+* Vdd also feeds the reference source, so the supply current alone includes its branch.
 meas tran ivdd avg i(vdd) from=150n to=250n
-let power_mw = (-ivdd + 100u) * v(vdd)[0] * 1000
+let power_mw = -ivdd * v(vdd)[0] * 1000
 print power_mw
 
 * VECTORS FOR THE FFT
 let rf_p = v(xdut.rf_p)
 let rf_n = v(xdut.rf_n)
-let i_cx = @c.xdut.xcore.xcx_p.c1[i]
-let i_gm = @m.xdut.xcore.xgm.xmin_p.msky130_fd_pr__nfet_01v8[id]
-write conversion.raw rf_p rf_n load_p load_n rf_in i_cx i_gm
+write conversion.raw rf_p rf_n load_p load_n rf_in
 .endc
 .end

@@ -39,7 +39,7 @@ Iz ifc_n ifc_p dc 0 ac 1
 
 .control
 let lo_peak = @vlo_p[dc]
-save v(ifc_p) v(ifc_n) v(vdd) @r.xcore.xload.xrl_p.x0.rbody[i] @m.xcore.xload.xmcc_p.msky130_fd_pr__pfet_01v8[id]
+save v(ifc_p) v(ifc_n)
 let state = 0
 while state < 2
   if state = 1
@@ -47,27 +47,10 @@ while state < 2
     alter @vlo_n[dc] = const.lo_peak
   end
 
-  * LOAD AT DC
-  * R_L0 = (vdd - ifc) / I_L, with I_L the resistor's and the pair's current into the node
-  op
-  let drop = v(vdd) - v(ifc_p)
-  let current = abs(@r.xcore.xload.xrl_p.x0.rbody[i]) + abs(@m.xcore.xload.xmcc_p.msky130_fd_pr__pfet_01v8[id])
-  let rl0 = drop / current
-  set rl0 = $&rl0
-
   ac dec 100 1meg 5g
   let zdiff = v(ifc_p) - v(ifc_n)
   let zreal = real(zdiff)
   meas ac re_z_min_ohm min zreal
-
-  * BOOST FROM THE REAL PART
-  * k = 1 / (R_L0 Re Y) per side, so the node capacitance does not enter it
-  let gside = real(2 / zdiff)
-  meas ac g_if find gside at=100meg
-  meas ac g_1ghz find gside at=1g
-  let k_if = 1 / (g_if * $rl0)
-  let k_1ghz = 1 / (g_1ghz * $rl0)
-  print k_if k_1ghz
   let state = state + 1
 end
 .endc

@@ -1,5 +1,10 @@
-* coqara double-sideband noise figure, estimated with the quad frozen
-.include ../spice/coqara.spice
+* coqara double-sideband noise figure, estimated on the schematic with the quad frozen
+.include ../spice/balun_rf.spice
+.include ../spice/bias_gen.spice
+.include ../spice/gm_stage.spice
+.include ../spice/quad.spice
+.include ../spice/if_load.spice
+.include ../spice/if_buffer.spice
 
 * Each gate swings 0.38 V peak about vcm_lo in the conversion testbench at tt (0.76 V differential).
 .param lo_peak=0.38
@@ -14,10 +19,17 @@ Ven en 0 {vdd}
 Vrf rf_src 0 dc 0 ac 1
 Rrf rf_src rf_in 50 temp=16.85
 
-* LEAF CELLS
+* MIXER WITH THE CORE OPENED
+* The noise is sorted by instance path, so mixer_core is opened into its schematic sub-blocks and
+* its two Cx lines, as in the other schematic testbenches. The estimate stays on the schematic
+* core after the core is extracted.
 Xbalun_rf rf_in vcm_rf rf_p rf_n 0 balun_rf
 Xbias iref en nb_gm nb_sw nb_buf pb_load vcm_rf vcm_lo vdd 0 bias_gen
-Xcore rf_p rf_n lo_p lo_n ifc_p ifc_n nb_gm nb_sw pb_load vdd 0 mixer_core
+Xgm rf_p rf_n gm_p gm_n nb_gm vdd 0 gm_stage
+Xquad gm_s1 gm_s2 lo_p lo_n ifc_p ifc_n nb_sw 0 quad
+Xload ifc_p ifc_n pb_load vdd 0 if_load
+XCx_p gm_p gm_s1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCx_n gm_n gm_s2 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 Xbuf ifc_p ifc_n if_p if_n nb_buf vdd 0 if_buffer
 
 * FROZEN LO

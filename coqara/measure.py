@@ -13,7 +13,9 @@ F_LO = 2.34e9
 F_IF = 100e6
 LO_AVAILABLE = 0.316228  # V peak, 0 dBm available into 50 ohm
 
-WINDOW = 100e-9  # last part of every tran record
+# Last part of each tran record, a whole number of 20 MHz periods
+WINDOW = 100e-9
+COMPRESSION_WINDOW = 50e-9
 STEP_SETTLE = 100e-9
 STEP_MIN_WINDOW = 50e-9
 STEP_BEFORE = (20e-9, 2e-9)
@@ -21,11 +23,12 @@ STEP_AFTER = 20e-9
 
 BAND = (10e6, 1e9)
 
-# Vds less Vgs - Vth of each device group, as the compression deck writes them
+# Vds less Vgs - Vth of each device group, as compression_schematic writes them
 MARGINS = {
-    "sink": ("sink_p", "sink_n"),
+    "gm_pair": ("gm_pair_p", "gm_pair_n"),
     "switch": ("switch_1p", "switch_1n", "switch_2p", "switch_2n"),
     "load_pair": ("load_pair_p", "load_pair_n"),
+    "sink": ("sink_p", "sink_n"),
 }
 
 SUFFIXES = {
@@ -44,15 +47,15 @@ def _differential(plot, positive, negative):
     return plot.find(positive) - plot.find(negative)
 
 
-def _window(plot):
+def _window(plot, span):
     time = plot.scale.real
     end = time[-1]
-    if end - time[0] < WINDOW * (1 - 1e-9):
+    if end - time[0] < span * (1 - 1e-9):
         raise MeasureError(
             f"{plot.source}: record of {(end - time[0]) * 1e9:.1f} ns is shorter than "
-            f"the {WINDOW * 1e9:.0f} ns window"
+            f"the {span * 1e9:.0f} ns window"
         )
-    return time, end - WINDOW, end
+    return time, end - span, end
 
 
 def _current(plot, currents, name):
@@ -65,8 +68,8 @@ def _current(plot, currents, name):
     return plot.find(spelled)
 
 
-def _conversion_tones(plot):
-    time, start, end = _window(plot)
+def _conversion_tones(plot, span):
+    time, start, end = _window(plot, span)
     rf = tone(time, _differential(plot, "rf_p", "rf_n"), F_RF, start, end)
     intermediate = tone(time, _differential(plot, "load_p", "load_n"), F_IF, start, end)
     if abs(rf) == 0 or abs(intermediate) == 0:
@@ -82,8 +85,8 @@ def _gain_db(rf, intermediate):
 
 def conversion(plots, options):
     plot = _single_tran(plots)
-    time, start, end = _window(plot)
-    rf, intermediate = _conversion_tones(plot)
+    time, start, end = _window(plot, WINDOW)
+    rf, intermediate = _conversion_tones(plot, WINDOW)
 
     load_p = plot.find("load_p")
     load_n = plot.find("load_n")
@@ -93,35 +96,40 @@ def conversion(plots, options):
     )
     lo_at_rf = abs(tone(time, plot.find("rf_in"), F_LO, start, end))
 
-    i_cx = tone(time, _current(plot, options.currents, "i_cx"), F_RF, start, end)
-    i_gm = tone(time, _current(plot, options.currents, "i_gm"), F_RF, start, end)
-    if abs(i_gm) == 0:
-        raise MeasureError(f"{plot.source}: no RF current in i_gm")
-
     return {
         "gain_db": _gain_db(rf, intermediate),
         "lo_if_isolation_db": _ratio_db(LO_AVAILABLE, leakage, "LO at the IF loads"),
         "lo_rf_isolation_db": _ratio_db(LO_AVAILABLE, lo_at_rf, "LO at the RF port"),
-        "rf_share": abs(i_cx) / abs(i_gm),
         "if_phase_deg": math.degrees(math.atan2(intermediate.imag, intermediate.real)),
+        "gate_rf_mv": 1e3 * abs(rf),
     }
 
 
+def share_schematic(plots, options):
+    plot = _single_tran(plots)
+    time, start, end = _window(plot, WINDOW)
+    i_cx = tone(time, _current(plot, options.currents, "i_cx"), F_RF, start, end)
+    i_gm = tone(time, _current(plot, options.currents, "i_gm"), F_RF, start, end)
+    if abs(i_gm) == 0:
+        raise MeasureError(f"{plot.source}: no RF current in i_gm")
+    return {"rf_share": abs(i_cx) / abs(i_gm)}
+
+
 def _least_margin(plot, names):
-    time, start, end = _window(plot)
+    time, start, end = _window(plot, COMPRESSION_WINDOW)
     inside = (time >= start) & (time <= end)
     return min(float(plot.find(name)[inside].real.min()) for name in names)
 
 
-def compression(plots, options):
+def _compression(plots, options, margins):
     levels = []
     gains = []
-    margins = []
+    least = []
     for plot in plots:
-        rf, intermediate = _conversion_tones(plot)
+        rf, intermediate = _conversion_tones(plot, COMPRESSION_WINDOW)
         levels.append(1e3 * abs(rf))
         gains.append(_gain_db(rf, intermediate))
-        margins.append({group: 1e3 * _least_margin(plot, names) for group, names in MARGINS.items()})
+        least.append({group: 1e3 * _least_margin(plot, names) for group, names in margins.items()})
     try:
         p1db, small_signal = compression_point(levels, gains)
     except ValueError as error:
@@ -130,12 +138,20 @@ def compression(plots, options):
     # Margins at the first level that reaches the compression point
     at_p1db = min((level, index) for index, level in enumerate(levels) if level >= p1db)[1]
     figures = {"gain_small_db": small_signal, "p1db_mv": p1db}
-    figures |= {f"{group}_margin_mv": value for group, value in margins[at_p1db].items()}
+    figures |= {f"{group}_margin_mv": value for group, value in least[at_p1db].items()}
     if options.details:
         for index, (level, gain) in enumerate(sorted(zip(levels, gains)), start=1):
             figures[f"level_{index}_mv"] = level
             figures[f"level_{index}_gain_db"] = gain
     return figures
+
+
+def compression(plots, options):
+    return _compression(plots, options, {})
+
+
+def compression_schematic(plots, options):
+    return _compression(plots, options, MARGINS)
 
 
 def step(plots, options):
@@ -164,7 +180,13 @@ def step(plots, options):
     return figures
 
 
-BENCHES = {"conversion": conversion, "compression": compression, "step": step}
+BENCHES = {
+    "conversion": conversion,
+    "share_schematic": share_schematic,
+    "compression": compression,
+    "compression_schematic": compression_schematic,
+    "step": step,
+}
 
 
 # HELPERS
@@ -202,7 +224,7 @@ def _load(directory, bench):
                 numbered.append((int(match.group(1)), path))
     numbered.sort()
 
-    if bench == "compression" and numbered:
+    if bench.startswith("compression") and numbered:
         if single.exists():
             raise MeasureError(f"{directory}: both {single.name} and {bench}_N.raw exist")
         plots = []
@@ -213,7 +235,7 @@ def _load(directory, bench):
     if not single.exists():
         raise MeasureError(f"{single}: no such raw file")
     plots = raw.read(single)
-    if bench == "compression":
+    if bench.startswith("compression"):
         plots = [plot for plot in plots if plot.types[0].lower() == "time"]
     return plots
 

@@ -17,15 +17,16 @@ COMMUTED = (2 / math.pi) ** 2  # each sideband, commuted by a square wave of +-1
 GATED_SIDEBAND = 2 / math.pi**2  # each sideband, gated by 0/1 and counted in one state of two
 GATED_IF = 0.5  # the gate's mean of 1/2, squared, counted in one state of two
 
-# Instance paths by the part of the mixer they sit in, first match first. bias_gen feeds both
-# sides, so it is kept in both runs; its lines are common mode and add almost nothing. A new
-# device fails the run until it is placed here.
+# Instance paths of the noise deck by the part of the mixer they sit in, first match first. The
+# deck opens mixer_core into Xgm, Xquad and Xload. bias_gen feeds both sides, so it is kept in both
+# runs; its lines are common mode and add almost nothing. A new device fails the run until it is
+# placed here.
 PARTS = (
     ("check", ("xrcheck.",)),
-    ("switch", ("xcore.xquad.xmsw", "rlo_p", "rlo_n")),
+    ("switch", ("xquad.xmsw", "rlo_p", "rlo_n")),
     ("bias", ("xbias.",)),
-    ("rf", ("rrf", "xbalun_rf.", "xcore.xgm.", "xcore.xquad.xmsrc", "xcore.xquad.xrkeep")),
-    ("if", ("xcore.xload.", "xbuf.", "rlp", "rln")),
+    ("rf", ("rrf", "xbalun_rf.", "xgm.", "xquad.xmsrc", "xquad.xrkeep")),
+    ("if", ("xload.", "xbuf.", "rlp", "rln")),
 )
 SOURCE = "rrf"
 

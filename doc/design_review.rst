@@ -34,14 +34,15 @@ the schematic, and each names the run that gave it.
      - Only about 0.7 of the RF current reaches the quad, not 0.8.
      - serious
      - Cx of 2 pF, quad sources sized for about 6 mV of offset sigma, the share budgeted at 0.7.
-     - rf_share from the conversion bench.
+     - rf_share from the share_schematic bench.
    * - R4
      - The k formula left out R_B seen through C_C and ML's output conductance, and k rises above
        the IF.
      - serious
      - G_p counted in k, a near 0.105, R_B C_C of 8 ns nominal (6.5 ns or more at the low-passive
        corner), k checked at 1 GHz.
-     - k_if and k_1ghz from the ifz bench at every corner. The crossings are listed as open.
+     - k_if and k_1ghz from the ifz_schematic bench at every corner. The crossings are listed as
+       open.
    * - R5
      - The gain at ff_hot kept about 0.5 dB of margin.
      - serious
@@ -53,7 +54,7 @@ the schematic, and each names the run that gave it.
      - serious
      - Vds budgeted at the signal peak and a sink Vdsat under 0.1 V at ss_cold (71 mV in an
        operating point of the top cell at ss_cold).
-     - The least Vds margins printed by the compression bench, row p1db.
+     - The least Vds margins printed by the compression_schematic bench, row p1db.
    * - R7
      - With en low several nodes are set only by leakage, and a PMOS switch cannot pull an NMOS
        gate to vss.

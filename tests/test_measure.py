@@ -186,7 +186,7 @@ def test_truncated_raw_fails(tones, conversion, tmp_path):
 
     content = (conversion / "conversion.raw").read_bytes()
     (tmp_path / "conversion.raw").write_bytes(content[:-100])
-    _failed(_measure("conversion", *CURRENTS, signoff_dir=tmp_path), "truncated")
+    _failed(_measure("conversion", signoff_dir=tmp_path), "truncated")
 
 
 def test_garbled_ascii_raw_fails(tones, tmp_path):
@@ -202,38 +202,47 @@ def test_garbled_ascii_raw_fails(tones, tmp_path):
 # CONVERSION BENCH
 
 def test_conversion_figures(conversion):
-    figures = _figures(_measure("conversion", *CURRENTS, signoff_dir=conversion))
+    figures = _figures(_measure("conversion", signoff_dir=conversion))
     assert set(figures) == {
-        "gain_db", "lo_if_isolation_db", "lo_rf_isolation_db", "rf_share", "if_phase_deg",
+        "gain_db", "lo_if_isolation_db", "lo_rf_isolation_db", "if_phase_deg", "gate_rf_mv",
     }
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2), abs=0.02)
     lo_if = 20 * math.log10(0.316228 / 4e-3)
     lo_rf = 20 * math.log10(0.316228 / 1e-3)
     assert figures["lo_if_isolation_db"] == pytest.approx(lo_if, abs=0.05)
     assert figures["lo_rf_isolation_db"] == pytest.approx(lo_rf, abs=0.05)
-    assert figures["rf_share"] == pytest.approx(2 * math.pi * F_RF * 0.1e-12 * 1e3, rel=1e-2)
     assert figures["if_phase_deg"] == pytest.approx(0, abs=1)
-
-
-def test_conversion_finds_named_currents(conversion):
-    figures = _figures(_measure("conversion", "--dir", str(conversion / "named")))
-    assert figures["rf_share"] == pytest.approx(2 * math.pi * F_RF * 0.1e-12 * 1e3, rel=1e-2)
-
-
-def test_conversion_without_currents_fails(conversion):
-    _failed(_measure("conversion", "--dir", str(conversion)), "i_cx")
+    assert figures["gate_rf_mv"] == pytest.approx(20, rel=1e-3)
 
 
 def test_missing_raw_fails(tmp_path):
     _failed(_measure("conversion", signoff_dir=tmp_path), "conversion.raw")
+    _failed(_measure("share_schematic", *CURRENTS, signoff_dir=tmp_path), "share_schematic.raw")
 
 
 def test_swapped_lo_flips_if_phase(conversion, swapped):
-    normal = _figures(_measure("conversion", *CURRENTS, signoff_dir=conversion))
-    flipped = _figures(_measure("conversion", *CURRENTS, signoff_dir=swapped))
+    normal = _figures(_measure("conversion", signoff_dir=conversion))
+    flipped = _figures(_measure("conversion", signoff_dir=swapped))
     difference = (flipped["if_phase_deg"] - normal["if_phase_deg"]) % 360
     assert difference == pytest.approx(180, abs=3)
     assert flipped["gain_db"] == pytest.approx(normal["gain_db"], abs=0.01)
+
+
+# RF SHARE BENCH
+
+def test_share_figure(conversion):
+    figures = _figures(_measure("share_schematic", *CURRENTS, signoff_dir=conversion))
+    assert set(figures) == {"rf_share"}
+    assert figures["rf_share"] == pytest.approx(2 * math.pi * F_RF * 0.1e-12 * 1e3, rel=1e-2)
+
+
+def test_share_finds_named_currents(conversion):
+    figures = _figures(_measure("share_schematic", "--dir", str(conversion / "named")))
+    assert figures["rf_share"] == pytest.approx(2 * math.pi * F_RF * 0.1e-12 * 1e3, rel=1e-2)
+
+
+def test_share_without_currents_fails(conversion):
+    _failed(_measure("share_schematic", "--dir", str(conversion)), "i_cx")
 
 
 # COMPRESSION BENCH
@@ -258,17 +267,34 @@ def _tanh_p1db_mv():
 
 def test_compression_point(compression):
     figures = _figures(_measure("compression", signoff_dir=compression))
-    assert set(figures) == {"gain_small_db", "p1db_mv", "sink_margin_mv", "switch_margin_mv", "load_pair_margin_mv"}
+    assert set(figures) == {"gain_small_db", "p1db_mv"}
     assert figures["gain_small_db"] == pytest.approx(20 * math.log10(2), abs=0.02)
     assert figures["p1db_mv"] == pytest.approx(_tanh_p1db_mv(), rel=1e-2)
 
+
+def test_compression_margins(compression):
+    figures = _figures(_measure("compression_schematic", signoff_dir=compression))
+    whole = _figures(_measure("compression", signoff_dir=compression))
+    assert set(figures) == set(whole) | {
+        "gm_pair_margin_mv", "switch_margin_mv", "load_pair_margin_mv", "sink_margin_mv",
+    }
+    assert figures["p1db_mv"] == pytest.approx(whole["p1db_mv"], rel=1e-9)
+
     # margins of the 72 mV level, the first past the compression point
-    assert figures["sink_margin_mv"] == pytest.approx(356, abs=0.5)
+    assert figures["gm_pair_margin_mv"] == pytest.approx(228, abs=0.5)
     assert figures["switch_margin_mv"] == pytest.approx(344, abs=0.5)
     assert figures["load_pair_margin_mv"] == pytest.approx(200, abs=0.5)
+    assert figures["sink_margin_mv"] == pytest.approx(356, abs=0.5)
 
-    plots = _figures(_measure("compression", "--dir", str(compression / "plots")))
+    plots = _figures(_measure("compression_schematic", "--dir", str(compression / "plots")))
     assert plots == pytest.approx(figures, rel=1e-9)
+
+
+def test_compression_without_margins_fails(compression, tmp_path):
+    for index in range(1, 7):
+        shutil.copy(compression / f"compression_{index}.raw",
+                    tmp_path / f"compression_schematic_{index}.raw")
+    _failed(_measure("compression_schematic", signoff_dir=tmp_path), "gm_pair_p")
 
 
 def test_compression_not_reached_fails(compression, tmp_path):

@@ -15,17 +15,23 @@ foreach level 2.5m 15m 25m 31m 36m 45m
   tran 5p 110n 0 5p
 
   * MARGINS THAT FALL WITH THE LEVEL, 356 MV FOR THE SINKS AT 36 MV
-  let sink_p = 0.5 - 4 * v(amp) + 0 * time
-  let sink_n = sink_p + 0.01
+  * The load pair dips to -300 mV before the 50 ns window only.
+  let gm_pair_p = 0.3 - 2 * v(amp) + 0.005
+  let gm_pair_n = gm_pair_p - 0.005
   let switch_1p = 0.4 - v(amp) + 0 * time
   let switch_1n = switch_1p
   let switch_2p = switch_1p
   let switch_2n = switch_1p - 0.02
-  let load_pair_p = 0.2 + 0 * time
+  let load_pair_p = 0.2 - 0.5 * (time lt 20n)
   let load_pair_n = load_pair_p
-  write compression_{$&index}.raw rf_p rf_n load_p load_n sink_p sink_n switch_1p switch_1n switch_2p switch_2n load_pair_p load_pair_n
+  let sink_p = 0.5 - 4 * v(amp) + 0 * time
+  let sink_n = sink_p + 0.01
+  write compression_{$&index}.raw rf_p rf_n load_p load_n
+  write compression_schematic_{$&index}.raw rf_p rf_n load_p load_n gm_pair_p gm_pair_n
+  + switch_1p switch_1n switch_2p switch_2n load_pair_p load_pair_n sink_p sink_n
   set appendwrite
-  write plots/compression.raw rf_p rf_n load_p load_n sink_p sink_n switch_1p switch_1n switch_2p switch_2n load_pair_p load_pair_n
+  write plots/compression_schematic.raw rf_p rf_n load_p load_n gm_pair_p gm_pair_n
+  + switch_1p switch_1n switch_2p switch_2n load_pair_p load_pair_n sink_p sink_n
   unset appendwrite
   let index = index + 1
 end

@@ -24,9 +24,10 @@ r_edge edge 0 1k
 set num_threads=1
 save rf_p rf_n lo load_p load_n rf_in @r_gm[i] @c_cx[i]
 tran 4p 110n 0 4p
-write conversion.raw rf_p rf_n load_p load_n rf_in @c_cx[i] @r_gm[i]
+write conversion.raw rf_p rf_n load_p load_n rf_in
+write share_schematic.raw @c_cx[i] @r_gm[i]
 let i_cx = @c_cx[i]
 let i_gm = @r_gm[i]
-write named/conversion.raw rf_p rf_n load_p load_n rf_in i_cx i_gm
+write named/share_schematic.raw i_cx i_gm
 .endc
 .end

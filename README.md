@@ -74,11 +74,11 @@ From the whole `signoff run signoff/coqara.toml` of 2026-12-21 (signoff 1.6c), v
 | lo_rf_isolation | 195.4 dB (schematic) | at least 45 | ff_hot | stretch, met on the schematic |
 <!-- results end -->
 
-The noise figure is an estimate from `.noise` with the quad frozen in each LO state, since
-ngspice has no periodic noise analysis. It leaves out the quad's switching-transition noise, noise
-folded from LO harmonics and flicker noise. The rows gain, p1db and both LO-leakage rows are held
-by the specification on the extracted core; the core is not drawn yet, so they stand open in
-signoff/pending although the schematic meets them. Every open item is listed there.
+The noise figure is an estimate from `.noise` on the schematic core with the quad frozen in each LO
+state, since ngspice has no periodic noise analysis. It leaves out the quad's switching-transition
+noise, noise folded from LO harmonics and flicker noise. The rows gain, p1db and both LO-leakage
+rows are held by the specification on the extracted core; the core is not drawn yet, so they stand
+open in signoff/pending although the schematic meets them. Every open item is listed there.
 
 ## Use
 
@@ -107,15 +107,30 @@ checks it. The results table above is written into this file by
 
 | Testbench | Analysis | Figures |
 |---|---|---|
-| conversion | tran, 5 mV peak at the gates, 150 ns settling and a 100 ns window | gain_db, lo_if_isolation_db, lo_rf_isolation_db, power_mw, rf_share |
-| compression | tran at ten RF levels | p1db_mv, least Vds margins of the buffer sinks, the quad switches and the load pair at that level |
+| conversion | tran, 3.03 mV peak differential at the gates at tt (a source EMF of 2.5 mV peak), 150 ns settling and a 100 ns window | gain_db, lo_if_isolation_db, lo_rf_isolation_db, power_mw, gate_rf_mv |
+| share_schematic | tran as in conversion | rf_share |
+| compression | tran at ten RF levels, 50 ns settling and a 50 ns window | p1db_mv, gain_small_db |
+| compression_schematic | the same ten levels | p1db_mv, gain_small_db, least Vds margins of the gm pair, the quad switches, the load pair and the buffer sinks at that level |
 | offset | op with the LO held high, then low | offset_lo_high_mv, offset_lo_low_mv |
-| ifz | ac from 1 MHz to 5 GHz with a differential test current into ifc, each static LO state | re_z_min_ohm, k_if, k_1ghz |
+| ifz | ac from 1 MHz to 5 GHz with a differential test current into ifc, each static LO state | re_z_min_ohm |
+| ifz_schematic | op for R_L0, then the ac of ifz | k_if, k_1ghz |
 | step | tran, an RF burst ending at a 100 mV supply step | if_tone_dbv, step_mv |
 | noise | .noise with the quad frozen | nf_dsb_db |
 | enable | op with en low at two gmin values, then tran of en rising | off_current_ua, off_shift_mv, settle_ns |
 
-Gain and compression are referred to the differential RF voltage at the gm-stage gates. The
-static-LO testbenches replace balun_lo by two floating sources of plus and minus the LO peak from
-vcm_lo, because the balun shorts DC across its secondary. The FFT measurement in coqara/measure.py
-reads the raw files that the decks write; its tests use decks of the project's own in tests/cases.
+Gain and compression are referred to the differential RF voltage at the gm-stage gates, which
+conversion prints as gate_rf_mv. power_mw is the mean supply current over the window times Vdd.
+It includes the 100 uA reference branch, because the testbench feeds Iref from vdd.
+
+Once mixer_core has a layout, the whole-mixer testbenches simulate the extracted core, whose
+devices are renumbered. They therefore read only nets at the mixer_core level: its ports and
+gm_p, gm_n, gm_s1 and gm_s2. A figure that needs a device quantity inside the core comes from a
+testbench that instantiates gm_stage, quad, if_load and the two Cx capacitors itself, so it stays
+on the schematic core. These carry `schematic` in their names, except noise, whose name the
+noise_figure row reads. enable still reads nets inside gm_stage and if_load and will be reworked
+with the bias network.
+
+The static-LO testbenches replace balun_lo by two floating sources of plus and minus the LO peak
+from vcm_lo, because the balun shorts DC across its secondary. The FFT measurement in
+coqara/measure.py reads the raw files that the decks write; its tests use decks of the project's
+own in tests/cases.

@@ -82,6 +82,9 @@ small for extraction. This is left for the corner work.
   levels now reach about 100 mV.
 - The first ifz deck took k from |Z|, so the IF-node capacitance read as a fall of k to 0.51 at
   1 GHz. k is now 1 / (R_L0 Re Y) per side, which leaves the capacitance out.
+- The conversion testbench added the 100 uA reference to the supply current, which already
+  carries it, so power_mw read 12.28 mW at tt against 12.10 mW drawn from Vdd. Power is now the
+  supply current alone.
 - The static-LO testbenches first held each gate 0.3 V from vcm_lo, short of the 0.38 V peak that
   the conversion testbench shows at tt. They now use 0.38 V.
 - The planted fault's patch stopped applying after a comment in if_buffer changed, since its
