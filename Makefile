@@ -12,7 +12,7 @@ BENCHES ?= conversion compression offset ifz step noise enable
 # Locked corners by process name or by their own name
 corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(error no locked corner for CORNER=$(1)))))
 
-.PHONY: install tables size check-size bench test unit layout model sweeps datasheet clean
+.PHONY: install tables size check-size check-landing bench test unit layout model sweeps datasheet clean
 
 # SIZING
 tables:
@@ -23,6 +23,9 @@ size: tables
 
 check-size: tables
 	$(PYTHON) -m coqara.size --tables build/tables --targets sizing/targets.toml --gm-id-sw $(GM_ID_SW) --check
+
+check-landing:
+	$(PYTHON) -m coqara.landing --targets sizing/targets.toml --gm-id-sw $(GM_ID_SW)
 
 # BENCHES
 bench:

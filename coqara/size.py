@@ -15,6 +15,7 @@ SIZING_CORNER = "tt"
 SWITCH_KEYWORD = "GM_ID_SW"
 WIDTH_GRID = 100  # steps per um, W/nf lands on 0.01 um
 LENGTH_TOLERANCE = 1e-6
+BISECTIONS = 50
 SIZED_KEYS = ("w", "ad", "as", "pd", "ps")
 MOSFET_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_", re.IGNORECASE)
 TARGET_KEYS = {"file", "instance", "gm_id", "id", "w", "why"}
@@ -247,6 +248,55 @@ def look_up(curve, gm_id, label):
     return id_w, vgs, ft
 
 
+def finger_width(curves, gm_id, current, label):
+    if len(curves) < 2:
+        raise SizingError(f"{label}: the table holds {len(curves)} finger width(s), at least 2 are needed (run `make tables`)")
+    points = []
+    refusal = None
+    for width in sorted(curves):
+        try:
+            id_w, vgs, ft = look_up(curves[width], gm_id, f"{label} at W/nf={format_number(width)}")
+        except SizingError as error:
+            refusal = refusal or error
+            points.append(None)
+        else:
+            points.append((width, math.log(id_w), vgs, math.log(ft)))
+
+    # Interpolation in 1/W
+    def between(narrow, wide, width):
+        share = (1 / narrow[0] - 1 / width) / (1 / narrow[0] - 1 / wide[0])
+        return [low + share * (high - low) for low, high in zip(narrow[1:], wide[1:])]
+
+    def excess(narrow, wide, width):
+        return width * math.exp(between(narrow, wide, width)[0]) - current
+
+    # The current of one finger is not monotonic in its width everywhere (nfet_01v8 at L = 0.15 um
+    # between 5 and 7 um), so the narrowest finger that carries it is taken.
+    for narrow, wide in zip(points, points[1:]):
+        if narrow is None or wide is None:
+            continue
+        left, right = narrow[0], wide[0]
+        start = excess(narrow, wide, left)
+        if start * excess(narrow, wide, right) > 0:
+            continue
+        if start != 0:
+            for _ in range(BISECTIONS):
+                middle = 0.5 * (left + right)
+                if excess(narrow, wide, middle) * start > 0:
+                    left = middle
+                else:
+                    right = middle
+        _, vgs, log_ft = between(narrow, wide, left)
+        return left, vgs, math.exp(log_ft)
+
+    if refusal is not None:
+        raise refusal
+    narrowest, widest = points[0][0], points[-1][0]
+    if narrowest * math.exp(points[0][1]) > current:
+        raise SizingError(f"{label}: W/nf would be under the narrowest tabulated {format_number(narrowest)} um, use fewer fingers")
+    raise SizingError(f"{label}: W/nf would be over the widest tabulated {format_number(widest)} um, use more fingers")
+
+
 def snap_width(width, fingers, label):
     steps = round(width / fingers * WIDTH_GRID)
     if steps < 1:
@@ -259,7 +309,7 @@ class TableSet:
         self.folder = folder
         self.tables = {}
 
-    def curve(self, device, length, label):
+    def widths(self, device, length, label):
         if device not in DEVICES:
             raise SizingError(f"{label}: no gm/ID table for model {MODEL_PREFIX}{device}")
         if device not in self.tables:
@@ -270,9 +320,9 @@ class TableSet:
         table = self.tables[device]
         if isinstance(table, SizingError):
             raise table
-        for tabulated, curve in table.items():
+        for tabulated, curves in table.items():
             if abs(tabulated - length) < LENGTH_TOLERANCE:
-                return curve
+                return curves
         lengths = ", ".join(format_number(value) for value in table)
         raise SizingError(f"{label}: L={format_number(length)} is not tabulated for {device} (tabulated: {lengths})")
 
@@ -308,9 +358,10 @@ def size_device(target, instance, model, parameters, tables, label):
         if multiplier is not None and multiplier != "1":
             raise SizingError(f"{label}: mult={multiplier} is not supported on a gm/ID sized device")
         device = model.lower().removeprefix(MODEL_PREFIX)
-        curve = tables.curve(device, length, label)
-        id_w, vgs, ft = look_up(curve, target.gm_id, f"{label} ({device} L={format_number(length)})")
-        width = snap_width(target.current / id_w, fingers, label)
+        curves = tables.widths(device, length, label)
+        where = f"{label} ({device} L={format_number(length)})"
+        finger, vgs, ft = finger_width(curves, target.gm_id, target.current / fingers, where)
+        width = snap_width(finger * fingers, fingers, label)
         sizing = Sizing(target, instance, model, length, fingers, width, vgs, ft)
 
     sizing.geometry = finger_geometry(width, fingers)
@@ -400,7 +451,7 @@ def untargeted_mosfets(paths, targets):
 # REPORT
 
 def print_report(sizings):
-    header = ("instance", "model", "L", "nf", "gm/ID", "ID mA", "W um", "VGS V", "fT GHz")
+    header = ("instance", "model", "L", "nf", "gm/ID", "ID mA", "W um", "W/nf um", "VGS V", "fT GHz")
     rows = []
     for sizing in sizings:
         target = sizing.target
@@ -413,6 +464,7 @@ def print_report(sizings):
             format_number(target.gm_id) if sized else "-",
             format_milliamps(target.current) if sized else "-",
             format_number(sizing.width),
+            format_number(sizing.width / sizing.fingers),
             f"{sizing.vgs:.3f}" if sized else "-",
             f"{sizing.ft / 1e9:.1f}" if sized else "-",
         ))

@@ -17,7 +17,16 @@ DEVICES = {
     "nfet_01v8": {"polarity": "n", "lengths": (0.15, 0.25, 0.5, 1.0, 2.0)},
     "nfet_01v8_lvt": {"polarity": "n", "lengths": (0.35, 0.5, 1.0, 2.0)},
     "pfet_01v8": {"polarity": "p", "lengths": (0.15, 0.35, 0.5, 1.0, 2.0)},
+    "pfet_01v8_lvt": {"polarity": "p", "lengths": (0.35, 0.5, 1.0, 2.0)},
 }
+
+# The models are binned on W/nf at 0.42, 0.55, 1, 3, 5 and 7 um, and the current density at a given
+# gm/ID bends at every edge, so each edge is a grid point. The grid is closest from 5 to 7 um, where
+# nfet_01v8 at L = 0.15 um bends most.
+FINGER_WIDTHS = (
+    0.42, 0.48, 0.55, 0.7, 0.85, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0,
+    5.25, 5.5, 5.75, 6.0, 6.25, 6.5, 6.75, 7.0, 8.0, 10.0, 14.0, 20.0, 30.0, 50.0, 100.0,
+)
 
 CORNERS = {
     "tt": {"process": "tt", "temperature": 27},
@@ -25,15 +34,15 @@ CORNERS = {
     "ff_hot": {"process": "ff", "temperature": 85},
 }
 
-TEST_WIDTH = 5.0  # um, one finger
 VGS_STOP = 1.8
 VGS_STEP = 0.01
 VGS_POINTS = round(VGS_STOP / VGS_STEP) + 1
 VDS = 0.9
 DIFFUSION_LENGTH = 0.29  # um
 NGSPICE_TIMEOUT = 900  # s
+PARALLEL_RUNS = 2  # the machine is shared
 
-COLUMNS = ("l_um", "vgs_v", "id_w_a_per_um", "gm_id_per_v", "ft_hz", "gm_gds")
+COLUMNS = ("l_um", "w_um", "vgs_v", "id_w_a_per_um", "gm_id_per_v", "ft_hz", "gm_gds")
 HEADER = ",".join(COLUMNS)
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -70,7 +79,12 @@ def pdk_library():
 
 
 def sweep_points():
-    return [(device, length) for device, spec in DEVICES.items() for length in spec["lengths"]]
+    return [
+        (device, length, width)
+        for device, spec in DEVICES.items()
+        for length in spec["lengths"]
+        for width in FINGER_WIDTHS
+    ]
 
 
 def instance_name(index):
@@ -84,8 +98,6 @@ def vector_names(index, device):
 
 def build_deck(corner, library):
     spec = CORNERS[corner]
-    geometry = finger_geometry(TEST_WIDTH, 1)
-    area = " ".join(f"{key}={value:.4f}" for key, value in geometry.items())
     lines = [
         f"* coqara gm/ID sweep, corner {corner}",
         f".lib {library} {spec['process']}",
@@ -98,12 +110,13 @@ def build_deck(corner, library):
         "",
     ]
     saves = []
-    for index, (device, length) in enumerate(sweep_points()):
+    for index, (device, length, width) in enumerate(sweep_points()):
         polarity = DEVICES[device]["polarity"]
         drain, gate = ("dn", "gn") if polarity == "n" else ("dp", "gp")
+        area = " ".join(f"{key}={value:.4f}" for key, value in finger_geometry(width, 1).items())
         lines.append(
             f"{instance_name(index)} {drain} {gate} 0 0 {MODEL_PREFIX}{device} "
-            f"l={length} w={TEST_WIDTH} nf=1 {area}"
+            f"l={length} w={width} nf=1 {area}"
         )
         saves.extend(vector_names(index, device).values())
     lines.append("")
@@ -168,7 +181,7 @@ def curves_from_vectors(vectors, corner):
         raise TableError(f"{corner}: expected {VGS_POINTS} sweep points, got {len(vgs)}")
 
     curves = {}
-    for index, (device, length) in enumerate(sweep_points()):
+    for index, (device, length, width) in enumerate(sweep_points()):
         quantities = {}
         for quantity, name in vector_names(index, device).items():
             if name not in vectors:
@@ -182,7 +195,7 @@ def curves_from_vectors(vectors, corner):
         with np.errstate(divide="ignore", invalid="ignore"):
             curve = Curve(
                 vgs=vgs,
-                id_w=drain_current / TEST_WIDTH,
+                id_w=drain_current / width,
                 gm_id=gm / drain_current,
                 ft=gm / (2 * math.pi * quantities["cgg"]),
                 gm_gds=gm / quantities["gds"],
@@ -193,10 +206,10 @@ def curves_from_vectors(vectors, corner):
             if bad.any():
                 first = float(vgs[np.argmax(bad)])
                 raise TableError(
-                    f"{corner}: {device} L={length} has a non-finite or non-positive {column} "
+                    f"{corner}: {device} L={length} W={width} has a non-finite or non-positive {column} "
                     f"at VGS={first:.3f} V"
                 )
-        curves[(device, length)] = curve
+        curves[(device, length, width)] = curve
     return curves
 
 
@@ -233,9 +246,9 @@ def run_corner(corner):
 
 # CSV FILES
 
-def format_row(length, curve, index):
+def format_row(length, width, curve, index):
     return (
-        f"{length:.3f},{curve.vgs[index]:.3f},{curve.id_w[index]:.6e},"
+        f"{length:.3f},{width:.3f},{curve.vgs[index]:.3f},{curve.id_w[index]:.6e},"
         f"{curve.gm_id[index]:.6e},{curve.ft[index]:.6e},{curve.gm_gds[index]:.6e}"
     )
 
@@ -244,8 +257,9 @@ def write_tables(curves, corner, out):
     for device, spec in DEVICES.items():
         rows = [HEADER]
         for length in spec["lengths"]:
-            curve = curves[(device, length)]
-            rows.extend(format_row(length, curve, index) for index in range(len(curve.vgs)))
+            for width in FINGER_WIDTHS:
+                curve = curves[(device, length, width)]
+                rows.extend(format_row(length, width, curve, index) for index in range(len(curve.vgs)))
         (out / f"{device}_{corner}.csv").write_text("\n".join(rows) + "\n")
 
 
@@ -270,10 +284,15 @@ def load_table(path):
         raise TableError(f"{path}: contains non-finite values")
 
     curves = {}
-    for length in np.unique(data[:, 0]):
-        block = data[data[:, 0] == length]
-        block = block[np.argsort(block[:, 1])]
-        curves[round(float(length), 3)] = Curve(*(block[:, column] for column in range(1, 6)))
+    for length, width in np.unique(data[:, :2], axis=0):
+        block = data[(data[:, 0] == length) & (data[:, 1] == width)]
+        block = block[np.argsort(block[:, 2])]
+        if len(block) < 2 or (np.diff(block[:, 2]) <= 0).any():
+            raise TableError(f"{path}: L={length:.3f} W={width:.3f} has repeated or too few VGS points")
+        if width <= 0 or (block[:, 3:] <= 0).any():
+            raise TableError(f"{path}: L={length:.3f} W={width:.3f} has a non-positive value")
+        widths = curves.setdefault(round(float(length), 3), {})
+        widths[round(float(width), 3)] = Curve(*(block[:, column] for column in range(2, 7)))
     return curves
 
 
@@ -294,7 +313,7 @@ def main(argv=None):
 
     start = time.monotonic()
     args.out.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=len(args.corners)) as pool:
+    with ThreadPoolExecutor(max_workers=min(PARALLEL_RUNS, len(args.corners))) as pool:
         jobs = {corner: pool.submit(run_corner, corner) for corner in args.corners}
         failures = []
         for corner, job in jobs.items():

@@ -95,9 +95,16 @@ Other targets:
 
 | Target | Result |
 |---|---|
-| make tables | gm/ID, ID/W, fT and gm/gds of nfet_01v8, nfet_01v8_lvt and pfet_01v8 at each locked corner, in build/tables |
+| make tables | gm/ID, ID/W, fT and gm/gds of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at each locked corner and finger width, in build/tables |
 | make size GM_ID_SW=18 | widths and junction areas from the tables and sizing/targets.toml, written into the device lines in spice/ |
+| make check-landing | the gm/ID of each gm/ID-sized device, simulated alone at tt at its intended current and 0.9 V across drain and source, and a failure if one is more than 2 % off |
 | make layout, model, sweeps, datasheet | not built yet; each fails and names its open item |
+
+The SKY130 models are binned on W/nf, and at a gm/ID of 10 the current density of a 10 um finger
+is 3 to 42 % above that of a 1 um finger, depending on the device and length. The tables are
+therefore swept at 31 finger widths from 0.42 to 100 um, including every bin edge, and `make size`
+solves for the finger width that carries each device's current at its gm/ID, interpolating in 1/W
+between tabulated widths.
 
 The netlists carry exactly what `make size` writes from the committed targets, and `make test`
 checks it. The results table above is written into this file by
