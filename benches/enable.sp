@@ -27,7 +27,7 @@ Cln load_n 0 1p
 * A node held only by leakage moves with gmin, so the largest move over a tenfold change is the figure.
 option gmin=1e-12
 op
-let held = vector(16)
+let held = vector(20)
 let held[0] = v(xdut.nb_gm)
 let held[1] = v(xdut.nb_sw)
 let held[2] = v(xdut.nb_buf)
@@ -44,12 +44,16 @@ let held[12] = v(xdut.xcore.xload.gate_p)
 let held[13] = v(xdut.xbias.rep_rf)
 let held[14] = v(xdut.xbias.rep_lo)
 let held[15] = v(xdut.xbuf.gate_p)
+let held[16] = v(xdut.xbias.nb_c)
+let held[17] = v(xdut.xbias.pc)
+let held[18] = v(xdut.xbias.su)
+let held[19] = v(xdut.xbias.rs)
 * The bench's reference is still sunk to vss, so its 100 uA is left out.
 let off_current_ua = (-i(vdd) - 100u) * 1e6
 print off_current_ua
 option gmin=1e-11
 op
-let moved = vector(16)
+let moved = vector(20)
 let moved[0] = v(xdut.nb_gm)
 let moved[1] = v(xdut.nb_sw)
 let moved[2] = v(xdut.nb_buf)
@@ -66,14 +70,24 @@ let moved[12] = v(xdut.xcore.xload.gate_p)
 let moved[13] = v(xdut.xbias.rep_rf)
 let moved[14] = v(xdut.xbias.rep_lo)
 let moved[15] = v(xdut.xbuf.gate_p)
+let moved[16] = v(xdut.xbias.nb_c)
+let moved[17] = v(xdut.xbias.pc)
+let moved[18] = v(xdut.xbias.su)
+let moved[19] = v(xdut.xbias.rs)
 let off_shift_mv = 1000 * vecmax(abs(moved - op1.held))
 print off_shift_mv
 option gmin=1e-12
 
 * START-UP
 * settle_ns is the time from en rising until the IF output stays within 1 mV of its final value.
+* core_on_ua is the constant-gm core's current at the end, since a core that never started would
+* also leave a settled output.
+save v(if_p) @m.xdut.xbias.xmc_d.msky130_fd_pr__nfet_01v8[id]
 tran 20p 220n
 meas tran if_final avg v(if_p) from=200n to=220n
+meas tran core_on avg @m.xdut.xbias.xmc_d.msky130_fd_pr__nfet_01v8[id] from=200n to=220n
+let core_on_ua = core_on * 1e6
+print core_on_ua
 let error = abs(v(if_p) - if_final)
 meas tran t_last when error=1m fall=last
 let settle_ns = (t_last - 20n) * 1e9

@@ -1,54 +1,54 @@
 .subckt bias_gen iref en nb_gm nb_sw nb_buf pb_load vcm_rf vcm_lo vdd vss
 
 * REFERENCE
-XMref iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=2 w=11.26 ad=1.6327 as=3.2654 pd=11.84 ps=23.68 $ gm/ID 10 at 0.1 mA
-XMref_q pbias iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=2 w=11.26 ad=1.6327 as=3.2654 pd=11.84 ps=23.68 $ gm/ID 10 at 0.1 mA
+XMref iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=2 w=11.1 ad=1.6095 as=3.219 pd=11.68 ps=23.36 $ gm/ID 10 at 0.1 mA
+XMref_q pbias iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=2 w=11.1 ad=1.6095 as=3.219 pd=11.68 ps=23.36 $ gm/ID 10 at 0.1 mA
 
 * CONSTANT-GM CORE
 * A beta multiplier on res_high_po_2p85, the width of RL, so the gm of a device at the core's
 * density goes as 1/R. The gm pair and ML are fed from it, so gm RL and gmL RL0 hold over process
 * and temperature where a fixed reference current let them fall by 6 dB from cold to hot. Long
 * devices keep the current within 5% over the supply range.
-XMc_d nb_c nb_c vss vss sky130_fd_pr__nfet_01v8 l=1 nf=1 w=24.74 ad=1.0759 as=1.0759 pd=7.42 ps=7.42 $ W/L of a gm pair finger, 0.08 mA at tt
-XMc_k pc nb_c rs vss sky130_fd_pr__nfet_01v8 l=1 nf=4 w=98.96 ad=2.1518 as=3.2277 pd=16.84 ps=25.26 $ four units of XMc_d
+XMc_d nb_c nb_c vss vss sky130_fd_pr__nfet_01v8 l=1 nf=1 w=24.74 ad=7.1746 as=7.1746 pd=50.06 ps=50.06 $ W/L of a gm pair finger, 0.08 mA at tt
+XMc_k pc nb_c rs vss sky130_fd_pr__nfet_01v8 l=1 nf=4 w=98.96 ad=14.3492 as=21.5238 pd=100.12 ps=150.18 $ four units of XMc_d
 XRs rs vss vss sky130_fd_pr__res_high_po_2p85 l=7 $ 1.05 kohm
-XMc_pd nb_c pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=85.82 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ gm/ID 10 at 0.08 mA
-XMc_pk pc pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=85.82 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ gm/ID 10 at 0.08 mA
+XMc_pd nb_c pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=85.82 ad=24.8878 as=24.8878 pd=172.22 ps=172.22 $ gm/ID 10 at 0.08 mA
+XMc_pk pc pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=85.82 ad=24.8878 as=24.8878 pd=172.22 ps=172.22 $ gm/ID 10 at 0.08 mA
 
 * START-UP
 * The core also rests with no current. su is pulled up while the core is off, so the kick device
 * pulls pc low. Once nb_c rises, the sense device holds su at vss and the kick device is off.
 XMst_pu su en_b vdd vdd sky130_fd_pr__pfet_01v8 l=8 nf=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
-XMst_sense su nb_c vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=1 w=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats the pull-up at every corner
+XMst_sense su nb_c vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ beats the pull-up at every corner
 XMst_kick pc su vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick
 
 * LOAD PAIR MASTER
 * pb_load is the diode at ML's density. Its current comes from the core, so gmL RL0 holds.
-XMc_l pb_load nb_c vss vss sky130_fd_pr__nfet_01v8 l=1 nf=1 w=24.74 ad=1.0759 as=1.0759 pd=7.42 ps=7.42 $ one unit of XMc_d
+XMc_l pb_load nb_c vss vss sky130_fd_pr__nfet_01v8 l=1 nf=1 w=24.74 ad=7.1746 as=7.1746 pd=50.06 ps=50.06 $ one unit of XMc_d
 
 * PMOS MASTERS
-XMpd pb_load pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 nf=2 w=24.6 ad=4.6516 as=9.3032 pd=32.66 ps=65.32 $ gm/ID 10 at 0.08 mA, ML's density, so ML carries 0.6 of it
+XMpd pb_load pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 nf=2 w=24.6 ad=3.567 as=7.134 pd=25.18 ps=50.36 $ gm/ID 10 at 0.08 mA, ML's density, so ML carries 0.6 of it
 * The iref branches hang from their own master at L = 1 um, since a short PMOS follows its Vds.
-XMpq pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=2 w=85.82 ad=12.4439 as=24.8878 pd=86.4 ps=172.8 $ gm/ID 10 at 0.1 mA, branch master
+XMpq pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=2 w=86.3 ad=12.5135 as=25.027 pd=86.88 ps=173.76 $ gm/ID 10 at 0.1 mA, branch master
 
 * BRANCHES
-XMp_gm nb_gm pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=57.2 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ two thirds of XMc_pk, 0.05 mA at tt
-XMp_sw nb_sw pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=42.91 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ gm/ID 10 at 0.05 mA
-XMp_buf nb_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=42.91 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ gm/ID 10 at 0.05 mA
-XMp_rf vcm_rf pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=57.2 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ two thirds of XMc_pk, tracks the tail
-XMp_lo vcm_lo pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=42.91 ad=12.4439 as=12.4439 pd=86.4 ps=86.4 $ gm/ID 10 at 0.05 mA
+XMp_gm nb_gm pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=57.2 ad=16.588 as=16.588 pd=114.98 ps=114.98 $ two thirds of XMc_pk, 0.05 mA at tt
+XMp_sw nb_sw pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=43.15 ad=12.5135 as=12.5135 pd=86.88 ps=86.88 $ gm/ID 10 at 0.05 mA
+XMp_buf nb_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=43.15 ad=12.5135 as=12.5135 pd=86.88 ps=86.88 $ gm/ID 10 at 0.05 mA
+XMp_rf vcm_rf pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=57.2 ad=16.588 as=16.588 pd=114.98 ps=114.98 $ two thirds of XMc_pk, tracks the tail
+XMp_lo vcm_lo pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=43.15 ad=12.5135 as=12.5135 pd=86.88 ps=86.88 $ gm/ID 10 at 0.05 mA
 
 * NMOS MASTERS
-XMd_gm nb_gm nb_gm vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=1 w=5.63 ad=1.6327 as=1.6327 pd=11.84 ps=11.84 $ gm/ID 10 at 0.05 mA, one tail finger
-XMd_sw nb_sw nb_sw vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=1 w=5.63 ad=1.6327 as=1.6327 pd=11.84 ps=11.84 $ gm/ID 10 at 0.05 mA, one quad source finger
-XMd_buf nb_buf nb_buf vss vss sky130_fd_pr__nfet_01v8 l=0.25 nf=1 w=9.64 ad=2.7956 as=2.7956 pd=19.86 ps=19.86 $ gm/ID 16 at 0.05 mA, one sink finger
+XMd_gm nb_gm nb_gm vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=1 w=5.55 ad=1.6095 as=1.6095 pd=11.68 ps=11.68 $ gm/ID 10 at 0.05 mA, one tail finger
+XMd_sw nb_sw nb_sw vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=1 w=5.55 ad=1.6095 as=1.6095 pd=11.68 ps=11.68 $ gm/ID 10 at 0.05 mA, one quad source finger
+XMd_buf nb_buf nb_buf vss vss sky130_fd_pr__nfet_01v8 l=0.25 nf=1 w=9.36 ad=2.7144 as=2.7144 pd=19.3 ps=19.3 $ gm/ID 16 at 0.05 mA, one sink finger
 
 * COMMON-MODE REPLICAS
 * A diode at the stage's own density above a poly resistor, so each current source below the
 * stage keeps I R of Vds whatever the threshold does.
-XMr_rf vcm_rf vcm_rf rep_rf vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=2.47 ad=0.7163 as=0.7163 pd=5.52 ps=5.52 $ gm/ID 11.5 at 0.05 mA, gm pair density
+XMr_rf vcm_rf vcm_rf rep_rf vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=2.72 ad=0.7888 as=0.7888 pd=6.02 ps=6.02 $ gm/ID 11.5 at 0.05 mA, gm pair density
 XRv_rf rep_rf vss vss sky130_fd_pr__res_high_po_1p41 l=25 $ 0.3 V of tail Vds at 0.05 mA
-XMr_lo vcm_lo vcm_lo rep_lo vss sky130_fd_pr__nfet_01v8 l=0.15 nf=2 w=17.3 ad=2.5085 as=5.017 pd=17.88 ps=35.76 $ gm/ID 18 at 0.05 mA, switch density
+XMr_lo vcm_lo vcm_lo rep_lo vss sky130_fd_pr__nfet_01v8 l=0.15 nf=2 w=22.48 ad=3.2596 as=6.5192 pd=23.06 ps=46.12 $ gm/ID 18 at 0.05 mA, switch density
 XRv_lo rep_lo vss vss sky130_fd_pr__res_high_po_1p41 l=30 $ 0.35 V of quad source Vds at 0.05 mA
 
 * DECOUPLING

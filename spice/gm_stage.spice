@@ -1,11 +1,11 @@
 .subckt gm_stage rf_p rf_n gm_p gm_n nb_gm vdd vss
 
 * INPUT PAIR
-XMin_p gm_p rf_p tail vss sky130_fd_pr__nfet_01v8 l=0.15 nf=20 w=74.2 ad=10.759 as=12.9108 pd=77.1 ps=92.52 $ gm/ID 11.5 at 1.5 mA
-XMin_n gm_n rf_n tail vss sky130_fd_pr__nfet_01v8 l=0.15 nf=20 w=74.2 ad=10.759 as=12.9108 pd=77.1 ps=92.52 $ gm/ID 11.5 at 1.5 mA
+XMin_p gm_p rf_p tail vss sky130_fd_pr__nfet_01v8 l=0.15 nf=20 w=76.8 ad=11.136 as=12.2496 pd=82.6 ps=90.86 $ gm/ID 11.5 at 1.5 mA
+XMin_n gm_n rf_n tail vss sky130_fd_pr__nfet_01v8 l=0.15 nf=20 w=76.8 ad=11.136 as=12.2496 pd=82.6 ps=90.86 $ gm/ID 11.5 at 1.5 mA
 
 * TAIL
-XMtail tail nb_gm vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=66 w=371.58 ad=53.8791 as=55.5118 pd=390.72 ps=402.56 $ gm/ID 10 at 3.3 mA, 66 fingers of the nb_gm master, 3.0 mA at its 0.3 V of Vds
+XMtail tail nb_gm vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=66 w=366.3 ad=53.1135 as=54.723 pd=385.44 ps=397.12 $ gm/ID 10 at 3.3 mA, 66 fingers of the nb_gm master, 3.0 mA at its 0.3 V of Vds
 
 * KEEPERS
 * Hold the tail at vss and the drains at vdd when the mixer is disabled, where these nodes
