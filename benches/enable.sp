@@ -27,53 +27,47 @@ Cln load_n 0 1p
 * A node held only by leakage moves with gmin, so the largest move over a tenfold change is the figure.
 option gmin=1e-12
 op
-let held = vector(20)
+let held = vector(17)
 let held[0] = v(xdut.nb_gm)
 let held[1] = v(xdut.nb_sw)
 let held[2] = v(xdut.nb_buf)
 let held[3] = v(xdut.pb_load)
 let held[4] = v(xdut.vcm_rf)
 let held[5] = v(xdut.vcm_lo)
-let held[6] = v(xdut.xcore.xgm.tail)
-let held[7] = v(xdut.xcore.gm_s1)
-let held[8] = v(xdut.xcore.gm_s2)
-let held[9] = v(xdut.xcore.gm_p)
-let held[10] = v(xdut.xcore.xgm.cmfb)
-let held[11] = v(xdut.ifc_p)
-let held[12] = v(xdut.xcore.xload.gate_p)
-let held[13] = v(xdut.xbias.rep_rf)
-let held[14] = v(xdut.xbias.rep_lo)
-let held[15] = v(xdut.xbuf.gate_p)
-let held[16] = v(xdut.xbias.nb_c)
-let held[17] = v(xdut.xbias.pc)
-let held[18] = v(xdut.xbias.su)
-let held[19] = v(xdut.xbias.rs)
+let held[6] = v(xdut.xcore.gm_s1)
+let held[7] = v(xdut.xcore.gm_s2)
+let held[8] = v(xdut.xcore.gm_p)
+let held[9] = v(xdut.ifc_p)
+let held[10] = v(xdut.xbias.rep_rf)
+let held[11] = v(xdut.xbias.rep_lo)
+let held[12] = v(xdut.xbuf.gate_p)
+let held[13] = v(xdut.xbias.nb_c)
+let held[14] = v(xdut.xbias.pc)
+let held[15] = v(xdut.xbias.su)
+let held[16] = v(xdut.xbias.rs)
 * The bench's reference is still sunk to vss, so its 100 uA is left out.
 let off_current_ua = (-i(vdd) - 100u) * 1e6
 print off_current_ua
 option gmin=1e-11
 op
-let moved = vector(20)
+let moved = vector(17)
 let moved[0] = v(xdut.nb_gm)
 let moved[1] = v(xdut.nb_sw)
 let moved[2] = v(xdut.nb_buf)
 let moved[3] = v(xdut.pb_load)
 let moved[4] = v(xdut.vcm_rf)
 let moved[5] = v(xdut.vcm_lo)
-let moved[6] = v(xdut.xcore.xgm.tail)
-let moved[7] = v(xdut.xcore.gm_s1)
-let moved[8] = v(xdut.xcore.gm_s2)
-let moved[9] = v(xdut.xcore.gm_p)
-let moved[10] = v(xdut.xcore.xgm.cmfb)
-let moved[11] = v(xdut.ifc_p)
-let moved[12] = v(xdut.xcore.xload.gate_p)
-let moved[13] = v(xdut.xbias.rep_rf)
-let moved[14] = v(xdut.xbias.rep_lo)
-let moved[15] = v(xdut.xbuf.gate_p)
-let moved[16] = v(xdut.xbias.nb_c)
-let moved[17] = v(xdut.xbias.pc)
-let moved[18] = v(xdut.xbias.su)
-let moved[19] = v(xdut.xbias.rs)
+let moved[6] = v(xdut.xcore.gm_s1)
+let moved[7] = v(xdut.xcore.gm_s2)
+let moved[8] = v(xdut.xcore.gm_p)
+let moved[9] = v(xdut.ifc_p)
+let moved[10] = v(xdut.xbias.rep_rf)
+let moved[11] = v(xdut.xbias.rep_lo)
+let moved[12] = v(xdut.xbuf.gate_p)
+let moved[13] = v(xdut.xbias.nb_c)
+let moved[14] = v(xdut.xbias.pc)
+let moved[15] = v(xdut.xbias.su)
+let moved[16] = v(xdut.xbias.rs)
 let off_shift_mv = 1000 * vecmax(abs(moved - op1.held))
 print off_shift_mv
 option gmin=1e-12

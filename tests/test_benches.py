@@ -8,10 +8,8 @@ from coqara.noise import NoiseError, _part
 ROOT = Path(__file__).parents[1]
 
 # Whole-mixer decks simulate mixer_core as signoff supplies it, extracted once its layout exists.
-# enable is not listed: it still reads nets inside gm_stage and if_load (xgm.tail, xgm.cmfb,
-# xload.gate_p) and is reworked with the bias network.
-WHOLE_MIXER = ("conversion", "compression", "ifz", "offset", "step")
-OPENED_CORE = ("share_schematic", "compression_schematic", "ifz_schematic", "noise")
+WHOLE_MIXER = ("conversion", "compression", "ifz", "offset", "step", "enable", "startup")
+OPENED_CORE = ("share_schematic", "compression_schematic", "ifz_schematic", "enable_schematic", "noise")
 
 CORE_NETS = {
     "rf_p", "rf_n", "lo_p", "lo_n", "ifc_p", "ifc_n", "nb_gm", "nb_sw", "pb_load", "vdd", "vss",

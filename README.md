@@ -123,7 +123,9 @@ checks it. The results table above is written into this file by
 | ifz_schematic | op for R_L0, then the ac of ifz | k_if, k_1ghz |
 | step | tran, an RF burst ending at a 100 mV supply step | if_tone_dbv, step_mv |
 | noise | .noise with the quad frozen | nf_dsb_db |
-| enable | op with en low at two gmin values, then tran of en rising | off_current_ua, off_shift_mv, settle_ns |
+| enable | op with en low at two gmin values, then tran of en rising | off_current_ua, off_shift_mv, settle_ns, core_on_ua |
+| enable_schematic | the two ops of enable, reading the nets inside gm_stage and if_load | off_shift_mv |
+| startup | tran of a 1 us supply ramp with en tied high | core_current_ua |
 
 Gain and compression are referred to the differential RF voltage at the gm-stage gates, which
 conversion prints as gate_rf_mv. power_mw is the mean supply current over the window times Vdd.
@@ -134,8 +136,7 @@ devices are renumbered. They therefore read only nets at the mixer_core level: i
 gm_p, gm_n, gm_s1 and gm_s2. A figure that needs a device quantity inside the core comes from a
 testbench that instantiates gm_stage, quad, if_load and the two Cx capacitors itself, so it stays
 on the schematic core. These carry `schematic` in their names, except noise, whose name the
-noise_figure row reads. enable still reads nets inside gm_stage and if_load and will be reworked
-with the bias network.
+noise_figure row reads.
 
 The static-LO testbenches replace balun_lo by two floating sources of plus and minus the LO peak
 from vcm_lo, because the balun shorts DC across its secondary. The FFT measurement in
