@@ -47,14 +47,18 @@ Cln load_n 0 1p
 set coupling = @c.xcx_p.c1
 set gm_pair = @m.xgm.xmin_p.msky130_fd_pr__nfet_01v8
 
+* The gain of the schematic core comes from the same run, so the extraction loss is the
+* conversion gain less this one at each corner.
 * The share is taken from a transient with the LO running. An AC sweep with the quad frozen holds
 * one switch fully on and reads it about 10% high (0.75 against 0.68 at tt).
-save {$coupling}[i] {$gm_pair}[id]
+save {$coupling}[i] {$gm_pair}[id] v(rf_p) v(rf_n) v(load_p) v(load_n)
 tran 5p 250n 0 5p
 
 * VECTORS FOR THE FFT
 let i_cx = {$coupling}[i]
 let i_gm = {$gm_pair}[id]
-write share_schematic.raw i_cx i_gm
+let rf_p = v(rf_p)
+let rf_n = v(rf_n)
+write share_schematic.raw i_cx i_gm rf_p rf_n load_p load_n
 .endc
 .end

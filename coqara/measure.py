@@ -112,7 +112,8 @@ def share_schematic(plots, options):
     i_gm = tone(time, _current(plot, options.currents, "i_gm"), F_RF, start, end)
     if abs(i_gm) == 0:
         raise MeasureError(f"{plot.source}: no RF current in i_gm")
-    return {"rf_share": abs(i_cx) / abs(i_gm)}
+    rf, intermediate = _conversion_tones(plot, WINDOW)
+    return {"rf_share": abs(i_cx) / abs(i_gm), "gain_db": _gain_db(rf, intermediate)}
 
 
 def _least_margin(plot, names):

@@ -232,8 +232,9 @@ def test_swapped_lo_flips_if_phase(conversion, swapped):
 
 def test_share_figure(conversion):
     figures = _figures(_measure("share_schematic", *CURRENTS, signoff_dir=conversion))
-    assert set(figures) == {"rf_share"}
+    assert set(figures) == {"rf_share", "gain_db"}
     assert figures["rf_share"] == pytest.approx(2 * math.pi * F_RF * 0.1e-12 * 1e3, rel=1e-2)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2), abs=0.02)
 
 
 def test_share_finds_named_currents(conversion):

@@ -25,9 +25,9 @@ set num_threads=1
 save rf_p rf_n lo load_p load_n rf_in @r_gm[i] @c_cx[i]
 tran 4p 110n 0 4p
 write conversion.raw rf_p rf_n load_p load_n rf_in
-write share_schematic.raw @c_cx[i] @r_gm[i]
+write share_schematic.raw @c_cx[i] @r_gm[i] rf_p rf_n load_p load_n
 let i_cx = @c_cx[i]
 let i_gm = @r_gm[i]
-write named/share_schematic.raw i_cx i_gm
+write named/share_schematic.raw i_cx i_gm rf_p rf_n load_p load_n
 .endc
 .end

@@ -115,7 +115,7 @@ checks it. The results table above is written into this file by
 | Testbench | Analysis | Figures |
 |---|---|---|
 | conversion | tran, 3.03 mV peak differential at the gates at tt (a source EMF of 2.5 mV peak), 150 ns settling and a 100 ns window | gain_db, lo_if_isolation_db, lo_rf_isolation_db, power_mw, gate_rf_mv |
-| share_schematic | tran as in conversion | rf_share |
+| share_schematic | tran as in conversion, with the core opened into its schematic sub-blocks | rf_share, gain_db |
 | compression | tran at ten RF levels, 50 ns settling and a 50 ns window | p1db_mv, gain_small_db |
 | compression_schematic | the same ten levels | p1db_mv, gain_small_db, least Vds margins of the gm pair, the quad switches, the load pair and the buffer sinks at that level |
 | offset | op with the LO held high, then low | offset_lo_high_mv, offset_lo_low_mv |
