@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/coqara.toml
@@ -12,7 +13,7 @@ BENCHES ?= conversion compression offset ifz step noise enable
 # Locked corners by process name or by their own name
 corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(error no locked corner for CORNER=$(1)))))
 
-.PHONY: install tables size check-size bench test unit layout model sweeps datasheet clean
+.PHONY: install tables size check-size bench test unit layout plot model sweeps datasheet clean
 
 # SIZING
 tables:
@@ -38,16 +39,20 @@ install:
 unit: install
 	$(PYTHON) -m pytest -q tests
 
-test: unit check-size
+test: unit check-size layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-# NOT BUILT YET
+# LAYOUT
 layout:
-	@echo "make layout: not built yet, see core_layout in signoff/pending" >&2; exit 1
+	$(PYTHON) layout/mixer_core.py
 
+plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/mixer_core.gds doc/mixer_core.png
+
+# NOT BUILT YET
 model:
 	@echo "make model: not built yet, see model_bench in signoff/pending" >&2; exit 1
 

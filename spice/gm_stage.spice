@@ -20,13 +20,4 @@ XMload_p gm_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=16 w=162.08 ad=23.5
 XMload_n gm_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=16 w=162.08 ad=23.5016 as=26.4393 pd=166.72 ps=187.56 $ gm/ID 8 at 1.5 mA
 XRcm_p gm_p cmfb vss sky130_fd_pr__res_high_po_1p41 l=40 $ 9.5 kohm, a light load beside the quad input
 XRcm_n gm_n cmfb vss sky130_fd_pr__res_high_po_1p41 l=40 $ 9.5 kohm
-
-* WIRE LOADS
-Cw_gm_p gm_p vss 8f
-Cw_gm_n gm_n vss 8f
-Cw_tail tail vss 4f
-Cw_cmfb cmfb vss 2f
-Cw_rf_p rf_p vss 4f
-Cw_rf_n rf_n vss 4f
-Cw_nb_gm nb_gm vss 3f
 .ends gm_stage

@@ -11,11 +11,4 @@ XCc_p ifc_n gate_p sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 0.3 pF, R_B C_C 
 XCc_n ifc_p gate_n sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 0.3 pF
 XRb_p gate_p pb_load vss sky130_fd_pr__res_high_po_0p69 l=56.1 $ R_B 27 kohm
 XRb_n gate_n pb_load vss sky130_fd_pr__res_high_po_0p69 l=56.1 $ R_B 27 kohm
-
-* WIRE LOADS
-Cw_ifc_p ifc_p vss 10f
-Cw_ifc_n ifc_n vss 10f
-Cw_gate_p gate_p vss 2f
-Cw_gate_n gate_n vss 2f
-Cw_pb_load pb_load vss 3f
 .ends if_load

@@ -15,11 +15,4 @@ XMsrc_2 gm_s2 nb_sw vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=9 w=50.67 ad=8.1635
 * devices. 100 kohm loads the node by 10 uS against about 7 mS of switch conductance.
 XRkeep_1 gm_s1 vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm
 XRkeep_2 gm_s2 vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm
-
-* WIRE LOADS
-Cw_gm_s1 gm_s1 vss 5f
-Cw_gm_s2 gm_s2 vss 5f
-Cw_lo_p lo_p vss 6f
-Cw_lo_n lo_n vss 6f
-Cw_nb_sw nb_sw vss 3f
 .ends quad

@@ -1,0 +1,85 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from coqara import pairs
+
+ROOT = Path(__file__).parents[1]
+HEADER = ".subckt mixer_core rf_p rf_n lo_p lo_n ifc_p ifc_n nb_gm nb_sw pb_load vdd vss\n"
+BODY = """X0 gm_p gm_s1 sky130_fd_pr__cap_mim_m3_1 l=31.6 w=31.6
+C0 ifc_p vss 10f
+C1 ifc_n vss 12f
+C2 ifc_p ifc_n 1f
+C3 lo_p vss 2.0e-15
+C4 lo_n vss 2f
+C5 gm_s1 vss 30f
+C6 gm_s2 vss 0.03p
+C7 gm_p gm_s1 5f
+C8 gm_n gm_s2 5f
+C9 gm_p vdd 40f
+C10 gm_n vdd 35f
+"""
+
+
+def _figures(text, tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(text)
+    run = subprocess.run([sys.executable, "-m", "coqara.pairs", str(path)], cwd=ROOT,
+                         capture_output=True, text=True)
+    return run, dict((name, float(value)) for name, _, value in
+                     (line.partition(" = ") for line in run.stdout.splitlines()))
+
+
+# KNOWN ANSWER
+
+def test_known_answer(tmp_path):
+    run, figures = _figures(HEADER + BODY + ".ends\n", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert figures["ifc_p_ff"] == pytest.approx(11, rel=1e-3)
+    assert figures["ifc_n_ff"] == pytest.approx(13, rel=1e-3)
+    assert figures["ifc_p_ifc_n_diff_pct"] == pytest.approx(-200 * 2 / 24, rel=1e-3)
+    assert figures["lo_p_lo_n_diff_pct"] == pytest.approx(0, rel=1e-3)
+    assert figures["gm_s1_ff"] == pytest.approx(35, rel=1e-3)
+    assert figures["gm_p_ff"] == pytest.approx(45, rel=1e-3)
+    assert figures["gm_n_ff"] == pytest.approx(40, rel=1e-3)
+    assert figures["gm_p_gm_n_diff_pct"] == pytest.approx(200 * 5 / 85, rel=1e-3)
+    assert figures["pair_diff_worst_pct"] == pytest.approx(200 * 2 / 24, rel=1e-3)
+
+
+def test_both_orders():
+    swapped = BODY.replace("ifc_p", "tmp").replace("ifc_n", "ifc_p").replace("tmp", "ifc_n")
+    forward = dict(pairs.pair_figures(pairs.net_capacitance(HEADER + BODY + ".ends\n")))
+    backward = dict(pairs.pair_figures(pairs.net_capacitance(HEADER + swapped + ".ends\n")))
+    assert forward["ifc_p_ifc_n_diff_pct"] == pytest.approx(-backward["ifc_p_ifc_n_diff_pct"], rel=1e-3)
+    assert forward["ifc_p_ifc_n_diff_pct"] < 0
+    assert forward["pair_diff_worst_pct"] == pytest.approx(backward["pair_diff_worst_pct"], rel=1e-3)
+
+
+def test_other_cells_are_left_out():
+    other = ".subckt if_buffer in_p in_n\nC0 ifc_p vss 100f\n.ends\n"
+    totals = pairs.net_capacitance(other + HEADER + BODY + ".ends\n")
+    assert totals["ifc_p"] == pytest.approx(11e-15, rel=1e-3)
+
+
+# BAD INPUT
+
+def test_missing_file_fails(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "coqara.pairs", str(tmp_path / "none.spice")], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert run.stdout == ""
+
+
+@pytest.mark.parametrize("text", [
+    HEADER + BODY.replace("10f", "tenf") + ".ends\n",
+    HEADER + BODY.replace("C4 lo_n vss 2f", "C4 lo_n vss") + ".ends\n",
+    HEADER + BODY.replace("C3 lo_p vss 2.0e-15\n", "") + ".ends\n",
+    BODY,
+    "",
+])
+def test_garbled_netlist_fails(tmp_path, text):
+    run, figures = _figures(text, tmp_path)
+    assert run.returncode != 0
+    assert figures == {}
