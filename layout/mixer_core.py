@@ -122,9 +122,14 @@ class Generator:
     def __init__(self):
         self.cells = {}
 
-    def mos(self, model, fingers, finger_width, length):
+    def mos(self, model, fingers, finger_width, length, bare=False):
         name = f"{model[14:]}_w{finger_width:g}_l{length:g}_nf{fingers}".replace(".", "p")
-        self.cells[name] = (model, {"w": finger_width, "l": length, "nf": fingers})
+        params = {"w": finger_width, "l": length, "nf": fingers}
+        if bare:
+            # The generator's source strips are the odd ones, which carry the inner net here.
+            name += "_bare"
+            params["viasrc"] = 0
+        self.cells[name] = (model, params)
         return name
 
     def res(self, model, length, segments):
@@ -209,15 +214,23 @@ class Mos(Device):
     def __init__(self, cell, fingers):
         super().__init__(cell)
         diff = shapes(cell, DIFF)[0]
-        self.strips = sorted((b for b in self.inner if b.x0 >= diff.x0 - 0.01 and b.x1 <= diff.x1 + 0.01
-                              and b.height > 0.5 * diff.height), key=lambda b: b.cx)
+
+        def strips(layer):
+            return sorted((b for b in shapes(cell, layer) if b.x0 >= diff.x0 - 0.01 and b.x1 <= diff.x1 + 0.01
+                           and b.height > 0.5 * diff.height), key=lambda b: b.cx)
+
+        self.strips = strips(LI)
         if len(self.strips) != fingers + 1:
             sys.exit(f"{cell.name}: {len(self.strips)} source and drain strips for {fingers} fingers")
-        top = max(b.y1 for b in self.strips)
-        bottom = min(b.y0 for b in self.strips)
+        metal = strips(MET1)
+        self.metal = [any(m.x0 < b.cx < m.x1 for m in metal) for b in self.strips]
+        top = min(b.y1 for b in self.strips)
+        bottom = max(b.y0 for b in self.strips)
         self.span = (bottom, top)
-        self.pads_top = [b for b in self.inner if b.y0 > top]
-        self.pads_bottom = [b for b in self.inner if b.y1 < bottom]
+        top_metal = max(b.y1 for b in metal)
+        bottom_metal = min(b.y0 for b in metal)
+        self.pads_top = [b for b in self.inner if b.y0 > top_metal]
+        self.pads_bottom = [b for b in self.inner if b.y1 < bottom_metal]
 
 
 class Resistor(Device):
@@ -309,6 +322,7 @@ class Unit:
 
 
 def mos_row(layout, geometry, units, order, bulk, y_base, pmos, inner="d"):
+    # With a bare cell the inner strips are li1 alone, for nodes where coupling costs more than resistance.
     """Places a row of MOS units at y_base (its lowest edge) and returns its top edge."""
     outer = "s" if inner == "d" else "d"
     reference = geometry[units[0].cell]
@@ -358,6 +372,8 @@ def mos_row(layout, geometry, units, order, bulk, y_base, pmos, inner="d"):
         for k, strip in enumerate(device.strips):
             net = nets[outer] if k % 2 == 0 else nets[inner]
             for y in ys[net]:
+                if not device.metal[k]:
+                    layout.square(MCON, dx + strip.cx, y, 0.17)
                 layout.via1(dx + strip.cx, y)
 
         # ring ties
@@ -392,7 +408,9 @@ def mos_row(layout, geometry, units, order, bulk, y_base, pmos, inner="d"):
             layout.track(net, y, width if net in mid else 0.5, row_x0 - 0.3, row_x1 + 0.3)
     if pmos:
         layout.rect(NWELL, row_x0, y0 + box.y0, row_x1, y0 + box.y1)
-    return y0 + box.y1 + len(above) * OUTER_PITCH, row_x1
+    top = y0 + box.y1 + len(above) * OUTER_PITCH
+    layout.blocks.append((y_base, top, row_x1 + 0.3))
+    return top
 
 
 def res_row(layout, geometry, units, bulk, y_base):
@@ -457,19 +475,33 @@ def res_row(layout, geometry, units, bulk, y_base):
     layout.track(bulk, mid_y, 0.8, row_x0 - 0.3, row_x1 + 0.3)
     for net, y in list(ys.items()) + list(ys_below.items()):
         layout.track(net, y, 0.5, row_x0 - 0.3, row_x1 + 0.3)
-    return y0 + box_high + len(above) * OUTER_PITCH, row_x1
+    top = y0 + box_high + len(above) * OUTER_PITCH
+    layout.blocks.append((y_base, top, row_x1 + 0.3))
+    return top
 
 
 def mim_band(layout, geometry, caps, y_base):
-    """caps: (cell, top net, bottom net, top side, bottom side, top offset, bottom offset) from left to right."""
+    """caps: (cell, top net, bottom net, top exit, bottom exit, top offset, bottom offset) from left to right.
+
+    An exit is left, right, up or down; the offset places it along the capm edge, in half lengths."""
     mims = [geometry[c[0]] for c in caps]
     height = max(m.box.height for m in mims)
-    cy = y_base + height / 2 + 0.5
+    exits = [c[3] for c in caps] + [c[4] for c in caps]
+    reach = MIM_CLEAR + 1.5
+    below = reach + 0.5 if "down" in exits else 0.0
+    above = reach + 0.5 if "up" in exits else 0.0
+    cy = y_base + below + height / 2 + 0.5
     widths = [m.capm.width + 2 * (MIM_CLEAR + 0.5) for m in mims]
     x = -(sum(widths) + MIM_GAP * (len(mims) - 1)) / 2
-    for (name, top_net, bottom_net, top_side, bottom_side, top_offset, bottom_offset), mim, slot in zip(caps, mims, widths):
-        # The bottom plate's met4 strap must face away from the top plate's exit.
-        mirror = mim.strip is not None and (mim.strip.cx > 0) == (top_side > 0)
+    outer = 0.0
+    for (name, top_net, bottom_net, top_exit, bottom_exit, top_offset, bottom_offset), mim, slot in zip(caps, mims, widths):
+        # The bottom plate's met4 strap must face away from a sideways top plate exit, and the
+        # centre of the band otherwise, so the two plates of a pair are mirror images.
+        strap_right = mim.strip is not None and mim.strip.cx > 0
+        if top_exit in ("left", "right"):
+            mirror = strap_right == (top_exit == "right")
+        else:
+            mirror = strap_right == (x + slot / 2 > 0)
         centre_x = x + slot / 2
         dx = centre_x + mim.capm.cx if mirror else centre_x - mim.capm.cx
         dy = cy - mim.capm.cy
@@ -477,24 +509,32 @@ def mim_band(layout, geometry, caps, y_base):
         capm = mim.capm.moved(dx, dy, mirror)
         top = mim.top.moved(dx, dy, mirror)
         plate = mim.plate.moved(dx, dy, mirror)
-        half = capm.height / 2
 
-        y = cy + top_offset * half
-        x_stack = (capm.x1 if top_side > 0 else capm.x0) + top_side * MIM_CLEAR
-        edge = top.x1 if top_side > 0 else top.x0
-        layout.rect(MET4, edge - top_side * 1.0, y - 0.5, x_stack + top_side * 0.3, y + 0.5)
-        layout.via3(x_stack, y)
-        layout.via2(x_stack, y)
-        layout.track(top_net, y, 0.5, x_stack, x_stack)
-
-        y = cy + bottom_offset * half
-        x_tab = (capm.x1 if bottom_side > 0 else capm.x0) + bottom_side * MIM_CLEAR
-        edge = plate.x1 if bottom_side > 0 else plate.x0
-        layout.rect(MET3, edge - bottom_side * 1.0, y - 0.5, x_tab + bottom_side * 0.3, y + 0.5)
-        layout.via2(x_tab, y)
-        layout.track(bottom_net, y, 0.5, x_tab, x_tab)
+        for net, exit, offset, layer, inside in ((top_net, top_exit, top_offset, MET4, top),
+                                                 (bottom_net, bottom_exit, bottom_offset, MET3, plate)):
+            if exit in ("left", "right"):
+                sign = 1 if exit == "right" else -1
+                xe = (capm.x1 if sign > 0 else capm.x0) + sign * MIM_CLEAR
+                ye = cy + offset * capm.height / 2
+                edge = inside.x1 if sign > 0 else inside.x0
+                layout.rect(layer, edge - sign * 1.0, ye - 0.5, xe + sign * 0.3, ye + 0.5)
+                outer = max(outer, abs(xe) + 0.3)
+            else:
+                sign = 1 if exit == "up" else -1
+                xe = capm.cx + offset * capm.width / 2
+                ye = (capm.y1 if sign > 0 else capm.y0) + sign * reach
+                edge = inside.y1 if sign > 0 else inside.y0
+                layout.rect(layer, xe - 0.5, edge - sign * 1.0, xe + 0.5, ye + sign * 0.3)
+                low, high = sorted((capm.y1 if sign > 0 else capm.y0, ye + sign * 0.6))
+                layout.blocks.append((low, high, abs(xe) + 0.6))
+            if layer == MET4:
+                layout.via3(xe, ye)
+            layout.via2(xe, ye)
+            layout.track(net, ye, 0.5, xe, xe)
+        outer = max(outer, abs(capm.x0), abs(capm.x1))
         x += slot + MIM_GAP
-    return y_base + height + 1.0, x - MIM_GAP
+    layout.blocks.append((cy - height / 2 - 0.5, cy + height / 2 + 0.5, outer + MIM_CLEAR))
+    return cy + height / 2 + 0.5 + above
 
 
 # TRUNKS
@@ -579,17 +619,17 @@ def build():
     generator = Generator()
     used = set()
 
-    def mos_cell(name, fingers, width):
+    def mos_cell(name, fingers, width, bare=False):
         used.add(name)
         device = devices[name]
-        return generator.mos(device["model"], fingers, width, device["l"])
+        return generator.mos(device["model"], fingers, width, device["l"], bare)
 
-    def mim_entry(name, top_offset, bottom_offset):
+    def mim_entry(name, top_offset, bottom_offset, exits=None):
         used.add(name)
         device = devices[name]
         top, bottom = device["nodes"]
-        sides = [1 if net in RIGHT else -1 for net in (top, bottom)]
-        return (generator.mim(device["w"], device["l"]), top, bottom, *sides, top_offset, bottom_offset)
+        exits = exits or ["right" if net in RIGHT else "left" for net in (top, bottom)]
+        return (generator.mim(device["w"], device["l"]), top, bottom, *exits, top_offset, bottom_offset)
 
     def res_cell(name):
         used.add(name)
@@ -611,8 +651,8 @@ def build():
     def interleaved(name_a, name_b):
         count = pair_count(int(devices[name_a]["nf"]))
         fingers, width = unit_split(devices[name_a], count)
-        cell = mos_cell(name_a, fingers, width)
-        if mos_cell(name_b, *unit_split(devices[name_b], count)) != cell:
+        cell = mos_cell(name_a, fingers, width, bare=True)
+        if mos_cell(name_b, *unit_split(devices[name_b], count), bare=True) != cell:
             sys.exit(f"{name_a} and {name_b} differ")
         units = [Unit(cell, None, dummy=True)]
         for i in range(count):
@@ -622,17 +662,21 @@ def build():
         return units
 
     plan.append(("mos", interleaved("XMin_p", "XMin_n"),
-                 ["vss", "rf_p", "gm_p", "tail", "gm_n", "rf_n", "vss"], "vss", False))
+                 ["rf_p", "vss", "gm_p", "tail", "gm_n", "vss", "rf_n"], "vss", False))
     plan.append(("res", [Unit(res_cell("XRcm_p"), None, dummy=True),
                          Unit(res_cell("XRcm_p"), tuple(devices["XRcm_p"]["nodes"][:2])),
                          Unit(res_cell("XRcm_n"), tuple(devices["XRcm_n"]["nodes"][:2])),
                          Unit(res_cell("XRcm_n"), None, dummy=True)], "vss"))
     plan.append(("mos", interleaved("XMload_p", "XMload_n"),
                  ["vdd", "gm_p", "cmfb", "gm_n", "vdd"], "vdd", True))
+
+    # The coupling capacitors face the gm stage below and the quad above.
+    plan.append(("mim", [mim_entry("XCx_p", 0.0, 0.0, ["down", "up"]),
+                         mim_entry("XCx_n", 0.0, 0.0, ["down", "up"])]))
+
+    # Keepers sit above the band, so gm_s1 and gm_s2 stay clear of the gm stage.
     keepers = ["XRkeep_1", "XRkeep", "XRkeep_cm", "XRkeep_2"]
     plan.append(("res", [Unit(res_cell(k), tuple(devices[k]["nodes"][:2])) for k in keepers], "vss"))
-
-    plan.append(("mim", [mim_entry("XCx_p", 0.5, -0.5), mim_entry("XCx_n", 0.5, -0.5)]))
 
     plan.append(("mos", interleaved("XMsrc_1", "XMsrc_2"),
                  ["vss", "gm_s1", "nb_sw", "gm_s2", "vss"], "vss", False))
@@ -690,17 +734,14 @@ def main():
 
     y = 0.0
     for entry in plan:
-        start = y
         if entry[0] == "mos":
             _, units, order, bulk, *options = entry
-            y, x1 = mos_row(layout, geometry, units, order, bulk, y, *options)
+            y = mos_row(layout, geometry, units, order, bulk, y, *options)
         elif entry[0] == "res":
             _, units, bulk = entry
-            y, x1 = res_row(layout, geometry, units, bulk, y)
+            y = res_row(layout, geometry, units, bulk, y)
         else:
-            y, x1 = mim_band(layout, geometry, entry[1], y)
-            x1 += MIM_CLEAR
-        layout.blocks.append((start, y, x1 + 0.3))
+            y = mim_band(layout, geometry, entry[1], y)
         y += ROW_GAP
     draw_trunks(layout)
 
