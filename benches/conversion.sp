@@ -27,6 +27,7 @@ Cln load_n 0 1p
 
 .control
 save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n) v(rf_in) v(vdd) i(vdd)
++ v(xdut.lo_p) v(xdut.lo_n) v(xdut.xcore.gm_s1) v(xdut.xcore.gm_s2)
 tran 5p 250n 0 5p
 
 * POWER OVER THE WINDOW
@@ -38,6 +39,10 @@ print power_mw
 * VECTORS FOR THE FFT
 let rf_p = v(xdut.rf_p)
 let rf_n = v(xdut.rf_n)
-write conversion.raw rf_p rf_n load_p load_n rf_in
+let lo_p = v(xdut.lo_p)
+let lo_n = v(xdut.lo_n)
+let gm_s1 = v(xdut.xcore.gm_s1)
+let gm_s2 = v(xdut.xcore.gm_s2)
+write conversion.raw rf_p rf_n load_p load_n rf_in lo_p lo_n gm_s1 gm_s2
 .endc
 .end

@@ -23,6 +23,11 @@ STEP_AFTER = 20e-9
 
 BAND = (10e6, 1e9)
 
+# Common mode of the gate and quad-source pairs, searched above every driven tone's useful
+# harmonics for a parasitic oscillation
+COMMON_MODE = (("rf_p", "rf_n"), ("lo_p", "lo_n"), ("gm_s1", "gm_s2"))
+SPUR_BAND = (10e9, 100e9)
+
 # Vds less Vgs - Vth of each device group, as compression_schematic writes them
 MARGINS = {
     "gm_pair": ("gm_pair_p", "gm_pair_n"),
@@ -96,12 +101,18 @@ def conversion(plots, options):
     )
     lo_at_rf = abs(tone(time, plot.find("rf_in"), F_LO, start, end))
 
+    spurs = []
+    for positive, negative in COMMON_MODE:
+        common = (plot.find(positive) + plot.find(negative)) / 2
+        spurs.append(largest_tone(time, common, start, end, *SPUR_BAND)[1])
+
     return {
         "gain_db": _gain_db(rf, intermediate),
         "lo_if_isolation_db": _ratio_db(LO_AVAILABLE, leakage, "LO at the IF loads"),
         "lo_rf_isolation_db": _ratio_db(LO_AVAILABLE, lo_at_rf, "LO at the RF port"),
         "if_phase_deg": math.degrees(math.atan2(intermediate.imag, intermediate.real)),
         "gate_rf_mv": 1e3 * abs(rf),
+        "cm_spur_mv": 1e3 * worst(spurs, "largest"),
     }
 
 

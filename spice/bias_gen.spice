@@ -35,8 +35,8 @@ XMpq pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=2 w=86.3 ad=12.5135 as=2
 XMp_gm nb_gm pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=57.2 ad=16.588 as=16.588 pd=114.98 ps=114.98 $ two thirds of XMc_pk, 0.05 mA at tt
 XMp_sw nb_sw pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=43.15 ad=12.5135 as=12.5135 pd=86.88 ps=86.88 $ gm/ID 10 at 0.05 mA
 XMp_buf nb_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=43.15 ad=12.5135 as=12.5135 pd=86.88 ps=86.88 $ gm/ID 10 at 0.05 mA
-XMp_rf vcm_rf pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=57.2 ad=16.588 as=16.588 pd=114.98 ps=114.98 $ two thirds of XMc_pk, tracks the tail
-XMp_lo vcm_lo pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=43.15 ad=12.5135 as=12.5135 pd=86.88 ps=86.88 $ gm/ID 10 at 0.05 mA
+XMp_rf cm_rf pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=57.2 ad=16.588 as=16.588 pd=114.98 ps=114.98 $ two thirds of XMc_pk, tracks the tail
+XMp_lo cm_lo pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=1 w=43.15 ad=12.5135 as=12.5135 pd=86.88 ps=86.88 $ gm/ID 10 at 0.05 mA
 
 * NMOS MASTERS
 XMd_gm nb_gm nb_gm vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=1 w=5.55 ad=1.6095 as=1.6095 pd=11.68 ps=11.68 $ gm/ID 10 at 0.05 mA, one tail finger
@@ -46,14 +46,22 @@ XMd_buf nb_buf nb_buf vss vss sky130_fd_pr__nfet_01v8 l=0.25 nf=1 w=9.36 ad=2.71
 * COMMON-MODE REPLICAS
 * A diode at the stage's own density above a poly resistor, so each current source below the
 * stage keeps I R of Vds whatever the threshold does.
-XMr_rf vcm_rf vcm_rf rep_rf vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=2.72 ad=0.7888 as=0.7888 pd=6.02 ps=6.02 $ gm/ID 11.5 at 0.05 mA, gm pair density
+XMr_rf cm_rf cm_rf rep_rf vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=2.72 ad=0.7888 as=0.7888 pd=6.02 ps=6.02 $ gm/ID 11.5 at 0.05 mA, gm pair density
 XRv_rf rep_rf vss vss sky130_fd_pr__res_high_po_1p41 l=25 $ 0.3 V of tail Vds at 0.05 mA
-XMr_lo vcm_lo vcm_lo rep_lo vss sky130_fd_pr__nfet_01v8 l=0.15 nf=2 w=22.48 ad=3.2596 as=6.5192 pd=23.06 ps=46.12 $ gm/ID 18 at 0.05 mA, switch density
+XMr_lo cm_lo cm_lo rep_lo vss sky130_fd_pr__nfet_01v8 l=0.15 nf=2 w=22.48 ad=3.2596 as=6.5192 pd=23.06 ps=46.12 $ gm/ID 18 at 0.05 mA, switch density
 XRv_lo rep_lo vss vss sky130_fd_pr__res_high_po_1p41 l=30 $ 0.35 V of quad source Vds at 0.05 mA
 
+* CENTRE-TAP RESISTORS
+* The gm pair and the quad are source followers for the common mode, and behind a balun's
+* inductance their capacitive sources give a negative input resistance near 20 GHz. The extracted
+* core oscillated there with the centre taps on the decoupling capacitors. These resistors carry
+* no current and leave the differential signal alone, where the centre tap is a virtual ground.
+XRct_rf cm_rf vcm_rf vss sky130_fd_pr__res_high_po_0p69 l=4.2 $ 2 kohm
+XRct_lo cm_lo vcm_lo vss sky130_fd_pr__res_high_po_0p69 l=4.2 $ 2 kohm
+
 * DECOUPLING
-XCd_rf vcm_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
-XCd_lo vcm_lo vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
+XCd_rf cm_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
+XCd_lo cm_lo vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
 XCd_sw nb_sw vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 
 * ENABLE
@@ -68,8 +76,8 @@ XMoff_ref iref en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=4 ad=1.16 as=1
 XMoff_gm nb_gm en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 XMoff_sw nb_sw en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 XMoff_buf nb_buf en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
-XMoff_rf vcm_rf en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
-XMoff_lo vcm_lo en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XMoff_rf cm_rf en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XMoff_lo cm_lo en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 
 * WIRE LOADS
 Cw_iref iref vss 5f
@@ -78,8 +86,10 @@ Cw_pbias pbias vss 10f
 Cw_nb_gm nb_gm vss 10f
 Cw_nb_sw nb_sw vss 10f
 Cw_nb_buf nb_buf vss 10f
-Cw_vcm_rf vcm_rf vss 10f
-Cw_vcm_lo vcm_lo vss 10f
+Cw_vcm_rf vcm_rf vss 5f
+Cw_cm_rf cm_rf vss 5f
+Cw_vcm_lo vcm_lo vss 5f
+Cw_cm_lo cm_lo vss 5f
 Cw_en_b en_b vss 3f
 Cw_rep_rf rep_rf vss 2f
 Cw_nb_c nb_c vss 5f

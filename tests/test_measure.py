@@ -205,6 +205,7 @@ def test_conversion_figures(conversion):
     figures = _figures(_measure("conversion", signoff_dir=conversion))
     assert set(figures) == {
         "gain_db", "lo_if_isolation_db", "lo_rf_isolation_db", "if_phase_deg", "gate_rf_mv",
+        "cm_spur_mv",
     }
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2), abs=0.02)
     lo_if = 20 * math.log10(0.316228 / 4e-3)
@@ -213,6 +214,27 @@ def test_conversion_figures(conversion):
     assert figures["lo_rf_isolation_db"] == pytest.approx(lo_rf, abs=0.05)
     assert figures["if_phase_deg"] == pytest.approx(0, abs=1)
     assert figures["gate_rf_mv"] == pytest.approx(20, rel=1e-3)
+
+
+def test_common_mode_spur_is_the_largest(conversion):
+    figures = _figures(_measure("conversion", signoff_dir=conversion))
+    assert figures["cm_spur_mv"] == pytest.approx(4, rel=0.03)
+
+
+def test_common_mode_spur_in_the_other_order(tmp_path):
+    # The quad-source tone now exceeds the LO gates' one, which must then be picked instead.
+    folder = _simulate(tmp_path, "conversion.sp", substitutions=[(".param spur_gs=2m", ".param spur_gs=6m")],
+                       subfolders=["named"])
+    figures = _figures(_measure("conversion", signoff_dir=folder))
+    assert figures["cm_spur_mv"] == pytest.approx(6, rel=0.03)
+
+
+def test_conversion_without_quad_sources_fails(tmp_path):
+    folder = _simulate(tmp_path, "conversion.sp", subfolders=["named"], substitutions=[
+        ("write conversion.raw rf_p rf_n load_p load_n rf_in lo_p lo_n gm_s1 gm_s2",
+         "write conversion.raw rf_p rf_n load_p load_n rf_in lo_p lo_n"),
+    ])
+    _failed(_measure("conversion", signoff_dir=folder), "gm_s1")
 
 
 def test_missing_raw_fails(tmp_path):
