@@ -93,3 +93,136 @@ small for extraction. This is left for the corner work.
 - In ngspice's control language `$&index.raw` reads as one variable name, so the file names are
   written `{$&index}.raw`. A vector made with `let` in the operating-point plot is not seen after
   a transient, so the level counter is made before the first analysis.
+
+# Corners and the drawn core
+
+Failures met while closing the corners and drawing the core. Unless a note says otherwise, the
+figures come from `signoff sim signoff/crossings/coqara.toml BENCH --corner C --samples 0`, whose
+corners are the three locked ones and the three crossings, on the schematic until the core had
+its layout key and on the extracted core after.
+
+## Gain that followed the resistor corner and the temperature
+
+The first cut read 24.4 dB at ff, -40 C with high passives and 15.1 dB at ff, 85 C, 1.62 V with
+low passives, a spread of 9 dB.
+
+- Cause: the tail and ML carried fixed fractions of the 100 uA reference. gm RL of the input
+  pair ran from 16.5 (ss, 85 C, low passives) to 33.1 (ff, -40 C, high passives), and gmL RL0
+  from 0.45 to 0.77, which moved k from 1.6 to 2.5 on top.
+- Fix: a constant-gm core in bias_gen, a beta multiplier on res_high_po_2p85 (the width of RL),
+  feeds the tail master, the vcm_rf replica and the pb_load master. gm RL now runs from 21.6 to
+  26.3 and gmL RL from 0.56 to 0.63 over the six cases, k_if from 1.78 to 1.94 and k_1ghz from
+  1.88 to 2.31. The schematic gain runs from 18.7 to 22.8 dB.
+- The tail and the load current now rise with temperature (the tail carries 2.2 mA at ss_cold,
+  3.2 mA at tt and 4.7 mA at ff_hot). The power row holds at tt only, and the gm drains keep
+  their headroom because the loads are diodes for the common mode.
+
+## The beta multiplier at L = 0.15 um
+
+The first constant-gm core used devices at the gm pair's own length. Its gm R ran from 0.71 at
+ss_cold to 0.94 at ff, -40 C, high passives, so the gain spread barely shrank.
+
+- Cause: drain-induced barrier lowering. XMc_k sat at 0.32 V of Vds at ss_cold and XMc_d at
+  0.82 V, so the K = 4 ratio was not what the loop saw.
+- Fix: XMc_d and XMc_k at L = 1 um with the W/L of a gm pair finger, the PMOS mirror at
+  L = 2 um. gm R now stays within 0.85 to 0.92.
+
+## Start-up that held the core at a second state
+
+At ss_cold the first start-up circuit left the core at 0.1 uA.
+
+- Cause: the kick device ran from pc to nb_c. Once on, it tied the two gates together, and the
+  PMOS diode and the NMOS diode in series across 1.62 V rested at 0.61 V each, under both
+  thresholds.
+- Fix: the kick device pulls pc to vss. The startup testbench ramps the supply over 1 us with en
+  tied high and reads 54 to 113 uA of core current at the six cases. With the kick device's gate
+  tied to vss in a copy, the same testbench read 0.001 uA at tt, so the row startup would fail.
+
+## A start-up circuit that never let go
+
+At ff, -40 C, high passives the core carried 25% more than its neighbours, with su at 0.89 V.
+
+- Cause: the sense device (1 um wide at L = 0.5 um) could not pull su below the kick device's
+  threshold against the pull-up (L = 4 um), which is strong at the fast cold corner.
+- Fix: the sense device is 4 um wide and the pull-up 8 um long. su now sits under 15 mV at every
+  case.
+
+## Gain that moved with the supply at ff
+
+At ff, 85 C, low passives the first cut lost 1.65 dB between 1.98 V and 1.62 V.
+
+- Cause: the gm drains sit a PMOS Vsg below vdd, so the whole supply step lands on the gm pair,
+  whose Vds fell from 0.93 to 0.61 V. Its gm fell from 15.4 to 14.2 mS (0.7 dB) and its gds rose
+  by 15%. The tail mirror lost 6.5% of its current, because its output followed the vcm_rf
+  replica down by 37 mV of Vds. k fell with ML's current.
+- With the constant-gm core, the same case lost 1.77 dB between 1.98 V and 1.62 V (20.59 to
+  18.72 dB on the schematic). Split by the conversion transient's node voltages: 0.85 dB in the
+  input pair's RF current (the core current falls 4.4% with the supply and the pair's Vds
+  shrinks), 0.1 dB in the RF share, 0.62 dB in the IF transimpedance (ML's current and k) and
+  0.2 dB in the buffer. The long core devices halved the core's own supply sensitivity (8% at
+  L = 0.5 um). The project's row gain_low_supply holds the gain at 1.62 V at every corner.
+
+## gm drains low at ss_cold
+
+The gm drains sat at 0.50 V at ss_cold, so the gm pair kept 0.25 V of Vds.
+
+- Cause: pfet_01v8 at L = 0.15 um needs 1.10 V of Vsg at 1.5 mA there.
+- Fix: the loads are pfet_01v8_lvt at L = 0.35 um, which needs 0.82 V at ss_cold. The drains sit
+  at 0.81 V there and the pair keeps 0.58 V of Vds. Its gds also fell from 1.5 to 0.7 mS at tt,
+  and the RF share rose from 0.68 to 0.72.
+
+## Which group sets P1dB
+
+compression_schematic prints each group's least Vds margin at the 1 dB point. The load pair ML
+leaves saturation at the signal peak at every corner and crossing (-192 to -274 mV), so ML sets
+P1dB everywhere. At ss_cold the quad switches also reach their edge (-2 mV) and the buffer sinks
+keep 46 mV. The gm pair keeps at least 136 mV (ss, 85 C, low passives). P1dB runs from 37.1 mV
+(ff_hot) to 50.9 mV (ss_cold).
+
+## The extracted core oscillated at 21 to 24 GHz
+
+The first extracted core read 14.2 dB at tt against 20.8 dB on the schematic.
+
+- Cause: the gates of the gm pair swung 1.2 V peak to peak in common mode at 21 GHz (24 GHz
+  with the wiring capacitance left out). The gm pair and the quad are source followers for the
+  common mode, whose capacitive source nodes give a negative input resistance behind the balun's
+  secondary inductance, and the centre taps sat on 2 pF of decoupling. The schematic's smaller
+  node capacitances kept it just stable. Removing every extracted wiring capacitor did not help,
+  so wiring was not the cause.
+- Fix: a 2 kohm res_high_po between each decoupling capacitor and its centre tap. It carries no
+  current, and the centre tap is a virtual ground for the differential signal. The extracted core
+  then read 18.8 dB at tt. The conversion testbench now prints cm_spur_mv, the largest
+  common-mode tone from 10 to 100 GHz at the RF gates, the LO gates and the quad sources (0.6 mV
+  at tt, 487 mV in the oscillating core), and the row gate_oscillation holds it under 10 mV.
+
+## Wiring loads on the RF nodes
+
+Before drawing, the schematic was run with the wire loads raised to 80 fF on each gm drain,
+40 fF on each quad source and 60 fF on each ifc. The gain at ff_hot fell from 20.6 to 18.0 dB.
+Each load alone cost 0.68, 0.28 and 0.03 dB, so the gm drain and the quad source together cost
+more than their sum.
+
+## Nets inside the drawn core
+
+The extracted netlist names a net inside a sub-block by its flattened path (xgm_tail for
+xgm.tail). The enable testbench read xgm.tail, xgm.cmfb and xload.gate_p, which would fail on
+the extracted core.
+
+- Fix: enable reads the nets at the mixer_core level, and enable_schematic opens the core into
+  its schematic sub-blocks and reads the nets inside them, under the row
+  off_operating_point_core.
+
+## gm/ID tables on a bin edge
+
+The devices landed up to 6.2% off their gm/ID intent (the input pair at -6.19%, the switches at
+-4.33%), as an operating point of each device alone at tt at its intended current showed
+(`make check-landing`).
+
+- Cause: the models are binned on W/nf, with edges at 0.42, 0.55, 1, 3, 5 and 7 um. The tables
+  were swept with one 5 um finger, exactly on an edge, which ngspice puts in the 3 to 5 um bin.
+  That overstated the current per um of nfet_01v8 at L = 0.15 um by 13 to 23% against the wider
+  fingers in use.
+- Fix: the tables are swept at 31 finger widths from 0.42 to 100 um, every bin edge among them,
+  and `make size` solves for the finger width that carries each device's current. Every
+  gm/ID-sized device now lands within 0.03% of its intent. The switches grew from 69.2 to
+  89.9 um.
