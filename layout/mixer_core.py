@@ -207,7 +207,7 @@ class Device:
                              and (b.x0 < self.box.x0 + 0.4 or b.x1 > self.box.x1 - 0.4)), key=lambda b: b.cx)
         if len(self.sides) != 2:
             sys.exit(f"{cell.name}: expected two ring sides on li1, found {len(self.sides)}")
-        self.inner = shapes(cell, MET1)
+        self.metal1 = shapes(cell, MET1)
 
 
 class Mos(Device):
@@ -229,15 +229,15 @@ class Mos(Device):
         self.span = (bottom, top)
         top_metal = max(b.y1 for b in metal)
         bottom_metal = min(b.y0 for b in metal)
-        self.pads_top = [b for b in self.inner if b.y0 > top_metal]
-        self.pads_bottom = [b for b in self.inner if b.y1 < bottom_metal]
+        self.pads_top = [b for b in self.metal1 if b.y0 > top_metal]
+        self.pads_bottom = [b for b in self.metal1 if b.y1 < bottom_metal]
 
 
 class Resistor(Device):
     def __init__(self, cell, segments):
         super().__init__(cell)
-        self.pads_top = sorted((b for b in self.inner if b.cy > 0), key=lambda b: b.cx)
-        self.pads_bottom = sorted((b for b in self.inner if b.cy < 0), key=lambda b: b.cx)
+        self.pads_top = sorted((b for b in self.metal1 if b.cy > 0), key=lambda b: b.cx)
+        self.pads_bottom = sorted((b for b in self.metal1 if b.cy < 0), key=lambda b: b.cx)
         if len(self.pads_top) != segments or len(self.pads_bottom) != segments:
             sys.exit(f"{cell.name}: terminal pads do not match {segments} segments")
         self.span = (max(b.y1 for b in self.pads_bottom), min(b.y0 for b in self.pads_top))
@@ -262,7 +262,6 @@ class Layout:
         self.lib.add(self.top)
         self.tracks = []        # [net, y, width, x0, x1]
         self.blocks = []        # [y0, y1, half width] of every row and band
-        self.trunk_sides = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -322,7 +321,6 @@ class Unit:
 
 
 def mos_row(layout, geometry, units, order, bulk, y_base, pmos, inner="d"):
-    # With a bare cell the inner strips are li1 alone, for nodes where coupling costs more than resistance.
     """Places a row of MOS units at y_base (its lowest edge) and returns its top edge."""
     outer = "s" if inner == "d" else "d"
     reference = geometry[units[0].cell]
@@ -333,7 +331,7 @@ def mos_row(layout, geometry, units, order, bulk, y_base, pmos, inner="d"):
     mid_high = min(high - 0.16, gate_low - 0.32 - TRACK_SPACE)
 
     gates = {u.nets["g"] for u in units if not u.dummy}
-    mid = [net for net in order]
+    mid = list(order)
     aside = []
     fit = fit_tracks(len(mid), mid_low, mid_high)
     if fit is None:

@@ -77,8 +77,9 @@ From the whole `signoff run signoff/coqara.toml` of 2026-12-21 (signoff 1.6c), v
 The noise figure is an estimate from `.noise` with the quad frozen in each LO state, since
 ngspice has no periodic noise analysis. It leaves out the quad's switching-transition noise, noise
 folded from LO harmonics and flicker noise. The rows gain, p1db and both LO-leakage rows are held
-by the specification on the extracted core; the core is not drawn yet, so they stand open in
-signoff/pending although the schematic meets them. Every open item is listed there.
+by the specification on the extracted core. The core is drawn, but the table above is from the
+schematic, so they stand open in signoff/pending until a whole run on the extracted core. Every
+open item is listed there.
 
 ## Use
 
@@ -97,7 +98,9 @@ Other targets:
 |---|---|
 | make tables | gm/ID, ID/W, fT and gm/gds of nfet_01v8, nfet_01v8_lvt and pfet_01v8 at each locked corner, in build/tables |
 | make size GM_ID_SW=18 | widths and junction areas from the tables and sizing/targets.toml, written into the device lines in spice/ |
-| make layout, model, sweeps, datasheet | not built yet; each fails and names its open item |
+| make layout | the core drawn into build/layout/mixer_core.gds, see Layout below |
+| make plot | doc/mixer_core.png from the drawn core |
+| make model, sweeps, datasheet | not built yet; each fails and names its open item |
 
 The netlists carry exactly what `make size` writes from the committed targets, and `make test`
 checks it. The results table above is written into this file by
@@ -119,3 +122,55 @@ Gain and compression are referred to the differential RF voltage at the gm-stage
 static-LO testbenches replace balun_lo by two floating sources of plus and minus the LO peak from
 vcm_lo, because the balun shorts DC across its secondary. The FFT measurement in coqara/measure.py
 reads the raw files that the decks write; its tests use decks of the project's own in tests/cases.
+
+## Layout
+
+The core (gm stage, the two Cx, the quad with its sources and the load) is drawn by
+layout/mixer_core.py. It reads the model, w, l and nf of every device line in spice/, has Magic's
+device generators draw the units in one headless run, and places and wires them with gdstk into
+build/layout/mixer_core.gds. After a resize, `make layout` draws the new sizes with no edits.
+signoff/core.toml signs off the core alone: KLayout and Magic DRC, LVS, the row core_gain and the
+pair capacitances below.
+
+![Layout of mixer_core](doc/mixer_core.png)
+
+The rows are stacked on one vertical axis. The p-side nets leave to the left and the n-side nets
+to the right, on met2 tracks across each row and met3 trunks beside it.
+
+| Row, bottom to top | Devices |
+|---|---|
+| tail | XMtail in units of at most 8 fingers |
+| gm pair | XMin_p and XMin_n interdigitated by units, dummies at both ends |
+| common-mode resistors | XRcm_p and XRcm_n, dummies at both ends |
+| PMOS loads | XMload_p and XMload_n interdigitated, dummies at both ends |
+| coupling capacitors | XCx_p and XCx_n side by side, wired down to gm_p and gm_n and up to gm_s1 and gm_s2 |
+| keepers | XRkeep_1, XRkeep, XRkeep_cm and XRkeep_2 |
+| quad sources | XMsrc_1 and XMsrc_2 interdigitated, dummies at both ends |
+| quad | two rows of switch units in common centroid, dummies at both ends |
+| ML pair | XMcc_p and XMcc_n in common centroid (ABBA), dummies at both ends |
+| RL and R_B | two matched rows, dummies at both ends |
+| C_C | XCc_p and XCc_n side by side |
+
+Every unit has its own tap ring, tied to vss (p-taps) or vdd (n-taps). Poly resistors longer than
+30 um are drawn as series segments, which LVS merges. The quieter net takes the outer strips of
+every unit. The drains on gm_p, gm_n, gm_s1 and gm_s2 of the gm pair, the loads and the quad
+sources are left on li1 without met1, because at those nodes the strip coupling costs more than
+the strip resistance.
+
+| Figure of the drawn core | Value |
+|---|---|
+| Area | 26,024 um2 (95.2 by 273.4 um) |
+| Extracted wiring capacitance, all nets | 1,179 fF |
+| ifc_p, ifc_n | 106.3 fF, 105.3 fF |
+| lo_p, lo_n | 29.3 fF, 29.4 fF |
+| gm_s1, gm_s2 | 183.1 fF, 183.8 fF |
+| gm_p, gm_n | 154.6 fF, 154.1 fF |
+
+The capacitance of a net is the sum of every extracted capacitor on it, as `python3 -m coqara.pairs`
+prints it in the pairs testbench. Of gm_p's total, 88 fF is extracted between the two plates of
+XCx_p and so adds to Cx.
+
+The extracted netlist is flat. Nets at the level of mixer_core keep their names, but nets inside
+the blocks do not: `xdut.xcore.xgm.tail` becomes `xdut.xcore.xgm_tail`, and
+`xdut.xcore.xload.gate_p` becomes `xdut.xcore.xload_gate_p`. A testbench that must run on both
+views probes only mixer_core's own nets.
