@@ -41,13 +41,15 @@ the schematic, and each names the run that gave it.
      - serious
      - G_p counted in k, a near 0.105, R_B C_C of 8 ns nominal (6.5 ns or more at the low-passive
        corner), k checked at 1 GHz.
-     - k_if and k_1ghz from the ifz_schematic bench at every corner. The crossings are listed as
-       open.
+     - k_if and k_1ghz from the ifz_schematic bench at every corner, and at the crossings in
+       doc/crossings.md.
    * - R5
      - The gain at ff_hot kept about 0.5 dB of margin.
      - serious
-     - A 3.0 mA tail and the gain budget at ff_hot.
-     - Row gain at every corner. The crossing at ss, 85 C and low resistance is listed as open.
+     - A 3.0 mA tail and the gain budget at ff_hot. The first cut still kept only 0.8 dB there,
+       which V1 below mends.
+     - Row gain at every corner, and the crossing at ss, 85 C and low resistance in
+       doc/crossings.md.
    * - R6
      - Headroom was checked at DC only, and the buffer sinks reach triode at the signal peak at
        ss_cold.
@@ -67,7 +69,7 @@ the schematic, and each names the run that gave it.
      - if_load had three-terminal resistors but no vss port.
      - minor
      - vss added to if_load.
-     - The core's LVS, once the core is drawn (listed as open).
+     - The core's LVS in signoff/core.toml.
    * - R9
      - The offset budget left out ML's current mismatch and the resistor heads.
      - minor
@@ -83,3 +85,108 @@ the schematic, and each names the run that gave it.
      - minor
      - Budgeted at 0.75 V/V (0.79 V/V in a transient of the conversion testbench at tt).
      - Row gain.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed by reading its netlists, testbenches and whole run. Each
+finding has its failing case, its fix and the run or row that covers it. Figures name the
+testbench and corner that gave them (`signoff sim signoff/crossings/coqara.toml`, whose corners
+are the locked ones and the three crossings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Gain at ff_hot was 16.79 dB against 19.48 dB at tt, and 15.1 dB at ff, 85 C, 1.62 V.
+       k fell from 1.87 to 1.63, because ML and the tail carried fixed fractions of the
+       reference while RL0 and gm moved with the corner and the temperature.
+     - serious
+     - A constant-gm core on res_high_po_2p85 feeds the tail and ML, so gm RL and gmL RL0 hold.
+       The schematic gain now runs from 18.7 dB (ff, 85 C, 1.62 V) to 22.8 dB (ff, -40 C, high
+       passives), k_if from 1.78 to 1.94 and k_1ghz from 1.88 to 2.32 over the corners and
+       crossings. The supply dependence at ff is split in the design notes. The core has its
+       own start-up circuit.
+     - Rows gain, k_if, k_1ghz, the project's gain_low_supply (1.62 V at every corner), startup
+       and enable_start. The crossings in doc/crossings.md.
+   * - V2
+     - The gm drains sat at 0.50 V at ss_cold, so the gm pair kept 0.25 V of Vds there.
+     - serious
+     - pfet_01v8_lvt loads at L = 0.35 um. The drains sit at 0.81 V at ss_cold and the RF share
+       rose from 0.68 to 0.72 at tt. compression_schematic now prints the gm pair's margin, and
+       the design notes say which group sets P1dB (ML, at every corner).
+     - Row p1db and the margins of compression_schematic.
+   * - V3
+     - The conversion, compression, ifz and noise testbenches read device quantities inside
+       mixer_core by instance path, which fail once the core is extracted.
+     - serious
+     - Whole-mixer testbenches probe only mixer_core's own nets. Device quantities come from
+       share_schematic, compression_schematic, ifz_schematic, enable_schematic and noise, which
+       open the core into its schematic sub-blocks.
+     - The whole run with the core extracted, every testbench printing every figure.
+   * - V4
+     - LO-IF isolation read 142 dB and LO-RF 195 dB without mismatch, since only mismatch and
+       the drawing can set them on a symmetric schematic.
+     - serious
+     - The pairs are drawn as mirror images where the quad's crossing allows, and the pairs
+       testbench prints each pair's extracted capacitance (within 0.98% of each other). The
+       extracted core reads about 63 dB of LO-IF isolation.
+     - Rows lo_if_isolation and lo_if_isolation_mismatch on the extracted core, and the stretch
+       row pair_balance of the core's configuration.
+   * - V5
+     - The gm/ID tables used one 5 um finger, and devices landed off their intent.
+     - minor
+     - Tables at 31 finger widths. Every gm/ID-sized device lands within 0.03% of its intent.
+     - make check-size in CI, make check-landing by hand.
+   * - V6
+     - The decks redefine the sub-blocks of mixer_core, and ngspice keeps the first copy.
+     - minor
+     - With the core drawn, signoff supplies mixer_core as the extracted netlist, and the run
+       folder's cells.spice shows it (see the design notes).
+     - The whole run's logs.
+   * - V7
+     - power_mw counted the 100 uA reference twice.
+     - minor
+     - Power is the supply current alone times Vdd.
+     - Row power.
+   * - V8
+     - The README said that the conversion testbench puts 5 mV peak at the gates.
+     - minor
+     - The README gives the 3.03 mV peak differential that the gates see at tt, which
+       conversion prints as gate_rf_mv.
+     - gate_rf_mv of the conversion testbench.
+   * - V9
+     - The drawn core oscillated in common mode at 21 to 24 GHz behind the baluns, which cost
+       6.6 dB of gain at tt.
+     - serious
+     - A 2 kohm res_high_po in each centre-tap feed.
+     - Row gate_oscillation, from cm_spur_mv of the conversion testbench.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model's load and buffer are linear, and its only amplitude limit is the gm stage's
+       tanh. Fitted from the gm block at 3 mA and 17 mS, that tanh compresses near 125 mV peak,
+       about 10 dB above the transistors, so blocker desense taken from it would be optimistic.
+     - serious
+     - The model is not built yet. Its load and buffer must carry amplitude limits fitted from
+       their own block benches, and its P1dB must agree with the transistor compression
+       testbench at each corner before any desense is published.
+     - The open item model_compression in signoff/pending, until the model bench prints its
+       P1dB error.
