@@ -226,3 +226,12 @@ The devices landed up to 6.2% off their gm/ID intent (the input pair at -6.19%, 
   and `make size` solves for the finger width that carries each device's current. Every
   gm/ID-sized device now lands within 0.03% of its intent. The switches grew from 69.2 to
   89.9 um.
+
+## Which netlist the whole-mixer testbenches simulate
+
+The decks include spice/coqara.spice, which pulls in mixer_core and its sub-blocks, and signoff
+supplies its own copy of each listed cell. On the schematic, ngspice warned of redefined
+gm_stage, quad and if_load and kept signoff's copies. With the core drawn, each run folder's
+cells.spice opens with `* mixer_core, extracted by Magic` and a flat mixer_core, and run.log
+holds no redefinition warning, since the deck's sub-blocks are then defined once and used by
+no instance. This was read in the conversion run folders of the crossings.
