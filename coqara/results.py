@@ -1,4 +1,5 @@
 import argparse
+import csv
 import datetime
 import json
 import re
@@ -10,85 +11,160 @@ START = "<!-- results start: written by python3 -m coqara.results -->"
 END = "<!-- results end -->"
 ITEM = re.compile(r"(?P<value>\S+) (?P<unit>\S+ )?\((?P<limit>[^)]*)\) at (?P<where>[^;,]+)(?P<rest>.*)")
 STRETCH = re.compile(r"stretch row (?P<name>\w+), (?P<status>[^:]+): (?P<text>.*)")
+WHOLE_MIXER = re.compile(r"^x\S*\s.*\s(coqara|mixer_core)\s*$", re.IGNORECASE | re.MULTILINE)
+CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 class ResultsError(Exception):
     pass
 
 
+# CONFIGURATION
+
+def _toml(path):
+    return tomllib.loads(Path(path).read_text())
+
+
+def specs(config):
+    """Row name to figure, over the configuration and the files it includes."""
+    data = _toml(config)
+    rows = {}
+    if "include" in data:
+        rows |= specs(data["include"])
+    rows |= {row["name"]: row["figure"] for row in data.get("spec", [])}
+    return rows
+
+
+def views(config, root=Path(".")):
+    """Bench name to the netlist its figures come from: extracted when the deck simulates the
+    drawn mixer_core, schematic when it opens the core into its sub-blocks."""
+    data = _toml(config)
+    drawn = any(cell.get("name") == "mixer_core" and cell.get("layout") for cell in data.get("cell", []))
+    found = {}
+    for bench in data.get("bench", []):
+        if "deck" not in bench:
+            continue
+        deck = (root / bench["deck"]).read_text()
+        whole = WHOLE_MIXER.search(deck) is not None
+        found[bench["name"]] = "extracted" if whole and drawn else "schematic"
+    return found
+
+
+# REPORT
+
 def rows(report):
     spec = report["checks"].get("spec")
     if not spec:
         raise ResultsError("the report has no spec check")
-    found = []
-    for item in spec["items"]:
-        found.append(_row(item["name"], item["status"], item["text"], stretch=False))
+    found = [_row(item["name"], item["status"], item["text"], stretch=False) for item in spec["items"]]
     for note in spec.get("notes", []):
         if match := STRETCH.match(note):
-            found.append(_row(match["name"], "stretch, " + match["status"], match["text"], stretch=True))
+            found.append(_row(match["name"], match["status"], match["text"], stretch=True))
     return found
 
 
 def _row(name, status, text, stretch):
     match = ITEM.match(text)
     if not match:
-        return {"row": name, "worst": "", "limit": "", "where": "", "status": status, "detail": text}
+        return {"row": name, "worst": "", "limit": "", "where": "", "status": status, "detail": text,
+                "stretch": stretch}
     unit = (match["unit"] or "").strip()
     value = f"{float(match['value']):.4g} {unit}".strip()
-    view = "schematic" if "schematic" in status or not stretch else ""
+    if not stretch:
+        status = "met" if status == "pass" else status
     return {"row": name, "worst": value, "limit": match["limit"], "where": match["where"].strip(),
-            "status": status if stretch else ("met" if status == "pass" else status), "detail": view}
+            "status": status, "detail": "", "stretch": stretch}
 
 
 def pending_rows(path):
     if not path.is_file():
         return set()
-    keys = (line.split(None, 1)[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#"))
+    keys = (line.split(None, 1)[0] for line in path.read_text().splitlines()
+            if line.strip() and not line.startswith("#"))
     return {key.split(":")[2] for key in keys if key.count(":") == 2 and key.split(":")[1] == "spec"}
 
 
-def extracted_rows(path):
-    """Rows that the specification holds on the extracted core."""
-    if not path.is_file():
-        return set()
-    specs = tomllib.loads(path.read_text()).get("spec", [])
-    return {row["name"] for row in specs if "extracted" in row.get("about", "")}
+def corner_values(values_csv, row):
+    """Value of a row at each locked corner, from the run's spec/values.csv."""
+    found = {}
+    with open(values_csv, newline="") as handle:
+        for line in csv.DictReader(handle):
+            if line["row"] == row and line["where"] in CORNERS:
+                found[line["where"]] = float(line["value"])
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise ResultsError(f"{values_csv}: no value of {row} at {', '.join(missing)}")
+    return found
 
 
-def table(report, date, pending=frozenset(), extracted=frozenset()):
+# TABLES
+
+def table(report, date, figures, bench_views, pending=frozenset()):
     lines = [
         f"From the whole `signoff run signoff/coqara.toml` of {date} (signoff {report['version']}), "
-        f"verdict SIGNOFF {report['verdict']}. Every figure is from the schematic.",
+        f"verdict SIGNOFF {report['verdict']}. Each figure names the netlist it comes from.",
         "",
         "| Row | Worst figure | Limit | Where | Status |",
         "|---|---|---|---|---|",
     ]
     for row in rows(report):
+        view = bench_views.get(figures.get(row["row"], "").split(".")[0])
         if row["row"] in pending:
             row["status"] = "open, in signoff/pending"
-        elif row["row"] in extracted and row["status"] == "met":
-            row["status"] = "met on the schematic, open until the core is extracted"
-        worst = f"{row['worst']} (schematic)" if row["worst"] else row["detail"]
+        elif row["stretch"]:
+            row["status"] = "stretch, " + row["status"].replace(" on the schematic", "")
+        if row["worst"]:
+            if view is None:
+                raise ResultsError(f"row {row['row']} has a figure but no known testbench")
+            worst = f"{row['worst']} ({view})"
+        else:
+            worst = row["detail"]
         lines.append(f"| {row['row']} | {worst} | {row['limit']} | {row['where']} | {row['status']} |")
     return "\n".join(lines)
 
 
+def extraction_table(extracted, schematic, area, core_report):
+    lines = [
+        f"The drawn core takes {area:,.0f} um2. Its own run, `signoff run signoff/core.toml`, "
+        f"ended SIGNOFF {core_report['verdict']}. The conversion gain at each corner from the same "
+        "whole run, on both netlists:",
+        "",
+        "| Corner | Schematic core | Extracted core | Extraction loss |",
+        "|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        lines.append(f"| {corner} | {schematic[corner]:.2f} dB | {extracted[corner]:.2f} dB | "
+                     f"{schematic[corner] - extracted[corner]:.2f} dB |")
+    return "\n".join(lines)
+
+
+# ENTRY POINT
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m coqara.results")
     parser.add_argument("report", type=Path)
+    parser.add_argument("--core-report", type=Path, default=Path("build/signoff/core/report.json"))
+    parser.add_argument("--config", type=Path, default=Path("signoff/coqara.toml"))
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
-    parser.add_argument("--limits", type=Path, default=Path("signoff/coqara.limits.toml"))
     options = parser.parse_args(argv)
     try:
         report = json.loads(options.report.read_text())
+        core_report = json.loads(options.core_report.read_text())
         date = datetime.date.fromtimestamp(options.report.stat().st_mtime).isoformat()
+        values = options.report.parent / "spec" / "values.csv"
+        area = core_report["figures"]["mixer_core.area_um2"]
         text = options.readme.read_text()
         if START not in text or END not in text:
             raise ResultsError(f"{options.readme} has no results markers")
         head, rest = text.split(START, 1)
         tail = rest.split(END, 1)[1]
-        options.readme.write_text(f"{head}{START}\n{table(report, date, pending_rows(options.pending), extracted_rows(options.limits))}\n{END}{tail}")
+        body = "\n\n".join([
+            table(report, date, specs(options.config), views(options.config), pending_rows(options.pending)),
+            extraction_table(corner_values(values, "gain"), corner_values(values, "gain_schematic"),
+                             area, core_report),
+        ])
+        options.readme.write_text(f"{head}{START}\n{body}\n{END}{tail}")
     except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError, ResultsError) as error:
         print(f"coqara.results: {error}", file=sys.stderr)
         return 1

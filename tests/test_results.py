@@ -1,0 +1,111 @@
+import json
+
+import pytest
+
+from coqara import results
+
+CONFIG = """include = "limits.toml"
+
+[[cell]]
+name = "mixer_core"
+layout = "build/layout/mixer_core.gds"
+
+[[bench]]
+name = "conversion"
+deck = "whole.sp"
+
+[[bench]]
+name = "share_schematic"
+deck = "opened.sp"
+
+[[spec]]
+name = "gain_schematic"
+figure = "share_schematic.gain_db"
+min = 18
+stretch = true
+"""
+
+LIMITS = """[[spec]]
+name = "gain"
+figure = "conversion.gain_db"
+min = 16
+"""
+
+WHOLE = "* whole mixer\nXdut rf_in lo_in if_p if_n iref en vdd 0 coqara\n.end\n"
+OPENED = "* opened core\nXgm rf_p rf_n gm_p gm_n nb_gm vdd 0 gm_stage\n.end\n"
+
+REPORT = {
+    "version": "1.0", "verdict": "OPEN",
+    "checks": {"spec": {
+        "items": [{"name": "gain", "status": "pass", "text": "17.5 dB (at least 16) at ss_cold; 3 values"}],
+        "notes": ["stretch row gain_schematic, met on the schematic: 19.25 dB (at least 18) at ff_hot"],
+    }},
+}
+
+VALUES = """row,where,value,unit,netlist
+gain,tt,18.0,dB,schematic
+gain,ss_cold,17.5,dB,schematic
+gain,ff_hot,18.2,dB,schematic
+gain_schematic,tt,20.5,dB,schematic
+gain_schematic,ss_cold,19.5,dB,schematic
+gain_schematic,ff_hot,19.25,dB,schematic
+"""
+
+
+@pytest.fixture
+def project(tmp_path):
+    (tmp_path / "coqara.toml").write_text(CONFIG.replace("limits.toml", str(tmp_path / "limits.toml")))
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "whole.sp").write_text(WHOLE)
+    (tmp_path / "opened.sp").write_text(OPENED)
+    return tmp_path
+
+
+def test_views_follow_the_deck(project):
+    found = results.views(project / "coqara.toml", root=project)
+    assert found == {"conversion": "extracted", "share_schematic": "schematic"}
+
+
+def test_undrawn_core_is_schematic(project):
+    config = project / "coqara.toml"
+    config.write_text(config.read_text().replace('layout = "build/layout/mixer_core.gds"\n', ""))
+    assert results.views(config, root=project)["conversion"] == "schematic"
+
+
+def test_table_tags_each_row(project):
+    text = results.table(REPORT, "2026-01-01", results.specs(project / "coqara.toml"),
+                         results.views(project / "coqara.toml", root=project))
+    assert "| gain | 17.5 dB (extracted) | at least 16 | ss_cold | met |" in text
+    assert "| gain_schematic | 19.25 dB (schematic) | at least 18 | ff_hot | stretch, met |" in text
+
+
+def test_extraction_loss(project):
+    values = project / "values.csv"
+    values.write_text(VALUES)
+    text = results.extraction_table(results.corner_values(values, "gain"),
+                                    results.corner_values(values, "gain_schematic"),
+                                    26000.0, {"verdict": "PASS"})
+    assert "| tt | 20.50 dB | 18.00 dB | 2.50 dB |" in text
+    assert "| ff_hot | 19.25 dB | 18.20 dB | 1.05 dB |" in text
+
+
+def test_missing_corner_fails(project):
+    values = project / "values.csv"
+    values.write_text("\n".join(VALUES.splitlines()[:-1]) + "\n")
+    with pytest.raises(results.ResultsError, match="ff_hot"):
+        results.corner_values(values, "gain_schematic")
+
+
+def test_report_without_spec_fails():
+    with pytest.raises(results.ResultsError):
+        results.rows({"version": "1", "verdict": "FAIL", "checks": {}})
+
+
+def test_main_fails_without_core_report(project, tmp_path):
+    report = project / "report.json"
+    report.write_text(json.dumps(REPORT))
+    readme = project / "README.md"
+    readme.write_text(f"{results.START}\n{results.END}\n")
+    code = results.main([str(report), "--core-report", str(project / "none.json"),
+                         "--config", str(project / "coqara.toml"), "--readme", str(readme)])
+    assert code == 1

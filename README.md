@@ -6,9 +6,13 @@ through cap_mim_m3_1 capacitors into an NMOS switching quad that has its own cur
 each stage is biased alone. The load is a res_high_po resistor per side in parallel with a PMOS
 pair whose gates are cross-coupled through C_C and biased through R_B. The pair adds a negative
 conductance at the IF and none at DC, which raises the load by k = 1/(1 - a - b gmL RL0) without
-amplifying offset. NMOS source followers drive the IF outputs, a mirror network fed by a 100 uA
-reference biases every stage, and lumped baluns feed RF and LO. RF from 2.400 to 2.4835 GHz is
-mixed with a low-side LO to a 100 MHz IF.
+amplifying offset. NMOS source followers drive the IF outputs, and lumped baluns feed RF and LO.
+RF from 2.400 to 2.4835 GHz is mixed with a low-side LO to a 100 MHz IF.
+
+A constant-gm core in bias_gen, a beta multiplier on a res_high_po resistor of RL's own width,
+biases the gm stage's tail and the load pair, so gm RL and gmL RL0 hold over process, supply and
+temperature. A 100 uA bench reference biases the quad sources, the buffers and the LO
+common-mode replica.
 
 The load technique is drawn from "A K-Band High-Gain and Low-Noise Folded CMOS Mixer Using
 Current-Reuse and Cross-Coupled Techniques" (IEEE Access, 2019), Section III.C.
@@ -42,8 +46,10 @@ balun_lo. The top cell coqara is included by the testbenches.
 | bias_gen | iref en nb_gm nb_sw nb_buf pb_load vcm_rf vcm_lo vdd vss |
 | balun_rf, balun_lo | in ct out_p out_n vss |
 
-iref takes 100 uA from vdd. en high enables the mixer. With en low every mirror is off, the NMOS
-gates and both common-mode outputs are clamped to vss, and iref is sunk to vss. The IF outputs are
+iref takes 100 uA from vdd. en high enables the mixer, and the constant-gm core then starts on
+its own. With en low every mirror and the core are off, the NMOS gates and both common-mode
+outputs are clamped to vss, and iref is sunk to vss. Each centre-tap feed passes a 2 kohm
+resistor, which damps the common mode of the gm pair and the quad behind the baluns. The IF outputs are
 DC-coupled; the testbenches AC-couple each side into 1 kohm in parallel with 1 pF.
 
 ## Results
@@ -74,11 +80,15 @@ From the whole `signoff run signoff/coqara.toml` of 2026-12-21 (signoff 1.6c), v
 | lo_rf_isolation | 195.4 dB (schematic) | at least 45 | ff_hot | stretch, met on the schematic |
 <!-- results end -->
 
-The noise figure is an estimate from `.noise` on the schematic core with the quad frozen in each LO
-state, since ngspice has no periodic noise analysis. It leaves out the quad's switching-transition
-noise, noise folded from LO harmonics and flicker noise. The rows gain, p1db and both LO-leakage
-rows are held by the specification on the extracted core; the core is not drawn yet, so they stand
-open in signoff/pending although the schematic meets them. Every open item is listed there.
+A figure tagged extracted comes from a testbench of the whole mixer, in which signoff supplies
+mixer_core as the netlist that Magic extracts from build/layout/mixer_core.gds (each run folder's
+cells.spice opens with `* mixer_core, extracted by Magic`). A figure tagged schematic comes from a
+testbench that opens the core into its schematic sub-blocks. The other cells are schematics in
+both. The noise figure is an estimate from `.noise` on the schematic core with the quad frozen in
+each LO state, since ngspice has no periodic noise analysis. It leaves out the quad's
+switching-transition noise, noise folded from LO harmonics and flicker noise. The Verilog-A model,
+its sweeps and the datasheet are not built yet, and model_gain stands open with them in
+signoff/pending, which lists every open item.
 
 ## Use
 
