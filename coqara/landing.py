@@ -1,13 +1,10 @@
 import argparse
-import os
-import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from coqara.size import MOSFET_MODEL, SizingError, device_lines, format_milliamps, format_number, read_targets, split_device
-from coqara.tables import CORNERS, MODEL_PREFIX, NGSPICE_TIMEOUT, SPICEINIT, VDS, TableError, pdk_library, read_ascii_raw
+from coqara.tables import CORNERS, MODEL_PREFIX, VDS, TableError, pdk_library, run_deck
 
 CORNER = "tt"
 SERVO_GAIN = 1e4
@@ -149,35 +146,10 @@ def simulate(probes):
     library = pdk_library()
     if not library.exists():
         raise LandingError(f"{library} not found (check PDK_ROOT)")
-    with tempfile.TemporaryDirectory(prefix="coqara_landing_") as folder:
-        run_folder = Path(folder)
-        (run_folder / ".spiceinit").write_text(SPICEINIT)
-        (run_folder / "landing.spice").write_text(build_deck(probes, library))
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(run_folder))
-        try:
-            result = subprocess.run(
-                ["ngspice", "-b", "landing.spice"],
-                cwd=run_folder,
-                env=environment,
-                capture_output=True,
-                text=True,
-                timeout=NGSPICE_TIMEOUT,
-            )
-        except FileNotFoundError:
-            raise LandingError("ngspice not found on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise LandingError(f"ngspice timed out after {NGSPICE_TIMEOUT} s") from None
-
-        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-20:])
-        raw = run_folder / "landing.raw"
-        if result.returncode != 0:
-            raise LandingError(f"ngspice exited with {result.returncode}\n{tail}")
-        if not raw.exists():
-            raise LandingError(f"ngspice wrote no landing.raw\n{tail}")
-        try:
-            vectors = read_ascii_raw(raw)
-        except TableError as error:
-            raise LandingError(str(error)) from None
+    try:
+        vectors = run_deck(build_deck(probes, library), "landing")
+    except TableError as error:
+        raise LandingError(str(error)) from None
     return landings_from_vectors(vectors, probes)
 
 

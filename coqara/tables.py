@@ -213,16 +213,17 @@ def curves_from_vectors(vectors, corner):
     return curves
 
 
-def run_corner(corner):
-    library = pdk_library()
-    with tempfile.TemporaryDirectory(prefix=f"coqara_tables_{corner}_") as folder:
+def run_deck(deck, name, label=""):
+    """Vectors of an ascii raw file NAME.raw that ngspice writes from DECK in a fresh folder."""
+    prefix = f"{label}: " if label else ""
+    with tempfile.TemporaryDirectory(prefix=f"coqara_{name}_") as folder:
         run_folder = Path(folder)
         (run_folder / ".spiceinit").write_text(SPICEINIT)
-        (run_folder / "sweep.spice").write_text(build_deck(corner, library))
+        (run_folder / f"{name}.spice").write_text(deck)
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(run_folder))
         try:
             result = subprocess.run(
-                ["ngspice", "-b", "sweep.spice"],
+                ["ngspice", "-b", f"{name}.spice"],
                 cwd=run_folder,
                 env=environment,
                 capture_output=True,
@@ -232,16 +233,19 @@ def run_corner(corner):
         except FileNotFoundError:
             raise TableError("ngspice not found on PATH") from None
         except subprocess.TimeoutExpired:
-            raise TableError(f"{corner}: ngspice timed out after {NGSPICE_TIMEOUT} s") from None
+            raise TableError(f"{prefix}ngspice timed out after {NGSPICE_TIMEOUT} s") from None
 
-        log = (result.stdout + result.stderr).strip().splitlines()
-        tail = "\n".join(log[-20:])
-        raw = run_folder / "sweep.raw"
+        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-20:])
+        raw = run_folder / f"{name}.raw"
         if result.returncode != 0:
-            raise TableError(f"{corner}: ngspice exited with {result.returncode}\n{tail}")
+            raise TableError(f"{prefix}ngspice exited with {result.returncode}\n{tail}")
         if not raw.exists():
-            raise TableError(f"{corner}: ngspice wrote no sweep.raw\n{tail}")
-        return curves_from_vectors(read_ascii_raw(raw), corner)
+            raise TableError(f"{prefix}ngspice wrote no {name}.raw\n{tail}")
+        return read_ascii_raw(raw)
+
+
+def run_corner(corner):
+    return curves_from_vectors(run_deck(build_deck(corner, pdk_library()), "sweep", corner), corner)
 
 
 # CSV FILES
