@@ -55,29 +55,45 @@ DC-coupled; the testbenches AC-couple each side into 1 kohm in parallel with 1 p
 ## Results
 
 <!-- results start: written by python3 -m coqara.results -->
-From the whole `signoff run signoff/coqara.toml` of 2026-12-21 (signoff 1.6c), verdict SIGNOFF OPEN. Every figure is from the schematic.
+From the whole `signoff run signoff/coqara.toml` of 2026-12-21 (signoff 1.6c), verdict SIGNOFF OPEN. Each figure names the netlist it comes from.
 
 | Row | Worst figure | Limit | Where | Status |
 |---|---|---|---|---|
-| gain_typical | 19.48 dB (schematic) | at least 16 | tt | met |
-| gain | 16.79 dB (schematic) | at least 16 | ff_hot | met on the schematic, open until the core is extracted |
-| p1db | 35.46 mV (schematic) | at least 25 | ss_cold | met on the schematic, open until the core is extracted |
-| lo_if_isolation | 141.8 dB (schematic) | at least 35 | ss_cold | met on the schematic, open until the core is extracted |
-| lo_if_isolation_mismatch | 49.33 dB (schematic) | at least 35 | tt sample 3 | met on the schematic, open until the core is extracted |
-| offset_lo_high | -21.94 mV (schematic) | at least -40, at most 40 | ss_cold | met |
-| offset_lo_low | 16.32 mV (schematic) | at least -40, at most 40 | ss_cold | met |
-| if_stability | 149.1 ohm (schematic) | at least 0 | ss_cold | met |
-| if_stability_mismatch | 160 ohm (schematic) | at least 0 | tt sample 5 | met |
-| supply_step | -192.7 dBV (schematic) | at most -60 | ss_cold | met |
-| power | 12.28 mW (schematic) | at most 18 | tt | met |
+| gain_typical | 18.79 dB (extracted) | at least 16 | tt | met |
+| gain | 18.42 dB (extracted) | at least 16 | ss_cold | met |
+| p1db | 52 mV (extracted) | at least 25 | ff_hot | met |
+| lo_if_isolation | 62.84 dB (extracted) | at least 35 | ff_hot | met |
+| lo_if_isolation_mismatch | 49.02 dB (extracted) | at least 35 | tt sample 7 | met |
+| offset_lo_high | -23.71 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| offset_lo_low | -21.93 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| if_stability | 44.43 ohm (extracted) | at least 0 | ss_cold | met |
+| if_stability_mismatch | 49.11 ohm (extracted) | at least 0 | tt sample 2 | met |
+| supply_step | -111.2 dBV (extracted) | at most -60 | ss_cold | met |
+| power | 12.8 mW (extracted) | at most 18 | tt | met |
 | model_gain | there is no [[bench]] named model yet |  |  | open, in signoff/pending |
-| k_if | 2.314 (schematic) | at most 3 | ss_cold | met |
-| k_1ghz | 2.447 (schematic) | at most 3 | ss_cold | met |
-| off_current | 0.003905 uA (schematic) | at most 1 | ff_hot | met |
-| off_operating_point | 0.003407 mV (schematic) | at most 1 | tt | met |
-| enable_settling | 155 ns (schematic) | at most 200 | ss_cold | met |
-| noise_figure | 9.532 dB (schematic) | at most 10 | ff_hot | stretch, met on the schematic |
-| lo_rf_isolation | 195.4 dB (schematic) | at least 45 | ff_hot | stretch, met on the schematic |
+| gain_low_supply | 16.98 dB (extracted) | at least 16 | ff_hot vdd=1.62 | met |
+| gate_oscillation | 0.7599 mV (extracted) | at most 10 | ss_cold | met |
+| gm_pair_headroom | 371.3 mV (schematic) | at least 0 | ss_cold | met |
+| k_if | 1.951 (schematic) | at most 3 | ff_hot | met |
+| k_1ghz | 2.214 (schematic) | at most 3 | ff_hot | met |
+| off_current | 0.01741 uA (extracted) | at most 1 | ff_hot | met |
+| off_operating_point | 0.06766 mV (extracted) | at most 1 | ss_cold | met |
+| off_operating_point_core | 0.003287 mV (schematic) | at most 1 | ss_cold | met |
+| enable_settling | 154 ns (extracted) | at most 200 | ss_cold | met |
+| startup | 53.68 uA (extracted) | at least 25 | ss_cold | met |
+| enable_start | 53.67 uA (extracted) | at least 25 | ss_cold | met |
+| noise_figure | 7.65 dB (schematic) | at most 10 | tt | stretch, met |
+| lo_rf_isolation | 80.36 dB (extracted) | at least 45 | tt | stretch, met |
+| rf_share | 0.7111 (schematic) | at least 0.7 | ff_hot | stretch, met |
+| gain_schematic | 20.81 dB (schematic) | at least 18 | ff_hot | stretch, met |
+
+The drawn core takes 26,339 um2. Its own run, `signoff run signoff/core.toml`, ended SIGNOFF PASS. The conversion gain at each corner from the same whole run, on both netlists:
+
+| Corner | Schematic core | Extracted core | Extraction loss |
+|---|---|---|---|
+| tt | 21.07 dB | 18.79 dB | 2.28 dB |
+| ss_cold | 20.85 dB | 18.42 dB | 2.44 dB |
+| ff_hot | 20.81 dB | 18.82 dB | 1.99 dB |
 <!-- results end -->
 
 A figure tagged extracted comes from a testbench of the whole mixer, in which signoff supplies
@@ -127,7 +143,7 @@ checks it. The results table above is written into this file by
 
 | Testbench | Analysis | Figures |
 |---|---|---|
-| conversion | tran, 3.03 mV peak differential at the gates at tt (a source EMF of 2.5 mV peak), 150 ns settling and a 100 ns window | gain_db, lo_if_isolation_db, lo_rf_isolation_db, power_mw, gate_rf_mv |
+| conversion | tran, 3.03 mV peak differential at the gates at tt (a source EMF of 2.5 mV peak), 150 ns settling and a 100 ns window | gain_db, lo_if_isolation_db, lo_rf_isolation_db, power_mw, gate_rf_mv, cm_spur_mv (the largest common-mode tone from 10 to 100 GHz at the RF gates, the LO gates and the quad sources) |
 | share_schematic | tran as in conversion, with the core opened into its schematic sub-blocks | rf_share, gain_db |
 | compression | tran at ten RF levels, 50 ns settling and a 50 ns window | p1db_mv, gain_small_db |
 | compression_schematic | the same ten levels | p1db_mv, gain_small_db, least Vds margins of the gm pair, the quad switches, the load pair and the buffer sinks at that level |
@@ -191,16 +207,19 @@ the strip resistance.
 
 | Figure of the drawn core | Value |
 |---|---|
-| Area | 26,024 um2 (95.2 by 273.4 um) |
-| Extracted wiring capacitance, all nets | 1,179 fF |
-| ifc_p, ifc_n | 106.3 fF, 105.3 fF |
-| lo_p, lo_n | 29.3 fF, 29.4 fF |
-| gm_s1, gm_s2 | 183.1 fF, 183.8 fF |
-| gm_p, gm_n | 154.6 fF, 154.1 fF |
+| Area | 26,339 um2 (95.2 by 276.7 um) |
+| Extracted wiring capacitance, all nets | 1,194 fF |
+| ifc_p, ifc_n | 112.9 fF, 111.6 fF |
+| lo_p, lo_n | 30.9 fF, 31.0 fF |
+| gm_s1, gm_s2 | 188.0 fF, 188.9 fF |
+| gm_p, gm_n | 155.6 fF, 155.2 fF |
+| core_gain, least of three corners | 18.42 dB at ss_cold |
 
-The capacitance of a net is the sum of every extracted capacitor on it, as `python3 -m coqara.pairs`
-prints it in the pairs testbench. Of gm_p's total, 88 fF is extracted between the two plates of
-XCx_p and so adds to Cx.
+These are from the whole `signoff run signoff/core.toml` of the results above (the pairs
+testbench and the report's figures). The capacitance of a net is the sum of every extracted
+capacitor on it, as `python3 -m coqara.pairs` prints it. Of gm_p's total, 88 fF is extracted
+between the two plates of XCx_p and so adds to Cx. The planted fault switch_on_wrong_phase gates
+one unit of XMsw_1p from lo_n in a copy of the layout script, and LVS catches it.
 
 The extracted netlist is flat. Nets at the level of mixer_core keep their names, but nets inside
 the blocks do not: `xdut.xcore.xgm.tail` becomes `xdut.xcore.xgm_tail`, and
