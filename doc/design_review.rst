@@ -135,7 +135,8 @@ are the locked ones and the three crossings).
        the drawing can set them on a symmetric schematic.
      - serious
      - The pairs are drawn as mirror images where the quad's crossing allows, and the pairs
-       testbench prints each pair's extracted capacitance (within 0.98% of each other). The
+       testbench prints each pair's extracted capacitance (within 1.15% of each other in the
+       whole run of signoff/core.toml). The
        extracted core reads about 63 dB of LO-IF isolation.
      - Rows lo_if_isolation and lo_if_isolation_mismatch on the extracted core, and the stretch
        row pair_balance of the core's configuration.

@@ -98,8 +98,9 @@ small for extraction. This is left for the corner work.
 
 Failures met while closing the corners and drawing the core. Unless a note says otherwise, the
 figures come from `signoff sim signoff/crossings/coqara.toml BENCH --corner C --samples 0`, whose
-corners are the three locked ones and the three crossings, on the schematic until the core had
-its layout key and on the extracted core after.
+corners are the three locked ones and the three crossings. They were run on the schematic, with
+the sub-blocks' estimated wire loads, until the core had its layout key, and on the extracted core
+after.
 
 ## Gain that followed the resistor corner and the temperature
 
