@@ -236,3 +236,13 @@ gm_stage, quad and if_load and kept signoff's copies. With the core drawn, each 
 cells.spice opens with `* mixer_core, extracted by Magic` and a flat mixer_core, and run.log
 holds no redefinition warning, since the deck's sub-blocks are then defined once and used by
 no instance. This was read in the conversion run folders of the crossings.
+
+## Via cuts off the manufacturing grid
+
+The first drawn core failed both DRC decks: KLayout reported via.1a_a and via.1a_b, Magic
+via.1a+2*via.4a and via.5a-via.4a, over a hundred times in all.
+
+- Cause: the layout script spread the track centres evenly without snapping, so the via cuts came
+  out 0.145 or 0.155 um wide.
+- Fix: every cut centre is snapped to the 5 nm grid before the square is drawn. LVS matched at
+  the first try.
