@@ -33,8 +33,8 @@ foreach level 2.5m 8m 14m 20m 26m 32m 40m 50m 65m 85m
   reset
 
   * 50 ns of settling, then a 50 ns window that holds whole periods of every mixing product.
-  * Against 150 ns and 100 ns this moves gain and p1db by 0.005 dB and 0.01 mV at tt, and lowers
-  * them by 0.02 dB and 0.18 mV at ss_cold.
+  * Against 150 ns and 100 ns this moved gain and p1db of the first-cut schematic by 0.005 dB and
+  * 0.01 mV at tt, and lowered them by 0.02 dB and 0.18 mV at ss_cold.
   tran 5p 100n 0 5p
 
   let rf_p = v(xdut.rf_p)

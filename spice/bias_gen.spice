@@ -9,11 +9,11 @@ XMref_q pbias iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=2 w=11.1 ad=1.6095 a
 * density goes as 1/R. The gm pair and ML are fed from it, so gm RL and gmL RL0 hold over process
 * and temperature where a fixed reference current let them fall by 6 dB from cold to hot. Long
 * devices keep the current within 5% over the supply range.
-XMc_d nb_c nb_c vss vss sky130_fd_pr__nfet_01v8 l=1 nf=1 w=24.74 ad=7.1746 as=7.1746 pd=50.06 ps=50.06 $ W/L of a gm pair finger, 0.08 mA at tt
+XMc_d nb_c nb_c vss vss sky130_fd_pr__nfet_01v8 l=1 nf=1 w=24.74 ad=7.1746 as=7.1746 pd=50.06 ps=50.06 $ W/L near a gm pair finger's, gm/ID 12 at 0.08 mA at tt
 XMc_k pc nb_c rs vss sky130_fd_pr__nfet_01v8 l=1 nf=4 w=98.96 ad=14.3492 as=21.5238 pd=100.12 ps=150.18 $ four units of XMc_d
-XRs rs vss vss sky130_fd_pr__res_high_po_2p85 l=7 $ 1.05 kohm
-XMc_pd nb_c pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=85.82 ad=24.8878 as=24.8878 pd=172.22 ps=172.22 $ gm/ID 10 at 0.08 mA
-XMc_pk pc pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=85.82 ad=24.8878 as=24.8878 pd=172.22 ps=172.22 $ gm/ID 10 at 0.08 mA
+XRs rs vss vss sky130_fd_pr__res_high_po_2p85 l=7 $ 0.94 kohm at tt
+XMc_pd nb_c pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=85.82 ad=24.8878 as=24.8878 pd=172.22 ps=172.22 $ gm/ID 8 at 0.08 mA at tt, long for output resistance
+XMc_pk pc pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=1 w=85.82 ad=24.8878 as=24.8878 pd=172.22 ps=172.22 $ gm/ID 8 at 0.08 mA at tt
 
 * START-UP
 * The core also rests with no current. su is pulled up while the core is off, so the kick device
@@ -27,7 +27,7 @@ XMst_kick pc su vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=1 w=1 ad=0.29 as=0.29 p
 XMc_l pb_load nb_c vss vss sky130_fd_pr__nfet_01v8 l=1 nf=1 w=24.74 ad=7.1746 as=7.1746 pd=50.06 ps=50.06 $ one unit of XMc_d
 
 * PMOS MASTERS
-XMpd pb_load pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 nf=2 w=24.6 ad=3.567 as=7.134 pd=25.18 ps=50.36 $ gm/ID 10 at 0.08 mA, ML's density, so ML carries 0.6 of it
+XMpd pb_load pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 nf=2 w=24.6 ad=3.567 as=7.134 pd=25.18 ps=50.36 $ 0.08 mA at tt, ML's density, so ML carries 0.55 of it
 * The iref branches hang from their own master at L = 1 um, since a short PMOS follows its Vds.
 XMpq pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=2 w=86.3 ad=12.5135 as=25.027 pd=86.88 ps=173.76 $ gm/ID 10 at 0.1 mA, branch master
 

@@ -5,7 +5,7 @@ XMin_p gm_p rf_p tail vss sky130_fd_pr__nfet_01v8 l=0.15 nf=20 w=76.8 ad=11.136 
 XMin_n gm_n rf_n tail vss sky130_fd_pr__nfet_01v8 l=0.15 nf=20 w=76.8 ad=11.136 as=12.2496 pd=82.6 ps=90.86 $ gm/ID 11.5 at 1.5 mA
 
 * TAIL
-XMtail tail nb_gm vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=66 w=366.3 ad=53.1135 as=54.723 pd=385.44 ps=397.12 $ gm/ID 10 at 3.3 mA, 66 fingers of the nb_gm master, 3.0 mA at its 0.3 V of Vds
+XMtail tail nb_gm vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=66 w=366.3 ad=53.1135 as=54.723 pd=385.44 ps=397.12 $ gm/ID 10 at 3.3 mA, 66 fingers of the nb_gm master, 3.2 mA at tt at its 0.31 V of Vds
 
 * KEEPERS
 * Hold the tail at vss and the drains at vdd when the mixer is disabled, where these nodes

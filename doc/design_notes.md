@@ -246,3 +246,16 @@ via.1a+2*via.4a and via.5a-via.4a, over a hundred times in all.
   out 0.145 or 0.155 um wide.
 - Fix: every cut centre is snapped to the 5 nm grid before the square is drawn. LVS matched at
   the first try.
+
+## Testbenches and checks met on the way
+
+- After `make size` rewrote the follower lines of if_buffer, the planted fault no_gate_resistor
+  no longer applied, and the whole run failed its faults check. The patch was made again against
+  the resized lines. Both fault patches carry exact lines, so a resize of if_buffer or a change
+  to the unit loop of layout/mixer_core.py means making them again.
+- signoff skips a testbench that no row reads, so the first whole run with the schematic block
+  testbenches printed no rf_share and no margins. The project's rows gm_pair_headroom (binding),
+  rf_share and gain_schematic (stretch) now read them.
+- The comments on the new bias devices first quoted design values (1.05 kohm for XRs, gm/ID 10
+  for the core's PMOS mirror). An operating point at tt read 0.94 kohm and gm/ID 8.2, and the
+  comments now say so.
