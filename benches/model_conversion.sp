@@ -1,0 +1,43 @@
+* coqara conversion gain, model against transistors
+.include ../spice/coqara.spice
+
+* The conversion testbench with no probe inside the core, so that the model, which has no such
+* nets, runs through the same deck as the transistors.
+.param f_rf=2.44g f_lo=2.34g a_rf=2.5m
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Iref vdd iref 100u
+Ven en 0 {vdd}
+
+* RF AND LO SOURCES, 50 OHM
+Vrf rf_src 0 dc 0 sin(0 {a_rf} {f_rf})
+Rrf rf_src rf_in 50
+Vlo lo_src 0 dc 0 sin(0 0.632456 {f_lo})
+Rlo lo_src lo_in 50
+
+Xdut rf_in lo_in if_p if_n iref en vdd 0 coqara
+
+* IF LOADS
+Ccp if_p load_p 100n
+Rlp load_p 0 1k
+Clp load_p 0 1p
+Ccn if_n load_n 100n
+Rln load_n 0 1k
+Cln load_n 0 1p
+
+.control
+save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n) v(rf_in) v(vdd) i(vdd) v(xdut.lo_p) v(xdut.lo_n)
+tran 5p 250n 0 5p
+
+meas tran ivdd avg i(vdd) from=150n to=250n
+let power_mw = -ivdd * v(vdd)[0] * 1000
+print power_mw
+
+let rf_p = v(xdut.rf_p)
+let rf_n = v(xdut.rf_n)
+let lo_p = v(xdut.lo_p)
+let lo_n = v(xdut.lo_n)
+write conversion.raw rf_p rf_n load_p load_n rf_in lo_p lo_n
+.endc
+.end

@@ -1,0 +1,6 @@
+* The model behind the mixer's own baluns. The card coqara_fit comes from the model testbench.
+.subckt coqara rf_in lo_in if_p if_n iref en vdd vss
+Xbalun_rf rf_in vcm_rf rf_p rf_n vss balun_rf
+Xbalun_lo lo_in vcm_lo lo_p lo_n vss balun_lo
+Nmixer rf_p rf_n lo_p lo_n vcm_rf vcm_lo if_p if_n iref en vdd vss coqara_fit
+.ends coqara
