@@ -13,7 +13,7 @@ BENCHES ?= conversion share_schematic compression compression_schematic offset i
 # Locked corners by process name or by their own name
 corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(error no locked corner for CORNER=$(1)))))
 
-.PHONY: install tables size check-size check-landing bench test unit layout plot model sweeps datasheet clean
+.PHONY: install tables size check-size check-landing bench test unit layout plot model sweeps results datasheet clean
 
 # SIZING
 tables:
@@ -55,15 +55,25 @@ layout:
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/mixer_core.gds doc/mixer_core.png
 
-# NOT BUILT YET
-model:
-	@echo "make model: not built yet, see model_bench in signoff/pending" >&2; exit 1
+# MODEL
+# The model testbench needs the drawn core, since it fits and compares on the extracted netlist.
+model: layout
+	mkdir -p build/model
+	openvaf model/coqara.va -o build/model/coqara.osdi
+	$(PYTHON) -m coqara.sweeps fit --corner $(call corner_name,$(CORNER))
 
-sweeps:
-	@echo "make sweeps: not built yet, see sweeps in signoff/pending" >&2; exit 1
+sweeps: layout
+	$(PYTHON) -m coqara.sweeps fit
+	$(PYTHON) -m coqara.sweeps run
+
+# DATASHEET
+# The run records come from the last whole run, written with the README table by make results.
+results:
+	$(PYTHON) -m coqara.results build/signoff/coqara/report.json --records doc/records
 
 datasheet:
-	@echo "make datasheet: not built yet, see datasheet in signoff/pending" >&2; exit 1
+	$(PYTHON) -m coqara.datasheet --records doc/records --layout doc/mixer_core.png \
+	  --out doc/datasheet.md --plots doc/plots
 
 clean:
 	rm -rf build

@@ -12,6 +12,8 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
+from coqara.tone import compression_point
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 NETLISTS = ("extracted", "schematic", "model")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:green"}
@@ -117,7 +119,7 @@ def read_record(folder, name):
         rows.append(row)
     if not rows:
         raise DatasheetError(f"{path}: the record is empty")
-    return Record(name, " ".join(runs), rows, about)
+    return Record(name, "; ".join(runs), rows, about)
 
 
 def _number(text, status, where, column):
@@ -189,9 +191,14 @@ def desense_points(record):
 
 
 def compression_points(record):
+    """1 dB compression by the same rule as the compression testbench, linear in log(level)."""
     points = {}
     for key, (levels, gains) in series(record, ("corner", "netlist"), ("level_mv", "gain_db")).items():
-        points[key] = (gains[0], one_db_point(levels, gains[0] - gains))
+        try:
+            level, _ = compression_point(levels, gains, DROP_DB)
+            points[key] = (gains[0], OneDb(level, None, "at"))
+        except ValueError:
+            points[key] = (gains[0], OneDb(levels[-1], None, "beyond"))
     return points
 
 
@@ -530,7 +537,8 @@ def compression_section(record, points, plot, base):
     lines = ["### Compression", "",
              f"Gain against the RF level at the gm-stage gates on the model and the extracted netlist, "
              f"from {run_text(record)}. The 1 dB point is where the gain falls 1 dB below its value at "
-             "the lowest level, interpolated linearly in level.", "",
+             "the lowest level, interpolated linearly in the logarithm of the level, as the compression "
+             "testbench does.", "",
              image("Compression, model and extracted", plot, base), ""]
     rows = [(corner, netlist, quantity(small, "dB"), level_text(point))
             for (corner, netlist), (small, point) in points.items()]

@@ -2,7 +2,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -560,15 +559,7 @@ def fit(folder, header, netlist, root):
     gain_open = _c(buffer, "gain_open", "fit_buffer")
     parameters["a_buf"] = abs(gain_open * (1 + 1j * omega * parameters["r_out"] * parameters["c_out"]))
 
-    at_if = int(np.argmin(np.abs(frequency - F_IF)))
-    records = {
-        "frequency": frequency, "impedance": impedance,
-        "buffer_loaded": complex(ac_plot.find("zl")[at_if] / impedance[at_if]),
-        "lo_gate_mv": 1e3 * lo_amplitude, "steer": steer,
-        "conversion_levels": levels, "conversion_currents": currents,
-        "if_levels": list(IF_LEVELS), "if_swings": swings, "load_running": running,
-    }
-    return parameters, records
+    return parameters
 
 
 def model_card(parameters, name="coqara_fit"):
@@ -644,7 +635,7 @@ def bench(root, folder, header, netlist, fit_only=False):
             place.mkdir(exist_ok=True)
             transistors.append((place, start(place, "run", whole_deck(deck, header, netlist, top))))
 
-    parameters, records = fit(folder, header, netlist, root)
+    parameters = fit(folder, header, netlist, root)
     card = model_card(parameters)
     (folder / "coqara_fit.model").write_text(card)
     figures = fit_figures(parameters)
@@ -662,13 +653,22 @@ def bench(root, folder, header, netlist, fit_only=False):
 
     gain_model = conversion_gain(folder / "model_conversion", "conversion")
     gain_transistors = conversion_gain(folder / "transistor_conversion", "conversion")
-    p1db_model, _ = compression_point(folder / "model_compression")
-    p1db_transistors, _ = compression_point(folder / "transistor_compression")
     figures |= {
         "gain_error_db": gain_model - gain_transistors,
-        "p1db_error_db": 20 * math.log10(p1db_model / p1db_transistors),
         "gain_model_db": gain_model,
         "gain_transistors_db": gain_transistors,
+    }
+
+    # A circuit that never compresses 1 dB over the testbench's levels has no P1dB. The gain
+    # figures still stand, and the missing p1db_error_db fails its row.
+    try:
+        p1db_model, _ = compression_point(folder / "model_compression")
+        p1db_transistors, _ = compression_point(folder / "transistor_compression")
+    except measure.MeasureError as error:
+        print(f"coqara.model: no p1db_error_db, {' '.join(str(error).split())}", file=sys.stderr)
+        return figures
+    figures |= {
+        "p1db_error_db": 20 * math.log10(p1db_model / p1db_transistors),
         "p1db_model_mv": p1db_model,
         "p1db_transistors_mv": p1db_transistors,
     }

@@ -186,8 +186,18 @@ Second review of the plan
        tanh. Fitted from the gm block at 3 mA and 17 mS, that tanh compresses near 125 mV peak,
        about 10 dB above the transistors, so blocker desense taken from it would be optimistic.
      - serious
-     - The model is not built yet. Its load and buffer must carry amplitude limits fitted from
-       their own block benches, and its P1dB must agree with the transistor compression
-       testbench at each corner before any desense is published.
-     - The open item model_compression in signoff/pending, until the model bench prints its
-       P1dB error.
+     - The load carries a knee, i_l (sinh(v_d / v_l) - v_d / v_l), fitted to its compression
+       under an IF test current with the LO running, and each buffer output can sink no more
+       than its sink current. The gm stage's tanh is fitted to the IF current of the switching
+       quad at five RF levels. The model testbench compares the model's P1dB with the
+       transistor compression testbench at each corner.
+     - p1db_error_db of the model testbench, row model_compression (within 1 dB at every
+       corner); the desense record of make sweeps comes from the same model.
+   * - M2
+     - A load fitted against a static LO leaves out the switching quad's own loading of the IF.
+       At tt the IF impedance at 100 MHz falls from 3824 to 3021 ohm with the LO running, and the
+       first model read 1.40 dB above the extracted transistors and its P1dB 2.93 dB low.
+     - serious
+     - The crossing charge c_x and the load's limit are fitted with 0 dBm of LO running through
+       balun_lo.
+     - gain_error_db of the model testbench, row model_gain at every corner.

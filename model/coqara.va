@@ -110,5 +110,9 @@ module coqara_va(rf_p, rf_n, lo_p, lo_n, vcm_rf, vcm_lo, if_p, if_n, iref, en, v
         I(vss, if_n) <+ (x_n > 40 ? x_n : ln(1 + exp(x_n))) * s_lin - i_sink;
         I(if_p, vss) <+ c_out * ddt(V(if_p, vss));
         I(if_n, vss) <+ c_out * ddt(V(if_n, vss));
+
+        // A sink's own output conductance, which keeps the outputs defined while a follower is cut off
+        I(if_p, vss) <+ 1u * (V(if_p, vss) - on * v_out);
+        I(if_n, vss) <+ 1u * (V(if_n, vss) - on * v_out);
     end
 endmodule

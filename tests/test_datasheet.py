@@ -52,8 +52,9 @@ def test_compression_points_from_record():
     points = datasheet.compression_points(datasheet.read_record(RECORDS, "compression.csv"))
     small, point = points[("tt", "model")]
     assert small == 20.0
-    assert point.level == pytest.approx(75.0, abs=0.01)
-    assert points[("ss_cold", "model")][1].level == pytest.approx(80.0, abs=0.01)
+    # Linear in log(level) between 50 and 100 mV, as the compression testbench interpolates
+    assert point.level == pytest.approx(50 * 2 ** 0.5, abs=0.01)
+    assert points[("ss_cold", "model")][1].level == pytest.approx(50 * 2 ** 0.6, abs=0.01)
     assert points[("ff_hot", "model")][1].state == "beyond"
 
 

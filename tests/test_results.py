@@ -109,3 +109,27 @@ def test_main_fails_without_core_report(project, tmp_path):
     code = results.main([str(report), "--core-report", str(project / "none.json"),
                          "--config", str(project / "coqara.toml"), "--readme", str(readme)])
     assert code == 1
+
+
+def test_records_tag_each_value(project):
+    values = project / "values.csv"
+    values.write_text(VALUES)
+    config = project / "coqara.toml"
+    config.write_text(config.read_text() + '\n[[bench]]\nname = "model"\ncommand = "python3 -m coqara.model"\n')
+    records = project / "records"
+    results.write_records(records, REPORT, "2026-01-01", config, results.views(config, root=project), values)
+    rows = (records / "run_rows.csv").read_text()
+    assert "# run: signoff run" in rows
+    assert "gain,17.5,dB,at least 16,ss_cold,met,extracted,no" in rows
+    assert "gain_schematic,19.25,dB,at least 18,ff_hot,met,schematic,yes" in rows
+    assert "gain_schematic,ff_hot,19.25,dB,schematic" in (records / "run_values.csv").read_text()
+    assert results.views(config, root=project)["model"] == "model"
+
+
+def test_records_refuse_an_unknown_row(project):
+    values = project / "values.csv"
+    values.write_text(VALUES + "mystery,tt,1.0,dB,schematic\n")
+    config = project / "coqara.toml"
+    with pytest.raises(results.ResultsError, match="mystery"):
+        results.write_records(project / "records", REPORT, "2026-01-01", config,
+                              results.views(config, root=project), values)

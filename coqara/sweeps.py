@@ -1,0 +1,372 @@
+import argparse
+import csv
+import datetime
+import math
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import tomllib
+from pathlib import Path
+
+from coqara import measure, model, raw
+from coqara.tone import tone
+
+F_IF = 100e6
+BAND = (2.400e9, 2.410e9, 2.420e9, 2.430e9, 2.440e9, 2.450e9, 2.460e9, 2.470e9, 2.480e9, 2.4835e9)
+LO_DBM = (-6, -4, -2, 0, 2, 4, 6)
+BLOCKERS = (2.48e9, 2.55e9)
+BLOCKER_EMF = (0.005, 0.01, 0.015, 0.02, 0.03, 0.04, 0.05, 0.06, 0.08, 0.1, 0.13, 0.17, 0.22, 0.3)
+RF_EMF = 2.5e-3
+SETTLE = 100e-9
+WINDOW = 200e-9
+SOURCE = 50.0
+
+UNITS = {
+    "idd": "A", "v_iref": "V", "vcm_rf_dc": "V", "vcm_lo_dc": "V", "v_ifc": "V", "v_out": "V",
+    "i_sink": "A", "g_rf": "S", "c_rf": "F", "g_lo": "S", "c_lo": "F", "g_ft": "S", "c_ft": "F",
+    "v_k": "V", "gm": "S", "share": "", "isat": "A", "r_l0": "ohm", "c_l": "F", "g_n": "S",
+    "tau": "s", "v_x": "V", "c_x": "F", "i_l": "A", "v_l": "V", "r_out": "ohm", "c_out": "F",
+    "a_buf": "V/V", "gain_error_db": "dB", "p1db_error_db": "dB", "gain_model_db": "dB",
+    "gain_transistors_db": "dB", "p1db_model_mv": "mV", "p1db_transistors_mv": "mV",
+}
+BENCH_FIGURES = ("gain_model_db", "gain_transistors_db", "gain_error_db", "p1db_model_mv",
+                 "p1db_transistors_mv", "p1db_error_db")
+
+
+class SweepError(Exception):
+    pass
+
+
+def available_dbm(emf):
+    """Available power of a source of this peak EMF into 50 ohm."""
+    return 10 * math.log10(emf ** 2 / (8 * SOURCE) / 1e-3)
+
+
+def emf_of(dbm):
+    return math.sqrt(8 * SOURCE * 1e-3 * 10 ** (dbm / 10))
+
+
+def corners(config):
+    data = tomllib.loads(Path(config).read_text())
+    found = {}
+    if "include" in data:
+        found |= corners(data["include"])
+    found |= {corner["name"]: corner for corner in data.get("corner", [])}
+    return found
+
+
+def _date():
+    return datetime.date.today().isoformat()
+
+
+def _signoff_version():
+    result = subprocess.run(["signoff", "--version"], capture_output=True, text=True)
+    words = result.stdout.split()
+    if result.returncode != 0 or len(words) < 2:
+        raise SweepError("signoff --version gave no version")
+    return words[1]
+
+
+# FIT AT ONE CORNER
+
+def fit(corner, config, out):
+    """The model testbench at one corner through signoff sim, and its results kept in out/CORNER."""
+    command = ["signoff", "sim", str(config), "model", "--corner", corner]
+    result = subprocess.run(command, capture_output=True, text=True)
+    place = out / corner
+    if place.exists():
+        shutil.rmtree(place)
+    place.mkdir(parents=True)
+    (place / "signoff_sim.log").write_text(result.stdout + result.stderr)
+    name = tomllib.loads(Path(config).read_text()).get("name", Path(config).stem)
+    folder = Path("build") / "signoff" / f"{name}.sim.model" / "spec" / "model" / corner
+    if result.returncode != 0:
+        raise SweepError(f"{' '.join(command)} failed, see {place / 'signoff_sim.log'}")
+    run = f"signoff sim {config} model --corner {corner}, {_date()}, signoff {_signoff_version()}"
+    return collect(folder, place, run)
+
+
+def collect(folder, place, run):
+    """Keep the card, the figures and the records of one model testbench run."""
+    log = folder / "command.log"
+    if not log.is_file():
+        raise SweepError(f"{log}: no output of the model testbench")
+    figures = dict(measure_lines(log.read_text()))
+    missing = [figure for figure in BENCH_FIGURES if figure not in figures]
+    if missing:
+        raise SweepError(f"{log}: the model testbench printed no {', '.join(missing)}")
+
+    place.mkdir(parents=True, exist_ok=True)
+    for item in ("coqara_fit.model", "command.log", "load_ac.raw"):
+        shutil.copy(folder / item, place / item)
+    for netlist, source in (("model", "model_compression"), ("extracted", "transistor_compression")):
+        target = place / f"compression_{netlist}"
+        target.mkdir(exist_ok=True)
+        for path in (folder / source).glob("compression_*.raw"):
+            shutil.copy(path, target / path.name)
+    (place / "run.txt").write_text(run + "\n")
+    return figures
+
+
+def measure_lines(text):
+    for match in model.FIGURE.finditer(text):
+        yield match.group(1), float(match.group(2))
+
+
+def card_parameters(text):
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\+\s*(\w+)=(\S+)", line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    if not found:
+        raise SweepError("model card holds no parameter")
+    return found
+
+
+# SWEEP DECK
+
+def points():
+    """Every sweep point as (record, key, parameters)."""
+    found = []
+    for f_rf in BAND:
+        found.append(("band", f_rf, {"f_rf": f_rf, "f_lo": f_rf - F_IF}))
+    for dbm in LO_DBM:
+        found.append(("lo_power", dbm, {"a_lo": emf_of(dbm)}))
+    for blocker in BLOCKERS:
+        found.append(("desense", (blocker, 0.0), {"f_bl": blocker, "a_bl": 0.0}))
+        for emf in BLOCKER_EMF:
+            found.append(("desense", (blocker, emf), {"f_bl": blocker, "a_bl": emf}))
+    return found
+
+
+def sweep_deck(root, card_path, osdi, vdd, sweep):
+    text = (root / "benches" / "model_sweep.sp").read_text()
+    lines = text.splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    head = [lines[0], ".control", f"pre_osdi {osdi}", ".endc", f".param vdd={vdd:g}",
+            f".include {root / 'spice' / 'balun_rf.spice'}", f".include {root / 'spice' / 'balun_lo.spice'}",
+            f".include {root / 'model' / 'coqara_model.spice'}", f".include {card_path}"]
+    control = [".control", "set noaskquit", "save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n)"]
+    defaults = {"f_rf": 2.44e9, "f_lo": 2.34e9, "a_rf": RF_EMF, "a_lo": emf_of(0), "f_bl": 2.48e9, "a_bl": 0.0}
+    for index, (_, _, values) in enumerate(sweep, start=1):
+        for key, value in (defaults | values).items():
+            control.append(f"alterparam {key} = {value:.9g}")
+        control += ["reset", f"tran 5p {SETTLE + WINDOW:.6g} {0.9 * SETTLE:.6g} 5p",
+                    "let rf_p = v(xdut.rf_p)", "let rf_n = v(xdut.rf_n)",
+                    f"write sweep_{index}.raw rf_p rf_n load_p load_n"]
+    control += [".endc", ".end"]
+    return "\n".join(head + body + control) + "\n"
+
+
+def _whole_tone(time, wave, frequency):
+    end = time[-1]
+    periods = math.floor(frequency * WINDOW * (1 + 1e-9))
+    return tone(time, wave, frequency, end - periods / frequency, end)
+
+
+def point_figures(path, values):
+    plot = raw.read_tran(path)
+    time = plot.scale.real
+    gate = (plot.find("rf_p") - plot.find("rf_n")).real
+    load = (plot.find("load_p") - plot.find("load_n")).real
+    f_rf = values.get("f_rf", 2.44e9)
+    f_lo = values.get("f_lo", 2.34e9)
+    rf = abs(_whole_tone(time, gate, f_rf))
+    intermediate = abs(_whole_tone(time, load, f_rf - f_lo))
+    if rf == 0 or intermediate == 0:
+        raise SweepError(f"{path.name}: no RF at the gates or no IF at the loads")
+    figures = {"gain_db": 20 * math.log10(intermediate / rf)}
+    leak = max(abs(_whole_tone(time, wave, f_lo)) for wave in
+               (plot.find("load_p").real, plot.find("load_n").real, load))
+    # Against the LO source's available voltage, half its EMF
+    figures["lo_if_isolation_db"] = 20 * math.log10(values.get("a_lo", emf_of(0)) / 2 / leak)
+    if values.get("a_bl"):
+        figures["blocker_gate_mv"] = 1e3 * abs(_whole_tone(time, gate, values["f_bl"]))
+    return figures
+
+
+def run_corner(root, place, vdd, osdi, results):
+    sweep = points()
+    try:
+        deck = sweep_deck(root, (place / "coqara_fit.model").resolve(), osdi, vdd, sweep)
+        work = place / "sweeps"
+        if work.exists():
+            shutil.rmtree(work)
+        work.mkdir()
+        model.run(work, "sweep", deck)
+        outcome = []
+        for index, (record, key, values) in enumerate(sweep, start=1):
+            try:
+                outcome.append((record, key, values, point_figures(work / f"sweep_{index}.raw", values), "ok"))
+            except (SweepError, raw.RawFileError, ValueError) as error:
+                outcome.append((record, key, values, {}, f"failed: {error}"))
+    except (model.ModelError, OSError) as error:
+        outcome = [(record, key, values, {}, f"failed: {' '.join(str(error).split())}")
+                   for record, key, values in sweep]
+    results[place.name] = outcome
+
+
+# RECORDS
+
+def _write(path, generator, run_lines, columns, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# Generated by {generator}; do not edit by hand.\n")
+        for line in run_lines:
+            handle.write(f"# run: {line}\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(columns)
+        writer.writerows(rows)
+
+
+def combined_run(runs):
+    """One run text for the corners run in turn with the same command, date and version."""
+    corners = []
+    shapes = set()
+    for run in runs:
+        match = re.search(r"--corner (\S+),", run)
+        if not match:
+            return "; ".join(runs)
+        corners.append(match.group(1))
+        shapes.add(run.replace(match.group(0), "--corner {},"))
+    if len(shapes) != 1:
+        return "; ".join(runs)
+    listed = corners[0] if len(corners) == 1 else ", ".join(corners[:-1]) + " and " + corners[-1]
+    return shapes.pop().format(listed + " in turn")
+
+
+def _number(value):
+    return "" if value is None else f"{value:.6g}"
+
+
+def fit_records(out, records, corner_names):
+    runs = []
+    fit_rows = []
+    load_rows = []
+    compression_rows = []
+    for corner in corner_names:
+        place = out / corner
+        runs.append((place / "run.txt").read_text().strip())
+        parameters = card_parameters((place / "coqara_fit.model").read_text())
+        figures = dict(measure_lines((place / "command.log").read_text()))
+        for name in sorted(parameters):
+            fit_rows.append([corner, name, _number(parameters[name]), UNITS.get(name, "")])
+        for name in BENCH_FIGURES:
+            fit_rows.append([corner, name, _number(figures[name]), UNITS[name]])
+
+        plots = [plot for plot in raw.read(place / "load_ac.raw") if plot.types[0].lower() == "frequency"]
+        if len(plots) != 1:
+            raise SweepError(f"{place / 'load_ac.raw'}: expected one AC plot")
+        impedance = plots[0].find("zd")
+        for frequency, value in zip(plots[0].scale.real, impedance):
+            load_rows.append([corner, _number(frequency), _number(value.real), _number(value.imag), "ok"])
+
+        for netlist in ("model", "extracted"):
+            paths = sorted((place / f"compression_{netlist}").glob("compression_*.raw"),
+                           key=lambda path: int(path.stem.split("_")[1]))
+            if not paths:
+                raise SweepError(f"{place}: no {netlist} compression records")
+            for path in paths:
+                try:
+                    plot = measure._single_tran(raw.read(path))
+                    rf, intermediate = measure._conversion_tones(plot, measure.COMPRESSION_WINDOW)
+                    compression_rows.append([corner, netlist, _number(1e3 * abs(rf)),
+                                             _number(measure._gain_db(rf, intermediate)), "ok"])
+                except (measure.MeasureError, raw.RawFileError, ValueError) as error:
+                    compression_rows.append([corner, netlist, "", "", f"failed: {error}"])
+
+    generator = "make sweeps (python3 -m coqara.sweeps run) from the model testbench at each corner"
+    runs = [combined_run(runs)]
+    _write(records / "fit.csv", generator, runs, ["corner", "parameter", "value", "unit"], fit_rows)
+    _write(records / "load_z.csv", generator, runs, ["corner", "f_hz", "re_z_ohm", "im_z_ohm", "status"], load_rows)
+    _write(records / "compression.csv", generator, runs,
+           ["corner", "netlist", "level_mv", "gain_db", "status"], compression_rows)
+    return runs
+
+
+def sweep_records(results, records, runs):
+    band = []
+    lo_power = []
+    desense = []
+    for corner, outcome in results.items():
+        reference = {}
+        for record, key, values, figures, status in outcome:
+            if record == "desense" and key[1] == 0.0 and status == "ok":
+                reference[key[0]] = figures["gain_db"]
+        for record, key, values, figures, status in outcome:
+            gain = figures.get("gain_db")
+            if record == "band":
+                band.append([corner, _number(key), _number(key - F_IF), _number(gain), status])
+            elif record == "lo_power":
+                lo_power.append([corner, _number(key), _number(gain), _number(figures.get("lo_if_isolation_db")), status])
+            elif key[1] > 0:
+                blocker, emf = key
+                if status == "ok" and blocker not in reference:
+                    status = "failed: no reference run without the blocker"
+                drop = reference[blocker] - gain if status == "ok" else None
+                desense.append([corner, _number(blocker), _number(figures.get("blocker_gate_mv")),
+                                _number(available_dbm(emf)), _number(gain), _number(drop), status])
+
+    generator = "make sweeps (python3 -m coqara.sweeps run) on the model fitted at each corner"
+    lines = [f"python3 -m coqara.sweeps run of {_date()} on the model cards fitted by {run}" for run in runs]
+    _write(records / "band.csv", generator, lines, ["corner", "f_rf_hz", "f_lo_hz", "gain_db", "status"], band)
+    _write(records / "lo_power.csv", generator, lines,
+           ["corner", "lo_dbm", "gain_db", "lo_if_isolation_db", "status"], lo_power)
+    _write(records / "desense.csv", generator, lines,
+           ["corner", "blocker_hz", "blocker_gate_mv", "blocker_dbm", "wanted_gain_db", "desense_db", "status"], desense)
+    return sum(1 for outcome in results.values() for item in outcome if item[4] != "ok")
+
+
+# ENTRY POINT
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m coqara.sweeps")
+    parser.add_argument("step", choices=("fit", "run"))
+    parser.add_argument("--corner", action="append", help="corner to fit or sweep (default: every locked corner)")
+    parser.add_argument("--config", type=Path, default=Path("signoff/coqara.toml"))
+    parser.add_argument("--out", type=Path, default=Path("build/model"))
+    parser.add_argument("--records", type=Path, default=Path("doc/records"))
+    options = parser.parse_args(argv)
+    root = Path.cwd()
+    try:
+        known = corners(options.config)
+        names = options.corner or list(known)
+        unknown = [name for name in names if name not in known]
+        if unknown:
+            raise SweepError(f"no corner {', '.join(unknown)} in {options.config}")
+        if options.step == "fit":
+            for name in names:
+                figures = fit(name, options.config, options.out)
+                print(f"{name}: gain_error_db = {figures['gain_error_db']:.3f}, "
+                      f"p1db_error_db = {figures['p1db_error_db']:.3f}")
+            return 0
+
+        missing = [name for name in names if not (options.out / name / "coqara_fit.model").is_file()]
+        if missing:
+            raise SweepError(f"no fitted model at {', '.join(missing)}; run make model CORNER=... first")
+        osdi = model.compile_model(root, (options.out / "coqara.osdi").resolve())
+        runs = fit_records(options.out, options.records, names)
+        results = {}
+        threads = [threading.Thread(target=run_corner,
+                                    args=(root, options.out / name, known[name]["vdd"], osdi, results))
+                   for name in names]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+        results = {name: results[name] for name in names}
+        failed = sweep_records(results, options.records, runs)
+    except (SweepError, model.ModelError, raw.RawFileError, measure.MeasureError, OSError, KeyError) as error:
+        print(f"coqara.sweeps: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    if failed:
+        print(f"coqara.sweeps: {failed} sweep points failed, recorded with their reason", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

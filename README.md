@@ -100,11 +100,13 @@ A figure tagged extracted comes from a testbench of the whole mixer, in which si
 mixer_core as the netlist that Magic extracts from build/layout/mixer_core.gds (each run folder's
 cells.spice opens with `* mixer_core, extracted by Magic`). A figure tagged schematic comes from a
 testbench that opens the core into its schematic sub-blocks. The other cells are schematics in
-both. The noise figure is an estimate from `.noise` on the schematic core with the quad frozen in
-each LO state, since ngspice has no periodic noise analysis. It leaves out the quad's
-switching-transition noise, noise folded from LO harmonics and flicker noise. The Verilog-A model,
-its sweeps and the datasheet are not built yet, and model_gain stands open with them in
-signoff/pending, which lists every open item.
+both. A figure tagged model comes from the model testbench, which holds the Verilog-A model to the
+extracted transistors at the same corner (see Model below). The noise figure is an estimate from
+`.noise` on the schematic core with the quad frozen in each LO state, since ngspice has no periodic
+noise analysis. It leaves out the quad's switching-transition noise, noise folded from LO
+harmonics and flicker noise. signoff/pending lists every open item.
+
+The [datasheet](doc/datasheet.md) carries these figures with the long records on the model.
 
 ## Use
 
@@ -126,7 +128,14 @@ Other targets:
 | make check-landing | the gm/ID of each gm/ID-sized device, simulated alone at tt at its intended current and 0.9 V across drain and source, and a failure if one is more than 2 % off |
 | make layout | the core drawn into build/layout/mixer_core.gds, see Layout below |
 | make plot | doc/mixer_core.png from the drawn core |
-| make model, sweeps, datasheet | not built yet; each fails and names its open item |
+| make model CORNER=ss | model/coqara.va compiled by OpenVAF, then the model testbench at that corner through `signoff sim`, its card and records kept in build/model |
+| make sweeps | the model testbench at each locked corner in turn, then the long records on the fitted model, written to doc/records |
+| make results | the results table above and doc/records/run_rows.csv and run_values.csv, from the last whole run in build/signoff/coqara |
+| make datasheet | doc/datasheet.md and its plots in doc/plots, from doc/records |
+
+The mixer has no logic, so there is no RTL, no logic testbench and no OpenROAD flow. Python
+needs numpy, gdstk and matplotlib (for the datasheet plots), which `make install` takes from the
+package index. The model testbench needs OpenVAF on the PATH.
 
 
 The SKY130 models are binned on W/nf, and at a gm/ID of 10 the current density of a 10 um finger
@@ -155,6 +164,7 @@ checks it. The results table above is written into this file by
 | enable | op with en low at two gmin values, then tran of en rising | off_current_ua, off_shift_mv, settle_ns, core_on_ua |
 | enable_schematic | the two ops of enable, reading the nets inside gm_stage and if_load | off_shift_mv |
 | startup | tran of a 1 us supply ramp with en tied high | core_current_ua |
+| model | command, `python3 -m coqara.model`: block testbenches, the fit, then model_conversion and compression on the model and on the transistors | gain_error_db, p1db_error_db, and the gains, compression points and main parameters behind them |
 
 Gain and compression are referred to the differential RF voltage at the gm-stage gates, which
 conversion prints as gate_rf_mv. power_mw is the mean supply current over the window times Vdd.
@@ -225,3 +235,50 @@ The extracted netlist is flat. Nets at the level of mixer_core keep their names,
 the blocks do not: `xdut.xcore.xgm.tail` becomes `xdut.xcore.xgm_tail`, and
 `xdut.xcore.xload.gate_p` becomes `xdut.xcore.xload_gate_p`. A testbench that must run on both
 views probes only mixer_core's own nets.
+
+## Model
+
+model/coqara.va is a continuous-time Verilog-A model of everything behind the two baluns, and
+model/coqara_model.spice places it behind the mixer's own balun_rf and balun_lo under the name
+coqara, so a testbench runs it exactly as it runs the transistors. Its equations, per corner:
+
+- The gm stage gives a drain current difference isat tanh(gm v_rf / isat), of which each drain
+  passes half and a part `share` reaches the quad through Cx. Each gate has c_rf and g_rf.
+- The quad steers that current by tanh(v_lo / v_k) out of ifc_p and into ifc_n. At each LO
+  crossing it also passes a charge c_x v_d across the IF (its common sources, briefly tied to both
+  IF nodes), which averages to a conductance of 2 f_LO c_x. A feedthrough g_ft, c_ft carries LO
+  to the IF. Each LO gate has c_lo and g_lo.
+- The load across ifc is 1/r_l0 and c_l, less g_n behind the R_B C_C high-pass (tau). Beyond a
+  knee it draws i_l (sinh(v_d / v_l) - v_d / v_l) more, as the load devices leave saturation.
+- Each buffer is a_buf behind r_out and c_out, and can pull its output down by no more than its
+  sink current i_sink. The supply draws idd with en high.
+
+The model testbench fits every parameter from block testbenches of the corner that signoff sets,
+through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so on the extracted core. Each block testbench wires
+bias_gen and the blocks itself, with the 100 uA reference.
+
+| Block testbench | Blocks | Parameters |
+|---|---|---|
+| fit_gm | bias_gen and gm_stage, its drains at AC ground (the drawn core has no gm drain port, so this one is on the schematic) | gm |
+| fit_quad | bias_gen, mixer_core and if_buffer, the IF nodes at AC ground, LO static | v_k from the steering against a static LO, c_rf, g_rf, c_lo, g_lo, g_ft, c_ft |
+| fit_switching | the same with 0 dBm LO through balun_lo, RF at five levels, then an IF current at six levels | share and isat from the IF current of the switching quad, c_x, i_l and v_l from the load with the LO running |
+| fit_load | bias_gen, mixer_core and if_buffer on the testbench loads, LO static, an IF test current | r_l0, c_l, g_n and tau from 1 MHz to 1 GHz, v_x, the rest levels and idd |
+| fit_buffer | bias_gen and if_buffer alone | a_buf, r_out, c_out; i_sink from fit_load's buffer supply |
+
+The model and the transistors then run through benches/model_conversion.sp (the conversion
+testbench without the probes inside the core, which the model lacks) and benches/compression.sp.
+gain_error_db is the model's gain less that of the extracted transistors, held by the locked row
+model_gain, and p1db_error_db is the same for the 1 dB compression point, held by the row
+model_compression within 1 dB, since the blocker desense in the datasheet comes from the model.
+The testbench writes its decks, card and records in its own run folder and nothing that another
+testbench reads.
+
+`make sweeps` fits the model at each locked corner, then runs benches/model_sweep.sp on it with
+plain ngspice: gain from 2.400 to 2.4835 GHz with the LO 100 MHz below, gain and LO-IF isolation
+against LO power from -6 to +6 dBm, and the wanted tone's gain against a blocker at 2.48 and
+2.55 GHz. The records in doc/records name the run that made them, failed points included.
+
+The planted circuit fault lo_centre_tap_on_rf wires balun_lo's centre tap to vcm_rf in a copy of
+spice/coqara.spice. The block testbenches wire bias_gen themselves and do not see it, so the model
+keeps its gain while the whole mixer loses it, and model_gain fails.
+

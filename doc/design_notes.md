@@ -259,3 +259,43 @@ via.1a+2*via.4a and via.5a-via.4a, over a hundred times in all.
 - The comments on the new bias devices first quoted design values (1.05 kohm for XRs, gm/ID 10
   for the core's PMOS mirror). An operating point at tt read 0.94 kohm and gm/ID 8.2, and the
   comments now say so.
+
+# The model
+
+## A load measured against a static LO
+
+The first model took the load from an AC sweep with the quad held in one state, and the gm stage's
+tanh from the RF current through a static quad. In `signoff sim signoff/coqara.toml model --corner
+tt` of commit a3987b4 it read 20.19 dB against 18.79 dB for the extracted transistors (+1.40 dB),
+and its P1dB 44.4 mV against 62.2 mV (-2.93 dB).
+
+- Cause: the switching quad loads the IF. With 0 dBm of LO running, the differential impedance
+  of ifc at 100 MHz fell from 3824 ohm to 3021 ohm (-2.05 dB), while the IF current of the
+  switching quad into an AC-grounded IF was 1.02 times the ideal square-wave conversion of the
+  static transconductance. At each crossing the quad ties its common sources to both IF nodes,
+  and their charge passes across the IF. The gm path through a static quad also compressed by
+  1.2 dB at 100 mV, against much less in the switching mixer.
+- Fix: the block testbench fit_switching runs the core with the LO through balun_lo. The IF
+  current of the switching quad at five RF levels gives share and isat, and an IF test current at
+  six levels gives the crossing charge c_x and the load's limit. v_k still comes from the steering
+  against a static LO, because the switching conversion (1.296 of the static transconductance)
+  lies beyond the 4/pi that a tanh can reach. In a development run of the fit at tt, on the tt
+  netlist of the same testbench, the model then read -0.14 dB in gain and +0.03 dB in P1dB.
+
+## A limit without a knee
+
+The load's compression with the LO running is -0.13 dB at 0.36 V of differential swing and
+-0.91 dB at 0.65 V, which is steeper than a cubic. The first limit, g_l (v - v_l tanh(v / v_l)),
+bends smoothly from a cubic and pinned its fit at the grid's edge (v_l of 2 V).
+
+- Fix: the limit is i_l (sinh(v / v_l) - v / v_l), a diode-like knee, which fitted the six levels
+  at tt within 0.04 dB rms (v_l of 184 mV).
+
+## Testbench faults met on the way
+
+- The transients of the block testbenches saved their record from the settling time, and the
+  first saved point lay 0.6 ps after it, outside the tone window. They now save from 0.9 of the
+  settling time.
+- The model's outputs had no DC path while a follower's current function was flat, and ngspice
+  reported a singular matrix at if_n before gmin stepping found the operating point. Each output
+  now carries the sink's own 1 uS to its rest level.
