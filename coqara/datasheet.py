@@ -495,7 +495,9 @@ def band_section(record, curves, plot, base):
     lines = ["### Gain across the band", "",
              f"The model's gain from 2.400 to 2.4835 GHz with the LO 100 MHz below, from {run_text(record)}. "
              f"Over the band and every corner the gain spans {most[1][1] - least[1][0]:.2f} dB, from "
-             f"{least[1][0]:.2f} dB at {least[0]} to {most[1][1]:.2f} dB at {most[0]}.", "",
+             f"{least[1][0]:.2f} dB at {least[0]} to {most[1][1]:.2f} dB at {most[0]}. Note that the "
+             "model's gm stage and quad carry no frequency dependence of their own, so across the band "
+             "it shows the baluns, the gate capacitance and the IF load alone.", "",
              image("Gain across the band, model", plot, base), ""]
     return lines + table(("Corner", "Least gain", "Greatest gain", "Spread"),
                          [(corner, quantity(low, "dB"), quantity(high, "dB"), quantity(high - low, "dB"))
@@ -512,7 +514,9 @@ def lo_power_section(record, curves, plot, base):
                      f"{quantity(isolation[worst], 'dB')} at {lo_dbm[worst]:.4g} dBm"))
     lines = ["### LO power", "",
              f"The model's gain and LO-IF isolation against the LO power available at lo_in, from "
-             f"{run_text(record)}.", "",
+             f"{run_text(record)}. The model's LO feedthrough is linear in the LO voltage, so its "
+             "isolation against the available LO voltage hardly moves with LO power. The extracted "
+             "figure at 0 dBm is the row lo_if_isolation above.", "",
              image("Gain and LO-IF isolation against LO power, model", plot, base), ""]
     return lines + table(("Corner", "Gain at 0 dBm", "Gain over the sweep", "Least LO-IF isolation"), rows)
 
