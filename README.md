@@ -55,7 +55,7 @@ DC-coupled; the testbenches AC-couple each side into 1 kohm in parallel with 1 p
 ## Results
 
 <!-- results start: written by python3 -m coqara.results -->
-From the whole `signoff run signoff/coqara.toml` of 2026-12-21 (signoff 1.6c), verdict SIGNOFF OPEN. Each figure names the netlist it comes from.
+From the whole `signoff run signoff/coqara.toml` of 2026-12-21 (signoff 1.6c), verdict SIGNOFF PASS. Each figure names the netlist it comes from.
 
 | Row | Worst figure | Limit | Where | Status |
 |---|---|---|---|---|
@@ -70,7 +70,7 @@ From the whole `signoff run signoff/coqara.toml` of 2026-12-21 (signoff 1.6c), v
 | if_stability_mismatch | 49.11 ohm (extracted) | at least 0 | tt sample 2 | met |
 | supply_step | -111.2 dBV (extracted) | at most -60 | ss_cold | met |
 | power | 12.8 mW (extracted) | at most 18 | tt | met |
-| model_gain | there is no [[bench]] named model yet |  |  | open, in signoff/pending |
+| model_gain | -0.2221 dB (model) | at least -1, at most 1 | ss_cold | met |
 | gain_low_supply | 16.98 dB (extracted) | at least 16 | ff_hot vdd=1.62 | met |
 | gate_oscillation | 0.7599 mV (extracted) | at most 10 | ss_cold | met |
 | gm_pair_headroom | 371.3 mV (schematic) | at least 0 | ss_cold | met |
@@ -82,6 +82,7 @@ From the whole `signoff run signoff/coqara.toml` of 2026-12-21 (signoff 1.6c), v
 | enable_settling | 154 ns (extracted) | at most 200 | ss_cold | met |
 | startup | 53.68 uA (extracted) | at least 25 | ss_cold | met |
 | enable_start | 53.67 uA (extracted) | at least 25 | ss_cold | met |
+| model_compression | 0.2948 dB (model) | at least -1, at most 1 | ss_cold | met |
 | noise_figure | 7.65 dB (schematic) | at most 10 | tt | stretch, met |
 | lo_rf_isolation | 80.36 dB (extracted) | at least 45 | tt | stretch, met |
 | rf_share | 0.7111 (schematic) | at least 0.7 | ff_hot | stretch, met |

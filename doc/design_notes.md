@@ -299,3 +299,11 @@ bends smoothly from a cubic and pinned its fit at the grid's edge (v_l of 2 V).
 - The model's outputs had no DC path while a follower's current function was flat, and ngspice
   reported a singular matrix at if_n before gmin stepping found the operating point. Each output
   now carries the sink's own 1 uS to its rest level.
+- In the first run of the planted fault lo_centre_tap_on_rf, the faulty mixer never compressed
+  1 dB over the compression testbench's levels (0.38 dB at 102 mV at tt), so the model testbench
+  stopped with an error and printed no gain_error_db. signoff counts a fault as caught only when
+  a row goes from pass to fail with a value. The testbench now prints its gain figures first and
+  leaves out p1db_error_db, with the reason on stderr, when a netlist has no P1dB, so the row
+  model_compression fails for want of a value. With the fault, `signoff sim` at tt then read
+  gain_error_db = 7.17 dB (11.49 dB for the transistors against 18.65 dB for the model).
+
