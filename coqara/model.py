@@ -51,12 +51,22 @@ class ModelError(Exception):
 
 # NGSPICE
 
+def _spice_init(folder):
+    """Write the folder's .spiceinit once. Rewriting it while another ngspice of the same folder
+    starts can hand that run an empty file, and so other options."""
+    path = folder / ".spiceinit"
+    if not path.is_file() or path.read_text() != SPICE_INIT:
+        temporary = folder / ".spiceinit.new"
+        temporary.write_text(SPICE_INIT)
+        temporary.replace(path)
+
+
 def run(folder, name, text):
     """Run one deck in batch mode; any ngspice error voids the run."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
-    (folder / ".spiceinit").write_text(SPICE_INIT)
+    _spice_init(folder)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     return _check(name, result.returncode, log.read_text())
@@ -66,7 +76,7 @@ def start(folder, name, text):
     """Start one deck in the background; finish() waits for it."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    (folder / ".spiceinit").write_text(SPICE_INIT)
+    _spice_init(folder)
     log = open(folder / f"{name}.log", "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                stderr=subprocess.STDOUT, text=True)

@@ -137,3 +137,11 @@ def test_runs_at_each_corner_combine():
     runs = [f"signoff sim c.toml model --corner {corner}, 2026-01-01, signoff 1" for corner in ("tt", "ff_hot")]
     assert sweeps.combined_run(runs) == "signoff sim c.toml model --corner tt and ff_hot in turn, 2026-01-01, signoff 1"
     assert sweeps.combined_run(runs[:1] + ["other run"]) == f"{runs[0]}; other run"
+
+
+def test_spice_init_is_written_once(tmp_path):
+    model._spice_init(tmp_path)
+    first = (tmp_path / ".spiceinit").stat().st_mtime_ns
+    model._spice_init(tmp_path)
+    assert (tmp_path / ".spiceinit").stat().st_mtime_ns == first
+    assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text()

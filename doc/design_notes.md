@@ -306,4 +306,12 @@ bends smoothly from a cubic and pinned its fit at the grid's edge (v_l of 2 V).
   leaves out p1db_error_db, with the reason on stderr, when a netlist has no P1dB, so the row
   model_compression fails for want of a value. With the fault, `signoff sim` at tt then read
   gain_error_db = 7.17 dB (11.49 dB for the transistors against 18.65 dB for the model).
+- A `make model CORNER=ss` after the whole run read share 0.6797 against 0.6819 and P1dB error
+  +0.18 dB against +0.29 dB, from identical decks and netlists. The model testbench wrote its
+  folder's .spiceinit before each ngspice it started, and fit_switching, started first, had read
+  the file while fit_quad's start rewrote it. That run's log lacked the compatibility-mode line
+  and showed the model checks that ng_nomodcheck suppresses, so it ran without the project's
+  options, the single thread included. Rerunning fit_switching of the whole run alone gave
+  identical records, and every log of the whole run's model testbench shows the options. The
+  .spiceinit is now written once per folder, by rename.
 
