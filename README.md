@@ -55,7 +55,7 @@ DC-coupled; the testbenches AC-couple each side into 1 kohm in parallel with 1 p
 ## Results
 
 <!-- results start: written by python3 -m coqara.results -->
-From the whole `signoff run signoff/coqara.toml` of 2026-12-21 (signoff 1.6c), verdict SIGNOFF PASS. Each figure names the netlist it comes from.
+From the whole `signoff run signoff/coqara.toml` of 2026-12-22 (signoff 1.6c), verdict SIGNOFF PASS. Each figure names the netlist it comes from.
 
 | Row | Worst figure | Limit | Where | Status |
 |---|---|---|---|---|

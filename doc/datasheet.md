@@ -44,7 +44,7 @@ We sign off at three corners.
 
 ## Results
 
-These figures come from the last whole sign-off run, `signoff run signoff/coqara.toml, 2026-12-21, signoff 1.6c, SIGNOFF PASS`. Each row gives its worst figure over the corners, samples and supplies, and where it was found.
+These figures come from the last whole sign-off run, `signoff run signoff/coqara.toml, 2026-12-22, signoff 1.6c, SIGNOFF PASS`. Each row gives its worst figure over the corners, samples and supplies, and where it was found.
 
 A figure tagged extracted comes from the whole mixer with the core extracted from its layout, one tagged schematic from a testbench that opens the core into its schematic sub-blocks, and one tagged model from the behavioural model's testbench.
 
@@ -79,7 +79,7 @@ Every binding row is met.
 
 ### Stretch rows
 
-Stretch rows come from the same run, `signoff run signoff/coqara.toml, 2026-12-21, signoff 1.6c, SIGNOFF PASS`, and do not decide the verdict.
+Stretch rows come from the same run, `signoff run signoff/coqara.toml, 2026-12-22, signoff 1.6c, SIGNOFF PASS`, and do not decide the verdict.
 
 | Row | Description | Worst | Limit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The noise figure is an estimate from `.noise` with the quad frozen at its LO pha
 
 ### Gain per corner
 
-The conversion gain at each corner, from `signoff run signoff/coqara.toml, 2026-12-21, signoff 1.6c, SIGNOFF PASS`.
+The conversion gain at each corner, from `signoff run signoff/coqara.toml, 2026-12-22, signoff 1.6c, SIGNOFF PASS`.
 
 ![Conversion gain per corner](plots/gain_corner.png)
 
@@ -104,7 +104,7 @@ The conversion gain at each corner, from `signoff run signoff/coqara.toml, 2026-
 
 ## Model
 
-The behavioural model is fitted at each corner from block testbenches and then checked against the transistor testbenches for gain and 1 dB compression. The figures and parameters below come from `signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-21, signoff 1.6c`.
+The behavioural model is fitted at each corner from block testbenches and then checked against the transistor testbenches for gain and 1 dB compression. The figures and parameters below come from `signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`.
 
 | Corner | Gain, model | Gain, transistors | Gain error | P1dB, model | P1dB, transistors | P1dB error |
 |---|---|---|---|---|---|---|
@@ -151,7 +151,7 @@ We run the long sweeps on the model, except the IF-node impedance, which runs on
 
 ### Gain across the band
 
-The model's gain from 2.400 to 2.4835 GHz with the LO 100 MHz below, from `python3 -m coqara.sweeps run of 2026-12-21 on the model cards fitted by signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-21, signoff 1.6c`. Over the band and every corner the gain spans 0.62 dB, from 18.16 dB at ss_cold to 18.78 dB at ff_hot. Note that the model's gm stage and quad carry no frequency dependence of their own, so across the band it shows the baluns, the gate capacitance and the IF load alone.
+The model's gain from 2.400 to 2.4835 GHz with the LO 100 MHz below, from `python3 -m coqara.sweeps run of 2026-12-22 on the model cards fitted by signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. Over the band and every corner the gain spans 0.62 dB, from 18.16 dB at ss_cold to 18.78 dB at ff_hot. Note that the model's gm stage and quad carry no frequency dependence of their own, so across the band it shows the baluns, the gate capacitance and the IF load alone.
 
 ![Gain across the band, model](plots/gain_band.png)
 
@@ -163,7 +163,7 @@ The model's gain from 2.400 to 2.4835 GHz with the LO 100 MHz below, from `pytho
 
 ### LO power
 
-The model's gain and LO-IF isolation against the LO power available at lo_in, from `python3 -m coqara.sweeps run of 2026-12-21 on the model cards fitted by signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-21, signoff 1.6c`. The model's LO feedthrough is linear in the LO voltage, so its isolation against the available LO voltage hardly moves with LO power. The extracted figure at 0 dBm is the row lo_if_isolation above.
+The model's gain and LO-IF isolation against the LO power available at lo_in, from `python3 -m coqara.sweeps run of 2026-12-22 on the model cards fitted by signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. The model's LO feedthrough is linear in the LO voltage, so its isolation against the available LO voltage hardly moves with LO power. The extracted figure at 0 dBm is the row lo_if_isolation above.
 
 ![Gain and LO-IF isolation against LO power, model](plots/lo_power.png)
 
@@ -175,7 +175,7 @@ The model's gain and LO-IF isolation against the LO power available at lo_in, fr
 
 ### Blocker desense
 
-The wanted tone's gain drop against a blocker at the gates, on the model, from `python3 -m coqara.sweeps run of 2026-12-21 on the model cards fitted by signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-21, signoff 1.6c`. The 1 dB desense point is interpolated linearly in blocker level between the two points around it and is given at the gates (mV peak differential) and as the power available at rf_in (dBm).
+The wanted tone's gain drop against a blocker at the gates, on the model, from `python3 -m coqara.sweeps run of 2026-12-22 on the model cards fitted by signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. The 1 dB desense point is interpolated linearly in blocker level between the two points around it and is given at the gates (mV peak differential) and as the power available at rf_in (dBm).
 
 ![Blocker desense, model](plots/desense.png)
 
@@ -190,7 +190,7 @@ The wanted tone's gain drop against a blocker at the gates, on the model, from `
 
 ### Compression
 
-Gain against the RF level at the gm-stage gates on the model and the extracted netlist, from `signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-21, signoff 1.6c`. The 1 dB point is where the gain falls 1 dB below its value at the lowest level, interpolated linearly in the logarithm of the level, as the compression testbench does.
+Gain against the RF level at the gm-stage gates on the model and the extracted netlist, from `signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. The 1 dB point is where the gain falls 1 dB below its value at the lowest level, interpolated linearly in the logarithm of the level, as the compression testbench does.
 
 ![Compression, model and extracted](plots/compression.png)
 
@@ -205,7 +205,7 @@ Gain against the RF level at the gm-stage gates on the model and the extracted n
 
 ### IF-node impedance
 
-The differential impedance at the IF node with the quad static, on the extracted netlist, from `signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-21, signoff 1.6c`. Re Z stays positive at every corner.
+The differential impedance at the IF node with the quad static, on the extracted netlist, from `signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. Re Z stays positive at every corner.
 
 ![Re Z at the IF node, extracted](plots/load_z.png)
 
