@@ -160,11 +160,10 @@ Xcore rf_p rf_n lo_p lo_n ifc_p ifc_n nb_gm nb_sw pb_load vdd 0 mixer_core
 Xbuf ifc_p ifc_n if_p if_n nb_buf vdd 0 if_buffer
 {BENCH_LOADS}
 * GATE DRIVE
-.param vd={LO_STATIC} arf=0
-Vrf_p rf_p vcm_rf dc 0 ac 0.5 sin(0 {{arf/2}} {F_RF:g})
-Vrf_n rf_n vcm_rf dc 0 ac -0.5 sin(0 {{-arf/2}} {F_RF:g})
-Vlo_p lo_p vcm_lo dc {{vd/2}} ac 0
-Vlo_n lo_n vcm_lo dc {{-vd/2}} ac 0
+Vrf_p rf_p vcm_rf dc 0 ac 0.5
+Vrf_n rf_n vcm_rf dc 0 ac -0.5
+Vlo_p lo_p vcm_lo dc {LO_STATIC / 2:g} ac 0
+Vlo_n lo_n vcm_lo dc {-LO_STATIC / 2:g} ac 0
 
 * IF SENSE
 Vs_p ifc_p sense_p 0
@@ -225,15 +224,14 @@ Xbuf ifc_p ifc_n if_p if_n nb_buf vbuf 0 if_buffer
 Vbuf vbuf 0 {{vdd}}
 {BENCH_LOADS}
 * GATES AT REST, QUAD STATIC
-.param vd={LO_STATIC} iif=0
 Vrf_p rf_p vcm_rf 0
 Vrf_n rf_n vcm_rf 0
-Vlo_p lo_p vcm_lo dc {{vd/2}}
-Vlo_n lo_n vcm_lo dc {{-vd/2}}
+Vlo_p lo_p vcm_lo dc {LO_STATIC / 2:g}
+Vlo_n lo_n vcm_lo dc {-LO_STATIC / 2:g}
 
 * IF CURRENT
-Iif_p 0 ifc_p dc 0 ac 1 sin(0 {{iif}} {F_IF:g})
-Iif_n ifc_n 0 dc 0 ac 1 sin(0 {{iif}} {F_IF:g})
+Iif_p 0 ifc_p dc 0 ac 1
+Iif_n ifc_n 0 dc 0 ac 1
 
 .control
 set noaskquit
@@ -631,35 +629,40 @@ def compile_model(root, out):
     return out
 
 
-def bench(root, folder, header, netlist, fit_only=False):
+def bench(root, folder, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     osdi = compile_model(root, folder / "coqara.osdi")
     top = top_subcircuit(root)
     conversion = root / "benches" / "model_conversion.sp"
     compression = root / "benches" / "compression.sp"
 
+    # The transistor runs are the longest, so they start first and run beside the fit. They are
+    # stopped if the fit fails, to leave no ngspice behind.
     transistors = []
-    if not fit_only:
+    try:
         for name, deck in (("transistor_conversion", conversion), ("transistor_compression", compression)):
             place = folder / name
             place.mkdir(exist_ok=True)
-            transistors.append((place, start(place, "run", whole_deck(deck, header, netlist, top))))
+            transistors.append(start(place, "run", whole_deck(deck, header, netlist, top)))
 
-    parameters = fit(folder, header, netlist, root)
-    card = model_card(parameters)
-    (folder / "coqara_fit.model").write_text(card)
-    figures = fit_figures(parameters)
-    if fit_only:
-        return figures
+        parameters = fit(folder, header, netlist, root)
+        card = model_card(parameters)
+        (folder / "coqara_fit.model").write_text(card)
+        figures = fit_figures(parameters)
 
-    wrapper = model_subcircuit(root)
-    model_runs = []
-    for name, deck in (("model_conversion", conversion), ("model_compression", compression)):
-        place = folder / name
-        place.mkdir(exist_ok=True)
-        model_runs.append((place, run(place, "run", whole_deck(deck, header, netlist, wrapper, osdi, card))))
-    for place, started in transistors:
-        finish(started)
+        wrapper = model_subcircuit(root)
+        for name, deck in (("model_conversion", conversion), ("model_compression", compression)):
+            place = folder / name
+            place.mkdir(exist_ok=True)
+            run(place, "run", whole_deck(deck, header, netlist, wrapper, osdi, card))
+        for started in transistors:
+            finish(started)
+    finally:
+        for _, process, log, _ in transistors:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
 
     gain_model = conversion_gain(folder / "model_conversion", "conversion")
     gain_transistors = conversion_gain(folder / "transistor_conversion", "conversion")
@@ -713,14 +716,12 @@ def _environment(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m coqara.model")
-    parser.add_argument("--fit-only", action="store_true", help="fit and print the parameters alone")
-    options = parser.parse_args(argv)
+    argparse.ArgumentParser(prog="python3 -m coqara.model").parse_args(argv)
     try:
         folder = Path(_environment("SIGNOFF_DIR"))
         header = Path(_environment("SIGNOFF_HEADER"))
         netlist = Path(_environment("SIGNOFF_NETLIST"))
-        figures = bench(Path.cwd(), folder, header, netlist, fit_only=options.fit_only)
+        figures = bench(Path.cwd(), folder, header, netlist)
         lines = measure.figure_lines(figures)
     except Exception as error:
         known = isinstance(error, (ModelError, measure.MeasureError, raw.RawFileError, ValueError))
