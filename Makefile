@@ -8,12 +8,12 @@ GM_ID_SW ?= 18
 CORNER ?= tt
 TEMP ?=
 SAMPLES ?= 0
-BENCHES ?= conversion share_schematic compression compression_schematic offset ifz ifz_schematic step noise enable enable_schematic startup
+BENCHES ?= conversion share_schematic compression compression_schematic offset ifz ifz_schematic step noise enable enable_schematic startup model
 
 # Locked corners by process name or by their own name
 corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(error no locked corner for CORNER=$(1)))))
 
-.PHONY: install tables size check-size check-landing bench test unit layout plot model sweeps results datasheet clean
+.PHONY: install tables size check-size check-landing bench test unit layout plot model sweeps timestep results datasheet clean
 
 # SIZING
 tables:
@@ -29,7 +29,8 @@ check-landing:
 	$(PYTHON) -m coqara.landing --targets sizing/targets.toml --gm-id-sw $(GM_ID_SW)
 
 # BENCHES
-bench:
+# The testbenches need the package and the drawn core, since signoff simulates the extracted core.
+bench: install layout
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(call corner_name,$(CORNER)) --samples $(SAMPLES) \
 	    $(if $(TEMP),--at temp=$(TEMP)) || exit 1; \
@@ -56,15 +57,19 @@ plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/mixer_core.gds doc/mixer_core.png
 
 # MODEL
-# The model testbench needs the drawn core, since it fits and compares on the extracted netlist.
-model: layout
+# The model testbenches need the drawn core, since they fit and compare on the extracted netlist.
+model: install layout
 	mkdir -p build/model
 	openvaf model/coqara.va -o build/model/coqara.osdi
 	$(PYTHON) -m coqara.sweeps fit --corner $(call corner_name,$(CORNER))
 
-sweeps: layout
+sweeps: install layout
 	$(PYTHON) -m coqara.sweeps fit
 	$(PYTHON) -m coqara.sweeps run
+
+# The settling, window and time step of the transient testbenches against the landed ones
+timestep: install layout
+	$(PYTHON) -m coqara.timestep record
 
 # DATASHEET
 # The run records come from the last whole run, written with the README table by make results.

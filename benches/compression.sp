@@ -1,4 +1,4 @@
-* coqara input 1 dB compression
+* coqara input 1 dB compression, one RF level
 .include ../spice/coqara.spice
 
 .param f_rf=2.44g f_lo=2.34g a_rf=2.5m
@@ -25,21 +25,13 @@ Rln load_n 0 1k
 Cln load_n 0 1p
 
 .control
-let index = 0
 save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n)
-foreach level 2.5m 8m 14m 20m 26m 32m 40m 50m 65m 85m
-  let index = index + 1
-  alterparam a_rf = $level
-  reset
 
-  * 50 ns of settling, then a 50 ns window that holds whole periods of every mixing product.
-  * Against 150 ns and 100 ns this moved gain and p1db of the first-cut schematic by 0.005 dB and
-  * 0.01 mV at tt, and lowered them by 0.02 dB and 0.18 mV at ss_cold.
-  tran 5p 100n 0 5p
+* 50 ns of settling, then a 50 ns window that holds whole periods of every mixing product
+tran 10p 100n 0 10p
 
-  let rf_p = v(xdut.rf_p)
-  let rf_n = v(xdut.rf_n)
-  write compression_{$&index}.raw rf_p rf_n load_p load_n
-end
+let rf_p = v(xdut.rf_p)
+let rf_n = v(xdut.rf_n)
+write compression.raw rf_p rf_n load_p load_n
 .endc
 .end

@@ -68,7 +68,7 @@ set vth_sink = $&vth_sink
 
 save v(rf_p) v(rf_n) v(gm_p) v(gm_n) v(lo_p) v(lo_n) v(ifc_p) v(ifc_n)
 + v({$load_pair_gate_p}) v({$load_pair_gate_n}) v(if_p) v(if_n) v(nb_buf) v(load_p) v(load_n)
-foreach level 2.5m 8m 14m 20m 26m 32m 40m 50m 65m 85m
+foreach level 2.5m 26m 40m 50m 65m 85m
   let index = index + 1
   alterparam a_rf = $level
   reset
@@ -76,7 +76,7 @@ foreach level 2.5m 8m 14m 20m 26m 32m 40m 50m 65m 85m
   * 50 ns of settling, then a 50 ns window that holds whole periods of every mixing product.
   * Against 150 ns and 100 ns this moved gain and p1db of the first-cut schematic by 0.005 dB and
   * 0.01 mV at tt, and lowered them by 0.02 dB and 0.18 mV at ss_cold.
-  tran 5p 100n 0 5p
+  tran 10p 100n 0 10p
 
   * MARGINS
   let gm_pair_p = v(gm_p) - v(rf_p) + $vth_gm_pair

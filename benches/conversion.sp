@@ -28,11 +28,13 @@ Cln load_n 0 1p
 .control
 save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n) v(rf_in) v(vdd) i(vdd)
 + v(xdut.lo_p) v(xdut.lo_n) v(xdut.xcore.gm_s1) v(xdut.xcore.gm_s2)
-tran 5p 250n 0 5p
+* 50 ns of settling, then a 50 ns window that holds whole periods of RF, LO and IF. A 10 ps step
+* moved no figure of the extracted core by more than 0.05 dB against 5 ps.
+tran 10p 100n 0 10p
 
 * POWER OVER THE WINDOW
 * Vdd also feeds the reference source, so the supply current alone includes its branch.
-meas tran ivdd avg i(vdd) from=150n to=250n
+meas tran ivdd avg i(vdd) from=50n to=100n
 let power_mw = -ivdd * v(vdd)[0] * 1000
 print power_mw
 

@@ -28,9 +28,9 @@ Cln load_n 0 1p
 
 .control
 save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n) v(rf_in) v(vdd) i(vdd) v(xdut.lo_p) v(xdut.lo_n)
-tran 5p 250n 0 5p
+tran 10p 100n 0 10p
 
-meas tran ivdd avg i(vdd) from=150n to=250n
+meas tran ivdd avg i(vdd) from=50n to=100n
 let power_mw = -ivdd * v(vdd)[0] * 1000
 print power_mw
 

@@ -52,7 +52,7 @@ set gm_pair = @m.xgm.xmin_p.msky130_fd_pr__nfet_01v8
 * The share is taken from a transient with the LO running. An AC sweep with the quad frozen holds
 * one switch fully on and reads it about 10% high (0.75 against 0.68 at tt).
 save {$coupling}[i] {$gm_pair}[id] v(rf_p) v(rf_n) v(load_p) v(load_n)
-tran 5p 250n 0 5p
+tran 10p 100n 0 10p
 
 * VECTORS FOR THE FFT
 let i_cx = {$coupling}[i]

@@ -30,7 +30,7 @@ Cln load_n 0 1p
 
 .control
 save v(load_p) v(load_n) v(vdd)
-tran 5p 400n 0 5p
+tran 10p 400n 0 10p
 write step.raw load_p load_n vdd
 .endc
 .end

@@ -21,6 +21,9 @@ NETLIST_STYLES = {"extracted": "-", "schematic": ":", "model": "--"}
 SIZE = (6.4, 4.0)
 DPI = 100
 DROP_DB = 1.0
+# Largest gain difference between the model and the transistors at which the datasheet gives the
+# model's LO-power figures
+LO_POWER_AGREEMENT_DB = 0.2
 
 MODEL_FIGURES = ("gain_model_db", "gain_transistors_db", "gain_error_db",
                  "p1db_model_mv", "p1db_transistors_mv", "p1db_error_db")
@@ -32,7 +35,7 @@ RECORDS = {
     "run_values.csv": (("row", "where", "value", "unit", "netlist"), ("value",)),
     "band.csv": (("corner", "f_rf_hz", "f_lo_hz", "gain_db", "status"),
                  ("f_rf_hz", "f_lo_hz", "gain_db")),
-    "lo_power.csv": (("corner", "lo_dbm", "gain_db", "lo_if_isolation_db", "status"),
+    "lo_power.csv": (("corner", "lo_dbm", "netlist", "gain_db", "lo_if_isolation_db", "status"),
                      ("lo_dbm", "gain_db", "lo_if_isolation_db")),
     "desense.csv": (("corner", "blocker_hz", "blocker_gate_mv", "blocker_dbm", "wanted_gain_db",
                      "desense_db", "status"),
@@ -45,7 +48,7 @@ RECORDS = {
 # Sweep coordinates that identify a failed point
 POINTS = {
     "band.csv": (("f_rf_hz", "RF"),),
-    "lo_power.csv": (("lo_dbm", "LO"),),
+    "lo_power.csv": (("netlist", None), ("lo_dbm", "LO")),
     "desense.csv": (("blocker_hz", "blocker"), ("blocker_gate_mv", "level")),
     "compression.csv": (("netlist", None), ("level_mv", "level")),
     "load_z.csv": (("f_hz", "f"),),
@@ -288,14 +291,15 @@ def plot_band(curves, path):
 
 def plot_lo_power(curves, path):
     figure, (gain_axis, isolation_axis) = _figure(2)
-    for (corner,), (lo_dbm, gain, isolation) in curves.items():
-        gain_axis.plot(lo_dbm, gain, "o-", color=COLOURS.get(corner), label=f"{corner}, model")
-        isolation_axis.plot(lo_dbm, isolation, "o-", color=COLOURS.get(corner))
+    for (corner, netlist), (lo_dbm, gain, isolation) in curves.items():
+        style = NETLIST_STYLES.get(netlist, "-")
+        gain_axis.plot(lo_dbm, gain, "o" + style, color=COLOURS.get(corner), label=f"{corner}, {netlist}")
+        isolation_axis.plot(lo_dbm, isolation, "o" + style, color=COLOURS.get(corner))
     gain_axis.set_ylabel("Gain (dB)")
     isolation_axis.set_ylabel("LO-IF isolation (dB)")
     isolation_axis.set_xlabel("LO power available from 50 ohm (dBm)")
     gain_axis.set_title("Gain and isolation against LO power")
-    gain_axis.legend()
+    gain_axis.legend(fontsize="small", ncol=2)
     _save(figure, path)
 
 
@@ -504,21 +508,54 @@ def band_section(record, curves, plot, base):
                           for corner, (low, high) in spans.items()])
 
 
+def lo_power_differences(curves):
+    """The model's gain less the extracted transistors' at each LO power that both ran, per corner."""
+    found = {}
+    for (corner, netlist), (lo_dbm, gain, isolation) in curves.items():
+        if netlist != "model" or (corner, "extracted") not in curves:
+            continue
+        points, gains, isolations = curves[(corner, "extracted")]
+        for index, dbm in enumerate(points):
+            match = np.flatnonzero(np.isclose(lo_dbm, dbm))
+            if len(match):
+                found.setdefault(corner, []).append(
+                    (dbm, gains[index], gain[match[0]], isolations[index], isolation[match[0]]))
+    if not found:
+        raise DatasheetError("lo_power.csv: no LO power that both the model and the extracted transistors ran")
+    return found
+
+
+def lo_text(dbm):
+    return f"{dbm:+.0f} dBm" if dbm else "0 dBm"
+
+
 def lo_power_section(record, curves, plot, base):
-    rows = []
-    for (corner,), (lo_dbm, gain, isolation) in curves.items():
-        nominal = (quantity(float(np.interp(0.0, lo_dbm, gain)), "dB")
-                   if lo_dbm[0] <= 0.0 <= lo_dbm[-1] else "outside the sweep")
-        worst = int(np.argmin(isolation))
-        rows.append((corner, nominal, f"{quantity(gain.min(), 'dB')} to {quantity(gain.max(), 'dB')}",
-                     f"{quantity(isolation[worst], 'dB')} at {lo_dbm[worst]:.4g} dBm"))
+    differences = lo_power_differences(curves)
+    worst = max(((corner, point) for corner, points in differences.items() for point in points),
+                key=lambda item: abs(item[1][2] - item[1][1]))
+    corner, (dbm, extracted, fitted, _, _) = worst
     lines = ["### LO power", "",
-             f"The model's gain and LO-IF isolation against the LO power available at lo_in, from "
-             f"{run_text(record)}. The model's LO feedthrough is linear in the LO voltage, so its "
-             "isolation against the available LO voltage hardly moves with LO power. The extracted "
-             "figure at 0 dBm is the row lo_if_isolation above.", "",
-             image("Gain and LO-IF isolation against LO power, model", plot, base), ""]
-    return lines + table(("Corner", "Gain at 0 dBm", "Gain over the sweep", "Least LO-IF isolation"), rows)
+             f"The gain and LO-IF isolation against the LO power available at lo_in, of the model and of "
+             f"the extracted transistors, from {run_text(record)}. The isolation is taken against the "
+             "available voltage of the LO source at each power.", "",
+             image("Gain and LO-IF isolation against LO power", plot, base), ""]
+    if abs(fitted - extracted) <= LO_POWER_AGREEMENT_DB:
+        lines += [f"The model follows the transistors' gain within {abs(fitted - extracted):.2f} dB at "
+                  "every corner and LO power, the largest difference being at "
+                  f"{corner} and {lo_text(dbm)}. The model's LO feedthrough is linear in the LO voltage, "
+                  "so its isolation against the available LO voltage hardly moves with LO power, and the "
+                  "isolation figures below are the transistors'.", ""]
+    else:
+        lines += [f"At {corner} and {lo_text(dbm)} the model's gain differs from the transistors' by "
+                  f"{fitted - extracted:+.2f} dB, more than {LO_POWER_AGREEMENT_DB} dB, so the LO-power "
+                  "figures that this datasheet gives are the transistors' in the table below, and the "
+                  "model's curve is shown for comparison only.", ""]
+    rows = [(corner, lo_text(dbm), quantity(extracted, "dB"), quantity(fitted, "dB"),
+             f"{fitted - extracted:+.2f} dB", quantity(isolation, "dB"))
+            for corner, points in differences.items()
+            for dbm, extracted, fitted, isolation, _ in points]
+    return lines + table(("Corner", "LO power", "Gain, extracted", "Gain, model", "Model less extracted",
+                          "LO-IF isolation, extracted"), rows)
 
 
 def desense_section(record, points, plot, base):
@@ -608,7 +645,7 @@ def build(records, records_folder, layout, out, plots):
 
     gain_values = gain_corner_values(records["run_values.csv"])
     band = series(records["band.csv"], ("corner",), ("f_rf_hz", "gain_db"))
-    lo_power = series(records["lo_power.csv"], ("corner",), ("lo_dbm", "gain_db", "lo_if_isolation_db"))
+    lo_power = series(records["lo_power.csv"], ("corner", "netlist"), ("lo_dbm", "gain_db", "lo_if_isolation_db"))
     desense = series(records["desense.csv"], ("corner", "blocker_hz"),
                      ("blocker_gate_mv", "desense_db", "blocker_dbm"))
     compression = series(records["compression.csv"], ("corner", "netlist"), ("level_mv", "gain_db"))

@@ -14,8 +14,7 @@ F_IF = 100e6
 LO_AVAILABLE = 0.316228  # V peak, 0 dBm available into 50 ohm
 
 # Last part of each tran record, a whole number of 20 MHz periods
-WINDOW = 100e-9
-COMPRESSION_WINDOW = 50e-9
+WINDOW = 50e-9
 STEP_SETTLE = 100e-9
 STEP_MIN_WINDOW = 50e-9
 STEP_BEFORE = (20e-9, 2e-9)
@@ -89,9 +88,12 @@ def _gain_db(rf, intermediate):
 # BENCHES
 
 def conversion(plots, options):
-    plot = _single_tran(plots)
-    time, start, end = _window(plot, WINDOW)
-    rf, intermediate = _conversion_tones(plot, WINDOW)
+    return conversion_figures(_single_tran(plots))
+
+
+def conversion_figures(plot, window=WINDOW):
+    time, start, end = _window(plot, window)
+    rf, intermediate = _conversion_tones(plot, window)
 
     load_p = plot.find("load_p")
     load_n = plot.find("load_n")
@@ -128,7 +130,7 @@ def share_schematic(plots, options):
 
 
 def _least_margin(plot, names):
-    time, start, end = _window(plot, COMPRESSION_WINDOW)
+    time, start, end = _window(plot, WINDOW)
     inside = (time >= start) & (time <= end)
     return min(float(plot.find(name)[inside].real.min()) for name in names)
 
@@ -138,7 +140,7 @@ def _compression(plots, options, margins):
     gains = []
     least = []
     for plot in plots:
-        rf, intermediate = _conversion_tones(plot, COMPRESSION_WINDOW)
+        rf, intermediate = _conversion_tones(plot, WINDOW)
         levels.append(1e3 * abs(rf))
         gains.append(_gain_db(rf, intermediate))
         least.append({group: 1e3 * _least_margin(plot, names) for group, names in margins.items()})

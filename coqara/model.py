@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import CancelledError, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,18 +23,22 @@ LO_SWEEP = (0.0, 0.02, 0.04, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3, 0.4, 0
 CROSSING_SWEEP = (0.0, 0.03, 0.06, 0.1, 0.15, 0.2, 0.3, 0.6)
 
 # Peak differential IF current through the load for its compression, LO running
-IF_LEVELS = (10e-6, 60e-6, 120e-6, 180e-6, 240e-6, 300e-6)
+IF_LEVELS = (10e-6, 150e-6, 250e-6, 300e-6)
 IF_SETTLE = 40e-9
 IF_WINDOW = 2 / F_IF
 
 # Conversion with the LO running and the IF nodes at AC ground, small signal first
-CONVERSION_LEVELS = (5e-3, 40e-3, 80e-3, 120e-3, 160e-3)
+CONVERSION_LEVELS = (5e-3, 80e-3, 160e-3)
 CONVERSION_SETTLE = 30e-9
 CONVERSION_WINDOW = 2 / F_IF
 LO_WINDOW = 47 / F_LO
 LO_EMF = 0.632456  # twice the 316 mV available from 50 ohm at 0 dBm
 
+# LO power of the load runs beyond 0 dBm, for the switches' conductance at strong LO drive
+STRONG_LO_DBM = (3, 6)
+
 LOAD_BAND = (1e6, 1e9)
+TIME_STEP = "10p"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$", re.MULTILINE)
@@ -72,22 +77,33 @@ def run(folder, name, text):
     return _check(name, result.returncode, log.read_text())
 
 
-def start(folder, name, text):
-    """Start one deck in the background; finish() waits for it."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    _spice_init(folder)
-    log = open(folder / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                               stderr=subprocess.STDOUT, text=True)
-    return name, process, log, folder
+def run_all(jobs, workers=None):
+    """Run (folder, name, text) decks side by side, each in its own folder and on one thread, at most
+    workers at a time. After a failure the decks not yet started are dropped, and the first failure
+    is raised once the running ones have ended."""
+    workers = workers or os.cpu_count() or 1
+    with ThreadPoolExecutor(max_workers=min(workers, len(jobs)) or 1) as pool:
+        futures = [pool.submit(_run_in, folder, name, text) for folder, name, text in jobs]
+        results = []
+        failure = None
+        for future in futures:
+            try:
+                results.append(future.result())
+            except ModelError as error:
+                failure = failure or error
+                for waiting in futures:
+                    waiting.cancel()
+                results.append(None)
+            except CancelledError:
+                results.append(None)
+    if failure:
+        raise failure
+    return results
 
 
-def finish(started):
-    name, process, log, folder = started
-    code = process.wait()
-    log.close()
-    return _check(name, code, (folder / f"{name}.log").read_text())
+def _run_in(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    return run(folder, name, text)
 
 
 def _check(name, code, text):
@@ -134,9 +150,10 @@ Cln load_n 0 1p
 """
 
 
-LO_DRIVE = f"""
-* LO FROM 0 DBM INTO 50 OHM, THROUGH THE MIXER'S BALUN
-Vlo lo_src 0 dc 0 sin(0 {LO_EMF} {F_LO:g})
+def lo_drive(emf=None):
+    return f"""
+* LO FROM 50 OHM, THROUGH THE MIXER'S BALUN
+Vlo lo_src 0 dc 0 sin(0 {emf or LO_EMF:.6g} {F_LO:g})
 Rlo lo_src lo_in 50
 Xbalun_lo lo_in vcm_lo lo_p lo_n 0 balun_lo
 """
@@ -253,45 +270,45 @@ op
     return text + ".endc\n.end\n"
 
 
-def switching_deck(header, netlist):
-    """Conversion into IF nodes at AC ground, then the load driven by an IF current, both with
-    the LO running, since the quad's switching sets both."""
+def switching_deck(header, netlist, arf=0.0, iif=0.0, lo_emf=None):
+    """The core with the LO running, since the quad's switching sets both parts of the fit: an RF
+    level at the gates into IF nodes shorted by the sense sources, or an IF current through the
+    load with RF off."""
+    converting = arf > 0
+    settle = CONVERSION_SETTLE if converting else IF_SETTLE
+    window = CONVERSION_WINDOW if converting else IF_WINDOW
     text = _head("coqara model fit: quad switching", header, netlist)
     text += f"""
 Xcore rf_p rf_n lo_p lo_n ifc_p ifc_n nb_gm nb_sw pb_load vdd 0 mixer_core
 Xbuf ifc_p ifc_n if_p if_n nb_buf vdd 0 if_buffer
-{BENCH_LOADS}{LO_DRIVE}
+{BENCH_LOADS}{lo_drive(lo_emf)}
 * RF AT THE GATES
-.param arf={CONVERSION_LEVELS[0]:g} iif=0 rsense=1m
-Vrf_p rf_p vcm_rf dc 0 sin(0 {{arf/2}} {F_RF:g})
-Vrf_n rf_n vcm_rf dc 0 sin(0 {{-arf/2}} {F_RF:g})
+Vrf_p rf_p vcm_rf dc 0 sin(0 {arf / 2:g} {F_RF:g})
+Vrf_n rf_n vcm_rf dc 0 sin(0 {-arf / 2:g} {F_RF:g})
 
-* IF SENSE, SHORTED FOR THE CONVERSION ONLY
+* IF SENSE
 Vs_p ifc_p sense_p 0
-Rs_p sense_p hold_p {{rsense}}
+Rs_p sense_p hold_p {"1m" if converting else "1g"}
 Cs_p hold_p 0 10n
 Vs_n ifc_n sense_n 0
-Rs_n sense_n hold_n {{rsense}}
+Rs_n sense_n hold_n {"1m" if converting else "1g"}
 Cs_n hold_n 0 10n
 
 * IF CURRENT
-Iif_p 0 ifc_p dc 0 sin(0 {{iif}} {F_IF:g})
-Iif_n ifc_n 0 dc 0 sin(0 {{iif}} {F_IF:g})
+Iif_p 0 ifc_p dc 0 sin(0 {iif:g} {F_IF:g})
+Iif_n ifc_n 0 dc 0 sin(0 {iif:g} {F_IF:g})
 
 .control
 set noaskquit
+tran {TIME_STEP} {settle + window:.6g} {0.9 * settle:.6g} {TIME_STEP}
+let lo = v(lo_p) - v(lo_n)
+let sense = (i(vs_n) - i(vs_p)) / 2
+let vd_ifc = v(ifc_p) - v(ifc_n)
+write switching.raw lo sense vd_ifc
+.endc
+.end
 """
-    for index, level in enumerate(CONVERSION_LEVELS, start=1):
-        text += f"alterparam arf = {level:g}\nreset\n"
-        text += f"tran 5p {CONVERSION_SETTLE + CONVERSION_WINDOW:.6g} {0.9 * CONVERSION_SETTLE:.6g} 5p\n"
-        text += "let lo = v(lo_p) - v(lo_n)\nlet sense = (i(vs_n) - i(vs_p)) / 2\n"
-        text += f"write switching_{index}.raw lo sense\n"
-    for index, level in enumerate(IF_LEVELS, start=1):
-        text += f"alterparam arf = 0\nalterparam rsense = 1g\nalterparam iif = {level:g}\nreset\n"
-        text += f"tran 5p {IF_SETTLE + IF_WINDOW:.6g} {0.9 * IF_SETTLE:.6g} 5p\n"
-        text += "let lo = v(lo_p) - v(lo_n)\nlet vd_ifc = v(ifc_p) - v(ifc_n)\n"
-        text += f"write limit_{index}.raw lo vd_ifc\n"
-    return text + ".endc\n.end\n"
+    return text
 
 
 def buffer_deck(header, netlist, v_ifc):
@@ -439,6 +456,32 @@ def fit_limit(currents, swings, linear):
     return {"i_l": best[1], "v_l": best[2]}
 
 
+def fit_switch_conductance(drives, excess, v_x):
+    """c_x, g_t and v_t of the quad's IF conductance with the LO running, 2 f_LO c_x tanh(A / v_x)
+    + g_t I0(A / v_t) at the LO amplitude A, least squares on the excess over the static load. With
+    one LO level there is no g_t."""
+    drives = np.asarray(drives, dtype=float)
+    excess = np.asarray(excess, dtype=float)
+    crossing = 2 * F_LO * np.tanh(drives / v_x)
+    if len(drives) == 1:
+        return {"c_x": max(float(excess[0]), 0.0) / float(crossing[0]), "g_t": 0.0, "v_t": 0.3}
+    best = None
+    for v_t in np.geomspace(0.02, 2.0, 400):
+        peaks = np.i0(np.minimum(drives / v_t, 700))
+        matrix = np.stack([crossing, peaks], axis=1) / excess.max()
+        solution, *_ = np.linalg.lstsq(matrix, excess / excess.max(), rcond=None)
+        if (solution < 0).any():
+            continue
+        residual = float(np.sum((matrix @ solution - excess / excess.max()) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, v_t, solution)
+    shown = ", ".join(f"{value:.3g}" for value in excess)
+    if best is None or math.sqrt(best[0] / len(excess)) > 0.05:
+        raise ModelError(f"no switch conductance fits the excess {shown} S within 5%")
+    _, v_t, (c_x, g_t) = best
+    return {"c_x": float(c_x), "g_t": float(g_t), "v_t": float(v_t)}
+
+
 def fit_crossing(levels, conductance):
     """g_x and v_x of g_x / cosh(v / v_x)^2 against the quad's own IF conductance, LO static."""
     levels = np.asarray(levels)
@@ -472,15 +515,39 @@ def _sine_reference(plot, amplitude, frequency, window):
     return tone(time, amplitude * np.sin(2 * np.pi * frequency * time), frequency, end - window, end)
 
 
-def fit(folder, header, netlist, root):
-    """Every model parameter from the block decks of this corner."""
-    switching = start(folder, "fit_switching", switching_deck(header, netlist))
-    quad = start(folder, "fit_quad", quad_deck(header, netlist))
-    gm_stage = run(folder, "fit_gm", gm_deck(header, netlist, root))
-    load = run(folder, "fit_load", load_deck(header, netlist))
-    buffer = run(folder, "fit_buffer", buffer_deck(header, netlist, need(load, "v_ifc", "fit_load")))
-    quad = finish(quad)
-    finish(switching)
+def fit_jobs(folder, header, netlist, root, large_signal=True):
+    """The block decks of the fit, each in a folder of its own. The small-signal fit takes the first
+    RF level and the first IF current only."""
+    jobs = [(folder / "fit_quad", "fit_quad", quad_deck(header, netlist)),
+            (folder / "fit_gm", "fit_gm", gm_deck(header, netlist, root)),
+            (folder / "fit_load", "fit_load", load_deck(header, netlist))]
+    levels = CONVERSION_LEVELS if large_signal else CONVERSION_LEVELS[:1]
+    currents = IF_LEVELS if large_signal else IF_LEVELS[:1]
+    jobs += [(folder / f"switching_{index}", "switching", switching_deck(header, netlist, arf=level))
+             for index, level in enumerate(levels, start=1)]
+    jobs += [(folder / f"limit_{index}", "switching", switching_deck(header, netlist, iif=current))
+             for index, current in enumerate(currents, start=1)]
+    if large_signal:
+        jobs += [(folder / f"strong_lo_{dbm}", "switching",
+                  switching_deck(header, netlist, iif=IF_LEVELS[0], lo_emf=LO_EMF * 10 ** (dbm / 20)))
+                 for dbm in STRONG_LO_DBM]
+    return jobs
+
+
+def fit(folder, header, netlist, root, large_signal=True, others=()):
+    """Every model parameter from the block decks of this corner, run side by side with the decks
+    in others, whose figures are returned beside the parameters.
+
+    Without large_signal the card has no amplitude limits (isat of 1 A and no load knee), which
+    serves the gain comparison at the conversion testbench's 3 mV at the gates."""
+    jobs = list(others) + fit_jobs(folder, header, netlist, root, large_signal)
+    results = run_all(jobs)
+    figures = {job[0].name: result for job, result in zip(jobs, results)}
+    quad, gm_stage, load = (figures[name] for name in ("fit_quad", "fit_gm", "fit_load"))
+    buffer = run_all([(folder / "fit_buffer", "fit_buffer",
+                       buffer_deck(header, netlist, need(load, "v_ifc", "fit_load")))])[0]
+    levels = CONVERSION_LEVELS if large_signal else CONVERSION_LEVELS[:1]
+    currents = IF_LEVELS if large_signal else IF_LEVELS[:1]
 
     parameters = {
         "idd": need(load, "i_supply", "fit_load") - 100e-6,
@@ -510,29 +577,21 @@ def fit(folder, header, netlist, root):
 
     # gm stage: share and tail from the IF current of the switching quad and its compression
     gm = abs(_c(gm_stage, "gm", "fit_gm"))
-    levels = []
-    currents = []
-    lo_amplitude = None
-    for index, level in enumerate(CONVERSION_LEVELS, start=1):
-        plot = raw.read_tran(folder / f"switching_{index}.raw")
-        levels.append(level)
-        currents.append(abs(_tone_of(plot, "sense", F_IF, CONVERSION_WINDOW)))
-        if lo_amplitude is None:
-            lo_amplitude = abs(_tone_of(plot, "lo", F_LO, LO_WINDOW))
+    plots = [raw.read_tran(folder / f"switching_{index}" / "switching.raw") for index in range(1, len(levels) + 1)]
+    currents_if = [abs(_tone_of(plot, "sense", F_IF, CONVERSION_WINDOW)) for plot in plots]
+    lo_amplitude = abs(_tone_of(plots[0], "lo", F_LO, LO_WINDOW))
     commutation = tanh_fundamental(lo_amplitude / parameters["v_k"])[0]
-    small = currents[0] / levels[0]
+    small = currents_if[0] / levels[0]
     parameters["gm"] = gm
     parameters["share"] = 4 * small / (gm * commutation)
-    parameters["isat"] = fit_tail(levels, currents, small) * gm / small
+    parameters["isat"] = fit_tail(levels, currents_if, small) * gm / small if large_signal else 1.0
 
     # Load, from its differential impedance across the IF band, quad static
-    plots = raw.read(folder / "load_ac.raw")
-    found = [candidate for candidate in plots if candidate.types[0].lower() == "frequency"]
+    found = [plot for plot in raw.read(folder / "fit_load" / "load_ac.raw") if plot.types[0].lower() == "frequency"]
     if len(found) != 1:
         raise ModelError(f"load_ac.raw: expected one AC plot, found {len(found)}")
-    ac_plot = found[0]
-    frequency = ac_plot.scale.real
-    impedance = ac_plot.find("zd")
+    frequency = found[0].scale.real
+    impedance = found[0].find("zd")
     band = (frequency >= LOAD_BAND[0]) & (frequency <= LOAD_BAND[1])
     load_fit = fit_load(frequency[band], 1 / impedance[band])
     parameters |= load_fit
@@ -544,19 +603,28 @@ def fit(folder, header, netlist, root):
     v_x = fit_crossing(CROSSING_SWEEP, crossing)["v_x"]
     swings = []
     admittances = []
-    for index, level in enumerate(IF_LEVELS, start=1):
-        plot = raw.read_tran(folder / f"limit_{index}.raw")
+    for index, current in enumerate(currents, start=1):
+        plot = raw.read_tran(folder / f"limit_{index}" / "switching.raw")
         swing = _tone_of(plot, "vd_ifc", F_IF, IF_WINDOW)
         swings.append(abs(swing))
-        admittances.append(_sine_reference(plot, level, F_IF, IF_WINDOW) / swing)
+        admittances.append(_sine_reference(plot, current, F_IF, IF_WINDOW) / swing)
+        if index == 1:
+            lo_running = abs(_tone_of(plot, "lo", F_LO, LO_WINDOW))
     running = admittances[0]
-    excess = running.real - load_admittance(load_fit, F_IF).real
-    lo_running = abs(_tone_of(raw.read_tran(folder / "limit_1.raw"), "lo", F_LO, LO_WINDOW))
+    static_load = load_admittance(load_fit, F_IF).real
     parameters["v_x"] = v_x
-    parameters["c_x"] = max(excess, 0.0) / (2 * F_LO * math.tanh(lo_running / v_x))
+    drives = [lo_running]
+    excess = [running.real - static_load]
+    if large_signal:
+        for dbm in STRONG_LO_DBM:
+            plot = raw.read_tran(folder / f"strong_lo_{dbm}" / "switching.raw")
+            drives.append(abs(_tone_of(plot, "lo", F_LO, LO_WINDOW)))
+            swing = _tone_of(plot, "vd_ifc", F_IF, IF_WINDOW)
+            excess.append((_sine_reference(plot, IF_LEVELS[0], F_IF, IF_WINDOW) / swing).real - static_load)
+    parameters |= fit_switch_conductance(drives, excess, v_x)
 
     # Load limit, with the LO running
-    parameters |= fit_limit(IF_LEVELS, swings, running)
+    parameters |= fit_limit(currents, swings, running) if large_signal else {"i_l": 0.0, "v_l": 1.0}
 
     # Buffer: open-circuit gain behind r_out in parallel with c_out
     z_out = _c(buffer, "z_out", "fit_buffer")
@@ -567,7 +635,7 @@ def fit(folder, header, netlist, root):
     gain_open = _c(buffer, "gain_open", "fit_buffer")
     parameters["a_buf"] = abs(gain_open * (1 + 1j * omega * parameters["r_out"] * parameters["c_out"]))
 
-    return parameters
+    return parameters, [figures[job[0].name] for job in others]
 
 
 def model_card(parameters, name="coqara_fit"):
@@ -605,19 +673,10 @@ def whole_deck(deck, header, netlist, top, osdi=None, card=""):
     return "\n".join(parts + body) + "\n"
 
 
-def conversion_gain(folder, bench):
-    plot = measure._single_tran(raw.read(folder / f"{bench}.raw"))
+def conversion_gain(path):
+    plot = measure._single_tran(raw.read(path))
     rf, intermediate = measure._conversion_tones(plot, measure.WINDOW)
     return measure._gain_db(rf, intermediate)
-
-
-def compression_point(folder):
-    paths = sorted(folder.glob("compression_*.raw"), key=lambda path: int(path.stem.split("_")[1]))
-    if not paths:
-        raise ModelError(f"{folder}: no compression records")
-    plots = [measure._single_tran(raw.read(path)) for path in paths]
-    figures = measure._compression(plots, argparse.Namespace(details=False), {})
-    return figures["p1db_mv"], figures["gain_small_db"]
 
 
 def compile_model(root, out):
@@ -630,80 +689,47 @@ def compile_model(root, out):
 
 
 def bench(root, folder, header, netlist):
+    """The model's conversion gain against the transistors', both through the conversion testbench
+    without probes inside the core. The transistor run goes beside the small-signal fit."""
     folder.mkdir(parents=True, exist_ok=True)
     osdi = compile_model(root, folder / "coqara.osdi")
-    top = top_subcircuit(root)
     conversion = root / "benches" / "model_conversion.sp"
-    compression = root / "benches" / "compression.sp"
+    transistors = (folder / "transistor_conversion", "conversion",
+                   whole_deck(conversion, header, netlist, top_subcircuit(root)))
+    parameters, _ = fit(folder, header, netlist, root, large_signal=False, others=[transistors])
+    card = model_card(parameters)
+    (folder / "coqara_fit.model").write_text(card)
+    run_all([(folder / "model_conversion", "conversion",
+              whole_deck(conversion, header, netlist, model_subcircuit(root), osdi, card))])
 
-    # The transistor runs are the longest, so they start first and run beside the fit. They are
-    # stopped if the fit fails, to leave no ngspice behind.
-    transistors = []
-    try:
-        for name, deck in (("transistor_conversion", conversion), ("transistor_compression", compression)):
-            place = folder / name
-            place.mkdir(exist_ok=True)
-            transistors.append(start(place, "run", whole_deck(deck, header, netlist, top)))
-
-        parameters = fit(folder, header, netlist, root)
-        card = model_card(parameters)
-        (folder / "coqara_fit.model").write_text(card)
-        figures = fit_figures(parameters)
-
-        wrapper = model_subcircuit(root)
-        for name, deck in (("model_conversion", conversion), ("model_compression", compression)):
-            place = folder / name
-            place.mkdir(exist_ok=True)
-            run(place, "run", whole_deck(deck, header, netlist, wrapper, osdi, card))
-        for started in transistors:
-            finish(started)
-    finally:
-        for _, process, log, _ in transistors:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
-
-    gain_model = conversion_gain(folder / "model_conversion", "conversion")
-    gain_transistors = conversion_gain(folder / "transistor_conversion", "conversion")
-    figures |= {
+    gain_model = conversion_gain(folder / "model_conversion" / "conversion.raw")
+    gain_transistors = conversion_gain(folder / "transistor_conversion" / "conversion.raw")
+    return fit_figures(parameters, large_signal=False) | {
         "gain_error_db": gain_model - gain_transistors,
         "gain_model_db": gain_model,
         "gain_transistors_db": gain_transistors,
     }
 
-    # A circuit that never compresses 1 dB over the testbench's levels has no P1dB. The gain
-    # figures still stand, and the missing p1db_error_db fails its row.
-    try:
-        p1db_model, _ = compression_point(folder / "model_compression")
-        p1db_transistors, _ = compression_point(folder / "transistor_compression")
-    except measure.MeasureError as error:
-        print(f"coqara.model: no p1db_error_db, {' '.join(str(error).split())}", file=sys.stderr)
-        return figures
-    figures |= {
-        "p1db_error_db": 20 * math.log10(p1db_model / p1db_transistors),
-        "p1db_model_mv": p1db_model,
-        "p1db_transistors_mv": p1db_transistors,
-    }
-    return figures
 
-
-def fit_figures(parameters):
-    return {
+def fit_figures(parameters, large_signal=True):
+    figures = {
         "fit_gm_ms": 1e3 * parameters["gm"],
         "fit_share": parameters["share"],
-        "fit_isat_ma": 1e3 * parameters["isat"],
         "fit_v_k_mv": 1e3 * parameters["v_k"],
         "fit_r_l0_kohm": 1e-3 * parameters["r_l0"],
         "fit_g_n_ms": 1e3 * parameters["g_n"],
         "fit_tau_ns": 1e9 * parameters["tau"],
         "fit_c_l_ff": 1e15 * parameters["c_l"],
-        "fit_v_l_mv": 1e3 * parameters["v_l"],
-        "fit_i_l_ua": 1e6 * parameters["i_l"],
+        "fit_c_x_ff": 1e15 * parameters["c_x"],
         "fit_a_buf": parameters["a_buf"],
         "fit_r_out_ohm": parameters["r_out"],
         "fit_i_sink_ma": 1e3 * parameters["i_sink"],
     }
+    if large_signal:
+        figures |= {"fit_isat_ma": 1e3 * parameters["isat"], "fit_v_l_mv": 1e3 * parameters["v_l"],
+                    "fit_i_l_ua": 1e6 * parameters["i_l"], "fit_g_t_us": 1e6 * parameters["g_t"],
+                    "fit_v_t_mv": 1e3 * parameters["v_t"]}
+    return figures
 
 
 # ENTRY POINT
@@ -715,21 +741,27 @@ def _environment(name):
     return value
 
 
-def main(argv=None):
-    argparse.ArgumentParser(prog="python3 -m coqara.model").parse_args(argv)
+def serve(program, function, argv=None):
+    """A command testbench: function(root, folder, header, netlist) in signoff's run folder, its
+    figures printed as signoff reads them, and exit status 1 on any failure."""
+    argparse.ArgumentParser(prog=f"python3 -m {program}").parse_args(argv)
     try:
         folder = Path(_environment("SIGNOFF_DIR"))
         header = Path(_environment("SIGNOFF_HEADER"))
         netlist = Path(_environment("SIGNOFF_NETLIST"))
-        figures = bench(Path.cwd(), folder, header, netlist)
+        figures = function(Path.cwd(), folder, header, netlist)
         lines = measure.figure_lines(figures)
     except Exception as error:
         known = isinstance(error, (ModelError, measure.MeasureError, raw.RawFileError, ValueError))
         kind = "" if known else f"{type(error).__name__}: "
-        print(f"coqara.model: {kind}{' '.join(str(error).split())}", file=sys.stderr)
+        print(f"{program}: {kind}{' '.join(str(error).split())}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
+
+
+def main(argv=None):
+    return serve("coqara.model", bench, argv)
 
 
 if __name__ == "__main__":

@@ -40,20 +40,31 @@ def spec_rows(config):
 
 
 def views(config, root=Path(".")):
-    """Bench name to the netlist its figures come from: extracted when the deck simulates the
-    drawn mixer_core, schematic when it opens the core into its sub-blocks."""
+    """Figure to the netlist it comes from, keyed by BENCH for every figure of a bench and by
+    BENCH.FIGURE where one figure differs: extracted when the testbench simulates the drawn
+    mixer_core, schematic when it opens the core into its sub-blocks, model for the model's
+    figures."""
     data = _toml(config)
     drawn = any(cell.get("name") == "mixer_core" and cell.get("layout") for cell in data.get("cell", []))
+    whole = "extracted" if drawn else "schematic"
     found = {}
     for bench in data.get("bench", []):
+        name = bench["name"]
         if "deck" not in bench:
-            if "coqara.model" in bench.get("command", ""):
-                found[bench["name"]] = "model"
+            command = bench.get("command", "")
+            if "coqara.model" in command:
+                found[name] = "model"
+            elif "coqara.compression" in command:
+                found[name] = whole
+                found[f"{name}.p1db_error_db"] = "model"
             continue
         deck = (root / bench["deck"]).read_text()
-        whole = WHOLE_MIXER.search(deck) is not None
-        found[bench["name"]] = "extracted" if whole and drawn else "schematic"
+        found[name] = whole if WHOLE_MIXER.search(deck) else "schematic"
     return found
+
+
+def view_of(bench_views, figure):
+    return bench_views.get(figure, bench_views.get(figure.split(".")[0]))
 
 
 # REPORT
@@ -114,7 +125,7 @@ def table(report, date, figures, bench_views, pending=frozenset()):
         "|---|---|---|---|---|",
     ]
     for row in rows(report):
-        view = bench_views.get(figures.get(row["row"], "").split(".")[0])
+        view = view_of(bench_views, figures.get(row["row"], ""))
         if row["row"] in pending:
             row["status"] = "open, in signoff/pending"
         elif row["stretch"]:
@@ -158,7 +169,7 @@ def write_records(folder, report, date, config, bench_views, values_csv, pending
     lines = []
     abouts = []
     for row in rows(report):
-        view = bench_views.get(figures.get(row["row"], "").split(".")[0], "")
+        view = view_of(bench_views, figures.get(row["row"], "")) or ""
         status = "open, in signoff/pending" if row["row"] in pending else row["status"]
         worst, _, unit = row["worst"].partition(" ")
         lines.append([row["row"], worst, unit or rows_by_name.get(row["row"], {}).get("unit", ""),
@@ -172,7 +183,7 @@ def write_records(folder, report, date, config, bench_views, values_csv, pending
     values = []
     with open(values_csv, newline="") as handle:
         for line in csv.DictReader(handle):
-            view = bench_views.get(figures.get(line["row"], "").split(".")[0])
+            view = view_of(bench_views, figures.get(line["row"], ""))
             if view is None:
                 raise ResultsError(f"{values_csv}: row {line['row']} has no known testbench")
             values.append([line["row"], line["where"], line["value"], line["unit"], view])

@@ -10,12 +10,12 @@ import threading
 import tomllib
 from pathlib import Path
 
-from coqara import measure, model, raw
+from coqara import lo_power, measure, model, raw
+from coqara.lo_power import LO_DBM, emf_of
 from coqara.tone import tone
 
 F_IF = 100e6
 BAND = (2.400e9, 2.410e9, 2.420e9, 2.430e9, 2.440e9, 2.450e9, 2.460e9, 2.470e9, 2.480e9, 2.4835e9)
-LO_DBM = (-6, -4, -2, 0, 2, 4, 6)
 BLOCKERS = (2.48e9, 2.55e9)
 BLOCKER_EMF = (0.005, 0.01, 0.015, 0.02, 0.03, 0.04, 0.05, 0.06, 0.08, 0.1, 0.13, 0.17, 0.22, 0.3)
 RF_EMF = 2.5e-3
@@ -31,8 +31,13 @@ UNITS = {
     "a_buf": "V/V", "gain_error_db": "dB", "p1db_error_db": "dB", "gain_model_db": "dB",
     "gain_transistors_db": "dB", "p1db_model_mv": "mV", "p1db_transistors_mv": "mV",
 }
-BENCH_FIGURES = ("gain_model_db", "gain_transistors_db", "gain_error_db", "p1db_model_mv",
-                 "p1db_transistors_mv", "p1db_error_db")
+# Figures kept from the model testbench and from the compression testbench
+MODEL_FIGURES = ("gain_model_db", "gain_transistors_db", "gain_error_db")
+COMPRESSION_FIGURES = {"p1db_model_mv": "p1db_model_mv", "p1db_transistors_mv": "p1db_mv",
+                       "p1db_error_db": "p1db_error_db"}
+BENCH_FIGURES = MODEL_FIGURES + tuple(COMPRESSION_FIGURES)
+# The testbenches that make sweeps runs at each corner
+FIT_BENCHES = ("compression", "model", "lo_power")
 
 
 class SweepError(Exception):
@@ -42,10 +47,6 @@ class SweepError(Exception):
 def available_dbm(emf):
     """Available power of a source of this peak EMF into 50 ohm."""
     return 10 * math.log10(emf ** 2 / (8 * SOURCE) / 1e-3)
-
-
-def emf_of(dbm):
-    return math.sqrt(8 * SOURCE * 1e-3 * 10 ** (dbm / 10))
 
 
 def corners(config):
@@ -71,42 +72,74 @@ def _signoff_version():
 
 # FIT AT ONE CORNER
 
-def fit(corner, config, out):
-    """The model testbench at one corner through signoff sim, and its results kept in out/CORNER."""
-    command = ["signoff", "sim", str(config), "model", "--corner", corner]
+def _sim(config, bench, corner):
+    """One testbench at one corner through signoff sim; its run folder, or the reason it failed."""
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0"]
     result = subprocess.run(command, capture_output=True, text=True)
+    name = tomllib.loads(Path(config).read_text()).get("name", Path(config).stem)
+    folder = Path("build") / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner
+    return folder, result.stdout + result.stderr, result.returncode
+
+
+def fit(corner, config, out):
+    """The compression, model and LO-power testbenches at one corner side by side, and their
+    results kept in out/CORNER."""
     place = out / corner
     if place.exists():
         shutil.rmtree(place)
     place.mkdir(parents=True)
-    (place / "signoff_sim.log").write_text(result.stdout + result.stderr)
-    name = tomllib.loads(Path(config).read_text()).get("name", Path(config).stem)
-    folder = Path("build") / "signoff" / f"{name}.sim.model" / "spec" / "model" / corner
-    if result.returncode != 0:
-        raise SweepError(f"{' '.join(command)} failed, see {place / 'signoff_sim.log'}")
-    run = f"signoff sim {config} model --corner {corner}, {_date()}, signoff {_signoff_version()}"
-    return collect(folder, place, run)
+    done = {}
+    threads = [threading.Thread(target=lambda bench=bench: done.__setitem__(bench, _sim(config, bench, corner)))
+               for bench in FIT_BENCHES]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    for bench in FIT_BENCHES:
+        (place / f"{bench}_sim.log").write_text(done[bench][1])
+        if done[bench][2] != 0:
+            raise SweepError(f"signoff sim {config} {bench} --corner {corner} failed, see {place / f'{bench}_sim.log'}")
+    run = (f"signoff sim {config} compression, model and lo_power --corner {corner}, {_date()}, "
+           f"signoff {_signoff_version()}")
+    return collect({bench: done[bench][0] for bench in FIT_BENCHES}, place, run)
 
 
-def collect(folder, place, run):
-    """Keep the card, the figures and the records of one model testbench run."""
+def _figures_of(folder, bench, names):
     log = folder / "command.log"
     if not log.is_file():
-        raise SweepError(f"{log}: no output of the model testbench")
+        raise SweepError(f"{log}: no output of the {bench} testbench")
     figures = dict(measure_lines(log.read_text()))
-    missing = [figure for figure in BENCH_FIGURES if figure not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
-        raise SweepError(f"{log}: the model testbench printed no {', '.join(missing)}")
+        raise SweepError(f"{log}: the {bench} testbench printed no {', '.join(missing)}")
+    return figures
+
+
+def collect(folders, place, run):
+    """Keep the card, the figures and the records of the testbenches of one corner."""
+    compression = _figures_of(folders["compression"], "compression", COMPRESSION_FIGURES.values())
+    gain = _figures_of(folders["model"], "model", MODEL_FIGURES)
+    transistors = _figures_of(folders["lo_power"], "lo_power",
+                              [f"{lo_power.name_of(dbm)}_{key}" for dbm in LO_DBM
+                               for key in ("gain_db", "lo_if_isolation_db")])
+    figures = {name: gain[name] for name in MODEL_FIGURES}
+    figures |= {name: compression[source] for name, source in COMPRESSION_FIGURES.items()}
 
     place.mkdir(parents=True, exist_ok=True)
-    for item in ("coqara_fit.model", "command.log", "load_ac.raw"):
-        shutil.copy(folder / item, place / item)
-    for netlist, source in (("model", "model_compression"), ("extracted", "transistor_compression")):
+    shutil.copy(folders["compression"] / "coqara_fit.model", place / "coqara_fit.model")
+    shutil.copy(folders["compression"] / "fit_load" / "load_ac.raw", place / "load_ac.raw")
+    for bench, folder in folders.items():
+        shutil.copy(folder / "command.log", place / f"{bench}.log")
+    for netlist, prefix in (("model", "model"), ("extracted", "transistor")):
         target = place / f"compression_{netlist}"
         target.mkdir(exist_ok=True)
-        for path in (folder / source).glob("compression_*.raw"):
-            shutil.copy(path, target / path.name)
+        for source in folders["compression"].glob(f"{prefix}_*"):
+            shutil.copy(source / "compression.raw", target / f"compression_{source.name.split('_')[1]}.raw")
+    (place / "lo_power.csv").write_text("lo_dbm,gain_db,lo_if_isolation_db\n" + "".join(
+        f"{dbm},{transistors[f'{lo_power.name_of(dbm)}_gain_db']!r},"
+        f"{transistors[f'{lo_power.name_of(dbm)}_lo_if_isolation_db']!r}\n" for dbm in LO_DBM))
     (place / "run.txt").write_text(run + "\n")
+    (place / "figures.csv").write_text("".join(f"{name},{value!r}\n" for name, value in figures.items()))
     return figures
 
 
@@ -251,7 +284,8 @@ def fit_records(out, records, corner_names):
         place = out / corner
         runs.append((place / "run.txt").read_text().strip())
         parameters = card_parameters((place / "coqara_fit.model").read_text())
-        figures = dict(measure_lines((place / "command.log").read_text()))
+        figures = {name: float(value) for name, value in
+                   (line.split(",") for line in (place / "figures.csv").read_text().splitlines())}
         for name in sorted(parameters):
             fit_rows.append([corner, name, _number(parameters[name]), UNITS.get(name, "")])
         for name in BENCH_FIGURES:
@@ -272,13 +306,13 @@ def fit_records(out, records, corner_names):
             for path in paths:
                 try:
                     plot = measure._single_tran(raw.read(path))
-                    rf, intermediate = measure._conversion_tones(plot, measure.COMPRESSION_WINDOW)
+                    rf, intermediate = measure._conversion_tones(plot, measure.WINDOW)
                     compression_rows.append([corner, netlist, _number(1e3 * abs(rf)),
                                              _number(measure._gain_db(rf, intermediate)), "ok"])
                 except (measure.MeasureError, raw.RawFileError, ValueError) as error:
                     compression_rows.append([corner, netlist, "", "", f"failed: {error}"])
 
-    generator = "make sweeps (python3 -m coqara.sweeps run) from the model testbench at each corner"
+    generator = "make sweeps (python3 -m coqara.sweeps run) from the compression and model testbenches at each corner"
     runs = [combined_run(runs)]
     _write(records / "fit.csv", generator, runs, ["corner", "parameter", "value", "unit"], fit_rows)
     _write(records / "load_z.csv", generator, runs, ["corner", "f_hz", "re_z_ohm", "im_z_ohm", "status"], load_rows)
@@ -287,10 +321,25 @@ def fit_records(out, records, corner_names):
     return runs
 
 
-def sweep_records(results, records, runs):
+def transistor_lo_power(out, corner_names):
+    """The extracted transistors' gain and LO-IF isolation at each LO power, as the LO-power
+    testbench of each corner printed them."""
+    found = {}
+    for corner in corner_names:
+        lines = (out / corner / "lo_power.csv").read_text().splitlines()[1:]
+        found[corner] = [tuple(float(value) for value in line.split(",")) for line in lines]
+        if [point[0] for point in found[corner]] != [float(dbm) for dbm in LO_DBM]:
+            raise SweepError(f"{out / corner / 'lo_power.csv'}: not the LO powers {LO_DBM}")
+    return found
+
+
+def sweep_records(results, records, runs, transistors=None):
     band = []
     lo_power = []
     desense = []
+    for corner, points in (transistors or {}).items():
+        for dbm, gain, isolation in points:
+            lo_power.append([corner, _number(dbm), "extracted", _number(gain), _number(isolation), "ok"])
     for corner, outcome in results.items():
         reference = {}
         for record, key, values, figures, status in outcome:
@@ -301,7 +350,8 @@ def sweep_records(results, records, runs):
             if record == "band":
                 band.append([corner, _number(key), _number(key - F_IF), _number(gain), status])
             elif record == "lo_power":
-                lo_power.append([corner, _number(key), _number(gain), _number(figures.get("lo_if_isolation_db")), status])
+                lo_power.append([corner, _number(key), "model", _number(gain),
+                                 _number(figures.get("lo_if_isolation_db")), status])
             elif key[1] > 0:
                 blocker, emf = key
                 if status == "ok" and blocker not in reference:
@@ -313,8 +363,10 @@ def sweep_records(results, records, runs):
     generator = "make sweeps (python3 -m coqara.sweeps run) on the model fitted at each corner"
     lines = [f"python3 -m coqara.sweeps run of {_date()} on the model cards fitted by {run}" for run in runs]
     _write(records / "band.csv", generator, lines, ["corner", "f_rf_hz", "f_lo_hz", "gain_db", "status"], band)
-    _write(records / "lo_power.csv", generator, lines,
-           ["corner", "lo_dbm", "gain_db", "lo_if_isolation_db", "status"], lo_power)
+    lo_power.sort(key=lambda row: (list(results).index(row[0]) if row[0] in results else -1, row[2] != "model",
+                                   float(row[1])))
+    _write(records / "lo_power.csv", generator + ", and the LO-power testbench on the extracted transistors",
+           lines, ["corner", "lo_dbm", "netlist", "gain_db", "lo_if_isolation_db", "status"], lo_power)
     _write(records / "desense.csv", generator, lines,
            ["corner", "blocker_hz", "blocker_gate_mv", "blocker_dbm", "wanted_gain_db", "desense_db", "status"], desense)
     return sum(1 for outcome in results.values() for item in outcome if item[4] != "ok")
@@ -358,7 +410,7 @@ def main(argv=None):
         for thread in threads:
             thread.join()
         results = {name: results[name] for name in names}
-        failed = sweep_records(results, options.records, runs)
+        failed = sweep_records(results, options.records, runs, transistor_lo_power(options.out, names))
     except (SweepError, model.ModelError, raw.RawFileError, measure.MeasureError, OSError, KeyError) as error:
         print(f"coqara.sweeps: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

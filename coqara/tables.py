@@ -39,7 +39,6 @@ VGS_STEP = 0.01
 VGS_POINTS = round(VGS_STOP / VGS_STEP) + 1
 VDS = 0.9
 DIFFUSION_LENGTH = 0.29  # um
-NGSPICE_TIMEOUT = 900  # s
 PARALLEL_RUNS = 2  # the machine is shared
 
 COLUMNS = ("l_um", "w_um", "vgs_v", "id_w_a_per_um", "gm_id_per_v", "ft_hz", "gm_gds")
@@ -103,6 +102,8 @@ def build_deck(corner, library):
         f".lib {library} {spec['process']}",
         f".temp {spec['temperature']}",
         "",
+        "* Each point has ngspice's own iteration limit, so a run that cannot converge ends with an error.",
+        ".option itl1=100 itl2=50",
         "vg gn 0 0",
         "egp gp 0 gn 0 -1",
         f"vdn dn 0 {VDS}",
@@ -228,12 +229,9 @@ def run_deck(deck, name, label=""):
                 env=environment,
                 capture_output=True,
                 text=True,
-                timeout=NGSPICE_TIMEOUT,
             )
         except FileNotFoundError:
             raise TableError("ngspice not found on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise TableError(f"{prefix}ngspice timed out after {NGSPICE_TIMEOUT} s") from None
 
         tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-20:])
         raw = run_folder / f"{name}.raw"

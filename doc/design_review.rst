@@ -201,3 +201,55 @@ Second review of the plan
      - The crossing charge c_x and the load's limit are fitted with 0 dBm of LO running through
        balun_lo.
      - gain_error_db of the model testbench, row model_gain at every corner.
+
+Review of the next generation
+-----------------------------
+
+The plan for the later work (the current-reuse gm stage, the I/Q pair, the drawn buffer, bias
+network and assembled mixer, and the CI time) was reviewed against the landed netlists, the
+landed whole run and crossings and the gm/ID tables, by hand. The I/Q pair, its drawn core and the
+other drawn cells are not built yet and stand in signoff/pending, so N1, N2 and N4 stay open with
+their plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - An I/Q channel gets about half the RF current. Scaled from the landed extracted chain it
+       reads 16.6 dB at tt, 15.7 dB at ss_cold and 15.2 dB at ff, 85 C, 1.62 V, under the limit.
+       A larger Cx does not help (3 pF moves each share from 0.391 to 0.393).
+     - fatal
+     - Open. The channel budget starts from the landed extracted chain. Each quad runs at half the
+       current with switches of half the width and twice RL0, the core is drawn compactly, and the
+       stage current may rise to the power row. The set is shown on the schematic with doubled
+       gm-drain wire loads before the I/Q core is drawn.
+     - Rows iq_gain_typical, iq_gain and core_iq_gain, and the crossings of the I/Q pair.
+   * - N2
+     - The reuse stage has no tail. A diode replica sets its current only at Vds = Vgs, while the
+       pair sits at vdd less the PMOS Vsg, so the stage would carry 1.9 mA at ss_cold and 6.2 mA
+       at ff_hot against 3.3 mA at tt.
+     - serious
+     - Open. vcm_rf comes from a 1/N replica of the whole stack with a servo on its NMOS gate, or
+       a tail is kept with its headroom shown at ss_cold and at the signal peak.
+     - The side-by-side comparison of the two stages at three corners and three crossings, and
+       the servo's phase margin and start-up rows.
+   * - N3
+     - The planned CI cuts left the costliest items alone. The extracted compression and the model
+       testbench, which repeated it, were 2,800 of the 5,300 core-seconds of the four costliest
+       items.
+     - serious
+     - Closed with W1 below.
+     - The clean-clone CI time in W1.
+   * - N4
+     - The image-rejection budget left out ML's current mismatch, about 2.1% of k between the
+       channels, so an ideal IF combiner would give about 36.5 dB at one sigma and 27 dB at three.
+     - minor
+     - Open. The four ML devices and the pb_load master go into one common-centroid group, and the
+       I and Q halves of the core are drawn as mirror images.
+     - The project's image-rejection row, 30 dB or more in each of 10 mismatch samples at typical.

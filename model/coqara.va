@@ -5,7 +5,7 @@
 module coqara_va(rf_p, rf_n, lo_p, lo_n, vcm_rf, vcm_lo, if_p, if_n, iref, en, vdd, vss);
     inout rf_p, rf_n, lo_p, lo_n, vcm_rf, vcm_lo, if_p, if_n, iref, en, vdd, vss;
     electrical rf_p, rf_n, lo_p, lo_n, vcm_rf, vcm_lo, if_p, if_n, iref, en, vdd, vss;
-    electrical ifc_p, ifc_n, lag;
+    electrical ifc_p, ifc_n, lag, lo_lag;
 
     // BIAS AND SUPPLY
     parameter real idd = 7m from [0:inf);          // supply current with en high, reference left out
@@ -29,6 +29,9 @@ module coqara_va(rf_p, rf_n, lo_p, lo_n, vcm_rf, vcm_lo, if_p, if_n, iref, en, v
     parameter real v_k = 50m from (0:inf);         // LO voltage for tanh(1) of full steering
     parameter real c_x = 0 from [0:inf);           // charge passed across the IF at each LO crossing
     parameter real v_x = 50m from (0:inf);         // LO width of the crossing
+    parameter real t_x = 5p from (0:inf);          // lag of the crossing's rate
+    parameter real g_t = 0 from [0:inf);           // ON switches' output conductance, LO at its crossing
+    parameter real v_t = 0.3 from (0:inf);         // LO voltage over which it rises e-fold towards the peaks
     parameter real g_ft = 0;                       // LO feedthrough to the IF, in phase
     parameter real c_ft = 0;                       // and in quadrature
 
@@ -49,7 +52,7 @@ module coqara_va(rf_p, rf_n, lo_p, lo_n, vcm_rf, vcm_lo, if_p, if_n, iref, en, v
     parameter real v_out = 0.5;                    // output at rest
     parameter real i_sink = 1.3m from (0:inf);     // sink current, the most that an output can pull down
 
-    real on, v_rf, v_lo, v_d, steer, i_q, i_load, x_l, i_lim, i_lin, x_p, x_n, s_lin;
+    real on, v_rf, v_lo, v_d, x_c, steer, i_q, i_load, x_l, i_lim, i_lin, x_p, x_n, s_lin;
 
     analog begin
         on = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / 50m));
@@ -80,8 +83,17 @@ module coqara_va(rf_p, rf_n, lo_p, lo_n, vcm_rf, vcm_lo, if_p, if_n, iref, en, v
         I(ifc_p, ifc_n) <+ i_q * steer;
         I(ifc_p, ifc_n) <+ on * (g_ft * v_lo + c_ft * ddt(v_lo));
         // At each crossing the quad's common sources, briefly tied to both IF nodes, pass c_x v_d
-        // across the IF, so this averages to 2 f_LO c_x whatever the LO amplitude.
-        I(ifc_p, ifc_n) <+ on * c_x * abs(ddt(v_lo)) * V(ifc_p, ifc_n) / (2 * v_x * pow(cosh(v_lo / v_x), 2));
+        // across the IF, so this averages to 2 f_LO c_x whatever the LO amplitude. The crossing's
+        // rate is x_c less lo_lag, which follows x_c through t_x. An abs(ddt()) here rectified the
+        // trapezoidal rule's step-to-step ringing into IF conductance that moved with the RF level.
+        x_c = tanh(v_lo / v_x);
+        I(lo_lag, vss) <+ V(lo_lag, vss) - x_c;
+        I(lo_lag, vss) <+ t_x * ddt(V(lo_lag, vss));
+        I(ifc_p, ifc_n) <+ on * c_x * abs(x_c - V(lo_lag, vss)) / (2 * t_x) * V(ifc_p, ifc_n);
+
+        // Towards the LO peaks the ON switches near the edge of saturation, and their output
+        // conductance, seen through the common sources, rises with the LO drive.
+        I(ifc_p, ifc_n) <+ on * g_t * cosh(min(max(v_lo / v_t, -40), 40)) * V(ifc_p, ifc_n);
 
         // LOAD
         // lag follows v_d through the R_B C_C pole, so v_d - V(lag) is the pair's gate drive.

@@ -133,3 +133,48 @@ def test_runs_and_netlists_are_named(folder):
         assert f"](plots/{name}.png)" in text
         assert (out.parent / "plots" / f"{name}.png").stat().st_size > 0
     assert "](../mixer_core.png)" in text
+
+
+# LO POWER
+
+def _lo_curves(record=None):
+    record = record or datasheet.read_record(RECORDS, "lo_power.csv")
+    return datasheet.series(record, ("corner", "netlist"), ("lo_dbm", "gain_db", "lo_if_isolation_db"))
+
+
+def test_lo_power_pairs_the_model_with_the_transistors_at_the_same_powers():
+    differences = datasheet.lo_power_differences(_lo_curves())
+    assert [point[0] for point in differences["tt"]] == [-6, -3, 0, 3]
+    # The failed ff_hot point at 3 dBm takes no part
+    assert [point[0] for point in differences["ff_hot"]] == [-6, -3, 0]
+    dbm, extracted, model, isolation, _ = differences["tt"][3]
+    assert (extracted, model, isolation) == (18.90, 19.00, 61.5)
+
+
+def test_lo_power_agreement_is_told_with_its_worst_point(folder):
+    code, out = run(folder)
+    assert code == 0
+    text = section(out.read_text(), "Sweeps")
+    assert "within 0.15 dB" in text
+    assert "ss_cold and +3 dBm" in text
+    assert "| ss_cold | +3 dBm | 18.45 dB | 18.60 dB | +0.15 dB | 62.50 dB |" in text
+    assert "| tt | 0 dBm | 18.85 dB | 18.80 dB | -0.05 dB | 61.00 dB |" in text
+
+
+@pytest.mark.parametrize("model_gain", ["18.40", "19.40"])
+def test_lo_power_beyond_the_agreement_gives_the_transistors(folder, model_gain):
+    # A model 0.5 dB off at tt and 0 dBm, low or high, is the worst point either way.
+    _rewrite(folder / "records" / "lo_power.csv", "tt,0,model,18.80", f"tt,0,model,{model_gain}")
+    code, out = run(folder)
+    assert code == 0
+    text = section(out.read_text(), "Sweeps")
+    assert f"At tt and 0 dBm the model's gain differs from the transistors' by {float(model_gain) - 18.85:+.2f} dB" in text
+    assert "are the transistors' in the table below" in text
+
+
+def test_lo_power_without_a_common_point_fails(folder):
+    path = folder / "records" / "lo_power.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True) if ",extracted," not in line))
+    code, out = run(folder)
+    assert code != 0
+    assert not out.exists()

@@ -35,7 +35,7 @@ def _simulate(folder, deck, substitutions=(), subfolders=()):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     run = subprocess.run(
         ["ngspice", "-b", deck], cwd=folder, env=environment,
-        capture_output=True, text=True, timeout=60,
+        capture_output=True, text=True,
     )
     assert run.returncode == 0, run.stdout + run.stderr
     assert "error" not in (run.stdout + run.stderr).lower(), run.stdout + run.stderr
@@ -49,7 +49,7 @@ def _measure(*arguments, signoff_dir=None):
         environment["SIGNOFF_DIR"] = str(signoff_dir)
     return subprocess.run(
         [sys.executable, "-m", "coqara.measure", *arguments],
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60,
+        cwd=ROOT, env=environment, capture_output=True, text=True,
     )
 
 

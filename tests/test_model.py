@@ -145,3 +145,34 @@ def test_spice_init_is_written_once(tmp_path):
     model._spice_init(tmp_path)
     assert (tmp_path / ".spiceinit").stat().st_mtime_ns == first
     assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text()
+
+
+def test_switch_conductance_fit_recovers_its_parts():
+    drives = np.array([0.81, 1.14, 1.6])
+    known = {"c_x": 15e-15, "g_t": 12e-6, "v_t": 0.5}
+    excess = 2 * model.F_LO * known["c_x"] * np.tanh(drives / 0.11) + known["g_t"] * np.i0(drives / known["v_t"])
+    found = model.fit_switch_conductance(drives, excess, 0.11)
+    assert found["c_x"] == pytest.approx(15e-15, rel=0.02)
+    assert found["g_t"] == pytest.approx(12e-6, rel=0.05)
+    assert found["v_t"] == pytest.approx(0.5, rel=0.02)
+
+
+def test_switch_conductance_of_one_lo_level_is_the_crossing_alone():
+    found = model.fit_switch_conductance([0.81], [80e-6], 0.11)
+    assert found["g_t"] == 0
+    assert found["c_x"] == pytest.approx(80e-6 / (2 * model.F_LO * math.tanh(0.81 / 0.11)))
+
+
+def test_switch_conductance_that_falls_with_the_lo_fails():
+    with pytest.raises(model.ModelError):
+        model.fit_switch_conductance([0.81, 1.14, 1.6], [90e-6, 60e-6, 30e-6], 0.11)
+
+
+def test_a_failed_deck_fails_the_run_after_the_others(tmp_path):
+    good = "* good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"v_a = $&v(a)\"\n.endc\n.end\n"
+    bad = "* bad\nV1 a 0 1\nX1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(model.ModelError, match="bad"):
+        model.run_all([(tmp_path / "one", "good", good), (tmp_path / "two", "bad", bad),
+                       (tmp_path / "three", "good", good)], workers=1)
+    assert (tmp_path / "one" / "good.log").is_file()
+    assert model.run_all([(tmp_path / "four", "good", good)])[0] == {"v_a": 1.0}

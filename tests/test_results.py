@@ -133,3 +133,14 @@ def test_records_refuse_an_unknown_row(project):
     with pytest.raises(results.ResultsError, match="mystery"):
         results.write_records(project / "records", REPORT, "2026-01-01", config,
                               results.views(config, root=project), values)
+
+
+def test_compression_bench_tags_the_model_error_apart(project):
+    config = project / "coqara.toml"
+    config.write_text(config.read_text() + '\n[[bench]]\nname = "compression"\n'
+                      'command = "python3 -m coqara.compression"\n')
+    found = results.views(config, root=project)
+    assert results.view_of(found, "compression.p1db_mv") == "extracted"
+    assert results.view_of(found, "compression.p1db_error_db") == "model"
+    assert results.view_of(found, "conversion.gain_db") == "extracted"
+    assert results.view_of(found, "nothing.gain_db") is None

@@ -101,8 +101,11 @@ A figure tagged extracted comes from a testbench of the whole mixer, in which si
 mixer_core as the netlist that Magic extracts from build/layout/mixer_core.gds (each run folder's
 cells.spice opens with `* mixer_core, extracted by Magic`). A figure tagged schematic comes from a
 testbench that opens the core into its schematic sub-blocks. The other cells are schematics in
-both. A figure tagged model comes from the model testbench, which holds the Verilog-A model to the
-extracted transistors at the same corner (see Model below). The noise figure is an estimate from
+both. A figure tagged model comes from the model or compression testbench, which hold the
+Verilog-A model to the extracted transistors at the same corner (see Model below). signoff's own
+spec/table.md, spec/values.csv and `signoff sim` lines call every row of signoff/coqara.toml "met
+on the schematic", although each run folder's cells.spice holds the extracted mixer_core, so the
+tags here come from the testbench and the netlist that it ran. The noise figure is an estimate from
 `.noise` on the schematic core with the quad frozen in each LO state, since ngspice has no periodic
 noise analysis. It leaves out the quad's switching-transition noise, noise folded from LO
 harmonics and flicker noise. signoff/pending lists every open item.
@@ -117,8 +120,12 @@ the sky130A PDK under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is si
 ```
 make bench                       # every testbench at tt, through signoff sim
 make bench CORNER=ss TEMP=-40    # the locked corner of that process, at another temperature
+make bench BENCHES=conversion    # one testbench
 make test                        # unit tests, the sizing check and signoff run on each configuration
 ```
+
+`make bench` installs the Python package and draws the core first, since signoff simulates the
+extracted core, and the model and compression testbenches compile the model themselves.
 
 Other targets:
 
@@ -129,8 +136,9 @@ Other targets:
 | make check-landing | the gm/ID of each gm/ID-sized device, simulated alone at tt at its intended current and 0.9 V across drain and source, and a failure if one is more than 2 % off |
 | make layout | the core drawn into build/layout/mixer_core.gds, see Layout below |
 | make plot | doc/mixer_core.png from the drawn core |
-| make model CORNER=ss | model/coqara.va compiled by OpenVAF, then the model testbench at that corner through `signoff sim`, its card and records kept in build/model |
-| make sweeps | the model testbench at each locked corner in turn, then the long records on the fitted model, written to doc/records |
+| make model CORNER=ss | model/coqara.va compiled by OpenVAF, then the compression, model and lo_power testbenches at that corner through `signoff sim`, the fitted card and the records kept in build/model |
+| make sweeps | make model at each locked corner in turn, then the long records on the fitted model beside the transistors' LO-power records, written to doc/records |
+| make timestep | the conversion, compression and step testbenches at each locked corner with their landed settling and time step and as committed, written to doc/records/time_step.csv |
 | make results | the results table above and doc/records/run_rows.csv and run_values.csv, from the last whole run in build/signoff/coqara |
 | make datasheet | doc/datasheet.md and its plots in doc/plots, from doc/records |
 
@@ -153,10 +161,10 @@ checks it. The results table above is written into this file by
 
 | Testbench | Analysis | Figures |
 |---|---|---|
-| conversion | tran, 3.03 mV peak differential at the gates at tt (a source EMF of 2.5 mV peak), 150 ns settling and a 100 ns window | gain_db, lo_if_isolation_db, lo_rf_isolation_db, power_mw, gate_rf_mv, cm_spur_mv (the largest common-mode tone from 10 to 100 GHz at the RF gates, the LO gates and the quad sources) |
+| conversion | tran, 3.03 mV peak differential at the gates at tt (a source EMF of 2.5 mV peak), 50 ns settling and a 50 ns window | gain_db, lo_if_isolation_db, lo_rf_isolation_db, power_mw, gate_rf_mv, cm_spur_mv (the largest common-mode tone from 10 to 100 GHz at the RF gates, the LO gates and the quad sources) |
 | share_schematic | tran as in conversion, with the core opened into its schematic sub-blocks | rf_share, gain_db |
-| compression | tran at ten RF levels, 50 ns settling and a 50 ns window | p1db_mv, gain_small_db |
-| compression_schematic | the same ten levels | p1db_mv, gain_small_db, least Vds margins of the gm pair, the quad switches, the load pair and the buffer sinks at that level |
+| compression | command, `python3 -m coqara.compression`: benches/compression.sp at six RF levels, each a deck in its own folder, beside the whole fit of the model, then the model at the same levels | p1db_mv, gain_small_db, p1db_error_db, and the model's P1dB, gain and parameters behind them |
+| compression_schematic | tran at the same six levels in one deck | p1db_mv, gain_small_db, least Vds margins of the gm pair, the quad switches, the load pair and the buffer sinks at that level |
 | offset | op with the LO held high, then low | offset_lo_high_mv, offset_lo_low_mv |
 | ifz | ac from 1 MHz to 5 GHz with a differential test current into ifc, each static LO state | re_z_min_ohm |
 | ifz_schematic | op for R_L0, then the ac of ifz | k_if, k_1ghz |
@@ -165,7 +173,14 @@ checks it. The results table above is written into this file by
 | enable | op with en low at two gmin values, then tran of en rising | off_current_ua, off_shift_mv, settle_ns, core_on_ua |
 | enable_schematic | the two ops of enable, reading the nets inside gm_stage and if_load | off_shift_mv |
 | startup | tran of a 1 us supply ramp with en tied high | core_current_ua |
-| model | command, `python3 -m coqara.model`: block testbenches, the fit, then model_conversion and compression on the model and on the transistors | gain_error_db, p1db_error_db, and the gains, compression points and main parameters behind them |
+| model | command, `python3 -m coqara.model`: the small-signal fit beside the transistors through benches/model_conversion.sp, then the model through the same deck | gain_error_db, and the gains and main parameters behind it |
+| lo_power | command, `python3 -m coqara.lo_power`: the transistors through benches/model_conversion.sp at -6, -3, 0, +3 and +6 dBm of LO, read by make sweeps and by no row | gain and LO-IF isolation at each LO power |
+| timestep | command, `python3 -m coqara.timestep`: the runs behind the settling, window and step of the transient testbenches, read by make timestep and by no row | the figures of each run |
+
+The conversion, compression and RF-share testbenches settle for 50 ns before a 50 ns window, which
+holds whole periods of RF, LO and IF. They, the step testbench and the fit's transients run at a
+10 ps step. doc/records/time_step.csv, from `make timestep`, holds the runs that set both against
+the landed 5 ps step and, for conversion, the landed 150 ns of settling and 100 ns window.
 
 Gain and compression are referred to the differential RF voltage at the gm-stage gates, which
 conversion prints as gate_rf_mv. power_mw is the mean supply current over the window times Vdd.
@@ -247,37 +262,46 @@ coqara, so a testbench runs it exactly as it runs the transistors. Its equations
   passes half and a part `share` reaches the quad through Cx. Each gate has c_rf and g_rf.
 - The quad steers that current by tanh(v_lo / v_k) out of ifc_p and into ifc_n. At each LO
   crossing it also passes a charge c_x v_d across the IF (its common sources, briefly tied to both
-  IF nodes), which averages to a conductance of 2 f_LO c_x. A feedthrough g_ft, c_ft carries LO
-  to the IF. Each LO gate has c_lo and g_lo.
+  IF nodes), which averages to a conductance of 2 f_LO c_x. The crossing's rate is taken from an
+  internal node that follows tanh(v_lo / v_x) through t_x = 5 ps, not from ddt().
+- Towards the LO peaks the ON switches near the edge of saturation, and the conductance that they
+  put across the IF through the common sources, g_t cosh(v_lo / v_t), rises with the LO drive. It
+  averages to g_t I0(A / v_t) at an LO amplitude A. A feedthrough g_ft, c_ft carries LO to the IF.
+  Each LO gate has c_lo and g_lo.
 - The load across ifc is 1/r_l0 and c_l, less g_n behind the R_B C_C high-pass (tau). Beyond a
   knee it draws i_l (sinh(v_d / v_l) - v_d / v_l) more, as the load devices leave saturation.
 - Each buffer is a_buf behind r_out and c_out, and can pull its output down by no more than its
   sink current i_sink. The supply draws idd with en high.
 
-The model testbench fits every parameter from block testbenches of the corner that signoff sets,
-through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so on the extracted core. Each block testbench wires
-bias_gen and the blocks itself, with the 100 uA reference.
+The compression testbench fits every parameter from block testbenches of the corner that signoff
+sets, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so on the extracted core. The model testbench
+fits the same way at small signal only: the first RF level and the first IF current, with no
+amplitude limit (isat of 1 A, no knee and no g_t), which is all that the gain at 3 mV needs. Each
+block testbench wires bias_gen and the blocks itself, with the 100 uA reference, and runs in a
+folder of its own beside the others.
 
 | Block testbench | Blocks | Parameters |
 |---|---|---|
 | fit_gm | bias_gen and gm_stage, its drains at AC ground (the drawn core has no gm drain port, so this one is on the schematic) | gm |
 | fit_quad | bias_gen, mixer_core and if_buffer, the IF nodes at AC ground, LO static | v_k from the steering against a static LO, c_rf, g_rf, c_lo, g_lo, g_ft, c_ft |
-| fit_switching | the same with 0 dBm LO through balun_lo, RF at five levels, then an IF current at six levels | share and isat from the IF current of the switching quad, c_x, i_l and v_l from the load with the LO running |
+| switching_N, limit_N, strong_lo_3 and strong_lo_6 | the same with 0 dBm LO through balun_lo, RF at three levels, an IF current at four levels, then the first IF current with 3 and 6 dBm of LO | share and isat from the IF current of the switching quad, i_l and v_l from the load with the LO running, c_x, g_t and v_t from the load's conductance at the three LO powers |
 | fit_load | bias_gen, mixer_core and if_buffer on the testbench loads, LO static, an IF test current | r_l0, c_l, g_n and tau from 1 MHz to 1 GHz, v_x, the rest levels and idd |
 | fit_buffer | bias_gen and if_buffer alone | a_buf, r_out, c_out; i_sink from fit_load's buffer supply |
 
-The model and the transistors then run through benches/model_conversion.sp (the conversion
-testbench without the probes inside the core, which the model lacks) and benches/compression.sp.
-gain_error_db is the model's gain less that of the extracted transistors, held by the locked row
-model_gain, and p1db_error_db is the same for the 1 dB compression point, held by the row
-model_compression within 1 dB, since the blocker desense in the datasheet comes from the model.
-The testbench writes its decks, card and records in its own run folder and nothing that another
-testbench reads.
+The model testbench runs the model and the transistors through benches/model_conversion.sp (the
+conversion testbench without the probes inside the core, which the model lacks). Its gain_error_db
+is the model's gain less that of the extracted transistors, held by the locked row model_gain. The
+compression testbench runs both through benches/compression.sp at each level, and its
+p1db_error_db, the same for the 1 dB compression point, is held by the row model_compression
+within 1 dB, since the blocker desense in the datasheet comes from the model. Each testbench
+writes its decks, card and records in its own run folder and nothing that another testbench reads.
 
-`make sweeps` fits the model at each locked corner, then runs benches/model_sweep.sp on it with
-plain ngspice: gain from 2.400 to 2.4835 GHz with the LO 100 MHz below, gain and LO-IF isolation
-against LO power from -6 to +6 dBm, and the wanted tone's gain against a blocker at 2.48 and
-2.55 GHz. The records in doc/records name the run that made them, failed points included.
+`make sweeps` runs the compression, model and lo_power testbenches at each locked corner, then
+benches/model_sweep.sp on the compression testbench's card with plain ngspice: gain from 2.400 to
+2.4835 GHz with the LO 100 MHz below, gain and LO-IF isolation against LO power at -6, -3, 0, +3
+and +6 dBm beside the extracted transistors at the same powers, and the wanted tone's gain against
+a blocker at 2.48 and 2.55 GHz. The records in doc/records name the run that made them, failed
+points included.
 
 The planted circuit fault lo_centre_tap_on_rf wires balun_lo's centre tap to vcm_rf in a copy of
 spice/coqara.spice. The block testbenches wire bias_gen themselves and do not see it, so the model

@@ -315,3 +315,33 @@ bends smoothly from a cubic and pinned its fit at the grid's edge (v_l of 2 V).
   identical records, and every log of the whole run's model testbench shows the options. The
   .spiceinit is now written once per folder, by rename.
 
+
+# Testbench cost and the model's LO drive
+
+Failures met while making the testbenches cheaper and mending the model. The per-run CPU times
+below are `/usr/bin/time` of a run folder's deck run alone, with signoff's .spiceinit, on this
+machine, copied from the whole run of the commit named.
+
+## A whole run over its time
+
+The landed CI took 31 to 32.5 min, and the whole `signoff run signoff/coqara.toml` alone used most
+of it.
+
+- Cause: every transient of the extracted core is expensive, since Magic extracts each finger as a
+  device of its own, 267 MOSFETs against about 60 in the schematic. One landed conversion run
+  (250 ns at a 5 ps step) took 149 s of CPU alone. The model testbench repeated the ten-level
+  compression at every corner, beside a fit of eleven sequential transients, and the fault
+  lo_centre_tap_on_rf reran all of it at three corners.
+- Fix: the compression runs once per corner, in the command testbench compression, which fits
+  the model beside the transistor levels and prints p1db_error_db. The model testbench keeps the
+  gain alone, with the small-signal fit (two short transients), and the fault is aimed at it.
+  Every level and fit transient is a deck in a folder of its own, run side by side on one thread
+  each. The conversion runs settle for 50 ns before a 50 ns window, every transient of the RF
+  testbenches runs at a 10 ps step, and the levels near no 1 dB point were dropped: six RF levels
+  in the compression testbenches, three RF levels and four IF currents in the fit.
+- Cost after the fix, per run alone: a conversion run 36 s, a compression level 35 s, a fit
+  transient 19 to 28 s, and the step testbench 149 s. Eight copies of the conversion run side by
+  side took 42 to 49 s each, so a full machine costs about a quarter more CPU per run than the
+  figures alone.
+- An exploratory run at a 20 ps step took as long as at 10 ps, since ngspice's own error control
+  then sets the step, and moved the gain by up to 0.03 dB.
