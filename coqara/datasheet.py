@@ -525,6 +525,13 @@ def lo_power_differences(curves):
     return found
 
 
+STRONG_LO = ("Above 0 dBm the ON switches near or leave saturation at the LO peaks, and the model "
+             "carries that as one IF conductance, g_t cosh(v_lo / v_t), fitted at 0, 3 and 6 dBm, which "
+             "does not follow the transistors where the switches go deeper into triode.")
+WEAK_LO = ("At weak LO drive the model's commutation is a tanh whose width is fitted against a static LO, "
+           "not against the switching quad.")
+
+
 def lo_text(dbm):
     return f"{dbm:+.0f} dBm" if dbm else "0 dBm"
 
@@ -549,7 +556,7 @@ def lo_power_section(record, curves, plot, base):
         lines += [f"At {corner} and {lo_text(dbm)} the model's gain differs from the transistors' by "
                   f"{fitted - extracted:+.2f} dB, more than {LO_POWER_AGREEMENT_DB} dB, so the LO-power "
                   "figures that this datasheet gives are the transistors' in the table below, and the "
-                  "model's curve is shown for comparison only.", ""]
+                  "model's curve is shown for comparison only. " + (STRONG_LO if dbm > 0 else WEAK_LO), ""]
     rows = [(corner, lo_text(dbm), quantity(extracted, "dB"), quantity(fitted, "dB"),
              f"{fitted - extracted:+.2f} dB", quantity(isolation, "dB"))
             for corner, points in differences.items()
@@ -579,7 +586,9 @@ def compression_section(record, points, plot, base):
              f"Gain against the RF level at the gm-stage gates on the model and the extracted netlist, "
              f"from {run_text(record)}. The 1 dB point is where the gain falls 1 dB below its value at "
              "the lowest level, interpolated linearly in the logarithm of the level, as the compression "
-             "testbench does.", "",
+             "testbench does. The model runs at more levels than the transistors, so its 1 dB point here "
+             "can differ slightly from the model table above, which compares both at the compression "
+             "testbench's own levels.", "",
              image("Compression, model and extracted", plot, base), ""]
     rows = [(corner, netlist, quantity(small, "dB"), level_text(point))
             for (corner, netlist), (small, point) in points.items()]
@@ -659,7 +668,7 @@ def build(records, records_folder, layout, out, plots):
         model_section(records["fit.csv"]),
         ["## Sweeps", "",
          "We run the long sweeps on the model, except the IF-node impedance, which runs on the extracted "
-         "netlist. Compression is run on both, to check the model against the transistors."],
+         "netlist. Compression and LO power are run on both, to check the model against the transistors."],
         band_section(records["band.csv"], band, paths["gain_band.png"], base),
         lo_power_section(records["lo_power.csv"], lo_power, paths["lo_power.png"], base),
         desense_section(records["desense.csv"], desense_points(records["desense.csv"]),

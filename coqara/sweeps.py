@@ -19,6 +19,9 @@ BAND = (2.400e9, 2.410e9, 2.420e9, 2.430e9, 2.440e9, 2.450e9, 2.460e9, 2.470e9, 
 BLOCKERS = (2.48e9, 2.55e9)
 BLOCKER_EMF = (0.005, 0.01, 0.015, 0.02, 0.03, 0.04, 0.05, 0.06, 0.08, 0.1, 0.13, 0.17, 0.22, 0.3)
 RF_EMF = 2.5e-3
+# The model's compression at the RF source EMF of the landed testbench's ten levels, closer than the
+# compression testbench's six at small signal
+MODEL_LEVELS = (2.5e-3, 8e-3, 14e-3, 20e-3, 26e-3, 32e-3, 40e-3, 50e-3, 65e-3, 85e-3)
 SETTLE = 100e-9
 WINDOW = 200e-9
 SOURCE = 50.0
@@ -168,6 +171,8 @@ def points():
         found.append(("band", f_rf, {"f_rf": f_rf, "f_lo": f_rf - F_IF}))
     for dbm in LO_DBM:
         found.append(("lo_power", dbm, {"a_lo": emf_of(dbm)}))
+    for level in MODEL_LEVELS:
+        found.append(("compression", level, {"a_rf": level}))
     for blocker in BLOCKERS:
         found.append(("desense", (blocker, 0.0), {"f_bl": blocker, "a_bl": 0.0}))
         for emf in BLOCKER_EMF:
@@ -211,7 +216,7 @@ def point_figures(path, values):
     intermediate = abs(_whole_tone(time, load, f_rf - f_lo))
     if rf == 0 or intermediate == 0:
         raise SweepError(f"{path.name}: no RF at the gates or no IF at the loads")
-    figures = {"gain_db": 20 * math.log10(intermediate / rf)}
+    figures = {"gain_db": 20 * math.log10(intermediate / rf), "gate_mv": 1e3 * rf}
     leak = max(abs(_whole_tone(time, wave, f_lo)) for wave in
                (plot.find("load_p").real, plot.find("load_n").real, load))
     # Against the LO source's available voltage, half its EMF
@@ -298,27 +303,24 @@ def fit_records(out, records, corner_names):
         for frequency, value in zip(plots[0].scale.real, impedance):
             load_rows.append([corner, _number(frequency), _number(value.real), _number(value.imag), "ok"])
 
-        for netlist in ("model", "extracted"):
-            paths = sorted((place / f"compression_{netlist}").glob("compression_*.raw"),
-                           key=lambda path: int(path.stem.split("_")[1]))
-            if not paths:
-                raise SweepError(f"{place}: no {netlist} compression records")
-            for path in paths:
-                try:
-                    plot = measure._single_tran(raw.read(path))
-                    rf, intermediate = measure._conversion_tones(plot, measure.WINDOW)
-                    compression_rows.append([corner, netlist, _number(1e3 * abs(rf)),
-                                             _number(measure._gain_db(rf, intermediate)), "ok"])
-                except (measure.MeasureError, raw.RawFileError, ValueError) as error:
-                    compression_rows.append([corner, netlist, "", "", f"failed: {error}"])
+        paths = sorted((place / "compression_extracted").glob("compression_*.raw"),
+                       key=lambda path: int(path.stem.split("_")[1]))
+        if not paths:
+            raise SweepError(f"{place}: no extracted compression records")
+        for path in paths:
+            try:
+                plot = measure._single_tran(raw.read(path))
+                rf, intermediate = measure._conversion_tones(plot, measure.WINDOW)
+                compression_rows.append([corner, "extracted", _number(1e3 * abs(rf)),
+                                         _number(measure._gain_db(rf, intermediate)), "ok"])
+            except (measure.MeasureError, raw.RawFileError, ValueError) as error:
+                compression_rows.append([corner, "extracted", "", "", f"failed: {error}"])
 
     generator = "make sweeps (python3 -m coqara.sweeps run) from the compression and model testbenches at each corner"
     runs = [combined_run(runs)]
     _write(records / "fit.csv", generator, runs, ["corner", "parameter", "value", "unit"], fit_rows)
     _write(records / "load_z.csv", generator, runs, ["corner", "f_hz", "re_z_ohm", "im_z_ohm", "status"], load_rows)
-    _write(records / "compression.csv", generator, runs,
-           ["corner", "netlist", "level_mv", "gain_db", "status"], compression_rows)
-    return runs
+    return runs, compression_rows
 
 
 def transistor_lo_power(out, corner_names):
@@ -333,10 +335,11 @@ def transistor_lo_power(out, corner_names):
     return found
 
 
-def sweep_records(results, records, runs, transistors=None):
+def sweep_records(results, records, runs, transistors=None, compression=()):
     band = []
     lo_power = []
     desense = []
+    levels = []
     for corner, points in (transistors or {}).items():
         for dbm, gain, isolation in points:
             lo_power.append([corner, _number(dbm), "extracted", _number(gain), _number(isolation), "ok"])
@@ -349,6 +352,8 @@ def sweep_records(results, records, runs, transistors=None):
             gain = figures.get("gain_db")
             if record == "band":
                 band.append([corner, _number(key), _number(key - F_IF), _number(gain), status])
+            elif record == "compression":
+                levels.append([corner, "model", _number(figures.get("gate_mv")), _number(gain), status])
             elif record == "lo_power":
                 lo_power.append([corner, _number(key), "model", _number(gain),
                                  _number(figures.get("lo_if_isolation_db")), status])
@@ -367,6 +372,8 @@ def sweep_records(results, records, runs, transistors=None):
                                    float(row[1])))
     _write(records / "lo_power.csv", generator + ", and the LO-power testbench on the extracted transistors",
            lines, ["corner", "lo_dbm", "netlist", "gain_db", "lo_if_isolation_db", "status"], lo_power)
+    _write(records / "compression.csv", generator + ", beside the compression testbench's levels of the extracted "
+           "transistors", lines, ["corner", "netlist", "level_mv", "gain_db", "status"], levels + list(compression))
     _write(records / "desense.csv", generator, lines,
            ["corner", "blocker_hz", "blocker_gate_mv", "blocker_dbm", "wanted_gain_db", "desense_db", "status"], desense)
     return sum(1 for outcome in results.values() for item in outcome if item[4] != "ok")
@@ -400,7 +407,7 @@ def main(argv=None):
         if missing:
             raise SweepError(f"no fitted model at {', '.join(missing)}; run make model CORNER=... first")
         osdi = model.compile_model(root, (options.out / "coqara.osdi").resolve())
-        runs = fit_records(options.out, options.records, names)
+        runs, compression = fit_records(options.out, options.records, names)
         results = {}
         threads = [threading.Thread(target=run_corner,
                                     args=(root, options.out / name, known[name]["vdd"], osdi, results))
@@ -410,7 +417,7 @@ def main(argv=None):
         for thread in threads:
             thread.join()
         results = {name: results[name] for name in names}
-        failed = sweep_records(results, options.records, runs, transistor_lo_power(options.out, names))
+        failed = sweep_records(results, options.records, runs, transistor_lo_power(options.out, names), compression)
     except (SweepError, model.ModelError, raw.RawFileError, measure.MeasureError, OSError, KeyError) as error:
         print(f"coqara.sweeps: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

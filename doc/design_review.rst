@@ -253,3 +253,95 @@ their plan.
      - Open. The four ML devices and the pb_load master go into one common-centroid group, and the
        I and Q halves of the core are drawn as mirror images.
      - The project's image-rejection row, 30 dB or more in each of 10 mismatch samples at typical.
+
+Review of the landed design
+---------------------------
+
+The landed design was reviewed by reading its netlists, layout, testbenches, waveforms and the whole
+run of a clean clone. W2, W3 and W4 belong with the current-reuse gm stage and a compact core, the
+next piece of work, and stay open with that plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - CI took 31 to 32.5 min on a clean clone against its 30 min aim, and 168 core-minutes. The
+       extracted compression took 430 to 460 s a corner, the model testbench repeated it, and the
+       faults check took 913 s, mostly the model fault's compression.
+     - serious
+     - The transistor compression runs once per corner in the command testbench compression,
+       which fits the model beside its levels and prints p1db_mv and p1db_error_db. The gain
+       comparison is the model testbench, with a small-signal fit, and lo_centre_tap_on_rf is
+       aimed at it. Levels and fit transients are decks of their own, side by side on one thread
+       each. Conversion runs settle 50 ns before a 50 ns window, and the RF transients run at a
+       10 ps step, both set by make timestep. No row, corner, sample or fault was removed.
+     - CI_TIME_PLACEHOLDER
+   * - W2
+     - The least gain on the extracted core is 16.98 dB at ff_hot and 1.62 V (gain_low_supply)
+       and at the crossing ff, 85 C, 1.62 V, under 1 dB above the limit.
+     - serious
+     - Open. The current-reuse gm stage and the compact core of the next piece of work.
+     - Rows gain and gain_low_supply, and the crossings.
+   * - W3
+     - The core loses 2.0 to 2.4 dB to extraction. It is a 95 by 277 um column with the two Cx in
+       a band of their own, so gm_s carries 188 fF and gm_p 156 fF of extracted wiring.
+     - serious
+     - Open. The compact core of the next piece of work, each Cx beside or over the nodes it joins.
+     - The extraction loss of the results table and the pairs testbench.
+   * - W4
+     - The gm pair is drawn ABAB, so a gradient along the row leaves a systematic difference
+       between its devices, while the quad and ML are common-centroid.
+     - minor
+     - Open. The gm pair and the reuse stage's PMOS pair drawn common-centroid with dummies in the
+       redrawn core.
+     - The core's LVS and the offset rows.
+   * - W5
+     - signoff's spec/table.md, spec/values.csv and `signoff sim` call every coqara row "met on the
+       schematic", although every run folder's cells.spice holds the extracted mixer_core.
+     - minor
+     - The README says where signoff's label differs, and the results table, the records and the
+       datasheet keep tagging each figure from its testbench. Nothing fails, so it is no pending
+       row.
+     - The README's Results section.
+   * - W6
+     - coqara/tables.py bounded each ngspice run by a time-out in seconds.
+     - minor
+     - The time-out is gone. Each sweep point has ngspice's own iteration limits, written in the
+       deck, and a run that fails ends as any failed run does. The unit tests' ngspice runs lost
+       their time-outs too.
+     - make check-size in CI.
+   * - W7
+     - On a fresh clone `make bench BENCHES=conversion` printed every row "not measured", since
+       build/layout/mixer_core.gds did not exist.
+     - serious
+     - make bench installs the Python package and draws the core before its testbenches. The
+       model and compression testbenches compile the model themselves.
+     - MAKE_BENCH_PLACEHOLDER
+   * - W8
+     - The model's gain rose with LO power up to +6 dBm at every corner, while the extracted
+       transistors fall above 0 dBm (18.79, 18.58 and 17.97 dB at 0, +3 and +6 dBm at tt).
+     - serious
+     - The ON switches' output conductance at strong LO drive, g_t cosh(v_lo / v_t), is in the
+       model, fitted from the load at 0, 3 and 6 dBm. make sweeps runs the extracted transistors
+       at -6, -3, 0, +3 and +6 dBm beside the model at each corner, and the datasheet compares
+       them.
+     - doc/records/lo_power.csv of make sweeps. The model follows the transistors within 0.2 dB at
+       every LO power at tt and ff_hot and up to 0 dBm at ss_cold. At ss_cold it reads 0.29 dB low
+       at +3 dBm and 2.40 dB low at +6 dBm, where the switches leave saturation, so the datasheet
+       gives the transistors' LO-power figures and says why.
+   * - W9
+     - The model's gain rose from the lowest RF level to the next, by 0.11 dB at tt and 0.25 dB at
+       ss_cold, though nothing in its equations expands.
+     - minor
+     - The crossing term took abs(ddt()), which rectified the trapezoidal rule's ringing into IF
+       conductance that followed the step pattern. The crossing's rate now comes from an internal
+       node that follows it through t_x.
+     - doc/records/compression.csv of make sweeps: the model's curve at the landed ten levels
+       falls monotonically at every corner (18.678, 18.656 and 18.606 dB at the first three
+       levels at tt), and the row model_compression.

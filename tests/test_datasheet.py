@@ -170,6 +170,16 @@ def test_lo_power_beyond_the_agreement_gives_the_transistors(folder, model_gain)
     text = section(out.read_text(), "Sweeps")
     assert f"At tt and 0 dBm the model's gain differs from the transistors' by {float(model_gain) - 18.85:+.2f} dB" in text
     assert "are the transistors' in the table below" in text
+    assert "At weak LO drive the model's commutation" in text
+
+
+def test_lo_power_beyond_the_agreement_at_strong_lo_names_the_switches(folder):
+    _rewrite(folder / "records" / "lo_power.csv", "ss_cold,3,model,18.60", "ss_cold,3,model,17.60")
+    code, out = run(folder)
+    assert code == 0
+    text = section(out.read_text(), "Sweeps")
+    assert "At ss_cold and +3 dBm the model's gain differs from the transistors' by -0.85 dB" in text
+    assert "Above 0 dBm the ON switches" in text
 
 
 def test_lo_power_without_a_common_point_fails(folder):

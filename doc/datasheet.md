@@ -104,13 +104,13 @@ The conversion gain at each corner, from `signoff run signoff/coqara.toml, 2026-
 
 ## Model
 
-The behavioural model is fitted at each corner from block testbenches and then checked against the transistor testbenches for gain and 1 dB compression. The figures and parameters below come from `signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`.
+The behavioural model is fitted at each corner from block testbenches and then checked against the transistor testbenches for gain and 1 dB compression. The figures and parameters below come from `signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`.
 
 | Corner | Gain, model | Gain, transistors | Gain error | P1dB, model | P1dB, transistors | P1dB error |
 |---|---|---|---|---|---|---|
-| tt | 18.65 dB | 18.79 dB | -0.14 dB | 62.45 mV | 62.21 mV | 0.03 dB |
-| ss_cold | 18.19 dB | 18.41 dB | -0.22 dB | 71.42 mV | 69.03 mV | 0.29 dB |
-| ff_hot | 18.75 dB | 18.82 dB | -0.07 dB | 52.12 mV | 52 mV | 0.02 dB |
+| tt | 18.70 dB | 18.80 dB | -0.11 dB | 60.84 mV | 62.15 mV | -0.19 dB |
+| ss_cold | 18.23 dB | 18.41 dB | -0.18 dB | 69.74 mV | 68.94 mV | 0.10 dB |
+| ff_hot | 18.79 dB | 18.83 dB | -0.04 dB | 49.78 mV | 51.95 mV | -0.37 dB |
 
 The fitted parameters:
 
@@ -122,90 +122,106 @@ The fitted parameters:
 | c_lo | F | 2.321e-13 | 2.409e-13 | 2.248e-13 |
 | c_out | F | 4.166e-13 | 2.843e-13 | 5.313e-13 |
 | c_rf | F | 1.342e-13 | 1.295e-13 | 1.408e-13 |
-| c_x | F | 1.755e-14 | 1.61e-14 | 1.834e-14 |
+| c_x | F | 1.332e-14 | 1.572e-14 | 1.848e-16 |
 | g_ft | S | 4.919e-08 | 5.42e-08 | 3.901e-08 |
 | g_lo | S | 1.573e-06 | 1.668e-06 | 1.516e-06 |
 | g_n | S | 0.0001483 | 0.000134 | 0.0001658 |
 | g_rf | S | 0.0003405 | 0.0002685 | 0.0003945 |
+| g_t |  | 1.322e-05 | 3.764e-08 | 7.614e-05 |
 | gm | S | 0.01766 | 0.01499 | 0.02115 |
-| i_l | A | 2.512e-06 | 2.389e-07 | 0.0001157 |
+| i_l | A | 2.512e-06 | 2.389e-07 | 0.0001276 |
 | i_sink | A | 0.001186 | 0.00102 | 0.00132 |
 | idd | A | 0.007041 | 0.00545 | 0.009001 |
-| isat | A | 0.002573 | 0.002128 | 0.002995 |
+| isat | A | 0.002532 | 0.002101 | 0.002943 |
 | r_l0 | ohm | 2620 | 2900 | 2302 |
 | r_out | ohm | 68.51 | 63.69 | 71.61 |
-| share |  | 0.6526 | 0.6819 | 0.6048 |
+| share |  | 0.6527 | 0.6821 | 0.6049 |
 | tau | s | 1.227e-08 | 1.458e-08 | 1.005e-08 |
 | v_ifc | V | 1.278 | 1.061 | 1.519 |
 | v_iref | V | 0.8001 | 0.8409 | 0.7657 |
 | v_k | V | 0.1243 | 0.1098 | 0.1315 |
-| v_l | V | 0.1836 | 0.1275 | 0.4697 |
+| v_l | V | 0.1836 | 0.1275 | 0.4811 |
 | v_out | V | 0.5067 | 0.2854 | 0.7477 |
+| v_t |  | 0.6022 | 0.1423 | 1.149 |
 | v_x | V | 0.1112 | 0.09735 | 0.1197 |
 | vcm_lo_dc | V | 1.05 | 1.146 | 0.9522 |
 | vcm_rf_dc | V | 1.177 | 1.126 | 1.249 |
 
 ## Sweeps
 
-We run the long sweeps on the model, except the IF-node impedance, which runs on the extracted netlist. Compression is run on both, to check the model against the transistors.
+We run the long sweeps on the model, except the IF-node impedance, which runs on the extracted netlist. Compression and LO power are run on both, to check the model against the transistors.
 
 ### Gain across the band
 
-The model's gain from 2.400 to 2.4835 GHz with the LO 100 MHz below, from `python3 -m coqara.sweeps run of 2026-12-22 on the model cards fitted by signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. Over the band and every corner the gain spans 0.62 dB, from 18.16 dB at ss_cold to 18.78 dB at ff_hot. Note that the model's gm stage and quad carry no frequency dependence of their own, so across the band it shows the baluns, the gate capacitance and the IF load alone.
+The model's gain from 2.400 to 2.4835 GHz with the LO 100 MHz below, from `python3 -m coqara.sweeps run of 2026-12-22 on the model cards fitted by signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. Over the band and every corner the gain spans 0.55 dB, from 18.19 dB at ss_cold to 18.74 dB at ff_hot. Note that the model's gm stage and quad carry no frequency dependence of their own, so across the band it shows the baluns, the gate capacitance and the IF load alone.
 
 ![Gain across the band, model](plots/gain_band.png)
 
 | Corner | Least gain | Greatest gain | Spread |
 |---|---|---|---|
-| tt | 18.62 dB | 18.69 dB | 0.07 dB |
-| ss_cold | 18.16 dB | 18.23 dB | 0.07 dB |
-| ff_hot | 18.71 dB | 18.78 dB | 0.07 dB |
+| tt | 18.65 dB | 18.71 dB | 0.06 dB |
+| ss_cold | 18.19 dB | 18.26 dB | 0.07 dB |
+| ff_hot | 18.73 dB | 18.74 dB | 0.01 dB |
 
 ### LO power
 
-The model's gain and LO-IF isolation against the LO power available at lo_in, from `python3 -m coqara.sweeps run of 2026-12-22 on the model cards fitted by signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. The model's LO feedthrough is linear in the LO voltage, so its isolation against the available LO voltage hardly moves with LO power. The extracted figure at 0 dBm is the row lo_if_isolation above.
+The gain and LO-IF isolation against the LO power available at lo_in, of the model and of the extracted transistors, from `python3 -m coqara.sweeps run of 2026-12-22 on the model cards fitted by signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. The isolation is taken against the available voltage of the LO source at each power.
 
-![Gain and LO-IF isolation against LO power, model](plots/lo_power.png)
+![Gain and LO-IF isolation against LO power](plots/lo_power.png)
 
-| Corner | Gain at 0 dBm | Gain over the sweep | Least LO-IF isolation |
-|---|---|---|---|
-| tt | 18.65 dB | 18.38 dB to 18.71 dB | 61.80 dB at 6 dBm |
-| ss_cold | 18.19 dB | 17.99 dB to 18.23 dB | 61.12 dB at -6 dBm |
-| ff_hot | 18.75 dB | 18.44 dB to 18.81 dB | 62.36 dB at 6 dBm |
+At ss_cold and +6 dBm the model's gain differs from the transistors' by -2.40 dB, more than 0.2 dB, so the LO-power figures that this datasheet gives are the transistors' in the table below, and the model's curve is shown for comparison only. Above 0 dBm the ON switches near or leave saturation at the LO peaks, and the model carries that as one IF conductance, g_t cosh(v_lo / v_t), fitted at 0, 3 and 6 dBm, which does not follow the transistors where the switches go deeper into triode.
+
+| Corner | LO power | Gain, extracted | Gain, model | Model less extracted | LO-IF isolation, extracted |
+|---|---|---|---|---|---|
+| tt | -6 dBm | 18.54 dB | 18.54 dB | +0.01 dB | 63.27 dB |
+| tt | -3 dBm | 18.78 dB | 18.69 dB | -0.10 dB | 63.22 dB |
+| tt | 0 dBm | 18.80 dB | 18.68 dB | -0.12 dB | 63.09 dB |
+| tt | +3 dBm | 18.59 dB | 18.50 dB | -0.09 dB | 62.95 dB |
+| tt | +6 dBm | 17.99 dB | 17.96 dB | -0.03 dB | 62.84 dB |
+| ss_cold | -6 dBm | 18.19 dB | 18.08 dB | -0.11 dB | 63.53 dB |
+| ss_cold | -3 dBm | 18.41 dB | 18.21 dB | -0.20 dB | 63.50 dB |
+| ss_cold | 0 dBm | 18.41 dB | 18.22 dB | -0.19 dB | 63.40 dB |
+| ss_cold | +3 dBm | 18.03 dB | 17.73 dB | -0.29 dB | 63.27 dB |
+| ss_cold | +6 dBm | 11.48 dB | 9.08 dB | -2.40 dB | 63.06 dB |
+| ff_hot | -6 dBm | 18.72 dB | 18.60 dB | -0.12 dB | 63.10 dB |
+| ff_hot | -3 dBm | 18.91 dB | 18.76 dB | -0.16 dB | 63.01 dB |
+| ff_hot | 0 dBm | 18.83 dB | 18.73 dB | -0.09 dB | 62.83 dB |
+| ff_hot | +3 dBm | 18.49 dB | 18.54 dB | +0.05 dB | 62.65 dB |
+| ff_hot | +6 dBm | 17.90 dB | 18.05 dB | +0.15 dB | 62.52 dB |
 
 ### Blocker desense
 
-The wanted tone's gain drop against a blocker at the gates, on the model, from `python3 -m coqara.sweeps run of 2026-12-22 on the model cards fitted by signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. The 1 dB desense point is interpolated linearly in blocker level between the two points around it and is given at the gates (mV peak differential) and as the power available at rf_in (dBm).
+The wanted tone's gain drop against a blocker at the gates, on the model, from `python3 -m coqara.sweeps run of 2026-12-22 on the model cards fitted by signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. The 1 dB desense point is interpolated linearly in blocker level between the two points around it and is given at the gates (mV peak differential) and as the power available at rf_in (dBm).
 
 ![Blocker desense, model](plots/desense.png)
 
 | Corner | Blocker | 1 dB desense at the gates | At rf_in |
 |---|---|---|---|
-| tt | 2.48 GHz | 44.2 mV | -25.04 dBm |
-| tt | 2.55 GHz | 47.96 mV | -24.47 dBm |
-| ss_cold | 2.48 GHz | 57.54 mV | -22.70 dBm |
-| ss_cold | 2.55 GHz | 64.55 mV | -21.85 dBm |
-| ff_hot | 2.48 GHz | 35.14 mV | -27.07 dBm |
-| ff_hot | 2.55 GHz | 38.12 mV | -26.45 dBm |
+| tt | 2.48 GHz | 43.8 mV | -25.12 dBm |
+| tt | 2.55 GHz | 47.53 mV | -24.56 dBm |
+| ss_cold | 2.48 GHz | 52.53 mV | -23.49 dBm |
+| ss_cold | 2.55 GHz | 56.67 mV | -23.01 dBm |
+| ff_hot | 2.48 GHz | 34.95 mV | -27.13 dBm |
+| ff_hot | 2.55 GHz | 37.64 mV | -26.58 dBm |
 
 ### Compression
 
-Gain against the RF level at the gm-stage gates on the model and the extracted netlist, from `signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. The 1 dB point is where the gain falls 1 dB below its value at the lowest level, interpolated linearly in the logarithm of the level, as the compression testbench does.
+Gain against the RF level at the gm-stage gates on the model and the extracted netlist, from `python3 -m coqara.sweeps run of 2026-12-22 on the model cards fitted by signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. The 1 dB point is where the gain falls 1 dB below its value at the lowest level, interpolated linearly in the logarithm of the level, as the compression testbench does. The model runs at more levels than the transistors, so its 1 dB point here can differ slightly from the model table above, which compares both at the compression testbench's own levels.
 
 ![Compression, model and extracted](plots/compression.png)
 
 | Corner | Netlist | Gain at the lowest level | 1 dB compression |
 |---|---|---|---|
-| tt | extracted | 18.79 dB | 62.21 mV |
-| tt | model | 18.65 dB | 62.45 mV |
-| ss_cold | extracted | 18.40 dB | 69.03 mV |
-| ss_cold | model | 18.19 dB | 71.42 mV |
-| ff_hot | extracted | 18.82 dB | 52 mV |
-| ff_hot | model | 18.75 dB | 52.12 mV |
+| tt | extracted | 18.80 dB | 62.15 mV |
+| tt | model | 18.68 dB | 60.7 mV |
+| ss_cold | extracted | 18.41 dB | 68.95 mV |
+| ss_cold | model | 18.22 dB | 69.57 mV |
+| ff_hot | extracted | 18.83 dB | 51.95 mV |
+| ff_hot | model | 18.73 dB | 49.7 mV |
 
 ### IF-node impedance
 
-The differential impedance at the IF node with the quad static, on the extracted netlist, from `signoff sim signoff/coqara.toml model --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. Re Z stays positive at every corner.
+The differential impedance at the IF node with the quad static, on the extracted netlist, from `signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. Re Z stays positive at every corner.
 
 ![Re Z at the IF node, extracted](plots/load_z.png)
 

@@ -343,5 +343,63 @@ of it.
   transient 19 to 28 s, and the step testbench 149 s. Eight copies of the conversion run side by
   side took 42 to 49 s each, so a full machine costs about a quarter more CPU per run than the
   figures alone.
-- An exploratory run at a 20 ps step took as long as at 10 ps, since ngspice's own error control
-  then sets the step, and moved the gain by up to 0.03 dB.
+- doc/records/time_step.csv, from make timestep, holds the runs behind the settling and the step.
+  With the landed 5 ps step, 50 ns of settling and a 50 ns window moved the conversion gain by
+  -0.007, -0.015 and -0.002 dB at tt, ss_cold and ff_hot against the landed 150 ns and 100 ns, and
+  every other figure by less. The 10 ps step then moved the gain by +0.012, +0.013 and +0.011 dB,
+  P1dB by -0.008, -0.011 and -0.009 dB, LO-RF isolation by at most 0.036 dB and the step
+  testbench's IF tone by 0.03 dB. cm_spur_mv, which sits at the numerical floor of the run, fell
+  from 0.61 to 0.54 mV at tt, against the 487 mV of the oscillating core and the row's 10 mV.
+- An exploratory run at a 20 ps step, outside make timestep, took as long as at 10 ps, since
+  ngspice's own error control then sets the step, and moved the gain by up to 0.03 dB.
+
+## The model's gain rose from the lowest RF level
+
+In doc/records/compression.csv of the landed sweeps the model's gain rose from the lowest level to
+the next by 0.11 dB at tt and 0.25 dB at ss_cold, while the transistors fell by no more than
+0.02 dB there.
+
+- Cause: the crossing term took abs(ddt(v_lo)). Under the trapezoidal rule the derivative of a
+  node rings from step to step whenever the step size changes, and abs() turned that ringing into
+  extra IF conductance. The step pattern follows the RF level and the tolerances, so the model's
+  gain did too. The landed tt card, run through the compression deck outside signoff, gave a
+  monotonic curve at ngspice's default reltol of 1e-3 and the landed rise (18.654, 18.768 and
+  18.795 dB at the first three levels) at the testbench's 1e-4. With c_x set to 0 the curve was
+  monotonic at both.
+- Fix: the rate of the crossing is tanh(v_lo / v_x) less an internal node that follows it through
+  t_x, which is that node's own derivative times t_x, so no ddt() enters the conductance. With t_x
+  of 10 ps the landed cards gave monotonic curves at every corner, and at tt the curve moved by
+  under 0.005 dB between reltol 1e-3 and 1e-4 and between a 2.5 ps and a 5 ps step. t_x of 5 and
+  20 ps moved the tt gain by -0.012 and +0.012 dB. t_x is 5 ps, so the testbenches' 10 ps step is
+  at most 2 t_x, where the trapezoidal rule does not alternate in sign on that node.
+
+## The model's gain rose with the LO power
+
+The landed model's gain rose monotonically up to +6 dBm of LO at every corner, while the extracted
+transistors fall above 0 dBm.
+
+- Cause: at strong LO drive the ON switches near the edge of saturation at the LO peaks, and their
+  output conductance, seen through the common sources, loads the IF. In the landed block decks at
+  tt (the limit deck at 10 uA, run with the LO source at each power), the real part of the IF
+  admittance with the LO running was 0.315, 0.315, 0.318, 0.326 and 0.347 mS at -6, -3, 0, +3 and
+  +6 dBm, while the IF current of the switching quad into AC ground peaked at 0 dBm and fell only
+  0.15 dB by +6 dBm. The landed crossing term holds its conductance constant once the LO is strong,
+  so the model gained what the commutation gains. The same conversion runs of the extracted
+  transistors read 18.53, 18.77, 18.79, 18.58 and 17.97 dB, and the schematic core the same shape
+  (20.70 to 21.07 dB, then 20.29 dB at +6 dBm), with the switches still 92 mV inside saturation at
+  +6 dBm.
+- Fix: a switch conductance g_t cosh(v_lo / v_t) across the IF, fitted with c_x from the excess
+  conductance over the static load at 0, 3 and 6 dBm. On the landed tt card with this term, the
+  model read within 0.11 dB of the transistors at every LO power. doc/records/lo_power.csv holds
+  the model and the extracted transistors at each locked corner, from make sweeps.
+- At ff_hot the excess rises nearly in proportion to I0(A / v_t) over 0 to 6 dBm, so the least
+  squares puts almost all of it in g_t (c_x under 1 fF). The two terms are close to collinear
+  there, and only their sum over the sweep is determined.
+- Still open: at ss_cold the extracted transistors fall from 18.41 dB at 0 dBm to 18.03 dB at
+  +3 dBm and 11.48 dB at +6 dBm, and the model to 17.73 and 9.08 dB (doc/records/lo_power.csv of
+  make sweeps). The IF nodes sit at 1.05 V there, and at +6 dBm the LO gates peak at 1.89 V, so on
+  the schematic core (the landed whole run's compression_schematic deck at ss_cold, cut to its
+  first level and run by hand at each LO power) the switches' margin falls from 283 mV at 0 dBm to 101 mV at +3 dBm and -109 mV
+  at +6 dBm. One averaged conductance does not follow a switch in triode, so the datasheet gives
+  the transistors' LO-power figures. The gain holds the limit to +3 dBm of LO at every corner, and
+  the specification's LO is 0 dBm.
