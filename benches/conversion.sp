@@ -28,8 +28,8 @@ Cln load_n 0 1p
 .control
 save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n) v(rf_in) v(vdd) i(vdd)
 + v(xdut.lo_p) v(xdut.lo_n) v(xdut.xcore.gm_s1) v(xdut.xcore.gm_s2)
-* 50 ns of settling, then a 50 ns window that holds whole periods of RF, LO and IF. A 10 ps step
-* moved no figure of the extracted core by more than 0.05 dB against 5 ps.
+* 50 ns of settling, then a 50 ns window that holds whole periods of RF, LO and IF. Against a 5 ps
+* step, 10 ps moved the gain and both isolations by under 0.05 dB at every locked corner.
 tran 10p 100n 0 10p
 
 * POWER OVER THE WINDOW

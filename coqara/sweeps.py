@@ -133,11 +133,10 @@ def collect(folders, place, run):
     shutil.copy(folders["compression"] / "fit_load" / "load_ac.raw", place / "load_ac.raw")
     for bench, folder in folders.items():
         shutil.copy(folder / "command.log", place / f"{bench}.log")
-    for netlist, prefix in (("model", "model"), ("extracted", "transistor")):
-        target = place / f"compression_{netlist}"
-        target.mkdir(exist_ok=True)
-        for source in folders["compression"].glob(f"{prefix}_*"):
-            shutil.copy(source / "compression.raw", target / f"compression_{source.name.split('_')[1]}.raw")
+    target = place / "compression_extracted"
+    target.mkdir(exist_ok=True)
+    for source in folders["compression"].glob("transistor_*"):
+        shutil.copy(source / "compression.raw", target / f"compression_{source.name.split('_')[1]}.raw")
     (place / "lo_power.csv").write_text("lo_dbm,gain_db,lo_if_isolation_db\n" + "".join(
         f"{dbm},{transistors[f'{lo_power.name_of(dbm)}_gain_db']!r},"
         f"{transistors[f'{lo_power.name_of(dbm)}_lo_if_isolation_db']!r}\n" for dbm in LO_DBM))

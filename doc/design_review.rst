@@ -281,7 +281,10 @@ next piece of work, and stay open with that plan.
        aimed at it. Levels and fit transients are decks of their own, side by side on one thread
        each. Conversion runs settle 50 ns before a 50 ns window, and the RF transients run at a
        10 ps step, both set by make timestep. No row, corner, sample or fault was removed.
-     - CI_TIME_PLACEHOLDER
+     - A fresh-clone `time bash .ci/run` of commit 77774ac with an empty HOME on this 8-core
+       machine: 14 min 14 s and 81.7 core-minutes of user time, both configurations SIGNOFF PASS.
+       The whole coqara run's spec check took 551 s and its faults 174 s. That is within the
+       goals of 20 min and 90 core-minutes that leave room for the I/Q pair.
    * - W2
      - The least gain on the extracted core is 16.98 dB at ff_hot and 1.62 V (gain_low_supply)
        and at the crossing ff, 85 C, 1.62 V, under 1 dB above the limit.
@@ -322,7 +325,9 @@ next piece of work, and stay open with that plan.
      - serious
      - make bench installs the Python package and draws the core before its testbenches. The
        model and compression testbenches compile the model themselves.
-     - MAKE_BENCH_PLACEHOLDER
+     - `make bench` on a fresh clone of commit 77774ac with an empty HOME: it installed the
+       package, drew the core and ran all thirteen testbenches at tt in 8 min 10 s, every one
+       printing its figures and 24 rows met.
    * - W8
      - The model's gain rose with LO power up to +6 dBm at every corner, while the extracted
        transistors fall above 0 dBm (18.79, 18.58 and 17.97 dB at 0, +3 and +6 dBm at tt).

@@ -84,8 +84,8 @@ module coqara_va(rf_p, rf_n, lo_p, lo_n, vcm_rf, vcm_lo, if_p, if_n, iref, en, v
         I(ifc_p, ifc_n) <+ on * (g_ft * v_lo + c_ft * ddt(v_lo));
         // At each crossing the quad's common sources, briefly tied to both IF nodes, pass c_x v_d
         // across the IF, so this averages to 2 f_LO c_x whatever the LO amplitude. The crossing's
-        // rate is x_c less lo_lag, which follows x_c through t_x. An abs(ddt()) here rectified the
-        // trapezoidal rule's step-to-step ringing into IF conductance that moved with the RF level.
+        // rate is taken as x_c less lo_lag, which follows x_c through t_x, and not as abs(ddt()),
+        // which rectified the trapezoidal rule's step-to-step ringing into IF conductance.
         x_c = tanh(v_lo / v_x);
         I(lo_lag, vss) <+ V(lo_lag, vss) - x_c;
         I(lo_lag, vss) <+ t_x * ddt(V(lo_lag, vss));

@@ -59,21 +59,21 @@ From the whole `signoff run signoff/coqara.toml` of 2026-12-22 (signoff 1.6c), v
 
 | Row | Worst figure | Limit | Where | Status |
 |---|---|---|---|---|
-| gain_typical | 18.79 dB (extracted) | at least 16 | tt | met |
-| gain | 18.42 dB (extracted) | at least 16 | ss_cold | met |
-| p1db | 52 mV (extracted) | at least 25 | ff_hot | met |
-| lo_if_isolation | 62.84 dB (extracted) | at least 35 | ff_hot | met |
-| lo_if_isolation_mismatch | 49.02 dB (extracted) | at least 35 | tt sample 7 | met |
+| gain_typical | 18.8 dB (extracted) | at least 16 | tt | met |
+| gain | 18.41 dB (extracted) | at least 16 | ss_cold | met |
+| p1db | 51.95 mV (extracted) | at least 25 | ff_hot | met |
+| lo_if_isolation | 62.83 dB (extracted) | at least 35 | ff_hot | met |
+| lo_if_isolation_mismatch | 49.05 dB (extracted) | at least 35 | tt sample 7 | met |
 | offset_lo_high | -23.71 mV (extracted) | at least -40, at most 40 | ss_cold | met |
 | offset_lo_low | -21.93 mV (extracted) | at least -40, at most 40 | ss_cold | met |
 | if_stability | 44.43 ohm (extracted) | at least 0 | ss_cold | met |
 | if_stability_mismatch | 49.11 ohm (extracted) | at least 0 | tt sample 2 | met |
 | supply_step | -111.2 dBV (extracted) | at most -60 | ss_cold | met |
 | power | 12.8 mW (extracted) | at most 18 | tt | met |
-| model_gain | -0.2221 dB (model) | at least -1, at most 1 | ss_cold | met |
-| gain_low_supply | 16.98 dB (extracted) | at least 16 | ff_hot vdd=1.62 | met |
-| gate_oscillation | 0.7599 mV (extracted) | at most 10 | ss_cold | met |
-| gm_pair_headroom | 371.3 mV (schematic) | at least 0 | ss_cold | met |
+| model_gain | -0.1804 dB (model) | at least -1, at most 1 | ss_cold | met |
+| gain_low_supply | 16.99 dB (extracted) | at least 16 | ff_hot vdd=1.62 | met |
+| gate_oscillation | 0.6785 mV (extracted) | at most 10 | ss_cold | met |
+| gm_pair_headroom | 371.7 mV (schematic) | at least 0 | ss_cold | met |
 | k_if | 1.951 (schematic) | at most 3 | ff_hot | met |
 | k_1ghz | 2.214 (schematic) | at most 3 | ff_hot | met |
 | off_current | 0.01741 uA (extracted) | at most 1 | ff_hot | met |
@@ -82,19 +82,19 @@ From the whole `signoff run signoff/coqara.toml` of 2026-12-22 (signoff 1.6c), v
 | enable_settling | 154 ns (extracted) | at most 200 | ss_cold | met |
 | startup | 53.68 uA (extracted) | at least 25 | ss_cold | met |
 | enable_start | 53.67 uA (extracted) | at least 25 | ss_cold | met |
-| model_compression | 0.2948 dB (model) | at least -1, at most 1 | ss_cold | met |
+| model_compression | -0.371 dB (model) | at least -1, at most 1 | ff_hot | met |
 | noise_figure | 7.65 dB (schematic) | at most 10 | tt | stretch, met |
-| lo_rf_isolation | 80.36 dB (extracted) | at least 45 | tt | stretch, met |
-| rf_share | 0.7111 (schematic) | at least 0.7 | ff_hot | stretch, met |
-| gain_schematic | 20.81 dB (schematic) | at least 18 | ff_hot | stretch, met |
+| lo_rf_isolation | 80.32 dB (extracted) | at least 45 | tt | stretch, met |
+| rf_share | 0.7109 (schematic) | at least 0.7 | ff_hot | stretch, met |
+| gain_schematic | 20.82 dB (schematic) | at least 18 | ff_hot | stretch, met |
 
 The drawn core takes 26,339 um2. Its own run, `signoff run signoff/core.toml`, ended SIGNOFF PASS. The conversion gain at each corner from the same whole run, on both netlists:
 
 | Corner | Schematic core | Extracted core | Extraction loss |
 |---|---|---|---|
-| tt | 21.07 dB | 18.79 dB | 2.28 dB |
-| ss_cold | 20.85 dB | 18.42 dB | 2.44 dB |
-| ff_hot | 20.81 dB | 18.82 dB | 1.99 dB |
+| tt | 21.07 dB | 18.80 dB | 2.27 dB |
+| ss_cold | 20.84 dB | 18.41 dB | 2.43 dB |
+| ff_hot | 20.82 dB | 18.83 dB | 1.99 dB |
 <!-- results end -->
 
 A figure tagged extracted comes from a testbench of the whole mixer, in which signoff supplies

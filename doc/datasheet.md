@@ -50,21 +50,21 @@ A figure tagged extracted comes from the whole mixer with the core extracted fro
 
 | Row | Description | Worst | Limit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| gain_typical | Conversion gain at the typical corner, differential RF at the gm-stage gates to differential IF at the load | 18.79 dB | at least 16 | tt | met | extracted |
-| gain | Conversion gain at every corner, extracted core | 18.42 dB | at least 16 | ss_cold | met | extracted |
-| p1db | Input 1 dB compression, peak differential RF at the gm-stage gates, extracted core | 52 mV | at least 25 | ff_hot | met | extracted |
-| lo_if_isolation | LO-frequency voltage at the IF load below the LO source's available voltage, extracted core | 62.84 dB | at least 35 | ff_hot | met | extracted |
-| lo_if_isolation_mismatch | LO-frequency voltage at the IF load, worst of 10 fixed-seed mismatch samples at typical, extracted core | 49.02 dB | at least 35 | tt sample 7 | met | extracted |
+| gain_typical | Conversion gain at the typical corner, differential RF at the gm-stage gates to differential IF at the load | 18.80 dB | at least 16 | tt | met | extracted |
+| gain | Conversion gain at every corner, extracted core | 18.41 dB | at least 16 | ss_cold | met | extracted |
+| p1db | Input 1 dB compression, peak differential RF at the gm-stage gates, extracted core | 51.95 mV | at least 25 | ff_hot | met | extracted |
+| lo_if_isolation | LO-frequency voltage at the IF load below the LO source's available voltage, extracted core | 62.83 dB | at least 35 | ff_hot | met | extracted |
+| lo_if_isolation_mismatch | LO-frequency voltage at the IF load, worst of 10 fixed-seed mismatch samples at typical, extracted core | 49.05 dB | at least 35 | tt sample 7 | met | extracted |
 | offset_lo_high | Differential IF output DC offset, untrimmed, LO held high, mean and three sigma | -23.71 mV | at least -40, at most 40 | ss_cold | met | extracted |
 | offset_lo_low | Differential IF output DC offset, untrimmed, LO held low, mean and three sigma | -21.93 mV | at least -40, at most 40 | ss_cold | met | extracted |
 | if_stability | Least real part of the differential IF-node impedance from 1 MHz to 5 GHz, quad in each static state | 44.43 ohm | at least 0 | ss_cold | met | extracted |
 | if_stability_mismatch | Least real part of the differential IF-node impedance, every one of 10 mismatch samples at typical | 49.11 ohm | at least 0 | tt sample 2 | met | extracted |
 | supply_step | Largest tone between 10 MHz and 1 GHz in the differential IF load voltage, from 100 ns after a supply step with RF off | -111.2 dBV | at most -60 | ss_cold | met | extracted |
 | power | Supply power with the LO running, reference branch included | 12.8 mW | at most 18 | tt | met | extracted |
-| model_gain | Model conversion gain less that of the extracted transistors at the same corner | -0.22 dB | at least -1, at most 1 | ss_cold | met | model |
-| gain_low_supply | Conversion gain at 1.62 V at every corner | 16.98 dB | at least 16 | ff_hot vdd=1.62 | met | extracted |
-| gate_oscillation | Largest common-mode tone from 10 to 100 GHz at the RF gates, the LO gates and the quad sources | 0.7599 mV | at most 10 | ss_cold | met | extracted |
-| gm_pair_headroom | Least Vds less Vgs - Vth of the gm pair at the 1 dB compression point, schematic core | 371.3 mV | at least 0 | ss_cold | met | schematic |
+| model_gain | Model conversion gain less that of the extracted transistors at the same corner | -0.18 dB | at least -1, at most 1 | ss_cold | met | model |
+| gain_low_supply | Conversion gain at 1.62 V at every corner | 16.99 dB | at least 16 | ff_hot vdd=1.62 | met | extracted |
+| gate_oscillation | Largest common-mode tone from 10 to 100 GHz at the RF gates, the LO gates and the quad sources | 0.6785 mV | at most 10 | ss_cold | met | extracted |
+| gm_pair_headroom | Least Vds less Vgs - Vth of the gm pair at the 1 dB compression point, schematic core | 371.7 mV | at least 0 | ss_cold | met | schematic |
 | k_if | Load boost k = 1 / (R_L0 Re Y) at 100 MHz, quad in each static state, schematic core | 1.951 | at most 3 | ff_hot | met | schematic |
 | k_1ghz | Load boost k at 1 GHz, quad in each static state, schematic core | 2.214 | at most 3 | ff_hot | met | schematic |
 | off_current | Supply current with en low, the bench's reference branch left out | 0.01741 uA | at most 1 | ff_hot | met | extracted |
@@ -73,7 +73,7 @@ A figure tagged extracted comes from the whole mixer with the core extracted fro
 | enable_settling | From en rising until the IF output stays within 1 mV of its final value | 154 ns | at most 200 | ss_cold | met | extracted |
 | startup | Constant-gm core current 0.5 us after a 1 us supply ramp with en tied high | 53.68 uA | at least 25 | ss_cold | met | extracted |
 | enable_start | Constant-gm core current 200 ns after en rises | 53.67 uA | at least 25 | ss_cold | met | extracted |
-| model_compression | Model 1 dB compression point less that of the extracted transistors at the same corner | 0.29 dB | at least -1, at most 1 | ss_cold | met | model |
+| model_compression | Model 1 dB compression point less that of the extracted transistors at the same corner | -0.37 dB | at least -1, at most 1 | ff_hot | met | model |
 
 Every binding row is met.
 
@@ -84,9 +84,9 @@ Stretch rows come from the same run, `signoff run signoff/coqara.toml, 2026-12-2
 | Row | Description | Worst | Limit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
 | noise_figure | Double-sideband noise figure, an estimate from .noise with the quad frozen at its LO phases | 7.65 dB | at most 10 | tt | met | schematic |
-| lo_rf_isolation | LO-frequency voltage at the RF port below the LO source's available voltage | 80.36 dB | at least 45 | tt | met | extracted |
-| rf_share | Share of the gm pair's RF current that reaches the quad through Cx, schematic core | 0.7111 | at least 0.7 | ff_hot | met | schematic |
-| gain_schematic | Conversion gain of the schematic core, which keeps 2 dB above the limit for extraction | 20.81 dB | at least 18 | ff_hot | met | schematic |
+| lo_rf_isolation | LO-frequency voltage at the RF port below the LO source's available voltage | 80.32 dB | at least 45 | tt | met | extracted |
+| rf_share | Share of the gm pair's RF current that reaches the quad through Cx, schematic core | 0.7109 | at least 0.7 | ff_hot | met | schematic |
+| gain_schematic | Conversion gain of the schematic core, which keeps 2 dB above the limit for extraction | 20.82 dB | at least 18 | ff_hot | met | schematic |
 
 The noise figure is an estimate from `.noise` with the quad frozen at its LO phases, because ngspice has no periodic noise analysis.
 
@@ -98,9 +98,9 @@ The conversion gain at each corner, from `signoff run signoff/coqara.toml, 2026-
 
 | Corner | gain (extracted) | gain_schematic (schematic) |
 |---|---|---|
-| tt | 18.79 dB | 21.07 dB |
-| ss_cold | 18.42 dB | 20.85 dB |
-| ff_hot | 18.82 dB | 20.81 dB |
+| tt | 18.80 dB | 21.07 dB |
+| ss_cold | 18.41 dB | 20.84 dB |
+| ff_hot | 18.83 dB | 20.82 dB |
 
 ## Model
 

@@ -328,7 +328,8 @@ The landed CI took 31 to 32.5 min, and the whole `signoff run signoff/coqara.tom
 of it.
 
 - Cause: every transient of the extracted core is expensive, since Magic extracts each finger as a
-  device of its own, 267 MOSFETs against about 60 in the schematic. One landed conversion run
+  device of its own, 228 MOSFETs in the core against 13 multi-finger devices in its schematic
+  (both counted in a conversion run folder's cells.spice and spice/). One landed conversion run
   (250 ns at a 5 ps step) took 149 s of CPU alone. The model testbench repeated the ten-level
   compression at every corner, beside a fit of eleven sequential transients, and the fault
   lo_centre_tap_on_rf reran all of it at three corners.
@@ -387,7 +388,7 @@ transistors fall above 0 dBm.
   so the model gained what the commutation gains. The same conversion runs of the extracted
   transistors read 18.53, 18.77, 18.79, 18.58 and 17.97 dB, and the schematic core the same shape
   (20.70 to 21.07 dB, then 20.29 dB at +6 dBm), with the switches still 92 mV inside saturation at
-  +6 dBm.
+  +6 dBm at tt.
 - Fix: a switch conductance g_t cosh(v_lo / v_t) across the IF, fitted with c_x from the excess
   conductance over the static load at 0, 3 and 6 dBm. On the landed tt card with this term, the
   model read within 0.11 dB of the transistors at every LO power. doc/records/lo_power.csv holds
@@ -397,9 +398,9 @@ transistors fall above 0 dBm.
   there, and only their sum over the sweep is determined.
 - Still open: at ss_cold the extracted transistors fall from 18.41 dB at 0 dBm to 18.03 dB at
   +3 dBm and 11.48 dB at +6 dBm, and the model to 17.73 and 9.08 dB (doc/records/lo_power.csv of
-  make sweeps). The IF nodes sit at 1.05 V there, and at +6 dBm the LO gates peak at 1.89 V, so on
+  make sweeps). The IF nodes sit at 1.05 V there, and at +6 dBm the LO gates peak at 1.89 V. On
   the schematic core (the landed whole run's compression_schematic deck at ss_cold, cut to its
-  first level and run by hand at each LO power) the switches' margin falls from 283 mV at 0 dBm to 101 mV at +3 dBm and -109 mV
-  at +6 dBm. One averaged conductance does not follow a switch in triode, so the datasheet gives
-  the transistors' LO-power figures. The gain holds the limit to +3 dBm of LO at every corner, and
-  the specification's LO is 0 dBm.
+  first level and run by hand at each LO power) the switches' margin falls from 283 mV at 0 dBm to
+  101 mV at +3 dBm and -109 mV at +6 dBm. One averaged conductance does not follow a switch in
+  triode, so the datasheet gives the transistors' LO-power figures. The gain holds the limit up to
+  +3 dBm of LO at every corner, and the specification's LO is 0 dBm.
