@@ -284,7 +284,12 @@ next piece of work, and stay open with that plan.
      - A fresh-clone `time bash .ci/run` of commit 77774ac with an empty HOME on this 8-core
        machine: 14 min 14 s and 81.7 core-minutes of user time, both configurations SIGNOFF PASS.
        The whole coqara run's spec check took 551 s and its faults 174 s. That is within the
-       goals of 20 min and 90 core-minutes that leave room for the I/Q pair.
+       goals of 20 min and 90 core-minutes that leave room for the I/Q pair. A second fresh-clone
+       run, of commit abd55a9 (the same circuits, testbenches and code, with comments, records and
+       documents changed), took 18 min 12 s and 104.7 core-minutes with identical figures. Between
+       the two, one conversion run of the extracted core alone went from 36 s to 48 s of CPU on
+       this machine, so the core-minutes follow the host by a third, and 82 core-minutes leave too
+       little margin for it.
    * - W2
      - The least gain on the extracted core is 16.98 dB at ff_hot and 1.62 V (gain_low_supply)
        and at the crossing ff, 85 C, 1.62 V, under 1 dB above the limit.
