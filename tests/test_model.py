@@ -168,7 +168,7 @@ def test_switch_conductance_that_falls_with_the_lo_fails():
         model.fit_switch_conductance([0.81, 1.14, 1.6], [90e-6, 60e-6, 30e-6], 0.11)
 
 
-def test_a_failed_deck_fails_the_run_after_the_others(tmp_path):
+def test_a_failed_deck_fails_the_run(tmp_path):
     good = "* good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"v_a = $&v(a)\"\n.endc\n.end\n"
     bad = "* bad\nV1 a 0 1\nX1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n"
     with pytest.raises(model.ModelError, match="bad"):
