@@ -82,6 +82,7 @@ stages: install
 # The run records come from the last whole run, written with the README table by make results.
 results:
 	$(PYTHON) -m coqara.results build/signoff/coqara/report.json --records doc/records
+	$(PYTHON) -m coqara.results build/signoff/coqara_iq/report.json --pair --records doc/records/iq
 
 datasheet:
 	$(PYTHON) -m coqara.datasheet --records doc/records --layout doc/mixer_core.png \

@@ -43,7 +43,12 @@ RECORDS = {
     "compression.csv": (("corner", "netlist", "level_mv", "gain_db", "status"), ("level_mv", "gain_db")),
     "load_z.csv": (("corner", "f_hz", "re_z_ohm", "im_z_ohm", "status"), ("f_hz", "re_z_ohm", "im_z_ohm")),
     "fit.csv": (("corner", "parameter", "value", "unit"), ("value",)),
+    "iq/run_rows.csv": (("row", "worst", "unit", "limit", "where", "status", "netlist", "stretch"),
+                        ("worst",)),
+    "iq/quadrature.csv": (("corner", "sample", "image_rejection_db", "iq_gain_error_db", "iq_phase_error_deg"),
+                          ("image_rejection_db", "iq_gain_error_db", "iq_phase_error_deg")),
 }
+IMAGE_REJECTION_LIMIT_DB = 30
 
 # Sweep coordinates that identify a failed point
 POINTS = {
@@ -389,6 +394,23 @@ We sign off at three corners.
 | ss_cold | ss | 1.62 V | -40 C | high |
 | ff_hot | ff | 1.98 V | 85 C | low |"""
 
+def plot_image_rejection(points, path):
+    samples, corners = points
+    figure, (axis,) = _figure()
+    axis.plot([sample for sample, _ in samples], [value for _, value in samples], "o", markersize=8,
+              label="tt, mismatch samples")
+    for corner, value in corners:
+        axis.axhline(value, linestyle=":", color=COLOURS.get(corner, "grey"), label=f"{corner}, no mismatch")
+    axis.axhline(IMAGE_REJECTION_LIMIT_DB, color="black", label="row iq_image_rejection")
+    axis.set_xticks([sample for sample, _ in samples])
+    axis.grid(axis="y", alpha=0.3)
+    axis.set_xlabel("Mismatch sample")
+    axis.set_ylabel("Image rejection (dB)")
+    axis.set_title("Image rejection of an ideal IF combiner")
+    axis.legend(fontsize="small")
+    _save(figure, path)
+
+
 NETLIST_NOTE = (
     "A figure tagged extracted comes from the whole mixer with the core extracted from its layout, "
     "one tagged schematic from a testbench that opens the core into its schematic sub-blocks, and "
@@ -401,7 +423,7 @@ NOISE_NOTE = (
 )
 
 
-def results_section(record):
+def results_section(record, heading="## Results"):
     binding = [row for row in record.rows if row["stretch"] == "no"]
     stretch = [row for row in record.rows if row["stretch"] == "yes"]
     unknown = [row for row in record.rows if row["stretch"] not in ("yes", "no")]
@@ -418,7 +440,7 @@ def results_section(record):
                  row["where"], row["status"], row["netlist"]) for row in selection]
 
     header = ("Row", "Description", "Worst", "Limit", "Where", "Status", "Netlist")
-    lines = ["## Results", "",
+    lines = [heading, "",
              f"These figures come from the last whole sign-off run, {run_text(record)}. Each row gives its "
              "worst figure over the corners, samples and supplies, and where it was found.", "",
              NETLIST_NOTE, ""]
@@ -427,7 +449,7 @@ def results_section(record):
     lines += ["", "Every binding row is met." if not unmet
               else "These binding rows are not met: " + ", ".join(unmet) + "."]
     if stretch:
-        lines += ["", "### Stretch rows", "",
+        lines += ["", "#" * (heading.count("#") + 1) + " Stretch rows", "",
                   f"Stretch rows come from the same run, {run_text(record)}, and do not decide the "
                   "verdict.", ""]
         lines += table(header, rows(stretch))
@@ -612,6 +634,51 @@ def load_z_section(record, curves, plot, base):
     return lines + table(("Corner", "Least Re Z", "At"), rows)
 
 
+IQ_DESIGN = (
+    "coqara_iq shares one current-reuse gm stage between two quads, each with its own current sources, "
+    "load and IF buffers, so the pair gives an I and a Q output from one RF input. The quadrature LO is "
+    "outside the IP. The testbenches drive lo_i_in and lo_q_in from two 50 ohm sources of 0 dBm "
+    "available, the Q source 90 degrees behind the I source. For RF above the LO, the I output then "
+    "leads the Q output by 90 degrees at the IF, and an IF combiner that adds I to Q shifted by "
+    "90 degrees keeps the wanted sideband. The image rejection below is that of an ideal combiner, "
+    "10 log((1 + g^2 + 2 g cos phi) / (1 + g^2 - 2 g cos phi)), with g the amplitude ratio of the "
+    "channels and phi their phase error."
+)
+
+
+def quadrature_points(record):
+    samples = sorted((int(row["sample"]), row["image_rejection_db"]) for row in record.ok() if row["sample"])
+    corners = sorted(((row["corner"], row["image_rejection_db"]) for row in record.ok() if not row["sample"]),
+                     key=lambda item: corner_order(item[0]))
+    if not samples or not corners:
+        raise DatasheetError(f"{record.name}: needs the corners and the mismatch samples")
+    return samples, corners
+
+
+def quadrature_section(record, points, plot, base):
+    rows = [(row["corner"] + (f", sample {row['sample']}" if row["sample"] else ""),
+             quantity(row["image_rejection_db"], "dB"), quantity(row["iq_gain_error_db"], "dB"),
+             quantity(row["iq_phase_error_deg"], "deg")) for row in record.ok()]
+    samples, _ = points
+    lines = ["### Quadrature", "",
+             f"The image rejection, gain error and phase error at each corner and in each mismatch sample "
+             f"at tt, from {run_text(record)}. The least over the samples is "
+             f"{quantity(min(value for _, value in samples), 'dB')}.", "",
+             image("Image rejection over the mismatch samples", plot, base), ""]
+    return lines + table(("Run", "Image rejection", "Gain error (Q less I)", "Phase error"), rows)
+
+
+def pair_section(rows_record, quadrature_record, points, plot, layout, base):
+    lines = ["## The I/Q pair", "", IQ_DESIGN, ""]
+    lines += results_section(rows_record, "### Results of the pair")
+    lines += [""] + quadrature_section(quadrature_record, points, plot, base)
+    lines += ["", "### Layout of the I/Q core", "",
+              "The I and Q halves are mirror images about the gm stage. The four load pairs and their "
+              "pb_load master form one common-centroid group.", "",
+              image("Layout of mixer_core_iq", layout, base)]
+    return lines
+
+
 def layout_section(layout, base):
     return ["## Layout", "",
             "The drawn core contains the gm stage, the two Cx capacitors, the quad with its sources "
@@ -647,10 +714,12 @@ def failed_section(records):
 
 # DATASHEET
 
-def build(records, records_folder, layout, out, plots):
+def build(records, records_folder, layout, out, plots, pair_layout):
     base = out.parent
     paths = {name: plots / name for name in (
-        "gain_corner.png", "gain_band.png", "lo_power.png", "desense.png", "compression.png", "load_z.png")}
+        "gain_corner.png", "gain_band.png", "lo_power.png", "desense.png", "compression.png", "load_z.png",
+        "image_rejection.png")}
+    quadrature = quadrature_points(records["iq/quadrature.csv"])
 
     gain_values = gain_corner_values(records["run_values.csv"])
     band = series(records["band.csv"], ("corner",), ("f_rf_hz", "gain_db"))
@@ -677,6 +746,8 @@ def build(records, records_folder, layout, out, plots):
                             paths["compression.png"], base),
         load_z_section(records["load_z.csv"], load_z, paths["load_z.png"], base),
         layout_section(layout, base),
+        pair_section(records["iq/run_rows.csv"], records["iq/quadrature.csv"], quadrature,
+                     paths["image_rejection.png"], pair_layout, base),
         failed_section(records),
     ]
     text = "\n\n".join("\n".join(section) for section in sections) + "\n"
@@ -688,6 +759,7 @@ def build(records, records_folder, layout, out, plots):
         "desense.png": (plot_desense, desense),
         "compression.png": (plot_compression, compression),
         "load_z.png": (plot_load_z, load_z),
+        "image_rejection.png": (plot_image_rejection, quadrature),
     }
     return text, drawings
 
@@ -715,14 +787,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m coqara.datasheet")
     parser.add_argument("--records", type=Path, default=Path("doc/records"))
     parser.add_argument("--layout", type=Path, default=Path("doc/mixer_core.png"))
+    parser.add_argument("--pair-layout", type=Path, default=Path("doc/mixer_core_iq.png"))
     parser.add_argument("--out", type=Path, default=Path("doc/datasheet.md"))
     parser.add_argument("--plots", type=Path, default=Path("doc/plots"))
     options = parser.parse_args(argv)
     try:
-        if not options.layout.is_file():
-            raise DatasheetError(f"{options.layout}: no layout image")
+        for layout in (options.layout, options.pair_layout):
+            if not layout.is_file():
+                raise DatasheetError(f"{layout}: no layout image")
         records = read_records(options.records)
-        text, drawings = build(records, options.records, options.layout, options.out, options.plots)
+        text, drawings = build(records, options.records, options.layout, options.out, options.plots,
+                               options.pair_layout)
         publish(text, drawings, options.out, options.plots)
     except (OSError, csv.Error, DatasheetError) as error:
         message = " ".join(str(error).split())

@@ -9,9 +9,11 @@ from pathlib import Path
 
 START = "<!-- results start: written by python3 -m coqara.results -->"
 END = "<!-- results end -->"
+PAIR_START = "<!-- I/Q results start: written by python3 -m coqara.results --pair -->"
+PAIR_END = "<!-- I/Q results end -->"
 ITEM = re.compile(r"(?P<value>\S+) (?P<unit>\S+ )?\((?P<limit>[^)]*)\) at (?P<where>[^;,]+)(?P<rest>.*)")
 STRETCH = re.compile(r"stretch row (?P<name>\w+), (?P<status>[^:]+): (?P<text>.*)")
-WHOLE_MIXER = re.compile(r"^x\S*\s.*\s(coqara|mixer_core)\s*$", re.IGNORECASE | re.MULTILINE)
+WHOLE_MIXER = re.compile(r"^x\S*\s.*\s(coqara|mixer_core|coqara_iq|mixer_core_iq)\s*$", re.IGNORECASE | re.MULTILINE)
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
@@ -45,7 +47,8 @@ def views(config, root=Path(".")):
     mixer_core, schematic when it opens the core into its sub-blocks, model for the model's
     figures."""
     data = _toml(config)
-    drawn = any(cell.get("name") == "mixer_core" and cell.get("layout") for cell in data.get("cell", []))
+    drawn = any(cell.get("name") in ("mixer_core", "mixer_core_iq") and cell.get("layout")
+                for cell in data.get("cell", []))
     whole = "extracted" if drawn else "schematic"
     found = {}
     for bench in data.get("bench", []):
@@ -133,11 +136,50 @@ def printed_values(spec_folder, bench, figure):
     return found
 
 
+def channel_values(spec_folder, bench, figure, where):
+    """The values that a testbench printed for a figure in one run, I channel first."""
+    folder = spec_folder / bench / where
+    for name in ("post.log", "run.log"):
+        found = []
+        log = folder / name
+        if not log.is_file():
+            continue
+        for line in log.read_text().splitlines():
+            key, separator, value = line.partition(" = ")
+            if separator and key.strip() == figure:
+                found.append(float(value.split()[0]))
+        if found:
+            if len(found) != 2:
+                raise ResultsError(f"{log}: {len(found)} values of {figure}, expected one a channel")
+            return found
+    raise ResultsError(f"{folder}: no {figure} printed")
+
+
+def sample_values(spec_folder, bench, figure, corner="tt"):
+    """A figure that a testbench printed once in each mismatch sample at a corner, by sample."""
+    folder = spec_folder / bench
+    pattern = re.compile(rf"{re.escape(corner)}_sample_(\d+)")
+    found = {}
+    for run in sorted(folder.glob(f"{corner}_sample_*")):
+        match = pattern.fullmatch(run.name)
+        if not match:
+            continue
+        log = run / "post.log"
+        values = [float(line.partition(" = ")[2]) for line in (log.read_text().splitlines() if log.is_file() else [])
+                  if line.partition(" = ")[0].strip() == figure]
+        if len(values) != 1:
+            raise ResultsError(f"{log}: {len(values)} values of {figure}, expected one")
+        found[int(match.group(1))] = values[0]
+    if not found:
+        raise ResultsError(f"{folder}: no mismatch samples at {corner}")
+    return dict(sorted(found.items()))
+
+
 # TABLES
 
-def table(report, date, figures, bench_views, pending=frozenset()):
+def table(report, date, figures, bench_views, pending=frozenset(), config="signoff/coqara.toml"):
     lines = [
-        f"From the whole `signoff run signoff/coqara.toml` of {date} (signoff {report['version']}), "
+        f"From the whole `signoff run {config}` of {date} (signoff {report['version']}), "
         f"verdict SIGNOFF {report['verdict']}. Each figure names the netlist it comes from.",
         "",
         "| Row | Worst figure | Limit | Where | Status |",
@@ -156,6 +198,31 @@ def table(report, date, figures, bench_views, pending=frozenset()):
         else:
             worst = row["detail"]
         lines.append(f"| {row['row']} | {worst} | {row['limit']} | {row['where']} | {row['status']} |")
+    return "\n".join(lines)
+
+
+def channel_table(spec_folder, bench_views, area, core_report):
+    """Each channel's figures at each corner, from the runs of the whole run."""
+    view = bench_views.get("conversion_iq", "schematic")
+    gains = {corner: channel_values(spec_folder, "conversion_iq", "gain_db", corner) for corner in CORNERS}
+    low = {corner: channel_values(spec_folder, "conversion_iq", "gain_db", f"{corner}_vdd_1.62")
+           for corner in CORNERS}
+    p1db = {corner: channel_values(spec_folder, "compression_iq", "p1db_mv", corner) for corner in CORNERS}
+    isolation = {corner: channel_values(spec_folder, "conversion_iq", "lo_if_isolation_db", corner)
+                 for corner in CORNERS}
+    lines = [
+        f"The drawn I/Q core takes {area:,.0f} um2. Its own run, `signoff run signoff/core_iq.toml`, "
+        f"ended SIGNOFF {core_report['verdict']}. Each channel at each corner from the same whole run "
+        f"({view} core, I / Q):",
+        "",
+        "| Corner | Gain | Gain at 1.62 V | P1dB | LO-IF isolation |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        lines.append(f"| {corner} | {gains[corner][0]:.2f} / {gains[corner][1]:.2f} dB | "
+                     f"{low[corner][0]:.2f} / {low[corner][1]:.2f} dB | "
+                     f"{p1db[corner][0]:.1f} / {p1db[corner][1]:.1f} mV | "
+                     f"{isolation[corner][0]:.1f} / {isolation[corner][1]:.1f} dB |")
     return "\n".join(lines)
 
 
@@ -221,36 +288,76 @@ def _write_csv(path, comments, columns, lines):
 
 # ENTRY POINT
 
+def quadrature_records(folder, spec_folder, date, report, config):
+    """The image rejection and the I/Q errors at each corner and in each mismatch sample at tt."""
+    run = f"signoff run {config}, {date}, signoff {report['version']}, SIGNOFF {report['verdict']}"
+    header = ["# Generated by python3 -m coqara.results --pair from the whole run; do not edit by hand.",
+              f"# run: {run}"]
+    figures = ("image_rejection_db", "iq_gain_error_db", "iq_phase_error_deg")
+    lines = []
+    for corner in CORNERS:
+        lines.append([corner, ""] + [_single(spec_folder, "conversion_iq", figure, corner) for figure in figures])
+    by_figure = {figure: sample_values(spec_folder, "conversion_iq", figure) for figure in figures}
+    for sample in by_figure[figures[0]]:
+        lines.append(["tt", sample] + [by_figure[figure][sample] for figure in figures])
+    _write_csv(folder / "quadrature.csv", header, ["corner", "sample", *figures], lines)
+
+
+def _single(spec_folder, bench, figure, where):
+    log = spec_folder / bench / where / "post.log"
+    values = [float(line.partition(" = ")[2]) for line in (log.read_text().splitlines() if log.is_file() else [])
+              if line.partition(" = ")[0].strip() == figure]
+    if len(values) != 1:
+        raise ResultsError(f"{log}: {len(values)} values of {figure}, expected one")
+    return values[0]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m coqara.results")
     parser.add_argument("report", type=Path)
-    parser.add_argument("--core-report", type=Path, default=Path("build/signoff/core/report.json"))
-    parser.add_argument("--config", type=Path, default=Path("signoff/coqara.toml"))
+    parser.add_argument("--pair", action="store_true",
+                        help="the I/Q pair's run: its own configuration, core report and README table")
+    parser.add_argument("--core-report", type=Path)
+    parser.add_argument("--config", type=Path)
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
-    parser.add_argument("--records", type=Path, help="also write run_rows.csv and run_values.csv here")
+    parser.add_argument("--records", type=Path, help="also write the run's records here")
     options = parser.parse_args(argv)
+    core = "core_iq" if options.pair else "core"
+    options.core_report = options.core_report or Path(f"build/signoff/{core}/report.json")
+    options.config = options.config or Path("signoff/coqara_iq.toml" if options.pair else "signoff/coqara.toml")
+    start, end = (PAIR_START, PAIR_END) if options.pair else (START, END)
     try:
         report = json.loads(options.report.read_text())
         core_report = json.loads(options.core_report.read_text())
         date = datetime.date.fromtimestamp(options.report.stat().st_mtime).isoformat()
         values = options.report.parent / "spec" / "values.csv"
-        area = core_report["figures"]["mixer_core.area_um2"]
+        bench_views = views(options.config)
         text = options.readme.read_text()
-        if START not in text or END not in text:
-            raise ResultsError(f"{options.readme} has no results markers")
-        head, rest = text.split(START, 1)
-        tail = rest.split(END, 1)[1]
-        body = "\n\n".join([
-            table(report, date, specs(options.config), views(options.config), pending_rows(options.pending)),
-            extraction_table(corner_values(values, "gain"), corner_values(values, "gain_schematic"),
-                             corner_values(values, "gain_low_supply", "vdd=1.62"), printed_values(values.parent, "conversion", "gate_transfer_db"),
-                             area, core_report),
-        ])
-        options.readme.write_text(f"{head}{START}\n{body}\n{END}{tail}")
+        if start not in text or end not in text:
+            raise ResultsError(f"{options.readme} has no results markers {start}")
+        head, rest = text.split(start, 1)
+        tail = rest.split(end, 1)[1]
+        rows_table = table(report, date, specs(options.config), bench_views, pending_rows(options.pending),
+                           str(options.config))
+        if options.pair:
+            area = core_report["figures"]["mixer_core_iq.area_um2"]
+            body = "\n\n".join([rows_table, channel_table(values.parent, bench_views, area, core_report)])
+        else:
+            area = core_report["figures"]["mixer_core.area_um2"]
+            body = "\n\n".join([
+                rows_table,
+                extraction_table(corner_values(values, "gain"), corner_values(values, "gain_schematic"),
+                                 corner_values(values, "gain_low_supply", "vdd=1.62"),
+                                 printed_values(values.parent, "conversion", "gate_transfer_db"),
+                                 area, core_report),
+            ])
+        options.readme.write_text(f"{head}{start}\n{body}\n{end}{tail}")
         if options.records:
-            write_records(options.records, report, date, options.config, views(options.config), values,
+            write_records(options.records, report, date, options.config, bench_views, values,
                           pending_rows(options.pending))
+            if options.pair:
+                quadrature_records(options.records, values.parent, date, report, options.config)
     except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError, ResultsError) as error:
         print(f"coqara.results: {error}", file=sys.stderr)
         return 1

@@ -13,12 +13,14 @@ RECORDS = Path(__file__).parent / "cases" / "records"
 def folder(tmp_path):
     shutil.copytree(RECORDS, tmp_path / "records")
     (tmp_path / "mixer_core.png").write_bytes(b"placeholder")
+    (tmp_path / "mixer_core_iq.png").write_bytes(b"placeholder")
     return tmp_path
 
 
 def run(folder):
     out = folder / "doc" / "datasheet.md"
     code = datasheet.main(["--records", str(folder / "records"), "--layout", str(folder / "mixer_core.png"),
+                           "--pair-layout", str(folder / "mixer_core_iq.png"),
                            "--out", str(out), "--plots", str(folder / "doc" / "plots")])
     return code, out
 
@@ -185,6 +187,26 @@ def test_lo_power_beyond_the_agreement_at_strong_lo_names_the_switches(folder):
 def test_lo_power_without_a_common_point_fails(folder):
     path = folder / "records" / "lo_power.csv"
     path.write_text("".join(line for line in path.read_text().splitlines(keepends=True) if ",extracted," not in line))
+    code, out = run(folder)
+    assert code != 0
+    assert not out.exists()
+
+
+# I/Q PAIR
+
+def test_pair_section_gives_the_least_sample(folder):
+    code, out = run(folder)
+    assert code == 0
+    text = section(out.read_text(), "The I/Q pair")
+    assert "The least over the samples is 34.75 dB." in text
+    assert "| tt, sample 2 | 34.75 dB | -0.20 dB | 0.5 deg |" in text
+    assert "| iq_image_rejection |" in text
+    assert (folder / "doc" / "plots" / "image_rejection.png").is_file()
+
+
+def test_pair_without_samples_fails(folder):
+    path = folder / "records" / "iq" / "quadrature.csv"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if ",," in line or line.startswith(("#", "corner"))) + "\n")
     code, out = run(folder)
     assert code != 0
     assert not out.exists()

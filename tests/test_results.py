@@ -162,3 +162,43 @@ def test_compression_bench_tags_the_model_error_apart(project):
     assert results.view_of(found, "compression.p1db_error_db") == "model"
     assert results.view_of(found, "conversion.gain_db") == "extracted"
     assert results.view_of(found, "nothing.gain_db") is None
+
+
+# I/Q PAIR
+
+def _log(folder, text, name="post.log"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+
+
+def test_channel_values_keep_the_printed_order(tmp_path):
+    _log(tmp_path / "conversion_iq" / "tt", "gain_db = 21.5\nimage_rejection_db = 40\ngain_db = 20.25\n")
+    assert results.channel_values(tmp_path, "conversion_iq", "gain_db", "tt") == [21.5, 20.25]
+
+
+def test_channel_values_read_a_deck_log(tmp_path):
+    _log(tmp_path / "offset_iq" / "tt", "offset_lo_high_mv = -3.5\noffset_lo_high_mv = 4.0\n", "run.log")
+    assert results.channel_values(tmp_path, "offset_iq", "offset_lo_high_mv", "tt") == [-3.5, 4.0]
+
+
+@pytest.mark.parametrize("text", ["gain_db = 21.5\n", "gain_db = 1\ngain_db = 2\ngain_db = 3\n", "power_mw = 12\n"])
+def test_channel_values_need_one_a_channel(tmp_path, text):
+    _log(tmp_path / "conversion_iq" / "tt", text)
+    with pytest.raises(results.ResultsError):
+        results.channel_values(tmp_path, "conversion_iq", "gain_db", "tt")
+
+
+def test_sample_values_by_sample(tmp_path):
+    for sample, value in ((1, 41.0), (10, 33.5), (2, 38.25)):
+        _log(tmp_path / "conversion_iq" / f"tt_sample_{sample}", f"image_rejection_db = {value}\n")
+    _log(tmp_path / "conversion_iq" / "tt", "image_rejection_db = 80\n")
+    assert results.sample_values(tmp_path, "conversion_iq", "image_rejection_db") == {1: 41.0, 2: 38.25, 10: 33.5}
+
+
+def test_sample_values_fail_on_a_missing_figure(tmp_path):
+    _log(tmp_path / "conversion_iq" / "tt_sample_1", "image_rejection_db = 41\n")
+    _log(tmp_path / "conversion_iq" / "tt_sample_2", "gain_db = 20\n")
+    with pytest.raises(results.ResultsError):
+        results.sample_values(tmp_path, "conversion_iq", "image_rejection_db")
+    with pytest.raises(results.ResultsError):
+        results.sample_values(tmp_path / "nowhere", "conversion_iq", "image_rejection_db")

@@ -508,3 +508,50 @@ tree, and one `signoff sim` of the crossings, started beside it, found no drawn 
 - Fix: the landed tree gets the current conversion deck, whose netlist equals its own, and each tree
   runs its own compression levels. The landed stage then reads 70.3 mV of extracted P1dB at tt, as
   its own compression testbench did. `make stages` is run alone.
+
+# The I/Q pair
+
+The pair shares one reuse stage between two quads. Each quad runs at half the single quad's
+current with switches of half the width, and each if_load_iq has twice RL at the same I_L RL0, so
+the two quads together load the gm drains as the single quad did.
+
+## A channel short of 18 dB with the drains' wiring doubled
+
+Before drawing, each channel was held to 18 dB on the schematic with estimated wiring on the core
+(benches/wires_iq_schematic.sp): 272 fF on each gm drain, twice the single core's extracted 136
+fF, since each drain reaches two Cx, and 80 fF on each IF node. With the single stage of 20
+fingers a side:
+
+| Quad-source wiring | ss_cold | ff_hot at 1.62 V |
+|---|---|---|
+| 169 fF, the single core's | 17.94 dB | 15.93 dB |
+| 85 fF, half of it for a half-size quad | 19.38 dB | 17.41 dB |
+
+Without any wiring the same netlist read 24.64 and 21.98 dB.
+
+- Cause: the two half quads present the single quad's conductance to the gm drains, about 6.5 mS
+  a side at tt, while the wiring on the drains and on four quad sources adds up to twice the
+  single core's. At 2.44 GHz those 440 fF are 6.8 mS of susceptance, so the RF current is split
+  with the parasitics far more than in the single core. Lowering the quads' current would not help
+  much, since the channel gain then goes as one over the sum of the quad conductance and the
+  parasitic admittance.
+- Fix: the stage current, the next lever in the budget. gm_stage_iq is the reuse stage with 28
+  fingers a side on the same one-finger replica, so the servo sets 1.4 times the single stage's
+  current at the same gm/ID. C_g grows to 2 pF, ten times the larger PMOS gate. With the 85 fF
+  quad-source wiring a channel then reads 21.81 dB at ss_cold, 19.61 dB at ff_hot and 1.62 V and
+  21.69 dB at tt, and the pair takes 12.99 mW at tt on the schematic without wiring (runs of
+  `signoff sim signoff/coqara_iq.toml wires_iq_schematic --corner ss_cold` and `--corner ff_hot
+  --at vdd=1.62`, and of conversion_iq at tt, on the netlists of this change). k stays between
+  1.88 and 2.14 at the locked corners and reads 2.00 at ff_hot and 1.62 V (ifz_iq_schematic).
+- The servo's loop with the larger stage keeps 96.1 to 105.0 degrees of phase margin and starts in
+  244 to 612 ns (servo_iq).
+
+## The image selected by the first wiring
+
+The first conversion run read angle(I) less angle(Q) as -90.0 degrees. With the Q LO 90 degrees
+behind the I LO and RF above the LO, the Q quad's IF then leads the I quad's, so an I + jQ receiver
+would take the image.
+
+- Fix: the Q quad's outputs are taken in the opposite sense in mixer_core_iq, so the I output leads
+  the Q output by 90 degrees for RF above the LO. The planted fault q_lo_exchanged turns the Q LO
+  round again, and the image-rejection row must catch it.
