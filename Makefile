@@ -52,9 +52,11 @@ test: unit check-size layout
 # LAYOUT
 layout:
 	$(PYTHON) layout/mixer_core.py
+	$(PYTHON) layout/mixer_core_iq.py
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/mixer_core.gds doc/mixer_core.png
+	$(PYTHON_EXE) layout/plot.py build/layout/mixer_core_iq.gds doc/mixer_core_iq.png
 
 # MODEL
 # The model testbenches need the drawn core, since they fit and compare on the extracted netlist.

@@ -9,6 +9,19 @@ CELL = "mixer_core"
 # and xgm_pg_n.
 PAIRS = [("ifc_p", "ifc_n"), ("lo_p", "lo_n"), ("gm_s1", "gm_s2"), ("gm_p", "gm_n"), ("rf_p", "rf_n"),
          ("xgm_pg_p", "xgm_pg_n")]
+IQ_PAIRS = [("ifc_i_p", "ifc_i_n"), ("ifc_q_p", "ifc_q_n"), ("lo_i_p", "lo_i_n"), ("lo_q_p", "lo_q_n"),
+            ("gm_i1", "gm_i2"), ("gm_q1", "gm_q2"), ("gm_p", "gm_n"), ("rf_p", "rf_n"), ("xgm_pg_p", "xgm_pg_n"),
+            ("xload_i_gate_p", "xload_i_gate_n"), ("xload_q_gate_p", "xload_q_gate_n")]
+# Each net of the I half against its Q counterpart. The Q quad drives the Q load crossed over, so
+# ifc_q_p is the Q load's positive side, as ifc_i_p is the I load's.
+IQ_TWINS = [("ifc_i_p", "ifc_q_p"), ("ifc_i_n", "ifc_q_n"), ("lo_i_p", "lo_q_p"), ("lo_i_n", "lo_q_n"),
+            ("gm_i1", "gm_q1"), ("gm_i2", "gm_q2"), ("xload_i_gate_p", "xload_q_gate_p"),
+            ("xload_i_gate_n", "xload_q_gate_n")]
+# Differential pairs and I/Q twins of each cell, with the name of each kind's worst figure
+CELLS = {
+    "mixer_core": [(PAIRS, "pair_diff_worst_pct")],
+    "mixer_core_iq": [(IQ_PAIRS, "pair_diff_worst_pct"), (IQ_TWINS, "iq_diff_worst_pct")],
+}
 
 SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([afpnum])?f?", re.IGNORECASE)
@@ -58,10 +71,13 @@ def net_capacitance(text, cell=CELL):
     return totals
 
 
-def pair_figures(totals):
+def pair_figures(totals, pairs=PAIRS, worst_name="pair_diff_worst_pct", printed=None):
+    """Each pair's capacitances in fF and difference in percent of their mean, then the worst
+    difference. A net already in printed is not printed again."""
+    printed = set() if printed is None else printed
     figures = []
     worst = None
-    for positive, negative in PAIRS:
+    for positive, negative in pairs:
         for net in (positive, negative):
             if net not in totals:
                 raise PairsError(f"net {net} is not in the netlist")
@@ -69,11 +85,25 @@ def pair_figures(totals):
         if a <= 0 or b <= 0:
             raise PairsError(f"no wiring capacitance on {positive} or {negative}")
         difference = 200 * (a - b) / (a + b)
-        figures += [(f"{positive}_ff", a * 1e15), (f"{negative}_ff", b * 1e15),
-                    (f"{positive}_{negative}_diff_pct", difference)]
+        for net, value in ((positive, a), (negative, b)):
+            if net not in printed:
+                figures.append((f"{net}_ff", value * 1e15))
+                printed.add(net)
+        figures.append((f"{positive}_{negative}_diff_pct", difference))
         if worst is None or abs(difference) > abs(worst):
             worst = difference
-    figures.append(("pair_diff_worst_pct", abs(worst)))
+    figures.append((worst_name, abs(worst)))
+    return figures
+
+
+def cell_figures(totals, cell=CELL):
+    """The figures of every kind of pair that the cell has."""
+    if cell not in CELLS:
+        raise PairsError(f"no pairs known for cell {cell}")
+    printed = set()
+    figures = []
+    for pairs, worst_name in CELLS[cell]:
+        figures += pair_figures(totals, pairs, worst_name, printed)
     return figures
 
 
@@ -81,12 +111,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Wiring capacitance of the differential pairs of the extracted core")
     parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="extracted netlist (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--cell", default=CELL, choices=sorted(CELLS), help=f"top cell (default: {CELL})")
     options = parser.parse_args(argv)
     if not options.netlist:
         parser.error("no netlist given and SIGNOFF_NETLIST is not set")
     try:
         text = Path(options.netlist).read_text()
-        figures = pair_figures(net_capacitance(text))
+        figures = cell_figures(net_capacitance(text, options.cell), options.cell)
     except (OSError, PairsError) as error:
         print(f"pairs: {error}", file=sys.stderr)
         return 1

@@ -88,8 +88,11 @@ def read_subckts():
     return subckts
 
 
-def cell_devices(top, ports):
-    """The devices of subcircuit top and of the blocks it holds, with their nodes on top's nets."""
+def cell_devices(top, ports, qualified=False):
+    """The devices of subcircuit top and of the blocks it holds, with their nodes on top's nets.
+
+    With qualified, a block's devices are named INSTANCE.DEVICE and its inner nets instance_net in
+    lower case, as in the flat extracted netlist, so that a block may be placed more than once."""
     subckts = read_subckts()
     core = subckts[top]
     if core["ports"] != ports:
@@ -104,8 +107,12 @@ def cell_devices(top, ports):
         ports = dict(zip(block["ports"], entry["nodes"]))
         for name, device in block["devices"].items():
             mapped = dict(device)
-            mapped["nodes"] = [ports.get(node, node) for node in device["nodes"]]
-            devices[name] = mapped
+            if qualified:
+                mapped["nodes"] = [ports.get(node, f"{instance.lower()}_{node}") for node in device["nodes"]]
+                devices[f"{instance}.{name}"] = mapped
+            else:
+                mapped["nodes"] = [ports.get(node, node) for node in device["nodes"]]
+                devices[name] = mapped
     return devices
 
 
@@ -331,8 +338,10 @@ class Unit:
         self.cell, self.nets, self.dummy = cell, nets, dummy
 
 
-def mos_row(layout, geometry, units, order, bulk, y_base, pmos, inner="d"):
-    """Places a row of MOS units at y_base (its lowest edge) and returns its top edge."""
+def mos_row(layout, geometry, units, order, bulk, y_base, pmos, inner="d", diodes=()):
+    """Places a row of MOS units at y_base (its lowest edge) and returns its top edge.
+
+    diodes lists gate nets that are drains too, which keep their track among the fingers."""
     outer = "s" if inner == "d" else "d"
     reference = geometry[next(u.cell for u in units if not u.dummy)]
     low, high = reference.span
@@ -347,8 +356,8 @@ def mos_row(layout, geometry, units, order, bulk, y_base, pmos, inner="d"):
     fit = fit_tracks(len(mid), mid_low, mid_high)
     if fit is None:
         # Gate nets leave for tracks above and below the row when the fingers are too short.
-        mid = [net for net in order if net not in gates or net == bulk]
-        aside = [net for net in order if net in gates and net != bulk]
+        mid = [net for net in order if net not in gates or net == bulk or net in diodes]
+        aside = [net for net in order if net in gates and net != bulk and net not in diodes]
         fit = fit_tracks(len(mid), mid_low, mid_high)
         if fit is None:
             mid = list(dict.fromkeys(mid))
@@ -720,8 +729,8 @@ def draw_trunks(layout):
 class Parts:
     """A cell's devices and the generated cells that draw them; remembers which were placed."""
 
-    def __init__(self, top, ports):
-        self.devices = cell_devices(top, ports)
+    def __init__(self, top, ports, qualified=False):
+        self.devices = cell_devices(top, ports, qualified)
         self.generator = Generator()
         self.used = set()
 

@@ -89,3 +89,62 @@ def test_garbled_netlist_fails(tmp_path, text):
     run, figures = _figures(text, tmp_path)
     assert run.returncode != 0
     assert figures == {}
+
+
+# I/Q CORE
+IQ_HEADER = (".subckt mixer_core_iq rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ifc_i_p ifc_i_n ifc_q_p ifc_q_n "
+             "nb_gm nb_sw pb_load vdd vss\n")
+IQ_NETS = {"ifc_i_p": 10, "ifc_i_n": 10, "ifc_q_p": 11, "ifc_q_n": 10, "lo_i_p": 2, "lo_i_n": 2, "lo_q_p": 2,
+           "lo_q_n": 2, "gm_i1": 30, "gm_i2": 30, "gm_q1": 30, "gm_q2": 30, "gm_p": 40, "gm_n": 40, "rf_p": 20,
+           "rf_n": 20, "xgm_pg_p": 50, "xgm_pg_n": 48, "xload_i_gate_p": 5, "xload_i_gate_n": 5,
+           "xload_q_gate_p": 5, "xload_q_gate_n": 5}
+
+
+def _iq_body(nets):
+    return "".join(f"C{index} {net} vss {value}f\n" for index, (net, value) in enumerate(nets.items()))
+
+
+def test_iq_known_answer(tmp_path):
+    path = tmp_path / "core_iq.spice"
+    path.write_text(IQ_HEADER + _iq_body(IQ_NETS) + ".ends\n")
+    run = subprocess.run([sys.executable, "-m", "coqara.pairs", "--cell", "mixer_core_iq", str(path)], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    names = [line.partition(" = ")[0] for line in run.stdout.splitlines()]
+    assert len(names) == len(set(names))
+    figures = dict((name, float(value)) for name, _, value in
+                   (line.partition(" = ") for line in run.stdout.splitlines()))
+    assert figures["ifc_q_p_ff"] == pytest.approx(11, rel=1e-3)
+    assert figures["ifc_q_p_ifc_q_n_diff_pct"] == pytest.approx(200 / 21, rel=1e-3)
+    assert figures["xgm_pg_p_xgm_pg_n_diff_pct"] == pytest.approx(400 / 98, rel=1e-3)
+    assert figures["pair_diff_worst_pct"] == pytest.approx(200 / 21, rel=1e-3)
+    assert figures["ifc_i_p_ifc_q_p_diff_pct"] == pytest.approx(-200 / 21, rel=1e-3)
+    assert figures["gm_i1_gm_q1_diff_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["iq_diff_worst_pct"] == pytest.approx(200 / 21, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [("gm_i2", "gm_q2"), ("gm_q2", "gm_i2")])
+def test_iq_worst_in_both_orders(first, second):
+    nets = dict(IQ_NETS, ifc_q_p=10)
+    nets[first], nets[second] = 30, 36
+    figures = dict(pairs.cell_figures(pairs.net_capacitance(IQ_HEADER + _iq_body(nets) + ".ends\n",
+                                                            "mixer_core_iq"), "mixer_core_iq"))
+    assert figures["iq_diff_worst_pct"] == pytest.approx(200 * 6 / 66, rel=1e-3)
+    assert figures["pair_diff_worst_pct"] == pytest.approx(200 * 6 / 66, rel=1e-3)
+
+
+def test_iq_missing_net_fails(tmp_path):
+    nets = dict(IQ_NETS)
+    del nets["xload_q_gate_n"]
+    path = tmp_path / "core_iq.spice"
+    path.write_text(IQ_HEADER + _iq_body(nets) + ".ends\n")
+    run = subprocess.run([sys.executable, "-m", "coqara.pairs", "--cell", "mixer_core_iq", str(path)], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "xload_q_gate_n" in run.stderr
+    assert run.stdout == ""
+
+
+def test_single_core_is_the_default():
+    text = HEADER + BODY + ".ends\n"
+    assert pairs.cell_figures(pairs.net_capacitance(text)) == pairs.pair_figures(pairs.net_capacitance(text))

@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+import sys
+
+from drawing import MIM_GAP, Layout, Parts, Unit, draw_trunks, pair_count, read_subckts, stack, unit_split, write
+
+TOP = "mixer_core_iq"
+PORTS = ("rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ifc_i_p ifc_i_n ifc_q_p ifc_q_n nb_gm nb_sw pb_load "
+         "vdd vss").split()
+PAIRS = [("rf_p", "rf_n"), ("gm_p", "gm_n"), ("gm_i1", "gm_i2"), ("gm_q1", "gm_q2"), ("lo_i_p", "lo_i_n"),
+         ("lo_q_p", "lo_q_n"), ("ifc_i_p", "ifc_i_n"), ("ifc_q_p", "ifc_q_n"), ("xgm_pg_p", "xgm_pg_n"),
+         ("xload_i_gate_p", "xload_i_gate_n"), ("xload_q_gate_p", "xload_q_gate_n")]
+# Lanes are packed from the core outwards in this order on each side. The I and Q nets keep to
+# their own halves, so their trunks share lanes.
+LANES = ["gm_p", "gm_i1", "gm_q1", "xgm_pg_p", "rf_p", "ifc_i_p", "ifc_q_p", "lo_i_p", "lo_q_p",
+         "xload_i_gate_p", "xload_q_gate_p", "xgm_rep_g", "xgm_cmfb", "nb_gm", "nb_sw", "pb_load", "vdd", "vss"]
+UNDER_CX = 25.0           # longest segment under the coupling capacitors
+SEGMENT = 20.0            # longest resistor segment, so the resistor rows fit under the MIMs
+CX_GAP = -3.0             # two Cx 2 um apart, capm to capm, with their bottom plate straps outside
+CG_GAP = -1.0
+
+
+def quad_nets(side):
+    """The I or Q quad's ports on the core's nets, by the quad's own port names."""
+    subckts = read_subckts()
+    instance = subckts[TOP]["instances"][f"Xquad_{side}"]
+    return dict(zip(subckts[instance["subckt"]]["ports"], instance["nodes"]))
+
+
+def build(parts):
+    def mos_pair(name_a, name_b):
+        """Common centroid and mirror image at once: A B B A B A A B with dummies."""
+        fingers = int(parts[name_a]["nf"])
+        count = 4 if fingers % 4 == 0 else 2
+        split = unit_split(parts[name_a], count)
+        cell = parts.mos(name_a, *split, bare=True)
+        if parts.mos(name_b, *unit_split(parts[name_b], count), bare=True) != cell:
+            sys.exit(f"{name_a} and {name_b} differ")
+        dummy = parts.mos(name_a, 2, split[1], bare=True)
+        a, b = Unit(cell, parts.nets(name_a)), Unit(cell, parts.nets(name_b))
+        order = [a, b, b, a, b, a, a, b] if count == 4 else [a, b, b, a]
+        return [Unit(dummy, None, True)] + order + [Unit(dummy, None, True)]
+
+    def res(name, longest=SEGMENT, even=False):
+        return Unit(parts.res(name, longest, even), parts.ends(name))
+
+    def flipped(name):
+        return Unit(parts.res(name, SEGMENT), parts.ends(name)[::-1])
+
+    def dummy(name, longest=SEGMENT, even=False):
+        return Unit(parts.res(name, longest, even), None, dummy=True)
+
+    def mim(name, top_offset, bottom_offset, top_exit, bottom_exit=None):
+        top, bottom = parts.ends(name)
+        return (parts.mim(name), top, bottom, top_exit, bottom_exit or top_exit, top_offset, bottom_offset)
+
+    def sources(side):
+        quad = f"Xquad_{side}"
+        device = parts[f"{quad}.XMsrc_1"]
+        count = pair_count(int(device["nf"]))
+        split = unit_split(device, count)
+        cell = parts.mos(f"{quad}.XMsrc_1", *split, bare=True)
+        if parts.mos(f"{quad}.XMsrc_2", *unit_split(parts[f"{quad}.XMsrc_2"], count), bare=True) != cell:
+            sys.exit(f"{quad}: XMsrc_1 and XMsrc_2 differ")
+        a, b = Unit(cell, parts.nets(f"{quad}.XMsrc_1")), Unit(cell, parts.nets(f"{quad}.XMsrc_2"))
+        nets = quad_nets(side)
+        return ("mos", [Unit(cell, None, True)] + [a, b] * count + [Unit(cell, None, True)],
+                ["vss", nets["gm_s1"], "nb_sw", nets["gm_s2"], "vss"], "vss", False)
+
+    def quad(side):
+        """Common-centroid quad in two rows, outer row last, as in the single core."""
+        quad = f"Xquad_{side}"
+        nets = quad_nets(side)
+        order = [nets[net] for net in ("lo_p", "gm_s1", "ifc_p", "vss", "ifc_n", "gm_s2", "lo_n")]
+        switches = [["XMsw_1p", "XMsw_1n", "XMsw_2p", "XMsw_2n"], ["XMsw_2n", "XMsw_2p", "XMsw_1n", "XMsw_1p"]]
+        cell = parts.mos(f"{quad}.XMsw_1p", *unit_split(parts[f"{quad}.XMsw_1p"], 2), bare="even")
+        rows = []
+        for row in switches:
+            units = [Unit(cell, None, dummy=True)]
+            for name in row:
+                name = f"{quad}.{name}"
+                if parts.mos(name, *unit_split(parts[name], 2), bare="even") != cell:
+                    sys.exit(f"{name} differs from {quad}.XMsw_1p")
+                units.append(Unit(cell, parts.nets(name)))
+            units.append(Unit(cell, None, dummy=True))
+            rows.append(("mos", units, order, "vss", False, "s"))
+        return rows
+
+    def load(side, gate_cap, exit):
+        """Keepers, R_B and RL with dummies, under one C_g whose plates leave sideways."""
+        quad, block = f"Xquad_{side}", f"Xload_{side}"
+        units = [res(f"{quad}.XRkeep_1"), dummy(f"{block}.XRb_p")]
+        units += [flipped(f"{block}.{name}") for name in ("XRb_p", "XRl_p", "XRl_n", "XRb_n")]
+        units += [dummy(f"{block}.XRb_n"), res(f"{quad}.XRkeep_2")]
+        gates = [f"x{block.lower()}_gate_p", f"x{block.lower()}_gate_n"]
+        return ("over", units, "vss", [mim(gate_cap, 0.5, -0.5, exit)], CG_GAP, quad_nets(side)["gm_s1"],
+                False, False, (), gates)
+
+    def coupling(side, outward):
+        """The load's C_C pair at the outer end. The ifc plates leave outwards, one 1 um farther than
+        the other, so the two cross without touching; the gate plates leave towards the core."""
+        block = f"Xload_{side}"
+        inward = "down" if outward == "up" else "up"
+        top_p, bottom_p = parts.ends(f"{block}.XCc_p")
+        top_n, bottom_n = parts.ends(f"{block}.XCc_n")
+        return ("mim", [(parts.mim(f"{block}.XCc_p"), top_p, bottom_p, outward, inward, 0.5, 0.3),
+                        (parts.mim(f"{block}.XCc_n"), top_n, bottom_n, outward, inward, -0.5, -0.3)],
+                MIM_GAP, None, {}, False, {top_n: 1.0})
+
+    def load_group():
+        """The four ML and the pb_load master in one common-centroid row with dummies."""
+        names = {"ip": "Xload_i.XMcc_p", "in": "Xload_i.XMcc_n", "qp": "Xload_q.XMcc_p", "qn": "Xload_q.XMcc_n",
+                 "m": "XMpd_iq"}
+        cell = parts.mos("XMpd_iq", *unit_split(parts["XMpd_iq"], 2))
+        units = {}
+        for key, name in names.items():
+            if parts.mos(name, *unit_split(parts[name], 2)) != cell:
+                sys.exit(f"{name} differs from XMpd_iq")
+            units[key] = Unit(cell, parts.nets(name))
+        order = ["ip", "qp", "in", "qn", "m", "m", "qn", "in", "qp", "ip"]
+        row = [Unit(cell, None, True)] + [units[key] for key in order] + [Unit(cell, None, True)]
+        # The Q gates take the tracks above the row and the I gates those below it.
+        tracks = ["xload_q_gate_p", "xload_i_gate_p", "ifc_i_n", "ifc_q_n", "vdd", "pb_load", "ifc_q_p",
+                  "ifc_i_p", "xload_q_gate_n", "xload_i_gate_n"]
+        return ("mos", row, tracks, "vdd", True, "d", ["pb_load"])
+
+    plan = []
+
+    # I HALF, OUTER END FIRST
+    plan.append(coupling("i", "down"))
+    plan.append(load("i", "Xgm.XCg_n", "right"))
+    plan += quad("i")[::-1]
+    plan.append(sources("i"))
+
+    # GM STAGE AND THE LOAD GROUP
+    # The I coupling capacitors sit over the replica and gate resistors. Their top plates rise to
+    # a gm track just under the NMOS pair, and their bottom plates leave sideways to the I quad's
+    # source trunks.
+    under_cx = [dummy("Xgm.XRrep_p", UNDER_CX, True)]
+    under_cx += [res(f"Xgm.{name}", UNDER_CX, True) for name in ("XRrep_p", "XRg_p", "XRg_n", "XRrep_n")]
+    under_cx += [dummy("Xgm.XRrep_n", UNDER_CX, True)]
+    plan.append(("over", under_cx, "vss",
+                 [mim("XCx_ip", 0.5, -0.5, "up", "left"), mim("XCx_in", -0.5, -0.5, "up", "right")],
+                 CX_GAP, None, True, True))
+    plan.append(("mos", mos_pair("Xgm.XMin_p", "Xgm.XMin_n"), ["gm_p", "rf_p", "vss", "rf_n", "gm_n"], "vss",
+                 False))
+    rep = parts["Xgm.XMrep"]
+    cell = parts.mos("Xgm.XMrep", 1, rep["w"])
+    plan.append(("mos", [Unit(cell, None, True), Unit(cell, parts.nets("Xgm.XMrep")), Unit(cell, None, True)],
+                 ["xgm_rep_g", "nb_gm", "vss"], "vss", False))
+    plan.append(load_group())
+    plan.append(("mos", mos_pair("Xgm.XMip_p", "Xgm.XMip_n"), ["gm_p", "xgm_pg_p", "vdd", "xgm_pg_n", "gm_n"],
+                 "vdd", True))
+
+    # The Q coupling capacitors sit over the common-mode resistors as in the single core. Each top
+    # plate lands on the gm track just over the PMOS pair, and each bottom plate leaves upwards to
+    # the Q quad's sources.
+    under_cx = [dummy("Xgm.XRcm_p", UNDER_CX, True)]
+    under_cx += [res(f"Xgm.{name}", UNDER_CX, True) for name in ("XRcm_p", "XRkeep_cm", "XRcm_n")]
+    under_cx += [dummy("Xgm.XRcm_n", UNDER_CX, True)]
+    plan.append(("over", under_cx, "vss",
+                 [mim("XCx_qp", 0.5, 0.5, "down", "up"), mim("XCx_qn", -0.5, -0.5, "down", "up")],
+                 CX_GAP, "gm_p", True, True))
+
+    # Q HALF, OUTER END LAST
+    plan.append(sources("q"))
+    plan += quad("q")
+    plan.append(load("q", "Xgm.XCg_p", "left"))
+    plan.append(coupling("q", "up"))
+    return plan
+
+
+def main():
+    parts = Parts(TOP, PORTS, qualified=True)
+    plan = build(parts)
+    layout = Layout(TOP, PORTS, PAIRS, LANES)
+    geometry = parts.generate(layout)
+    stack(layout, geometry, plan)
+    draw_trunks(layout)
+    write(layout)
+
+
+if __name__ == "__main__":
+    main()
