@@ -508,3 +508,51 @@ tree, and one `signoff sim` of the crossings, started beside it, found no drawn 
 - Fix: the landed tree gets the current conversion deck, whose netlist equals its own, and each tree
   runs its own compression levels. The landed stage then reads 70.3 mV of extracted P1dB at tt, as
   its own compression testbench did. `make stages` is run alone.
+
+# The drawn I/Q core
+
+layout/mixer_core_iq.py draws mixer_core_iq with the shared code of layout/drawing.py. The gm
+stage sits in the middle, the I half below it and the Q half above it, each half in the same
+order from the middle outwards:
+
+- the Cx pair over a row of gm-stage resistors (the replica and gate resistors on the I side, the
+  common-mode resistors and the keeper on the Q side),
+- the quad's current sources, then the two quad rows, common centroid as in the single core,
+- the keepers, R_B and RL under one C_g (XCg_n on the I side, XCg_p on the Q side),
+- the C_C pair at the outer end.
+
+The middle holds the NMOS pair, the replica, the load group and the PMOS pair. The load group is
+one row of the four ML and their pb_load master XMpd_iq, two units each, in the order
+I_p Q_p I_n Q_n M M Q_n I_n Q_p I_p between dummies. The Q gates take the tracks above the row
+and the I gates those below it. Every I net has its trunks on the left or right as its own pair
+sets, and its Q twin shares the lane in the other half.
+
+Two additions to drawing.py serve this core and leave the single core's GDS unchanged (KLayout
+XOR empty): `Parts(..., qualified=True)` names a block's devices INSTANCE.DEVICE and its inner nets
+as the flat extracted netlist does (xload_i_gate_p), so a block may be placed twice, and
+`mos_row(..., diodes=[...])` keeps a gate net that is also a drain (pb_load) among the fingers.
+
+| Figure (extracted core) | Value |
+|---|---|
+| Size | 94.2 x 310.4 um, 29240 um2 |
+| gm_p, gm_i1, ifc_i_p | 198.8, 132.7, 88.6 fF |
+| Worst differential pair (xgm_pg_p against xgm_pg_n) | 5.8 % |
+| Worst I/Q twin (gm_i2 against gm_q2) | 7.6 % |
+| Gain I/Q at tt, ss_cold, ff_hot | 23.52/23.55, 23.33/23.35, 23.45/23.48 dB |
+
+The gains were read from the conversion_iq raw files over the last 50 ns (differential load
+voltage at 100 MHz over the differential RF at the gates at 2.44 GHz), since coqara.measure has no
+conversion_iq reader yet.
+
+## I/Q twins 6 to 8 % apart
+
+The quad sources and the IF nets of the I half carry 6 to 8 % more wiring capacitance than their
+Q twins.
+
+- Cause: the two Cx pairs are not drawn alike. On the Q side each top plate lands on a gm track
+  pinned under the common-mode resistors, next to the PMOS pair, and each bottom plate rises to
+  the sources. On the I side no resistor under the Cx touches gm, so each top plate rises to its
+  own track and each bottom plate leaves sideways to the source trunk. The I half also lies
+  farther from the PMOS pair, so the PMOS gate trunk to XCg_n is longer than the one to XCg_p.
+- Both pair rows are stretch rows, and the gains of the two channels agree within 0.03 dB. A
+  true mirror of the Q half about the middle would remove the difference.
