@@ -37,6 +37,8 @@ Clqn load_q_n 0 1p
 .control
 save v(xdut.rf_p) v(xdut.rf_n) v(load_i_p) v(load_i_n) v(load_q_p) v(load_q_n) v(rf_in) v(rf_src)
 + v(lo_i_in) v(lo_q_in) v(vdd) i(vdd)
++ v(xdut.lo_i_p) v(xdut.lo_i_n) v(xdut.lo_q_p) v(xdut.lo_q_n)
+* 50 ns of settling, then a 50 ns window of whole RF, LO and IF periods, as in the single mixer
 tran 10p 100n 0 10p
 
 * POWER OVER THE WINDOW
@@ -47,6 +49,11 @@ print power_mw
 * VECTORS FOR THE FFT
 let rf_p = v(xdut.rf_p)
 let rf_n = v(xdut.rf_n)
+let lo_i_p = v(xdut.lo_i_p)
+let lo_i_n = v(xdut.lo_i_n)
+let lo_q_p = v(xdut.lo_q_p)
+let lo_q_n = v(xdut.lo_q_n)
 write conversion_iq.raw rf_p rf_n load_i_p load_i_n load_q_p load_q_n rf_in rf_src lo_i_in lo_q_in
++ lo_i_p lo_i_n lo_q_p lo_q_n
 .endc
 .end

@@ -3,9 +3,10 @@ import math
 import os
 import re
 import sys
+from collections.abc import Mapping
 from pathlib import Path
 
-from coqara import raw
+from coqara import iq, raw
 from coqara.tone import compression_point, dbv, largest_tone, mean, tone, worst
 
 F_RF = 2.44e9
@@ -26,6 +27,17 @@ BAND = (10e6, 1e9)
 # harmonics for a parasitic oscillation
 COMMON_MODE = (("rf_p", "rf_n"), ("lo_p", "lo_n"), ("gm_s1", "gm_s2"))
 SPUR_BAND = (10e9, 100e9)
+
+# Load nets of each channel of the I/Q pair, I first, and the core ports whose common mode is
+# searched for a spur
+IQ_LOADS = {"i": ("load_i_p", "load_i_n"), "q": ("load_q_p", "load_q_n")}
+IQ_COMMON_MODE = (("rf_p", "rf_n"), ("lo_i_p", "lo_i_n"), ("lo_q_p", "lo_q_n"))
+
+# An IF tone under this is read as none, since a dead channel still shows numerical residue
+IF_FLOOR = 1e-6
+
+# Whole LO periods at the end of the LO-to-LO record
+LO_LO_WINDOW = 47 / F_LO
 
 # Vds less Vgs - Vth of each device group, as compression_schematic writes them, and Vsd less
 # Vsg - |Vth| for the PMOS ones
@@ -212,12 +224,143 @@ def step(plots, options):
     return figures
 
 
+# I/Q PAIR
+# Figures of the pair are lists of (name, value), each channel's value under the same name and
+# the I channel first, because signoff judges every value printed under a name.
+
+def _per_channel(name, values):
+    return [(name, values[channel]) for channel in iq.CHANNELS]
+
+
+def _iq_tones(plot, span):
+    time, start, end = _window(plot, span)
+    rf = tone(time, _differential(plot, "rf_p", "rf_n"), F_RF, start, end)
+    if not abs(rf) > 0 or not math.isfinite(abs(rf)):
+        raise MeasureError(f"{plot.source}: no finite RF tone at the gates")
+    intermediate = {}
+    for channel, (positive, negative) in IQ_LOADS.items():
+        intermediate[channel] = tone(time, _differential(plot, positive, negative), F_IF, start, end)
+        if not math.isfinite(abs(intermediate[channel])):
+            raise MeasureError(f"{plot.source}: the {channel.upper()} channel's IF tone is not finite")
+        if abs(intermediate[channel]) < IF_FLOOR:
+            raise MeasureError(
+                f"{plot.source}: no IF tone at the {channel.upper()} channel's loads "
+                f"({abs(intermediate[channel]):.3g} V, under {IF_FLOOR:.0e} V)"
+            )
+    return rf, intermediate
+
+
+def conversion_iq(plots, options):
+    plot = _single_tran(plots)
+    time, start, end = _window(plot, WINDOW)
+    rf, intermediate = _iq_tones(plot, WINDOW)
+
+    gains = {channel: _gain_db(rf, phasor) for channel, phasor in intermediate.items()}
+    phases = {channel: math.degrees(math.atan2(phasor.imag, phasor.real))
+              for channel, phasor in intermediate.items()}
+
+    isolation = {}
+    for channel, (positive, negative) in IQ_LOADS.items():
+        load_p = plot.find(positive)
+        load_n = plot.find(negative)
+        leakage = worst(
+            [abs(tone(time, wave, F_LO, start, end)) for wave in (load_p, load_n, load_p - load_n)],
+            "largest",
+        )
+        isolation[channel] = _ratio_db(LO_AVAILABLE, leakage, f"LO at the {channel.upper()} loads")
+    lo_at_rf = abs(tone(time, plot.find("rf_in"), F_LO, start, end))
+
+    spurs = []
+    for positive, negative in IQ_COMMON_MODE:
+        common = (plot.find(positive) + plot.find(negative)) / 2
+        spurs.append(largest_tone(time, common, start, end, *SPUR_BAND)[1])
+
+    quadrature = iq.quadrature_figures(intermediate["i"], intermediate["q"])
+    figures = _per_channel("gain_db", gains)
+    figures += _per_channel("lo_if_isolation_db", isolation)
+    figures += [("lo_rf_isolation_db", _ratio_db(LO_AVAILABLE, lo_at_rf, "LO at the RF port"))]
+    figures += list(quadrature.items())
+    figures += _per_channel("if_phase_deg", phases)
+    figures += [
+        ("gate_rf_mv", 1e3 * abs(rf)),
+        ("gate_transfer_db", gate_transfer_db(plot)),
+        ("cm_spur_mv", 1e3 * worst(spurs, "largest")),
+    ]
+    return figures
+
+
+def lo_lo_iq(plots, options):
+    """LO-frequency voltage at the idle Q port below the I source's available voltage, half its EMF."""
+    plot = _single_tran(plots)
+    time, start, end = _window(plot, LO_LO_WINDOW)
+    source = abs(tone(time, plot.find("lo_i_src"), F_LO, start, end))
+    if source == 0:
+        raise MeasureError(f"{plot.source}: the I LO source is not running")
+    leakage = abs(tone(time, plot.find("lo_q_in"), F_LO, start, end))
+    return [("lo_lo_isolation_db", _ratio_db(source / 2, leakage, "LO at the Q port"))]
+
+
+def compression_iq_figures(plots):
+    levels = []
+    gains = {channel: [] for channel in iq.CHANNELS}
+    for plot in plots:
+        rf, intermediate = _iq_tones(plot, WINDOW)
+        levels.append(1e3 * abs(rf))
+        for channel, phasor in intermediate.items():
+            gains[channel].append(_gain_db(rf, phasor))
+
+    points = {}
+    small = {}
+    for channel in iq.CHANNELS:
+        try:
+            points[channel], small[channel] = compression_point(levels, gains[channel])
+        except ValueError as error:
+            raise MeasureError(f"{channel.upper()} channel: {error}") from None
+    return _per_channel("p1db_mv", points) + _per_channel("gain_small_db", small)
+
+
+def compression_iq(plots, options):
+    return compression_iq_figures(plots)
+
+
+def step_iq(plots, options):
+    if options.step_at is None:
+        raise MeasureError("step bench needs --step-at T")
+    plot = _single_tran(plots)
+    time = plot.scale.real
+    instant = options.step_at
+    start = instant + STEP_SETTLE
+    end = time[-1]
+    if end - start < STEP_MIN_WINDOW:
+        raise MeasureError(
+            f"{plot.source}: only {max(end - start, 0) * 1e9:.1f} ns of record after the "
+            f"step settles, at least {STEP_MIN_WINDOW * 1e9:.0f} ns needed"
+        )
+
+    tones = {}
+    for channel, (positive, negative) in IQ_LOADS.items():
+        tones[channel] = largest_tone(time, _differential(plot, positive, negative), start, end, *BAND)
+    supply = plot.find("vdd")
+    before = mean(time, supply, instant - STEP_BEFORE[0], instant - STEP_BEFORE[1])
+    after = mean(time, supply, end - STEP_AFTER, end)
+
+    figures = _per_channel("if_tone_dbv", {channel: dbv(peak) for channel, (_, peak) in tones.items()})
+    figures += [("step_mv", 1e3 * (before - after))]
+    if options.details:
+        figures += _per_channel("if_tone_hz", {channel: hertz for channel, (hertz, _) in tones.items()})
+    return figures
+
+
 BENCHES = {
     "conversion": conversion,
     "share_schematic": share_schematic,
     "compression": compression,
     "compression_schematic": compression_schematic,
     "step": step,
+    "conversion_iq": conversion_iq,
+    "lo_lo_iq": lo_lo_iq,
+    "compression_iq": compression_iq,
+    "step_iq": step_iq,
 }
 
 
@@ -311,9 +454,11 @@ def _parser():
 # ENTRY POINT
 
 def figure_lines(figures):
-    """The lines 'name = number' that the sign-off tool reads; a figure that is not finite is an error."""
+    """The lines 'name = number' that the sign-off tool reads, from a mapping or from (name, value)
+    pairs; a figure that is not finite is an error."""
     lines = []
-    for name, value in figures.items():
+    pairs = figures.items() if isinstance(figures, Mapping) else figures
+    for name, value in pairs:
         value = float(value)
         if not math.isfinite(value):
             raise ValueError(f"{name} is not finite ({value})")

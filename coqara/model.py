@@ -650,11 +650,12 @@ def model_card(parameters, name="coqara_fit"):
 # differs: the top of spice/coqara.spice around the netlist's cells, or the model behind the same
 # baluns.
 
-def top_subcircuit(root):
-    text = (root / "spice" / "coqara.spice").read_text()
-    match = re.search(r"^\.subckt coqara\b.*?^\.ends coqara\b.*$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+def top_subcircuit(root, name="coqara"):
+    text = (root / "spice" / f"{name}.spice").read_text()
+    pattern = rf"^\.subckt {name}\b.*?^\.ends {name}\b.*$"
+    match = re.search(pattern, text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
-        raise ModelError("spice/coqara.spice holds no subcircuit coqara")
+        raise ModelError(f"spice/{name}.spice holds no subcircuit {name}")
     return match.group(0) + "\n"
 
 

@@ -2,6 +2,7 @@ import argparse
 import math
 import os
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -29,6 +30,18 @@ PARTS = (
     ("if", ("xload.", "xbuf.", "rlp", "rln")),
 )
 SOURCE = "rrf"
+
+
+@dataclass(frozen=True)
+class Channel:
+    """Where one channel's estimate reads its raw files, nets and device parts."""
+    name: str  # tag in the raw file names, empty for the single mixer
+    ifc: tuple[str, str]
+    load: tuple[str, str]
+    parts: tuple
+
+
+SINGLE = Channel("", ("ifc_p", "ifc_n"), ("load_p", "load_n"), PARTS)
 
 RESISTOR_TOLERANCE = 0.02
 SUM_TOLERANCE = 1e-3
@@ -100,8 +113,8 @@ def _contributions(plot, rows):
     return devices
 
 
-def _part(path):
-    for part, prefixes in PARTS:
+def _part(path, parts=PARTS):
+    for part, prefixes in parts:
         if path.startswith(prefixes):
             return part
     raise NoiseError(f"device {path} belongs to no known part of the mixer")
@@ -109,16 +122,17 @@ def _part(path):
 
 # ESTIMATE
 
-def _state(folder, state):
-    rf_noise = _plot(folder, f"noise_rf_{state}", "noise spectral density")
-    if_noise = _plot(folder, f"noise_if_{state}", "noise spectral density")
-    rf_impedance = _plot(folder, f"z_rf_{state}", "ac")
-    if_impedance = _plot(folder, f"z_if_{state}", "ac")
+def _state(folder, state, channel=SINGLE):
+    tag = f"{channel.name}_{state}" if channel.name else state
+    rf_noise = _plot(folder, f"noise_rf_{tag}", "noise spectral density")
+    if_noise = _plot(folder, f"noise_if_{tag}", "noise spectral density")
+    rf_impedance = _plot(folder, f"z_rf_{tag}", "ac")
+    if_impedance = _plot(folder, f"z_if_{tag}", "ac")
     gain = _plot(folder, f"gain_rf_{state}", "ac")
 
     # Transimpedances from a differential current into ifc.
-    z_rf = _differential(rf_impedance, "ifc_p", "ifc_n", _at(rf_impedance, SIDEBANDS))
-    z_if = _differential(if_impedance, "load_p", "load_n", _at(if_impedance, (F_IF,)))[0]
+    z_rf = _differential(rf_impedance, *channel.ifc, _at(rf_impedance, SIDEBANDS))
+    z_if = _differential(if_impedance, *channel.load, _at(if_impedance, (F_IF,)))[0]
     if np.any(np.abs(z_rf) == 0) or abs(z_if) == 0:
         raise NoiseError(f"{state}: a transimpedance is zero")
     to_output = abs(z_if) ** 2 / np.abs(z_rf) ** 2
@@ -130,7 +144,7 @@ def _state(folder, state):
 
     parts = {"source": 0.0, "rf": 0.0, "switch": 0.0, "if": 0.0}
     for path, density in rf_devices.items():
-        part = _part(path)
+        part = _part(path, channel.parts)
         converted = float(np.sum(density * to_output))
         if part in ("rf", "bias"):
             parts["rf"] += COMMUTED * converted
@@ -139,7 +153,7 @@ def _state(folder, state):
         if path == SOURCE:
             parts["source"] = COMMUTED * converted
     for path, density in if_devices.items():
-        part = _part(path)
+        part = _part(path, channel.parts)
         if part in ("if", "bias"):
             parts["if"] += float(density[0])
         elif part == "switch":
@@ -148,7 +162,7 @@ def _state(folder, state):
     # Conversion gain from the gates to the load with the same commutation.
     rows = _at(gain, SIDEBANDS)
     gates = _differential(gain, "rf_p", "rf_n", rows)
-    current = _differential(gain, "ifc_p", "ifc_n", rows) / z_rf
+    current = _differential(gain, *channel.ifc, rows) / z_rf
     parts["gain"] = 20 * math.log10((2 / math.pi) * abs(current[-1] / gates[-1]) * abs(z_if))
     return parts
 
@@ -163,15 +177,18 @@ def _resistor_ratio(folder, temperature):
     return density / (4 * BOLTZMANN * kelvin * resistance)
 
 
-def estimate(folder, temperature):
+def resistor_ratio(folder, temperature):
     ratio = _resistor_ratio(folder, temperature)
     if abs(ratio - 1) > RESISTOR_TOLERANCE:
         raise NoiseError(
             f"res_high_po gives {ratio:.3f} of its thermal noise in .noise, so the estimate "
             "would miss the poly resistors"
         )
+    return ratio
 
-    states = [_state(folder, state) for state in STATES]
+
+def channel_estimate(folder, channel=SINGLE):
+    states = [_state(folder, state, channel) for state in STATES]
     mean = {key: sum(state[key] for state in states) / len(states) for key in states[0]}
     if mean["source"] <= 0:
         raise NoiseError("the source resistor makes no output noise")
@@ -181,21 +198,27 @@ def estimate(folder, temperature):
         "nf_rf_side_db": 10 * math.log10(mean["rf"] / mean["source"]),
         "if_side_share": (mean["switch"] + mean["if"]) / total,
         "frozen_gain_db": mean["gain"],
-        "resistor_noise_ratio": ratio,
     }
+
+
+def estimate(folder, temperature):
+    ratio = resistor_ratio(folder, temperature)
+    return channel_estimate(folder) | {"resistor_noise_ratio": ratio}
 
 
 # ENTRY POINT
 
-def _parser():
-    parser = argparse.ArgumentParser(prog="python3 -m coqara.noise")
+def _parser(program="python3 -m coqara.noise"):
+    parser = argparse.ArgumentParser(prog=program)
     parser.add_argument("--dir", help="raw file folder when SIGNOFF_DIR is not set")
     parser.add_argument("--temp", type=float, help="circuit temperature in C when SIGNOFF_TEMP is not set")
     return parser
 
 
-def main(argv=None):
-    options = _parser().parse_args(argv)
+def serve(program, function, argv=None):
+    """Figures of function(folder, temperature) printed as signoff reads them, exit status 1 on any
+    failure."""
+    options = _parser(f"python3 -m {program}").parse_args(argv)
     try:
         folder = run_folder(options.dir)
         temperature = options.temp
@@ -203,12 +226,16 @@ def main(argv=None):
             if "SIGNOFF_TEMP" not in os.environ:
                 raise NoiseError("set SIGNOFF_TEMP or pass --temp")
             temperature = float(os.environ["SIGNOFF_TEMP"])
-        lines = figure_lines(estimate(folder, temperature))
+        lines = figure_lines(function(folder, temperature))
     except (NoiseError, raw.RawFileError, ValueError) as error:
-        print(f"coqara.noise: {' '.join(str(error).split())}", file=sys.stderr)
+        print(f"{program}: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
+
+
+def main(argv=None):
+    return serve("coqara.noise", estimate, argv)
 
 
 if __name__ == "__main__":
