@@ -40,21 +40,29 @@ Xbuf_q ifc_q_p ifc_q_n if_q_p if_q_n nb_buf vdd 0 if_buffer
 .control
 * The Cx capacitors part the quads from the gm stage at DC, so each channel's offset depends on its
 * own LO state and hardly on the other's. Both LOs are switched together.
+* The offset rows take a statistic over the samples, which needs one value a sample, so the channel
+* of larger magnitude is printed under the row's name and each channel under its own.
 let lo_peak = @vlo_ip[dc]
 op
-let offset_lo_high_mv = (v(if_i_p) - v(if_i_n)) * 1000
-print offset_lo_high_mv
-let offset_lo_high_mv = (v(if_q_p) - v(if_q_n)) * 1000
-print offset_lo_high_mv
+let offset_lo_high_i_mv = (v(if_i_p) - v(if_i_n)) * 1000
+let offset_lo_high_q_mv = (v(if_q_p) - v(if_q_n)) * 1000
+let offset_lo_high_mv = offset_lo_high_q_mv
+if abs(offset_lo_high_i_mv) >= abs(offset_lo_high_q_mv)
+  let offset_lo_high_mv = offset_lo_high_i_mv
+end
+print offset_lo_high_i_mv offset_lo_high_q_mv offset_lo_high_mv
 
 alter @vlo_ip[dc] = -lo_peak
 alter @vlo_in[dc] = lo_peak
 alter @vlo_qp[dc] = -lo_peak
 alter @vlo_qn[dc] = lo_peak
 op
-let offset_lo_low_mv = (v(if_i_p) - v(if_i_n)) * 1000
-print offset_lo_low_mv
-let offset_lo_low_mv = (v(if_q_p) - v(if_q_n)) * 1000
-print offset_lo_low_mv
+let offset_lo_low_i_mv = (v(if_i_p) - v(if_i_n)) * 1000
+let offset_lo_low_q_mv = (v(if_q_p) - v(if_q_n)) * 1000
+let offset_lo_low_mv = offset_lo_low_q_mv
+if abs(offset_lo_low_i_mv) >= abs(offset_lo_low_q_mv)
+  let offset_lo_low_mv = offset_lo_low_i_mv
+end
+print offset_lo_low_i_mv offset_lo_low_q_mv offset_lo_low_mv
 .endc
 .end
