@@ -75,9 +75,11 @@ Clqn load_q_n 0 1p
 
 .control
 save v(rf_p) v(rf_n) v(load_i_p) v(load_i_n) v(load_q_p) v(load_q_n) v(rf_in) v(rf_src)
++ v(lo_i_in) v(lo_q_in) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
 tran 10p 100n 0 10p
 let rf_p = v(rf_p)
 let rf_n = v(rf_n)
-write conversion_iq.raw rf_p rf_n load_i_p load_i_n load_q_p load_q_n rf_in rf_src
+write conversion_iq.raw rf_p rf_n load_i_p load_i_n load_q_p load_q_n rf_in rf_src lo_i_in lo_q_in
++ lo_i_p lo_i_n lo_q_p lo_q_n
 .endc
 .end
