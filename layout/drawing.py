@@ -263,9 +263,10 @@ class Layout:
 
     pairs lists (left net, right net); a left net's trunk runs on the left only, its partner's on
     the right only, and every other net gets a trunk on both sides. lanes orders the trunks from
-    the core outwards, by their left-hand names."""
+    the core outwards, by their left-hand names. Two trunks share a lane when their ends are at
+    least end_gap apart."""
 
-    def __init__(self, top, ports, pairs, lanes, supplies=("vdd", "vss")):
+    def __init__(self, top, ports, pairs, lanes, supplies=("vdd", "vss"), end_gap=1.0):
         self.lib = gdstk.Library(unit=1e-6, precision=1e-9)
         self.name = top
         self.top = gdstk.Cell(top)
@@ -278,6 +279,7 @@ class Layout:
         self.right = {right for _, right in pairs}
         self.lanes = lanes
         self.supplies = set(supplies)
+        self.end_gap = end_gap
         self.tracks = []        # [net, y, width, x0, x1]
         self.blocks = []        # [y0, y1, half width] of every row and band
 
@@ -318,6 +320,24 @@ class Layout:
 
     def track(self, net, y, width, x0, x1):
         self.tracks.append([net, snap(y), width, x0, x1])
+
+    def mark(self):
+        return len(self.top.polygons), len(self.top.references), len(self.tracks), len(self.blocks)
+
+    def reflect(self, mark, axis):
+        """Reflects all that was drawn since mark about the line y = axis."""
+        polygons, references, tracks, blocks = mark
+        axis = snap(axis)
+        for polygon in self.top.polygons[polygons:]:
+            polygon.mirror((0, axis), (1, axis))
+        for reference in self.top.references[references:]:
+            x, y = reference.origin
+            reference.origin = (x, snap(2 * axis - y))
+            reference.rotation = -reference.rotation
+            reference.x_reflection = not reference.x_reflection
+        for track in self.tracks[tracks:]:
+            track[1] = snap(2 * axis - track[1])
+        self.blocks[blocks:] = [(2 * axis - y1, 2 * axis - y0, half) for y0, y1, half in self.blocks[blocks:]]
 
 
 def fit_tracks(count, low, high):
@@ -467,6 +487,10 @@ def res_slots(layout, units, geometry, outer=(), top=()):
                 target.append([net])
             else:
                 slot.append(net)
+    # A net in outer that no pad of the row reaches still gets a slot, for the MIM plates that land on it.
+    for net in outer:
+        if not any(net in slot for slot in below):
+            below.append([net] + [layout.partner[net]] * (net in layout.partner))
     for slots, nets in ((below, list(outer)), (above, list(top))):
         slots.sort(key=lambda slot: max((nets.index(net) for net in slot if net in nets), default=-1))
     return above, below
@@ -530,8 +554,9 @@ def res_row(layout, geometry, units, bulk, y_base, outer=(), top=()):
     row_x1 = x - UNIT_GAP
     layout.track(bulk, mid_y, 0.8, row_x0 - 0.3, row_x1 + 0.3)
     for net, y in list(ys.items()) + list(ys_below.items()):
-        xs = reached[(net, y)]
-        layout.track(net, y, 0.5, min(xs) - 0.3, max(xs) + 0.3)
+        xs = reached.get((net, y))
+        if xs:
+            layout.track(net, y, 0.5, min(xs) - 0.3, max(xs) + 0.3)
     top = y0 + box_high + len(above) * OUTER_PITCH
     layout.blocks.append((y_base, top, row_x1 + 0.3))
     return top
@@ -650,8 +675,6 @@ def over(layout, geometry, units, bulk, caps, y, gap=MIM_GAP, pin=None, straps_o
     centre = y_row + len(below) * OUTER_PITCH + body / 2
     exit_y = {}
     if pin:
-        if not any(pin in slot for slot in below):
-            sys.exit(f"{pin} has no track below its resistor row")
         pin_y = y_row + 0.4 * OUTER_PITCH
         centre = max(centre, pin_y + PIN_CLEAR + capm / 2)
         exit_y = {net: pin_y for net in below[-1]}
@@ -697,7 +720,8 @@ def draw_trunks(layout):
             low, high = min(sides[(side, net)]) - 1.0, max(sides[(side, net)]) + 1.0
             reach = max(half for y0, y1, half in layout.blocks if y1 > low - 1.0 and y0 < high + 1.0)
             offset = reach + 2.0
-            while any(abs(offset - other) < TRUNK_PITCH - 1e-6 and high + 1.0 > a and low - 1.0 < b
+            while any(abs(offset - other) < TRUNK_PITCH - 1e-6
+                      and high + layout.end_gap > a and low - layout.end_gap < b
                       for other, a, b in placed):
                 offset += TRUNK_PITCH / 2
             placed.append((offset, low, high))

@@ -558,48 +558,80 @@ would take the image.
 
 # The drawn I/Q core
 
-layout/mixer_core_iq.py draws mixer_core_iq with the shared code of layout/drawing.py. The gm
-stage sits in the middle, the I half below it and the Q half above it, each half in the same
-order from the middle outwards:
+layout/mixer_core_iq.py draws mixer_core_iq with the shared code of layout/drawing.py. The load
+group sits in the middle with the gm stage around it, the NMOS pair and the replica below and the
+PMOS pair above. The Q half is stacked above the PMOS pair, and the I half is drawn as the Q half
+and reflected about the middle of the load group, so the two halves are mirror images. From the
+middle outwards each half holds:
 
-- the Cx pair over a row of gm-stage resistors (the replica and gate resistors on the I side, the
-  common-mode resistors and the keeper on the Q side),
+- the Cx pair over a row of gm-stage resistors (the common-mode resistors and their keeper on the
+  Q side, the replica and gate resistors on the I side),
 - the quad's current sources, then the two quad rows, common centroid as in the single core,
-- the keepers, R_B and RL under one C_g (XCg_n on the I side, XCg_p on the Q side),
+- the keepers, R_B and RL under one C_g (XCg_p on the Q side, XCg_n on the I side),
 - the C_C pair at the outer end.
 
-The middle holds the NMOS pair, the replica, the load group and the PMOS pair. The load group is
-one row of the four ML and their pb_load master XMpd_iq, two units each, in the order
-I_p Q_p I_n Q_n M M Q_n I_n Q_p I_p between dummies. The Q gates take the tracks above the row
-and the I gates those below it. Every I net has its trunks on the left or right as its own pair
-sets, and its Q twin shares the lane in the other half.
+The Cx top plates land on a gm track pinned between their resistor row and the gm stage, and the
+bottom plates leave outwards to the quad's sources. The I resistor row has no gm pad, so its gm
+track is fed by the two plates alone. The C_g of each half leaves towards its own pair's trunks
+(left for pg_p and rf_p, right for pg_n and rf_n), which is the only place where the two halves are
+not reflections of each other.
 
-Two additions to drawing.py serve this core and leave the single core's GDS unchanged (KLayout
-XOR empty): `Parts(..., qualified=True)` names a block's devices INSTANCE.DEVICE and its inner nets
-as the flat extracted netlist does (xload_i_gate_p), so a block may be placed twice, and
-`mos_row(..., diodes=[...])` keeps a gate net that is also a drain (pb_load) among the fingers.
+The load group is one row of the four ML and their pb_load master XMpd_iq, two units each, in the
+order I_p Q_p I_n Q_n M M Q_n I_n Q_p I_p between dummies. The I nets take the tracks in the lower
+half of the row and the gates below it, and the Q nets the mirror places above.
+
+The Q quad drives its load crossed over. Its two rows therefore take the source pairs in the
+opposite order to the I quad (XMsw_2p XMsw_2n XMsw_1p XMsw_1n in the inner row), so every switch
+sits where its I twin sits with the same drain and gate nets, and only gm_q1 and gm_q2 trade
+places between the two rows. Both quads order their tracks as their core nets (lo_p, gm_1, ifc_p,
+vss, ifc_n, gm_2, lo_n).
+
+The trunks of the nets that reach only one half run outside the supplies: the PMOS gate and RF
+trunks to C_g, the replica's gate and nb_gm. Every I net and its Q twin share a lane, and the two
+trunks end 0.8 um apart at the load group.
+
+The additions to drawing.py leave the single core's GDS unchanged (KLayout XOR empty):
+
+| Addition | Use |
+|---|---|
+| `Parts(..., qualified=True)` | names a block's devices INSTANCE.DEVICE and its inner nets as the flat extracted netlist does (xload_i_gate_p), so a block may be placed twice |
+| `mos_row(..., diodes=[...])` | keeps a gate net that is also a drain (pb_load) among the fingers |
+| `Layout.mark()`, `Layout.reflect(mark, axis)` | reflect all that was drawn after the mark, with its tracks and blocks, about a horizontal line |
+| `Layout(..., end_gap=...)` | the clearance between the ends of two trunks in one lane, 1 um by default and 0.4 um in the I/Q core |
+| a pinned net with no pad in its resistor row | gets its own track slot for the MIM plates |
+
+The figures below are from `signoff run signoff/core_iq.toml` on this change. The gains and the
+I/Q phase were read from the conversion_iq raw files over the last 50 ns (differential load
+voltage at 100 MHz over the differential RF at the gates at 2.44 GHz, phase as angle(I) less
+angle(Q)), since coqara.measure has no conversion_iq reader yet.
 
 | Figure (extracted core) | Value |
 |---|---|
-| Size | 94.2 x 310.4 um, 29240 um2 |
-| gm_p, gm_i1, ifc_i_p | 198.8, 132.7, 88.6 fF |
-| Worst differential pair (xgm_pg_p against xgm_pg_n) | 5.8 % |
-| Worst I/Q twin (gm_i2 against gm_q2) | 7.6 % |
-| Gain I/Q at tt, ss_cold, ff_hot | 23.52/23.55, 23.33/23.35, 23.45/23.48 dB |
+| Size | 85.9 x 312.6 um, 26860 um2 |
+| gm_p, gm_i1, ifc_i_p | 200.2, 125.4, 82.6 fF |
+| Worst differential pair (rf_p against rf_n) | 2.8 % |
+| Worst I/Q twin (ifc_i_n against ifc_q_n) | 1.7 % |
+| Gain I/Q at tt, ss_cold, ff_hot | 23.60/23.63, 23.41/23.44, 23.53/23.55 dB |
+| I/Q phase at tt, ss_cold, ff_hot | 89.69, 89.68, 89.70 degrees |
 
-The gains were read from the conversion_iq raw files over the last 50 ns (differential load
-voltage at 100 MHz over the differential RF at the gates at 2.44 GHz), since coqara.measure has no
-conversion_iq reader yet.
+The schematic reads 89.99 degrees at tt.
 
 ## I/Q twins 6 to 8 % apart
 
-The quad sources and the IF nets of the I half carry 6 to 8 % more wiring capacitance than their
-Q twins.
+The first drawing had the I half in the reverse order of the Q half but not reflected. The quad
+sources and the IF nets of the I half carried 6 to 8 % more wiring capacitance than their Q twins
+(gm_i2 against gm_q2 7.6 %), the PMOS gates were 5.8 % apart, and the I output led the Q output by
+88.9 degrees at every corner.
 
-- Cause: the two Cx pairs are not drawn alike. On the Q side each top plate lands on a gm track
-  pinned under the common-mode resistors, next to the PMOS pair, and each bottom plate rises to
-  the sources. On the I side no resistor under the Cx touches gm, so each top plate rises to its
-  own track and each bottom plate leaves sideways to the source trunk. The I half also lies
-  farther from the PMOS pair, so the PMOS gate trunk to XCg_n is longer than the one to XCg_p.
-- Both pair rows are stretch rows, and the gains of the two channels agree within 0.03 dB. A
-  true mirror of the Q half about the middle would remove the difference.
+- Cause: the two Cx pairs were not drawn alike. On the Q side each top plate landed on a gm track
+  pinned under the common-mode resistors and each bottom plate rose to the sources. On the I side
+  each top plate rose to its own track and each bottom plate left sideways to the source trunk.
+  The PMOS gate trunk to XCg_n was also longer than the one to XCg_p.
+- Fix: the I half is now the reflection of the Q half about the load group, as described above.
+- The RF and PMOS gate trunks reach one half each. In the Q lanes they ran beside ifc_q_p, which
+  then read 7 fF more than ifc_i_p, so they were moved outside the supplies. The trunks of ifc_i_n
+  and ifc_q_n ended too close at the load group for one lane, so one of them was pushed out and
+  swapped lanes with its load gate, which the smaller end gap avoids.
+- The phase still reads 0.3 degree short of 90, against 0.01 degree on the schematic. The largest
+  twin differences left are in the load group, where the I and Q units alternate, and the
+  couplings of rf_n to the I load and of rf_p to the Q load under and beside each C_g.
