@@ -37,7 +37,7 @@ Vsense bias_i core_i dc 0
 Iinj 0 bias_i dc 0 ac 1
 
 * START-UP
-* The replica carries 1/28 of one side of the stage, and nb_gm is the one place where a current
+* The replica carries 1/20 of one side of the stage, and nb_gm is the one place where a current
 * leaves the drawn core, so the start-up is read there.
 Iref_s vdd iref_s 100u
 Ven_s en_s 0 pwl(0 0 20n 0 21n {vdd}) $ en rises at 20 ns, as the start-up measure below takes it

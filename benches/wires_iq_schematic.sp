@@ -2,7 +2,7 @@
 .include ../spice/balun_rf.spice
 .include ../spice/balun_lo.spice
 .include ../spice/bias_gen.spice
-.include ../spice/gm_stage_iq.spice
+.include ../spice/gm_stage.spice
 .include ../spice/quad_iq.spice
 .include ../spice/if_load_iq.spice
 .include ../spice/if_buffer.spice
@@ -32,7 +32,7 @@ Xbias iref en nb_gm nb_sw nb_buf pb_load vcm_rf vcm_lo vdd 0 bias_gen
 XRct_i vcm_lo ct_i 0 sky130_fd_pr__res_high_po_0p69 l=4.2
 XRct_q vcm_lo ct_q 0 sky130_fd_pr__res_high_po_0p69 l=4.2
 XCd_lo vcm_lo 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-Xgm rf_p rf_n gm_p gm_n nb_gm vdd 0 gm_stage_iq
+Xgm rf_p rf_n gm_p gm_n nb_gm vdd 0 gm_stage
 Xquad_i gm_i1 gm_i2 lo_i_p lo_i_n ifc_i_p ifc_i_n nb_sw 0 quad_iq
 Xquad_q gm_q1 gm_q2 lo_q_p lo_q_n ifc_q_n ifc_q_p nb_sw 0 quad_iq
 Xload_i ifc_i_p ifc_i_n pb_load vdd 0 if_load_iq
@@ -41,7 +41,7 @@ XCx_ip gm_p gm_i1 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCx_in gm_n gm_i2 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCx_qp gm_p gm_q1 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCx_qn gm_n gm_q2 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-XMpd_iq pb_load pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 nf=2 w=11 ad=1.595 as=3.19 pd=11.58 ps=23.16
+XMpd_iq pb_load pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 nf=2 w=9 ad=1.305 as=2.61 pd=9.58 ps=19.16
 Xbuf_i ifc_i_p ifc_i_n if_i_p if_i_n nb_buf vdd 0 if_buffer
 Xbuf_q ifc_q_p ifc_q_n if_q_p if_q_n nb_buf vdd 0 if_buffer
 
