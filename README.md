@@ -135,6 +135,52 @@ harmonics and flicker noise. signoff/pending lists every open item.
 
 The [datasheet](doc/datasheet.md) carries these figures with the long records on the model.
 
+## The I/Q pair
+
+coqara_iq shares one current-reuse gm stage between two quads. Each gm drain drives two
+cap_mim_m3_1 coupling capacitors, one to the I quad and one to the Q quad. Each quad has its own
+current sources, its own load and its own pair of IF buffers, and runs at half the single quad's
+current with switches of half the width and twice RL, so the two quads together load the gm drains
+as the single quad does and I_L RL0 stays where it is. The four ML devices of the two loads and a
+pb_load master in the core are units of one common-centroid group, and the I and Q halves of the
+drawn core are mirror images about the gm stage.
+
+```
+ rf_in --[balun_rf]==>[ gm_stage ]==(Cx_i)==>[ quad_iq ]==> ifc_i ==>[ if_load_iq, if_buffer ]==> if_i_p, if_i_n
+                                  \==(Cx_q)==>[ quad_iq ]==> ifc_q ==>[ if_load_iq, if_buffer ]==> if_q_p, if_q_n
+ lo_i_in --[balun_lo]==> lo_i_p, lo_i_n -->[ I quad ]
+ lo_q_in --[balun_lo]==> lo_q_p, lo_q_n -->[ Q quad ]
+ iref, en -->[ bias_gen ]
+             \__ mixer_core_iq: gm_stage, four Cx, two quads with their sources, two loads, pb_load master __/
+```
+
+| Cell | Ports |
+|---|---|
+| coqara_iq | rf_in lo_i_in lo_q_in if_i_p if_i_n if_q_p if_q_n iref en vdd vss |
+| mixer_core_iq | rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ifc_i_p ifc_i_n ifc_q_p ifc_q_n nb_gm nb_sw pb_load vdd vss |
+| quad_iq | gm_s1 gm_s2 lo_p lo_n ifc_p ifc_n nb_sw vss |
+| if_load_iq | ifc_p ifc_n pb_load vdd vss |
+
+The quadrature LO is outside the IP. The testbenches drive lo_i_in and lo_q_in from two 50 ohm
+sources of 0 dBm available, the Q source 90 degrees behind the I source. For RF above the LO the I
+output then leads the Q output by 90 degrees at the IF, the usual I + jQ order, so the Q quad's
+outputs are taken in the opposite sense in mixer_core_iq. vcm_lo is held on a 2 pF capacitor in
+coqara_iq, and each LO balun's centre tap hangs from it through its own 2 kohm, so the two LO paths
+couple through no shared resistor. bias_gen, its mirror gates and its servo are shared with the
+single mixer unchanged.
+
+signoff/coqara_iq.toml holds the pair to the specification's rows channel by channel, with
+mixer_core_iq extracted from build/layout/mixer_core_iq.gds, and signoff/core_iq.toml holds the
+drawn core. Each testbench prints its figure once for the I channel and then for the Q channel. The
+offset testbench is the exception: signoff takes one value a sample for a three-sigma row, so it
+prints the larger offset of the two channels under the row's name and each channel under a name of
+its own. The image rejection is that of an ideal IF combiner, 10 log((1 + g^2 + 2 g cos phi) /
+(1 + g^2 - 2 g cos phi)), with g the amplitude ratio of the channels and phi the phase error, and
+the project holds it at 30 dB or more at every corner and in each of 10 mismatch samples at tt.
+
+<!-- I/Q results start: written by python3 -m coqara.results --pair -->
+<!-- I/Q results end -->
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 and
