@@ -4,10 +4,10 @@ from functools import partial
 
 from coqara import compression, measure, model, raw
 
-# RF source EMF of each level, about 1.5 times that at the gates. The pair compresses 1 dB between
-# 16 mV (ff_hot) and 23 mV (ss_cold) at the gates on the schematic, so the levels are closest there
-# and reach 60 mV. Eight levels run in one round on an eight-core runner.
-LEVELS = (2.5e-3, 10e-3, 12.5e-3, 15e-3, 17.5e-3, 21e-3, 28e-3, 40e-3)
+# RF source EMF of each level, about 1.5 times that at the gates. The extracted pair compresses 1 dB
+# between 31 and 52 mV at the gates over the locked corners and the crossings, so the levels are
+# closest there and reach 66 mV. Eight levels run in one round on an eight-core runner.
+LEVELS = (2.5e-3, 14e-3, 20e-3, 24e-3, 28e-3, 32e-3, 36e-3, 44e-3)
 
 
 def bench(root, folder, header, netlist, workers=None):

@@ -401,7 +401,7 @@ def plot_image_rejection(points, path):
               label="tt, mismatch samples")
     for corner, value in corners:
         axis.axhline(value, linestyle=":", color=COLOURS.get(corner, "grey"), label=f"{corner}, no mismatch")
-    axis.axhline(IMAGE_REJECTION_LIMIT_DB, color="black", label="row iq_image_rejection")
+    axis.axhline(IMAGE_REJECTION_LIMIT_DB, color="black", label="limit of the image-rejection rows")
     axis.set_xticks([sample for sample, _ in samples])
     axis.grid(axis="y", alpha=0.3)
     axis.set_xlabel("Mismatch sample")
@@ -673,7 +673,7 @@ def pair_section(rows_record, quadrature_record, points, plot, layout, base):
     lines += results_section(rows_record, "### Results of the pair")
     lines += [""] + quadrature_section(quadrature_record, points, plot, base)
     lines += ["", "### Layout of the I/Q core", "",
-              "The I and Q halves are mirror images about the gm stage. The four load pairs and their "
+              "The I and Q halves are mirror images about the load group in the middle of the gm stage. The four ML devices and their "
               "pb_load master form one common-centroid group.", "",
               image("Layout of mixer_core_iq", layout, base)]
     return lines

@@ -198,7 +198,8 @@ def compression_schematic(plots, options):
     return _compression(plots, options, MARGINS)
 
 
-def step(plots, options):
+def _step_record(plots, options):
+    """The record after a supply step, and the supply's move across it in mV."""
     if options.step_at is None:
         raise MeasureError("step bench needs --step-at T")
     plot = _single_tran(plots)
@@ -211,14 +212,19 @@ def step(plots, options):
             f"{plot.source}: only {max(end - start, 0) * 1e9:.1f} ns of record after the "
             f"step settles, at least {STEP_MIN_WINDOW * 1e9:.0f} ns needed"
         )
-
-    output = _differential(plot, "load_p", "load_n")
-    frequency, peak = largest_tone(time, output, start, end, *BAND)
     supply = plot.find("vdd")
     before = mean(time, supply, instant - STEP_BEFORE[0], instant - STEP_BEFORE[1])
     after = mean(time, supply, end - STEP_AFTER, end)
+    return plot, time, start, end, 1e3 * (before - after)
 
-    figures = {"if_tone_dbv": dbv(peak), "step_mv": 1e3 * (before - after)}
+
+def step(plots, options):
+    plot, time, start, end, step_mv = _step_record(plots, options)
+
+    output = _differential(plot, "load_p", "load_n")
+    frequency, peak = largest_tone(time, output, start, end, *BAND)
+
+    figures = {"if_tone_dbv": dbv(peak), "step_mv": step_mv}
     if options.details:
         figures["if_tone_hz"] = frequency
     return figures
@@ -324,28 +330,14 @@ def compression_iq(plots, options):
 
 
 def step_iq(plots, options):
-    if options.step_at is None:
-        raise MeasureError("step bench needs --step-at T")
-    plot = _single_tran(plots)
-    time = plot.scale.real
-    instant = options.step_at
-    start = instant + STEP_SETTLE
-    end = time[-1]
-    if end - start < STEP_MIN_WINDOW:
-        raise MeasureError(
-            f"{plot.source}: only {max(end - start, 0) * 1e9:.1f} ns of record after the "
-            f"step settles, at least {STEP_MIN_WINDOW * 1e9:.0f} ns needed"
-        )
+    plot, time, start, end, step_mv = _step_record(plots, options)
 
     tones = {}
     for channel, (positive, negative) in IQ_LOADS.items():
         tones[channel] = largest_tone(time, _differential(plot, positive, negative), start, end, *BAND)
-    supply = plot.find("vdd")
-    before = mean(time, supply, instant - STEP_BEFORE[0], instant - STEP_BEFORE[1])
-    after = mean(time, supply, end - STEP_AFTER, end)
 
     figures = _per_channel("if_tone_dbv", {channel: dbv(peak) for channel, (_, peak) in tones.items()})
-    figures += [("step_mv", 1e3 * (before - after))]
+    figures += [("step_mv", step_mv)]
     if options.details:
         figures += _per_channel("if_tone_hz", {channel: hertz for channel, (hertz, _) in tones.items()})
     return figures

@@ -139,7 +139,7 @@ def printed_values(spec_folder, bench, figure):
 def channel_values(spec_folder, bench, figure, where):
     """The values that a testbench printed for a figure in one run, I channel first."""
     folder = spec_folder / bench / where
-    for name in ("post.log", "run.log"):
+    for name in ("post.log", "command.log", "run.log"):
         found = []
         log = folder / name
         if not log.is_file():

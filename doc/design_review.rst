@@ -208,9 +208,9 @@ Review of the next generation
 
 The plan for the later work (the current-reuse gm stage, the I/Q pair, the drawn buffer, bias
 network and assembled mixer, and the CI time) was reviewed against the landed netlists, the
-landed whole run and crossings and the gm/ID tables, by hand. The I/Q pair, its drawn core and the
-other drawn cells are not built yet and stand in signoff/pending, so N1 and N4 stay open with
-their plan. N2 is closed by the current-reuse stage.
+landed whole run and crossings and the gm/ID tables, by hand. N2 is closed by the current-reuse
+stage, and N1 and N4 by the I/Q pair and its drawn core. The drawn buffer, bias network and
+assembled mixer are not built yet and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -226,11 +226,15 @@ their plan. N2 is closed by the current-reuse stage.
        reads 16.6 dB at tt, 15.7 dB at ss_cold and 15.2 dB at ff, 85 C, 1.62 V, under the limit.
        A larger Cx does not help (3 pF moves each share from 0.391 to 0.393).
      - fatal
-     - Open. The channel budget starts from the landed extracted chain. Each quad runs at half the
-       current with switches of half the width and twice RL0, the core is drawn compactly, and the
-       stage current may rise to the power row. The set is shown on the schematic with doubled
-       gm-drain wire loads before the I/Q core is drawn.
-     - Rows iq_gain_typical, iq_gain and core_iq_gain, and the crossings of the I/Q pair.
+     - Closed. Each quad runs at half the current with switches of half the width and twice RL,
+       on the current-reuse stage, and the core is drawn as two mirrored halves. Before drawing, a
+       28-finger stage met 18 dB a channel with doubled gm-drain wiring on the schematic (21.81 dB
+       at ss_cold, 19.61 dB at ff, 85 C, 1.62 V). The drawn core then gave more gain than that
+       budget and P1dB became the binding row, so the pair went back to the single mixer's stage
+       with load units of 9 um (doc/design_notes.md, P1dB under its limit on the larger stage).
+     - The whole run of commit 7296b30 on the extracted core: iq_gain 20.86 dB or more a channel,
+       iq_gain_low_supply 19.29 dB or more, iq_p1db 34.8 mV or more, core_iq_gain 20.86 dB or more,
+       and the crossings of the pair (doc/crossings.md).
    * - N2
      - The reuse stage has no tail. A diode replica sets its current only at Vds = Vgs, while the
        pair sits at vdd less the PMOS Vsg, so the stage would carry 1.9 mA at ss_cold and 6.2 mA
@@ -255,9 +259,11 @@ their plan. N2 is closed by the current-reuse stage.
      - The image-rejection budget left out ML's current mismatch, about 2.1% of k between the
        channels, so an ideal IF combiner would give about 36.5 dB at one sigma and 27 dB at three.
      - minor
-     - Open. The four ML devices and the pb_load master go into one common-centroid group, and the
-       I and Q halves of the core are drawn as mirror images.
-     - The project's image-rejection row, 30 dB or more in each of 10 mismatch samples at typical.
+     - Closed. The four ML devices and a pb_load master in the core are units of one
+       common-centroid group, and the I and Q halves of the core are mirror images about it.
+     - Row iq_image_rejection_mismatch: 38.1 dB or more over the 10 samples at tt in the whole run
+       of commit 7296b30, and iq_image_rejection 50.9 dB or more at the corners, where the drawn
+       core leaves a phase error of -0.26 to -0.28 degree.
 
 Review of the landed design
 ---------------------------

@@ -179,6 +179,42 @@ its own. The image rejection is that of an ideal IF combiner, 10 log((1 + g^2 + 
 the project holds it at 30 dB or more at every corner and in each of 10 mismatch samples at tt.
 
 <!-- I/Q results start: written by python3 -m coqara.results --pair -->
+From the whole `signoff run signoff/coqara_iq.toml` of 2026-12-22 (signoff 1.6c), verdict SIGNOFF PASS. Each figure names the netlist it comes from.
+
+| Row | Worst figure | Limit | Where | Status |
+|---|---|---|---|---|
+| iq_gain_typical | 21.09 dB (extracted) | at least 16 | tt | met |
+| iq_gain | 20.86 dB (extracted) | at least 16 | ss_cold | met |
+| iq_p1db | 34.83 mV (extracted) | at least 25 | ff_hot | met |
+| iq_lo_if_isolation | 55.22 dB (extracted) | at least 35 | ff_hot | met |
+| iq_lo_if_isolation_mismatch | 49.75 dB (extracted) | at least 35 | tt sample 3 | met |
+| iq_offset_lo_high | 34.88 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| iq_offset_lo_low | -37.02 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| iq_if_stability | 52.75 ohm (extracted) | at least 0 | ss_cold | met |
+| iq_if_stability_mismatch | 54.7 ohm (extracted) | at least 0 | tt sample 2 | met |
+| iq_supply_step | -115.7 dBV (extracted) | at most -60 | tt | met |
+| iq_power | 11.22 mW (extracted) | at most 18 | tt | met |
+| iq_gain_low_supply | 19.29 dB (extracted) | at least 16 | ff_hot vdd=1.62 | met |
+| iq_image_rejection | 50.9 dB (extracted) | at least 30 | ss_cold | met |
+| iq_image_rejection_mismatch | 38.13 dB (extracted) | at least 30 | tt sample 2 | met |
+| iq_gate_oscillation | 0.3902 mV (extracted) | at most 10 | ss_cold | met |
+| iq_k_if | 1.845 (schematic) | at most 3 | ff_hot | met |
+| iq_k_1ghz | 1.889 (schematic) | at most 3 | ff_hot | met |
+| iq_servo_phase_margin | 92.98 deg (extracted) | at least 60 | ss_cold | met |
+| iq_servo_start | 519 ns (extracted) | at most 1000 | ss_cold | met |
+| iq_noise_figure | 5.914 dB (schematic) | at most 10 | ff_hot | stretch, met |
+| iq_lo_rf_isolation | 80.09 dB (extracted) | at least 45 | ss_cold | stretch, met |
+| iq_gain_error | 0.02666 dB (extracted) | at least -0.55, at most 0.55 | ff_hot | stretch, met |
+| iq_phase_error | -0.2811 deg (extracted) | at least -3.6, at most 3.6 | ss_cold | stretch, met |
+| iq_lo_lo_isolation | 119.4 dB (extracted) | at least 40 | ss_cold | stretch, met |
+
+The drawn I/Q core takes 26,123 um2. Its own run, `signoff run signoff/core_iq.toml`, ended SIGNOFF PASS. Each channel at each corner from the same whole run (extracted core, I / Q):
+
+| Corner | Gain | Gain at 1.62 V | P1dB | LO-IF isolation |
+|---|---|---|---|---|
+| tt | 21.09 / 21.12 dB | 20.23 / 20.25 dB | 44.1 / 43.9 mV | 56.5 / 56.2 dB |
+| ss_cold | 20.86 / 20.88 dB | 20.86 / 20.88 dB | 51.5 / 51.2 mV | 57.5 / 57.1 dB |
+| ff_hot | 21.14 / 21.17 dB | 19.29 / 19.32 dB | 35.1 / 34.8 mV | 55.5 / 55.2 dB |
 <!-- I/Q results end -->
 
 ## Use
@@ -203,13 +239,13 @@ Other targets:
 | make tables | gm/ID, ID/W, fT and gm/gds of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at each locked corner and finger width, in build/tables |
 | make size GM_ID_SW=18 | widths and junction areas from the tables and sizing/targets.toml, written into the device lines in spice/ |
 | make check-landing | the gm/ID of each gm/ID-sized device, simulated alone at tt at its intended current and 0.9 V across drain and source, and a failure if one is more than 2 % off |
-| make layout | the core drawn into build/layout/mixer_core.gds, see Layout below |
-| make plot | doc/mixer_core.png from the drawn core |
+| make layout | the single and the I/Q core drawn into build/layout/mixer_core.gds and mixer_core_iq.gds, see Layout below |
+| make plot | doc/mixer_core.png and doc/mixer_core_iq.png from the drawn cores |
 | make model CORNER=ss | model/coqara.va compiled by OpenVAF, then the compression, model and lo_power testbenches at that corner through `signoff sim`, the fitted card and the records kept in build/model |
 | make sweeps | make model at each locked corner in turn, then the long records on the fitted model beside the transistors' LO-power records, written to doc/records |
 | make stages | the landed NMOS-only stage (commit 3062981, in a worktree under build/stages with its own drawn core) beside the current-reuse stage at equal stage current, at the locked corners and the crossings, written to doc/records/gm_stage_comparison.csv and .md |
 | make timestep | the conversion, compression and step testbenches at each locked corner with their landed settling and time step and as committed, written to doc/records/time_step.csv |
-| make results | the results table above and doc/records/run_rows.csv and run_values.csv, from the last whole run in build/signoff/coqara |
+| make results | the results tables above and doc/records/run_rows.csv and run_values.csv, and the I/Q pair's records in doc/records/iq, from the last whole runs in build/signoff/coqara and build/signoff/coqara_iq |
 | make datasheet | doc/datasheet.md and its plots in doc/plots, from doc/records |
 
 The mixer has no logic, so there is no RTL, no logic testbench and no OpenROAD flow. Python
@@ -247,6 +283,22 @@ checks it. The results table above is written into this file by
 | model | command, `python3 -m coqara.model`: the small-signal fit beside the transistors through benches/model_conversion.sp, then the model through the same deck | gain_error_db, and the gains and main parameters behind it |
 | lo_power | command, `python3 -m coqara.lo_power`: the transistors through benches/model_conversion.sp at -6, -3, 0, +3 and +6 dBm of LO, read by make sweeps and by no row | gain and LO-IF isolation at each LO power |
 | timestep | command, `python3 -m coqara.timestep`: the runs behind the settling, window and step of the transient testbenches, read by make timestep and by no row | the figures of each run |
+
+The I/Q pair's testbenches, in signoff/coqara_iq.toml, print each figure once for the I channel and
+then for the Q channel:
+
+| Testbench | Analysis | Figures |
+|---|---|---|
+| conversion_iq | tran as in conversion, both LOs running | gain_db, lo_if_isolation_db, lo_rf_isolation_db, power_mw, gate_transfer_db, cm_spur_mv, and once for the pair iq_gain_error_db (Q less I), iq_phase_error_deg (angle of I less angle of Q, less 90 degrees) and image_rejection_db |
+| compression_iq | command, `python3 -m coqara.compression_iq`: benches/compression_iq.sp at eight RF levels (a source EMF of 2.5, 14, 20, 24, 28, 32, 36 and 44 mV), each a deck of its own, run side by side | p1db_mv, gain_small_db |
+| lo_lo_iq | tran with the I LO running and the Q source quiet behind its 50 ohm | lo_lo_isolation_db (the LO at lo_q_in below the I source's available voltage) |
+| offset_iq | op with both LOs held high, then low | offset_lo_high_mv, offset_lo_low_mv (the larger channel, with its sign), and each channel under its own name |
+| ifz_iq | ac as in ifz into each channel's ifc, both quads in each static state | re_z_min_ohm |
+| ifz_iq_schematic | op for R_L0, then the ac of ifz_iq, schematic core | k_if, k_1ghz |
+| step_iq | tran as in step | if_tone_dbv, step_mv |
+| noise_iq | .noise with both quads frozen, schematic core | nf_dsb_db |
+| servo_iq | the servo testbench with the I/Q core | servo_pm_deg, servo_start_ns and the others of servo |
+| wires_iq_schematic | conversion_iq on the schematic core with estimated wiring on the gm drains, quad sources and IF nodes, the budget before drawing, read by no row | the figures of conversion_iq |
 
 The conversion, compression and RF-share testbenches settle for 50 ns before a 50 ns window, which
 holds whole periods of RF, LO and IF. They, the step testbench and the fit's transients run at a
@@ -323,6 +375,28 @@ The extracted netlist is flat. Nets at the level of mixer_core keep their names,
 the blocks do not: `xdut.xcore.xgm.pg_p` becomes `xdut.xcore.xgm_pg_p`, and
 `xdut.xcore.xload.gate_p` becomes `xdut.xcore.xload_gate_p`. A testbench that must run on both
 views probes only mixer_core's own nets.
+
+### The I/Q core
+
+layout/mixer_core_iq.py draws mixer_core_iq on the same module. The load group sits in the middle,
+with the NMOS gm pair and the replica below it and the PMOS gm pair above it. The Q half is stacked
+above the PMOS pair, and the I half is drawn as the Q half and reflected about the load group, so
+each I net and its Q twin see the same wiring. Each half holds, from the middle outwards, its two
+Cx over a row of gm-stage resistors, its quad sources, its two quad rows, its keepers, R_B and RL
+under one C_g, and its C_C pair. The load group is one row of the four ML and the pb_load master,
+I_p Q_p I_n Q_n M M Q_n I_n Q_p I_p between dummies. signoff/core_iq.toml signs it off alone, with
+the row core_iq_gain and the capacitance of each differential pair and of each I/Q twin.
+
+![Layout of mixer_core_iq](doc/mixer_core_iq.png)
+
+| Figure of the drawn I/Q core | Value |
+|---|---|
+| Area | 26,123 um2 (85.9 by 304.0 um) |
+| gm_p, gm_i1, ifc_i_p | 188.1 fF, 125.4 fF, 81.3 fF |
+| Worst differential pair, worst I/Q twin | 4.2 %, 4.5 % (load pair gates) |
+| core_iq_gain, least of three corners | 20.86 dB at ss_cold |
+
+These are from the whole `signoff run signoff/core_iq.toml` of commit 7296b30.
 
 ## Model
 

@@ -64,3 +64,41 @@ within 1.77 to 2.14, inside the target of 1.6 to 2.6.
 The constant-gm core starts on a 1 us supply ramp with en tied high and after en rises at every
 crossing. Its current spans 56 to 111 uA, as it tracks 1/R and the temperature, and the gm-stage
 servo follows it with more than 90 degrees of phase margin and settles within 435 ns of en.
+
+## I/Q pair
+
+The I/Q pair ran at the same crossings from signoff/crossings/coqara_iq.toml, which includes
+signoff/coqara_iq.toml, so the whole-pair testbenches ran on the extracted mixer_core_iq. Every
+figure below came from `signoff sim signoff/crossings/coqara_iq.toml BENCH --corner
+ss_hot_low,ff_cold_high,ff_hot_lowv --samples N -j 3`, with N = 30 for offset_iq and 0 otherwise,
+on the netlists and the drawn core of commit 7296b30. Where the two channels differ, the worse one
+is given.
+
+| Testbench | Figure | ss_hot_low | ff_cold_high | ff_hot_lowv | Limit |
+|---|---|---|---|---|---|
+| conversion_iq | gain_db, extracted | 20.98 | 22.56 | 19.29 | at least 16 |
+| conversion_iq | gain_db at 1.62 V, extracted | 20.98 | 20.10 | 19.29 | at least 16 |
+| conversion_iq | lo_if_isolation_db, extracted | 58.0 | 53.1 | 57.0 | at least 35 |
+| conversion_iq | image_rejection_db, extracted | 51.4 | 50.4 | 51.9 | at least 30 |
+| conversion_iq | iq_phase_error_deg, extracted | -0.25 | -0.30 | -0.25 | |
+| conversion_iq | power_mw, extracted | 11.66 | 10.96 | 11.71 | at most 18 at tt only |
+| compression_iq | p1db_mv, extracted | 31.5 | 48.3 | 40.9 | at least 25 |
+| ifz_iq | re_z_min_ohm, extracted | 50.3 | 59.7 | 57.1 | at least 0 |
+| ifz_iq_schematic | k_if | 1.78 | 1.75 | 1.75 | at most 3 |
+| ifz_iq_schematic | k_1ghz | 2.04 | 1.59 | 1.62 | at most 3 |
+| step_iq | if_tone_dbv, extracted | -118.0 | -106.1 | -120.6 | at most -60 |
+| offset_iq | offset_lo_high_mv, 3 sigma of 30 | 23.4 | 38.6 | 24.2 | within 40 |
+| offset_iq | offset_lo_low_mv, 3 sigma of 30 | -25.0 | -41.0 | -25.7 | within 40 |
+| offset_iq | each channel alone, LO high, 3 sigma of 30 | 19.0 | 31.1 | 19.6 | |
+| offset_iq | each channel alone, LO low, 3 sigma of 30 | -20.0 | -33.6 | -20.6 | |
+| noise_iq | nf_dsb_db, schematic | 6.18 | 4.91 | 6.32 | at most 10 |
+| lo_lo_iq | lo_lo_isolation_db, extracted | 119.5 | 119.9 | 119.6 | at least 40, stretch |
+| servo_iq | servo_pm_deg | 92.0 | 98.7 | 101.0 | at least 60 |
+| servo_iq | servo_start_ns | 246 | 438 | 237 | at most 1000 |
+
+The offset rows read one value a sample, the larger of the two channels' offsets with its sign,
+which spreads wider than either channel. At ff_cold_high that figure reads -41.0 mV at three sigma
+with the LO held low, 1.0 mV past the limit, while each channel alone reads -33.6 mV or less, as
+against the single mixer's 30.6 mV there. signoff/pending lists the miss. The least P1dB is 31.5 mV at
+ss_hot_low and the least gain 19.29 dB at ff, 85 C, 1.62 V, as in the single mixer. k at 1 GHz
+falls to 1.59 at ff_cold_high, just under the 1.6 of the budget, while k at the IF stays 1.75.

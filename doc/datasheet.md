@@ -240,6 +240,82 @@ The drawn core contains the gm stage, the two Cx capacitors, the quad with its s
 
 ![Layout of mixer_core](mixer_core.png)
 
+## The I/Q pair
+
+coqara_iq shares one current-reuse gm stage between two quads, each with its own current sources, load and IF buffers, so the pair gives an I and a Q output from one RF input. The quadrature LO is outside the IP. The testbenches drive lo_i_in and lo_q_in from two 50 ohm sources of 0 dBm available, the Q source 90 degrees behind the I source. For RF above the LO, the I output then leads the Q output by 90 degrees at the IF, and an IF combiner that adds I to Q shifted by 90 degrees keeps the wanted sideband. The image rejection below is that of an ideal combiner, 10 log((1 + g^2 + 2 g cos phi) / (1 + g^2 - 2 g cos phi)), with g the amplitude ratio of the channels and phi their phase error.
+
+### Results of the pair
+
+These figures come from the last whole sign-off run, `signoff run signoff/coqara_iq.toml, 2026-12-22, signoff 1.6c, SIGNOFF PASS`. Each row gives its worst figure over the corners, samples and supplies, and where it was found.
+
+A figure tagged extracted comes from the whole mixer with the core extracted from its layout, one tagged schematic from a testbench that opens the core into its schematic sub-blocks, and one tagged model from the behavioural model's testbench.
+
+| Row | Description | Worst | Limit | Where | Status | Netlist |
+|---|---|---|---|---|---|---|
+| iq_gain_typical | Conversion gain of each channel at the typical corner, differential RF at the gm-stage gates to differential IF at the load | 21.09 dB | at least 16 | tt | met | extracted |
+| iq_gain | Conversion gain of each channel at every corner | 20.86 dB | at least 16 | ss_cold | met | extracted |
+| iq_p1db | Input 1 dB compression of each channel, peak differential RF at the gm-stage gates | 34.83 mV | at least 25 | ff_hot | met | extracted |
+| iq_lo_if_isolation | LO-frequency voltage at each channel's IF load below one LO source's available voltage, both LOs running | 55.22 dB | at least 35 | ff_hot | met | extracted |
+| iq_lo_if_isolation_mismatch | LO-frequency voltage at each channel's IF load, worst of 10 fixed-seed mismatch samples at typical | 49.75 dB | at least 35 | tt sample 3 | met | extracted |
+| iq_offset_lo_high | Differential IF output DC offset of each channel, untrimmed, its LO held high, mean and three sigma | 34.88 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| iq_offset_lo_low | Differential IF output DC offset of each channel, untrimmed, its LO held low, mean and three sigma | -37.02 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| iq_if_stability | Least real part of each channel's differential IF-node impedance from 1 MHz to 5 GHz, both quads in each static state | 52.75 ohm | at least 0 | ss_cold | met | extracted |
+| iq_if_stability_mismatch | Least real part of each channel's differential IF-node impedance, every one of 10 mismatch samples at typical | 54.7 ohm | at least 0 | tt sample 2 | met | extracted |
+| iq_supply_step | Largest tone between 10 MHz and 1 GHz in each channel's differential IF load voltage, from 100 ns after a supply step with RF off | -115.7 dBV | at most -60 | tt | met | extracted |
+| iq_power | Supply power of the I/Q pair with both LOs running, reference branch included | 11.22 mW | at most 18 | tt | met | extracted |
+| iq_gain_low_supply | Conversion gain of each channel at 1.62 V at every corner | 19.29 dB | at least 16 | ff_hot vdd=1.62 | met | extracted |
+| iq_image_rejection | Image rejection of an ideal IF combiner on the two channels, at every corner without mismatch | 50.90 dB | at least 30 | ss_cold | met | extracted |
+| iq_image_rejection_mismatch | Image rejection of an ideal IF combiner, every one of 10 fixed-seed mismatch samples at typical | 38.13 dB | at least 30 | tt sample 2 | met | extracted |
+| iq_gate_oscillation | Largest common-mode tone from 10 to 100 GHz at the RF gates and both LO pairs | 0.3902 mV | at most 10 | ss_cold | met | extracted |
+| iq_k_if | Load boost k = 1 / (R_L0 Re Y) of each channel at 100 MHz, both quads in each static state, schematic core | 1.845 | at most 3 | ff_hot | met | schematic |
+| iq_k_1ghz | Load boost k of each channel at 1 GHz, both quads in each static state, schematic core | 1.889 | at most 3 | ff_hot | met | schematic |
+| iq_servo_phase_margin | Phase margin of the gm-stage servo loop with the I/Q core, broken at nb_gm | 92.98 deg | at least 60 | ss_cold | met | extracted |
+| iq_servo_start | From en rising until the replica current stays within 2% of its final value | 519 ns | at most 1000 | ss_cold | met | extracted |
+
+Every binding row is met.
+
+#### Stretch rows
+
+Stretch rows come from the same run, `signoff run signoff/coqara_iq.toml, 2026-12-22, signoff 1.6c, SIGNOFF PASS`, and do not decide the verdict.
+
+| Row | Description | Worst | Limit | Where | Status | Netlist |
+|---|---|---|---|---|---|---|
+| iq_noise_figure | Double-sideband noise figure of each channel, an estimate from .noise with the quads frozen at their LO phases | 5.91 dB | at most 10 | ff_hot | met | schematic |
+| iq_lo_rf_isolation | LO-frequency voltage at the RF port below one LO source's available voltage, both LOs running | 80.09 dB | at least 45 | ss_cold | met | extracted |
+| iq_gain_error | Q channel gain less I channel gain | 0.03 dB | at least -0.55, at most 0.55 | ff_hot | met | extracted |
+| iq_phase_error | I output phase less Q output phase at the IF, less 90 degrees | -0.2811 deg | at least -3.6, at most 3.6 | ss_cold | met | extracted |
+| iq_lo_lo_isolation | LO-frequency voltage at lo_q_in, its source quiet, below the I source's available voltage | 119.40 dB | at least 40 | ss_cold | met | extracted |
+
+The noise figure is an estimate from `.noise` with the quad frozen at its LO phases, because ngspice has no periodic noise analysis.
+
+### Quadrature
+
+The image rejection, gain error and phase error at each corner and in each mismatch sample at tt, from `signoff run signoff/coqara_iq.toml, 2026-12-22, signoff 1.6c, SIGNOFF PASS`. The least over the samples is 38.13 dB.
+
+![Image rejection over the mismatch samples](plots/image_rejection.png)
+
+| Run | Image rejection | Gain error (Q less I) | Phase error |
+|---|---|---|---|
+| tt | 51.09 dB | 0.03 dB | -0.2702 deg |
+| ss_cold | 50.90 dB | 0.03 dB | -0.2811 deg |
+| ff_hot | 51.19 dB | 0.03 dB | -0.2626 deg |
+| tt, sample 1 | 49.13 dB | 0.03 dB | -0.3573 deg |
+| tt, sample 2 | 38.13 dB | -0.20 dB | -0.561 deg |
+| tt, sample 3 | 51.73 dB | -0.02 dB | -0.2723 deg |
+| tt, sample 4 | 52.66 dB | 0.02 dB | -0.2393 deg |
+| tt, sample 5 | 43.09 dB | -0.11 dB | -0.2816 deg |
+| tt, sample 6 | 40.06 dB | 0.17 dB | -0.147 deg |
+| tt, sample 7 | 43.85 dB | -0.11 dB | -0.1183 deg |
+| tt, sample 8 | 53.07 dB | 0.02 dB | -0.2154 deg |
+| tt, sample 9 | 48.35 dB | 0.03 dB | -0.3938 deg |
+| tt, sample 10 | 39.37 dB | 0.19 dB | -0.1599 deg |
+
+### Layout of the I/Q core
+
+The I and Q halves are mirror images about the load group in the middle of the gm stage. The four ML devices and their pb_load master form one common-centroid group.
+
+![Layout of mixer_core_iq](mixer_core_iq.png)
+
 ## Failed points
 
 Every point of the sweeps was measured, and none failed.

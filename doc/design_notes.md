@@ -588,6 +588,28 @@ than the budget with estimated wiring had given.
   the schematic (wires_iq_schematic). The drawn core carries 200 fF on gm_p and 125 fF on gm_i1,
   and its channel gains on the extracted core are the whole run's rows.
 
+## One offset value a sample
+
+The offset testbench first printed offset_lo_high_mv and offset_lo_low_mv once for each channel,
+as every other testbench of the pair does, and signoff refused the three-sigma rows with "a
+statistic needs one value a sample".
+
+- Fix: offset_iq prints under the locked rows' names the larger of the two channels' offsets in each
+  sample, with its sign, and each channel under a name of its own, which the project's rows
+  iq_offset_lo_high_i, _q and iq_offset_lo_low_i, _q hold to the same limit. The larger of two
+  spreads wider than either channel, so the locked rows are the stricter reading.
+- At the crossing ff_cold_high the locked reading is -41.0 mV at three sigma with the LO held low,
+  while each channel alone reads -33.6 mV or less (doc/crossings.md). signoff/pending lists it.
+
+## Compression levels for the drawn pair
+
+The compression testbench's levels were first spaced for the schematic pair on the larger stage,
+whose 1 dB point lay between 16 and 23 mV at the gates. On the drawn pair it lies between 31 and
+52 mV, where those levels stood 42 and 60 mV apart at the gates. Levels of 2.5, 14, 20, 24, 28, 32,
+36 and 44 mV of source EMF, still eight decks run side by side, moved the extracted P1dB from 44.14
+to 44.40 mV at tt, from 51.47 to 52.38 mV at ss_cold and from 34.83 to 35.07 mV at ff_hot (the
+worse channel, whole runs of commit 7296b30 and of the change that follows it).
+
 # The drawn I/Q core
 
 layout/mixer_core_iq.py draws mixer_core_iq with the shared code of layout/drawing.py. The load
@@ -632,21 +654,22 @@ The additions to drawing.py leave the single core's GDS unchanged (KLayout XOR e
 | `Layout(..., end_gap=...)` | the clearance between the ends of two trunks in one lane, 1 um by default and 0.4 um in the I/Q core |
 | a pinned net with no pad in its resistor row | gets its own track slot for the MIM plates |
 
-The figures below are from `signoff run signoff/core_iq.toml` on this change. The gains and the
-I/Q phase were read from the conversion_iq raw files over the last 50 ns (differential load
-voltage at 100 MHz over the differential RF at the gates at 2.44 GHz, phase as angle(I) less
-angle(Q)), since coqara.measure has no conversion_iq reader yet.
+The figures below are from the whole `signoff run signoff/core_iq.toml` of commit 7296b30, with
+the pair on the single mixer's stage and load units of 9 um. The phase error is angle(I) less
+angle(Q), less 90 degrees.
 
 | Figure (extracted core) | Value |
 |---|---|
-| Size | 85.9 x 312.6 um, 26860 um2 |
-| gm_p, gm_i1, ifc_i_p | 200.2, 125.4, 82.6 fF |
-| Worst differential pair (rf_p against rf_n) | 2.8 % |
-| Worst I/Q twin (ifc_i_n against ifc_q_n) | 1.7 % |
-| Gain I/Q at tt, ss_cold, ff_hot | 23.60/23.63, 23.41/23.44, 23.53/23.55 dB |
-| I/Q phase at tt, ss_cold, ff_hot | 89.69, 89.68, 89.70 degrees |
+| Size | 85.9 x 304.0 um, 26,123 um2 |
+| gm_p, gm_i1, ifc_i_p | 188.1, 125.4, 81.3 fF |
+| Worst differential pair (xload_q_gate_p against xload_q_gate_n) | 4.2 % |
+| Worst I/Q twin (xload_i_gate_n against xload_q_gate_n) | 4.5 % |
+| Gain I/Q at tt, ss_cold, ff_hot | 21.09/21.12, 20.86/20.88, 21.14/21.17 dB |
+| Phase error at tt, ss_cold, ff_hot | -0.27, -0.28, -0.26 degree |
 
-The schematic reads 89.99 degrees at tt.
+The first mirrored drawing, on the 28-finger stage with load units of 11 um, read 2.8 % for its
+worst differential pair and 1.7 % for its worst twin. The smaller load units moved the load
+group's gate tracks, which were not drawn again for them.
 
 ## I/Q twins 6 to 8 % apart
 
