@@ -185,7 +185,7 @@ From the whole `signoff run signoff/coqara_iq.toml` of 2026-12-22 (signoff 1.6c)
 |---|---|---|---|---|
 | iq_gain_typical | 21.09 dB (extracted) | at least 16 | tt | met |
 | iq_gain | 20.86 dB (extracted) | at least 16 | ss_cold | met |
-| iq_p1db | 34.83 mV (extracted) | at least 25 | ff_hot | met |
+| iq_p1db | 35.07 mV (extracted) | at least 25 | ff_hot | met |
 | iq_lo_if_isolation | 55.22 dB (extracted) | at least 35 | ff_hot | met |
 | iq_lo_if_isolation_mismatch | 49.75 dB (extracted) | at least 35 | tt sample 3 | met |
 | iq_offset_lo_high | 34.88 mV (extracted) | at least -40, at most 40 | ss_cold | met |
@@ -200,6 +200,10 @@ From the whole `signoff run signoff/coqara_iq.toml` of 2026-12-22 (signoff 1.6c)
 | iq_gate_oscillation | 0.3902 mV (extracted) | at most 10 | ss_cold | met |
 | iq_k_if | 1.845 (schematic) | at most 3 | ff_hot | met |
 | iq_k_1ghz | 1.889 (schematic) | at most 3 | ff_hot | met |
+| iq_offset_lo_high_i | 26.95 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| iq_offset_lo_high_q | 28.03 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| iq_offset_lo_low_i | -25.81 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| iq_offset_lo_low_q | -30.28 mV (extracted) | at least -40, at most 40 | ss_cold | met |
 | iq_servo_phase_margin | 92.98 deg (extracted) | at least 60 | ss_cold | met |
 | iq_servo_start | 519 ns (extracted) | at most 1000 | ss_cold | met |
 | iq_noise_figure | 5.914 dB (schematic) | at most 10 | ff_hot | stretch, met |
@@ -212,9 +216,9 @@ The drawn I/Q core takes 26,123 um2. Its own run, `signoff run signoff/core_iq.t
 
 | Corner | Gain | Gain at 1.62 V | P1dB | LO-IF isolation |
 |---|---|---|---|---|
-| tt | 21.09 / 21.12 dB | 20.23 / 20.25 dB | 44.1 / 43.9 mV | 56.5 / 56.2 dB |
-| ss_cold | 20.86 / 20.88 dB | 20.86 / 20.88 dB | 51.5 / 51.2 mV | 57.5 / 57.1 dB |
-| ff_hot | 21.14 / 21.17 dB | 19.29 / 19.32 dB | 35.1 / 34.8 mV | 55.5 / 55.2 dB |
+| tt | 21.09 / 21.12 dB | 20.23 / 20.25 dB | 44.4 / 44.1 mV | 56.5 / 56.2 dB |
+| ss_cold | 20.86 / 20.88 dB | 20.86 / 20.88 dB | 52.4 / 52.1 mV | 57.5 / 57.1 dB |
+| ff_hot | 21.14 / 21.17 dB | 19.29 / 19.32 dB | 35.3 / 35.1 mV | 55.5 / 55.2 dB |
 <!-- I/Q results end -->
 
 ## Use

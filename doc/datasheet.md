@@ -254,7 +254,7 @@ A figure tagged extracted comes from the whole mixer with the core extracted fro
 |---|---|---|---|---|---|---|
 | iq_gain_typical | Conversion gain of each channel at the typical corner, differential RF at the gm-stage gates to differential IF at the load | 21.09 dB | at least 16 | tt | met | extracted |
 | iq_gain | Conversion gain of each channel at every corner | 20.86 dB | at least 16 | ss_cold | met | extracted |
-| iq_p1db | Input 1 dB compression of each channel, peak differential RF at the gm-stage gates | 34.83 mV | at least 25 | ff_hot | met | extracted |
+| iq_p1db | Input 1 dB compression of each channel, peak differential RF at the gm-stage gates | 35.07 mV | at least 25 | ff_hot | met | extracted |
 | iq_lo_if_isolation | LO-frequency voltage at each channel's IF load below one LO source's available voltage, both LOs running | 55.22 dB | at least 35 | ff_hot | met | extracted |
 | iq_lo_if_isolation_mismatch | LO-frequency voltage at each channel's IF load, worst of 10 fixed-seed mismatch samples at typical | 49.75 dB | at least 35 | tt sample 3 | met | extracted |
 | iq_offset_lo_high | Differential IF output DC offset of each channel, untrimmed, its LO held high, mean and three sigma | 34.88 mV | at least -40, at most 40 | ss_cold | met | extracted |
@@ -269,6 +269,10 @@ A figure tagged extracted comes from the whole mixer with the core extracted fro
 | iq_gate_oscillation | Largest common-mode tone from 10 to 100 GHz at the RF gates and both LO pairs | 0.3902 mV | at most 10 | ss_cold | met | extracted |
 | iq_k_if | Load boost k = 1 / (R_L0 Re Y) of each channel at 100 MHz, both quads in each static state, schematic core | 1.845 | at most 3 | ff_hot | met | schematic |
 | iq_k_1ghz | Load boost k of each channel at 1 GHz, both quads in each static state, schematic core | 1.889 | at most 3 | ff_hot | met | schematic |
+| iq_offset_lo_high_i | Differential IF output DC offset of the I channel alone, its LO held high, mean and three sigma | 26.95 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| iq_offset_lo_high_q | Differential IF output DC offset of the Q channel alone, its LO held high, mean and three sigma | 28.03 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| iq_offset_lo_low_i | Differential IF output DC offset of the I channel alone, its LO held low, mean and three sigma | -25.81 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| iq_offset_lo_low_q | Differential IF output DC offset of the Q channel alone, its LO held low, mean and three sigma | -30.28 mV | at least -40, at most 40 | ss_cold | met | extracted |
 | iq_servo_phase_margin | Phase margin of the gm-stage servo loop with the I/Q core, broken at nb_gm | 92.98 deg | at least 60 | ss_cold | met | extracted |
 | iq_servo_start | From en rising until the replica current stays within 2% of its final value | 519 ns | at most 1000 | ss_cold | met | extracted |
 
