@@ -753,10 +753,11 @@ def draw_trunks(layout):
 class Parts:
     """A cell's devices and the generated cells that draw them; remembers which were placed."""
 
-    def __init__(self, top, ports, qualified=False):
+    def __init__(self, top, ports, qualified=False, segment=SEGMENT_MAX):
         self.devices = cell_devices(top, ports, qualified)
         self.generator = Generator()
         self.used = set()
+        self.segment = segment
 
     def __getitem__(self, name):
         return self.devices[name]
@@ -779,6 +780,35 @@ class Parts:
 
     def nets(self, name):
         return mos_nets(self.devices[name])
+
+    # PLACED UNITS
+
+    def mos_pair(self, name_a, name_b):
+        """Common centroid and mirror image at once: A B B A B A A B, or A B B A, with dummies."""
+        fingers = int(self[name_a]["nf"])
+        count = 4 if fingers % 4 == 0 else 2
+        split = unit_split(self[name_a], count)
+        cell = self.mos(name_a, *split, bare=True)
+        if self.mos(name_b, *unit_split(self[name_b], count), bare=True) != cell:
+            sys.exit(f"{name_a} and {name_b} differ")
+        dummy = self.mos(name_a, 2, split[1], bare=True)
+        a, b = Unit(cell, self.nets(name_a)), Unit(cell, self.nets(name_b))
+        order = [a, b, b, a, b, a, a, b] if count == 4 else [a, b, b, a]
+        return [Unit(dummy, None, True)] + order + [Unit(dummy, None, True)]
+
+    def resistor(self, name, longest=None, even=False):
+        return Unit(self.res(name, longest or self.segment, even), self.ends(name))
+
+    def resistor_flipped(self, name):
+        """Last terminal first, so an odd count of segments puts the first terminal above the row."""
+        return Unit(self.res(name, self.segment), self.ends(name)[::-1])
+
+    def resistor_dummy(self, name, longest=None, even=False):
+        return Unit(self.res(name, longest or self.segment, even), None, dummy=True)
+
+    def capacitor(self, name, top_offset, bottom_offset, top_exit, bottom_exit=None):
+        top, bottom = self.ends(name)
+        return (self.mim(name), top, bottom, top_exit, bottom_exit or top_exit, top_offset, bottom_offset)
 
     def ends(self, name):
         """The two terminals of a resistor or a MIM, first terminal first."""

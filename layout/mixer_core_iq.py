@@ -31,31 +31,8 @@ def quad_nets(side):
 
 
 def build(parts):
-    def mos_pair(name_a, name_b):
-        """Common centroid and mirror image at once: A B B A B A A B with dummies."""
-        fingers = int(parts[name_a]["nf"])
-        count = 4 if fingers % 4 == 0 else 2
-        split = unit_split(parts[name_a], count)
-        cell = parts.mos(name_a, *split, bare=True)
-        if parts.mos(name_b, *unit_split(parts[name_b], count), bare=True) != cell:
-            sys.exit(f"{name_a} and {name_b} differ")
-        dummy = parts.mos(name_a, 2, split[1], bare=True)
-        a, b = Unit(cell, parts.nets(name_a)), Unit(cell, parts.nets(name_b))
-        order = [a, b, b, a, b, a, a, b] if count == 4 else [a, b, b, a]
-        return [Unit(dummy, None, True)] + order + [Unit(dummy, None, True)]
-
-    def res(name, longest=SEGMENT, even=False):
-        return Unit(parts.res(name, longest, even), parts.ends(name))
-
-    def flipped(name):
-        return Unit(parts.res(name, SEGMENT), parts.ends(name)[::-1])
-
-    def dummy(name, longest=SEGMENT, even=False):
-        return Unit(parts.res(name, longest, even), None, dummy=True)
-
-    def mim(name, top_offset, bottom_offset, top_exit, bottom_exit=None):
-        top, bottom = parts.ends(name)
-        return (parts.mim(name), top, bottom, top_exit, bottom_exit or top_exit, top_offset, bottom_offset)
+    mos_pair, res, flipped, dummy = parts.mos_pair, parts.resistor, parts.resistor_flipped, parts.resistor_dummy
+    mim = parts.capacitor
 
     def sources(side):
         quad = f"Xquad_{side}"
@@ -180,7 +157,7 @@ def draw(layout, geometry, lower, group, upper, half_q, half_i):
 
 
 def main():
-    parts = Parts(TOP, PORTS, qualified=True)
+    parts = Parts(TOP, PORTS, qualified=True, segment=SEGMENT)
     plan = build(parts)
     layout = Layout(TOP, PORTS, PAIRS, LANES, end_gap=END_GAP)
     geometry = parts.generate(layout)
