@@ -221,6 +221,12 @@ The drawn I/Q core takes 26,123 um2. Its own run, `signoff run signoff/core_iq.t
 | ff_hot | 21.14 / 21.17 dB | 19.29 / 19.32 dB | 35.3 / 35.1 mV | 55.5 / 55.2 dB |
 <!-- I/Q results end -->
 
+Both configurations of the pair end SIGNOFF PASS, and the planted fault q_lo_exchanged, which turns
+the Q quad's LO round in spice/coqara_iq.spice, is caught by iq_image_rejection. At the crossings
+of the specification's ranges (doc/crossings.md) every row holds except the stricter offset
+reading, the larger of the two channels in each sample, which reads -41.0 mV at three sigma at ff,
+-40 C, high passives, while each channel alone reads -33.6 mV or less. signoff/pending lists it.
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 and
