@@ -585,8 +585,10 @@ than the budget with estimated wiring had given.
 - The stage current was the last lever of the budget, and the drawn core shows it is not needed.
   With the estimated wiring of the budget (272 fF on each gm drain, 85 fF on each quad source, 80 fF
   on each IF node), the chosen set reads 18.80 dB at ss_cold and 16.76 dB at ff_hot and 1.62 V on
-  the schematic (wires_iq_schematic). The drawn core carries 200 fF on gm_p and 125 fF on gm_i1,
-  and its channel gains on the extracted core are the whole run's rows.
+  the schematic (wires_iq_schematic). The drawn core carries 188 fF on gm_p and 125 fF on gm_i1,
+  and the whole run of commit 7296b30 reads 20.86 dB or more a channel at the locked corners and
+  19.29 dB at ff_hot and 1.62 V on the extracted core, above the 18 dB that the budget asked of the
+  worst case. k_if stays between 1.67 and 1.84 at the locked corners.
 
 ## One offset value a sample
 
