@@ -139,11 +139,11 @@ The [datasheet](doc/datasheet.md) carries these figures with the long records on
 
 coqara_iq shares one current-reuse gm stage between two quads. Each gm drain drives two
 cap_mim_m3_1 coupling capacitors, one to the I quad and one to the Q quad. Each quad has its own
-current sources, its own load and its own pair of IF buffers, and runs at half the single quad's
+current sources, its own load and its own pair of IF buffers, and runs at about half the single quad's
 current with switches of half the width and twice RL, so the two quads together load the gm drains
 as the single quad does and I_L RL0 stays where it is. The four ML devices of the two loads and a
 pb_load master in the core are units of one common-centroid group, and the I and Q halves of the
-drawn core are mirror images about the gm stage.
+drawn core are mirror images about that group, in the middle of the gm stage.
 
 ```
  rf_in --[balun_rf]==>[ gm_stage ]==(Cx_i)==>[ quad_iq ]==> ifc_i ==>[ if_load_iq, if_buffer ]==> if_i_p, if_i_n
@@ -162,9 +162,9 @@ drawn core are mirror images about the gm stage.
 | if_load_iq | ifc_p ifc_n pb_load vdd vss |
 
 The quadrature LO is outside the IP. The testbenches drive lo_i_in and lo_q_in from two 50 ohm
-sources of 0 dBm available, the Q source 90 degrees behind the I source. For RF above the LO the I
-output then leads the Q output by 90 degrees at the IF, the usual I + jQ order, so the Q quad's
-outputs are taken in the opposite sense in mixer_core_iq. vcm_lo is held on a 2 pF capacitor in
+sources of 0 dBm available, the Q source 90 degrees behind the I source. The Q quad's outputs are
+taken in the opposite sense in mixer_core_iq, so for RF above the LO the I output leads the Q
+output by 90 degrees at the IF, the usual I + jQ order. vcm_lo is held on a 2 pF capacitor in
 coqara_iq, and each LO balun's centre tap hangs from it through its own 2 kohm, so the two LO paths
 couple through no shared resistor. bias_gen, its mirror gates and its servo are shared with the
 single mixer unchanged.
