@@ -511,8 +511,8 @@ tree, and one `signoff sim` of the crossings, started beside it, found no drawn 
 
 # The I/Q pair
 
-The pair shares one reuse stage between two quads. Each quad runs at half the single quad's
-current with switches of half the width, and each if_load_iq has twice RL at the same I_L RL0, so
+The pair shares one reuse stage between two quads. Each quad runs at about half the single quad's
+current (4 source fingers of the nb_sw master against 9) with switches of half the width, and each if_load_iq has twice RL at the same I_L RL0, so
 the two quads together load the gm drains as the single quad did.
 
 ## A channel short of 18 dB with the drains' wiring doubled
@@ -607,10 +607,10 @@ statistic needs one value a sample".
 
 The compression testbench's levels were first spaced for the schematic pair on the larger stage,
 whose 1 dB point lay between 16 and 23 mV at the gates. On the drawn pair it lies between 31 and
-52 mV, where those levels stood 42 and 60 mV apart at the gates. Levels of 2.5, 14, 20, 24, 28, 32,
+52 mV, where the two highest of those levels gave 42 and 60 mV at the gates. Levels of 2.5, 14, 20, 24, 28, 32,
 36 and 44 mV of source EMF, still eight decks run side by side, moved the extracted P1dB from 44.14
 to 44.40 mV at tt, from 51.47 to 52.38 mV at ss_cold and from 34.83 to 35.07 mV at ff_hot (the
-worse channel, whole runs of commit 7296b30 and of the change that follows it).
+worse channel, whole runs of commits 7296b30 and e9fd595).
 
 # The drawn I/Q core
 
