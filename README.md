@@ -236,6 +236,7 @@ the sky130A PDK under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is si
 make bench                       # every testbench at tt, through signoff sim
 make bench CORNER=ss TEMP=-40    # the locked corner of that process, at another temperature
 make bench BENCHES=conversion    # one testbench
+make bench CONFIG=signoff/coqara_iq.toml BENCHES=conversion_iq    # a testbench of the I/Q pair
 make test                        # unit tests, the sizing check and signoff run on each configuration
 ```
 
