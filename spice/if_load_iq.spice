@@ -1,7 +1,7 @@
 .subckt if_load_iq ifc_p ifc_n pb_load vdd vss
 
 * LOAD RESISTORS
-* Twice the single load's RL at half its current, so I_L RL0 and the headroom stay.
+* Twice the single load's RL at about half its current, so I_L RL0 and the headroom stay.
 XRl_p vdd ifc_p vss sky130_fd_pr__res_high_po_2p85 l=21 $ RL0/(1-a), 2.68 kohm
 XRl_n vdd ifc_n vss sky130_fd_pr__res_high_po_2p85 l=21 $ RL0/(1-a), 2.68 kohm
 

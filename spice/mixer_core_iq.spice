@@ -5,6 +5,8 @@
 .subckt mixer_core_iq rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n ifc_i_p ifc_i_n ifc_q_p ifc_q_n nb_gm nb_sw pb_load vdd vss
 Xgm rf_p rf_n gm_p gm_n nb_gm vdd vss gm_stage
 Xquad_i gm_i1 gm_i2 lo_i_p lo_i_n ifc_i_p ifc_i_n nb_sw vss quad_iq
+* The Q quad's outputs are taken crossed, so that for RF above the LO, with the Q LO 90 degrees
+* behind I, the I output leads Q by 90 degrees.
 Xquad_q gm_q1 gm_q2 lo_q_p lo_q_n ifc_q_n ifc_q_p nb_sw vss quad_iq
 Xload_i ifc_i_p ifc_i_n pb_load vdd vss if_load_iq
 Xload_q ifc_q_p ifc_q_n pb_load vdd vss if_load_iq

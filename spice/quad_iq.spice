@@ -1,7 +1,7 @@
 .subckt quad_iq gm_s1 gm_s2 lo_p lo_n ifc_p ifc_n nb_sw vss
 
 * SWITCHES
-* Half the single quad's width at half its current, so gm/ID and the LO drive stay as they are.
+* Half the single quad's width at about half its current, so gm/ID and the LO drive stay as they are.
 XMsw_1p ifc_p lo_p gm_s1 vss sky130_fd_pr__nfet_01v8 l=0.15 nf=4 w=44.96 ad=6.5192 as=9.7788 pd=46.12 ps=69.18 $ gm/ID 18 at 0.1 mA
 XMsw_1n ifc_n lo_n gm_s1 vss sky130_fd_pr__nfet_01v8 l=0.15 nf=4 w=44.96 ad=6.5192 as=9.7788 pd=46.12 ps=69.18 $ gm/ID 18 at 0.1 mA
 XMsw_2p ifc_n lo_p gm_s2 vss sky130_fd_pr__nfet_01v8 l=0.15 nf=4 w=44.96 ad=6.5192 as=9.7788 pd=46.12 ps=69.18 $ gm/ID 18 at 0.1 mA

@@ -33,11 +33,12 @@ def _netlist(path):
     return lines
 
 
-def _core_instances():
+def _core_instances(cell="mixer_core"):
+    """The element lines of a core's subcircuit, with vss as a deck's ground."""
     body = []
     inside = False
-    for line in _netlist(ROOT / "spice" / "mixer_core.spice"):
-        if line.startswith(".subckt mixer_core"):
+    for line in _netlist(ROOT / "spice" / f"{cell}.spice"):
+        if line.split()[:2] == [".subckt", cell]:
             inside = True
         elif line.startswith(".ends"):
             inside = False
@@ -57,25 +58,33 @@ def test_core_has_the_expected_instances():
     assert names == ["xcx_n", "xcx_p", "xgm", "xload", "xquad"]
 
 
+def check_opened_core(bench, cell, top):
+    lines = [" ".join(line.split()) for line in _netlist(_deck(bench))]
+    for instance in _core_instances(cell):
+        assert instance in lines, f"{bench}.sp lacks {cell}'s line {instance!r}"
+    instantiated = {line.split()[-1] for line in lines if line.startswith("x")}
+    assert not instantiated & {cell, top}
+
+
+def check_core_nets_only(bench, cell, top, nets):
+    text = _deck(bench).read_text().lower()
+    code = "\n".join(line for line in text.splitlines() if not line.strip().startswith("*"))
+    assert re.search(rf"\b({cell}|{top})\b", code)
+    assert not re.search(r"@[a-z]\.[\w.]*xcore", code)
+    for path in re.findall(r"xcore\.([\w.]+)", code):
+        assert path in nets, f"{bench}.sp reads xcore.{path} inside a sub-block"
+
+
 @pytest.mark.parametrize("bench", OPENED_CORE)
 def test_opened_core_matches_mixer_core(bench):
-    lines = [" ".join(line.split()) for line in _netlist(_deck(bench))]
-    for instance in _core_instances():
-        assert instance in lines, f"{bench}.sp lacks mixer_core's line {instance!r}"
-    instantiated = {line.split()[-1] for line in lines if line.startswith("x")}
-    assert not instantiated & {"mixer_core", "coqara"}
+    check_opened_core(bench, "mixer_core", "coqara")
 
 
 # WHOLE MIXER
 
 @pytest.mark.parametrize("bench", WHOLE_MIXER)
 def test_whole_mixer_probes_core_nets_only(bench):
-    text = _deck(bench).read_text().lower()
-    code = "\n".join(line for line in text.splitlines() if not line.strip().startswith("*"))
-    assert re.search(r"\b(mixer_core|coqara)\b", code)
-    assert not re.search(r"@[a-z]\.[\w.]*xcore", code)
-    for path in re.findall(r"xcore\.([\w.]+)", code):
-        assert path in CORE_NETS, f"{bench}.sp reads xcore.{path} inside a sub-block"
+    check_core_nets_only(bench, "mixer_core", "coqara", CORE_NETS)
 
 
 # NOISE PARTS

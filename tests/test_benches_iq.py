@@ -5,7 +5,7 @@ import pytest
 from coqara import iq
 from coqara.noise import NoiseError, _part
 from coqara.noise_iq import CHANNELS
-from test_benches import _deck, _netlist, ROOT
+from test_benches import ROOT, _core_instances, _deck, _netlist, check_core_nets_only, check_opened_core
 
 # Whole-pair decks simulate mixer_core_iq as signoff supplies it, extracted once its layout exists.
 WHOLE_PAIR = ("conversion_iq", "lo_lo_iq", "compression_iq", "offset_iq", "ifz_iq", "step_iq")
@@ -20,46 +20,24 @@ CORE_PORTS = {
 QUIET = re.compile(r"^(c|l|k|v|i|b)|sky130_fd_pr__cap_")
 
 
-def _core_instances():
-    body = []
-    inside = False
-    for line in _netlist(ROOT / "spice" / "mixer_core_iq.spice"):
-        if line.startswith(".subckt mixer_core_iq"):
-            inside = True
-        elif line.startswith(".ends"):
-            inside = False
-        elif inside:
-            body.append(" ".join("0" if word == "vss" else word for word in line.split()))
-    return body
-
-
 # OPENED CORE
 
 def test_core_has_the_expected_instances():
-    names = sorted(line.split()[0] for line in _core_instances())
+    names = sorted(line.split()[0] for line in _core_instances("mixer_core_iq"))
     assert names == ["xcx_in", "xcx_ip", "xcx_qn", "xcx_qp", "xgm", "xload_i", "xload_q", "xmpd_iq",
                      "xquad_i", "xquad_q"]
 
 
 @pytest.mark.parametrize("bench", OPENED_CORE)
 def test_opened_core_matches_mixer_core_iq(bench):
-    lines = [" ".join(line.split()) for line in _netlist(_deck(bench))]
-    for instance in _core_instances():
-        assert instance in lines, f"{bench}.sp lacks mixer_core_iq's line {instance!r}"
-    instantiated = {line.split()[-1] for line in lines if line.startswith("x")}
-    assert not instantiated & {"mixer_core_iq", "coqara_iq"}
+    check_opened_core(bench, "mixer_core_iq", "coqara_iq")
 
 
 # WHOLE PAIR
 
 @pytest.mark.parametrize("bench", WHOLE_PAIR)
 def test_whole_pair_probes_core_ports_only(bench):
-    text = _deck(bench).read_text().lower()
-    code = "\n".join(line for line in text.splitlines() if not line.strip().startswith("*"))
-    assert re.search(r"\b(mixer_core_iq|coqara_iq)\b", code)
-    assert not re.search(r"@[a-z]\.[\w.]*xcore", code)
-    for path in re.findall(r"xcore\.([\w.]+)", code):
-        assert path in CORE_PORTS, f"{bench}.sp reads xcore.{path} inside the core"
+    check_core_nets_only(bench, "mixer_core_iq", "coqara_iq", CORE_PORTS)
 
 
 # NOISE PARTS

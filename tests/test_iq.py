@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from coqara import compression, compression_iq, iq, measure, raw
-from test_measure import CASES, ROOT, _failed, _figures, _measure, _simulate
+from test_measure import CASES, ROOT, _failed, _figures, _measure, _simulate, _tanh_p1db_mv
 
 LO_AVAILABLE = 0.316228
 
@@ -216,24 +216,6 @@ def test_lo_lo_without_the_i_source_fails(tmp_path):
 
 
 # COMPRESSION BENCH
-
-def _tanh_p1db_mv(slope):
-    # Fundamental of tanh(slope * x) against its small-signal gain, by bisection.
-    angle = np.linspace(0, 2 * math.pi, 20000, endpoint=False)
-
-    def relative_gain(amplitude):
-        drive = slope * amplitude
-        return 2 * np.mean(np.tanh(drive * np.sin(angle)) * np.sin(angle)) / drive
-
-    low, high = 1e-3, 0.3
-    for _ in range(60):
-        middle = (low + high) / 2
-        if relative_gain(middle) > 10 ** (-1 / 20):
-            low = middle
-        else:
-            high = middle
-    return 1e3 * middle
-
 
 def test_compression_of_each_channel(compression_levels):
     pairs = _pairs(_measure("compression_iq", signoff_dir=compression_levels))

@@ -288,12 +288,12 @@ def test_share_without_the_pmos_current_fails(conversion):
 
 # COMPRESSION BENCH
 
-def _tanh_p1db_mv():
-    # Fundamental of 0.2*tanh(10*x) against its small-signal gain, by bisection.
+def _tanh_p1db_mv(slope=10):
+    # Fundamental of tanh(slope * x) against its small-signal gain, by bisection.
     angle = np.linspace(0, 2 * math.pi, 20000, endpoint=False)
 
     def relative_gain(amplitude):
-        drive = 10 * amplitude
+        drive = slope * amplitude
         return 2 * np.mean(np.tanh(drive * np.sin(angle)) * np.sin(angle)) / drive
 
     low, high = 1e-3, 0.3

@@ -612,6 +612,15 @@ whose 1 dB point lay between 16 and 23 mV at the gates. On the drawn pair it lie
 to 44.40 mV at tt, from 51.47 to 52.38 mV at ss_cold and from 34.83 to 35.07 mV at ff_hot (the
 worse channel, whole runs of commits 7296b30 and e9fd595).
 
+## Checks met on the way with the pair
+
+- The results script read the compression figures from a post.log, and the pair's compression
+  testbench, a command, writes command.log, so `make results --pair` failed on its first run. It
+  now reads post.log, command.log or run.log, and fails when a figure is missing or printed other
+  than once a channel.
+- wires_iq_schematic first had no measurement and wrote no LO vectors, so it printed nothing. It
+  now writes the vectors of conversion_iq and runs its measurement.
+
 # The drawn I/Q core
 
 layout/mixer_core_iq.py draws mixer_core_iq with the shared code of layout/drawing.py. The load
