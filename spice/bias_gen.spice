@@ -89,25 +89,4 @@ XMoff_buf nb_buf en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as
 XMoff_rf cm_rf en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 XMoff_lo cm_lo en_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 nf=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 
-* WIRE LOADS
-Cw_iref iref vss 5f
-Cw_pb pb_load vss 10f
-Cw_pbias pbias vss 10f
-Cw_nb_gm nb_gm vss 10f
-Cw_nb_sw nb_sw vss 10f
-Cw_nb_buf nb_buf vss 10f
-Cw_vcm_rf vcm_rf vss 5f
-Cw_cm_rf cm_rf vss 5f
-Cw_vcm_lo vcm_lo vss 5f
-Cw_cm_lo cm_lo vss 5f
-Cw_en_b en_b vss 3f
-Cw_rd rd vss 3f
-Cw_st st vss 3f
-Cw_sd sd vss 2f
-Cw_nb_c nb_c vss 5f
-Cw_pc pc vss 5f
-Cw_rs rs vss 2f
-Cw_su su vss 2f
-Cw_rep_lo rep_lo vss 2f
-Cw_en en vss 3f
 .ends bias_gen

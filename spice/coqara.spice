@@ -1,13 +1,9 @@
 .include balun_rf.spice
 .include balun_lo.spice
-.include bias_gen.spice
-.include mixer_core.spice
-.include if_buffer.spice
+.include mixer.spice
 
 .subckt coqara rf_in lo_in if_p if_n iref en vdd vss
 Xbalun_rf rf_in vcm_rf rf_p rf_n vss balun_rf
 Xbalun_lo lo_in vcm_lo lo_p lo_n vss balun_lo
-Xbias iref en nb_gm nb_sw nb_buf pb_load vcm_rf vcm_lo vdd vss bias_gen
-Xcore rf_p rf_n lo_p lo_n ifc_p ifc_n nb_gm nb_sw pb_load vdd vss mixer_core
-Xbuf ifc_p ifc_n if_p if_n nb_buf vdd vss if_buffer
+Xmixer rf_p rf_n lo_p lo_n vcm_rf vcm_lo if_p if_n iref en vdd vss mixer
 .ends coqara

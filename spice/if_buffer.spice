@@ -14,10 +14,4 @@ XMsf_n vdd gate_n out_n vss sky130_fd_pr__nfet_01v8_lvt l=0.35 nf=4 w=42.4 ad=6.
 XMsink_p out_p nb_buf vss vss sky130_fd_pr__nfet_01v8 l=0.25 nf=13 w=121.68 ad=19.0008 as=19.0008 pd=135.1 ps=135.1 $ gm/ID 16 at 0.65 mA, 13 fingers of the nb_buf master, Vdsat under 0.1 V at ss_cold
 XMsink_n out_n nb_buf vss vss sky130_fd_pr__nfet_01v8 l=0.25 nf=13 w=121.68 ad=19.0008 as=19.0008 pd=135.1 ps=135.1 $ gm/ID 16 at 0.65 mA, 13 fingers of the nb_buf master
 
-* WIRE LOADS
-Cw_gate_p gate_p vss 3f
-Cw_gate_n gate_n vss 3f
-Cw_out_p out_p vss 10f
-Cw_out_n out_n vss 10f
-Cw_nb_buf nb_buf vss 3f
 .ends if_buffer
