@@ -3,6 +3,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/coqara.toml
+LAYOUTS := $(addprefix build/layout/,mixer_core.gds mixer_core_iq.gds)
 
 GM_ID_SW ?= 18
 CORNER ?= tt
@@ -13,7 +14,7 @@ BENCHES ?= conversion share_schematic compression compression_schematic offset i
 # Locked corners by process name or by their own name
 corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(error no locked corner for CORNER=$(1)))))
 
-.PHONY: install tables size check-size check-landing bench test unit layout plot model sweeps timestep stages results datasheet clean
+.PHONY: install tables size check-size check-landing bench test unit layout antenna plot model sweeps timestep stages results datasheet clean
 
 # SIZING
 tables:
@@ -43,7 +44,7 @@ install:
 unit: install
 	$(PYTHON) -m pytest -q tests
 
-test: unit check-size layout
+test: unit check-size layout antenna
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -53,6 +54,10 @@ test: unit check-size layout
 layout:
 	$(PYTHON) layout/mixer_core.py
 	$(PYTHON) layout/mixer_core_iq.py
+
+# The kit's antenna rules, which signoff does not run, by Magic on every drawn cell
+antenna: layout
+	$(PYTHON) layout/antenna.py $(LAYOUTS)
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/mixer_core.gds doc/mixer_core.png

@@ -27,7 +27,7 @@ Cln load_n 0 1p
 
 .control
 save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n) v(rf_in) v(rf_src) v(vdd) i(vdd)
-+ v(xdut.lo_p) v(xdut.lo_n) v(xdut.xcore.gm_s1) v(xdut.xcore.gm_s2)
++ v(xdut.lo_p) v(xdut.lo_n) v({$core}gm_s1) v({$core}gm_s2)
 * 50 ns of settling, then a 50 ns window that holds whole periods of RF, LO and IF. Against a 5 ps
 * step, 10 ps moved the gain and both isolations by under 0.05 dB at every locked corner.
 tran 10p 100n 0 10p
@@ -43,8 +43,8 @@ let rf_p = v(xdut.rf_p)
 let rf_n = v(xdut.rf_n)
 let lo_p = v(xdut.lo_p)
 let lo_n = v(xdut.lo_n)
-let gm_s1 = v(xdut.xcore.gm_s1)
-let gm_s2 = v(xdut.xcore.gm_s2)
+let gm_s1 = v({$core}gm_s1)
+let gm_s2 = v({$core}gm_s2)
 write conversion.raw rf_p rf_n load_p load_n rf_in rf_src lo_p lo_n gm_s1 gm_s2
 .endc
 .end

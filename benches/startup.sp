@@ -22,11 +22,18 @@ Ccn if_n load_n 100n
 Rln load_n 0 1k
 Cln load_n 0 1p
 
+* COPY OF RS
+* The drawn bias network has no device to read a current from, so the core's current is the drop
+* across Rs over this copy's drop at a known current.
+Irs_copy 0 rs_copy 60u
+XRs_copy rs_copy 0 0 sky130_fd_pr__res_high_po_2p85 l=7
+
 .control
-save v(vdd) @m.xdut.xbias.xmc_d.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v({$bias}rs) v(rs_copy)
 tran 1n 1.5u 0 1n uic
-meas tran core_current avg @m.xdut.xbias.xmc_d.msky130_fd_pr__nfet_01v8[id] from=1.4u to=1.5u
-let core_current_ua = core_current * 1e6
+meas tran rs_drop avg v({$bias}rs) from=1.4u to=1.5u
+meas tran copy_drop avg v(rs_copy) from=1.4u to=1.5u
+let core_current_ua = 60 * rs_drop / copy_drop
 print core_current_ua
 .endc
 .end

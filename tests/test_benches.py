@@ -70,9 +70,9 @@ def check_core_nets_only(bench, cell, top, nets):
     text = _deck(bench).read_text().lower()
     code = "\n".join(line for line in text.splitlines() if not line.strip().startswith("*"))
     assert re.search(rf"\b({cell}|{top})\b", code)
-    assert not re.search(r"@[a-z]\.[\w.]*xcore", code)
-    for path in re.findall(r"xcore\.([\w.]+)", code):
-        assert path in nets, f"{bench}.sp reads xcore.{path} inside a sub-block"
+    assert not re.search(r"@[a-z]\.[\w.]*x(core|bias|buf)", code), f"{bench}.sp reads a device of a drawn block"
+    for path in re.findall(r"xcore\.([\w.]+)", code) + re.findall(r"\{\$core\}([\w.]+)", code):
+        assert path in nets, f"{bench}.sp reads core net {path} inside a sub-block"
 
 
 @pytest.mark.parametrize("bench", OPENED_CORE)
