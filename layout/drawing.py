@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import subprocess
@@ -282,6 +283,7 @@ class Layout:
         self.end_gap = end_gap
         self.tracks = []        # [net, y, width, x0, x1]
         self.blocks = []        # [y0, y1, half width] of every row and band
+        self.trunks = []        # [net, x, y0, y1, width] of every vertical met3 trunk
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -737,8 +739,9 @@ def draw_trunks(layout):
         layout.rect(MET2, x0, y - width / 2, x1, y + width / 2)
 
     for (side, net), (x, low, high) in lanes.items():
-        half = (SUPPLY_WIDTH if net in layout.supplies else TRUNK_WIDTH) / 2
-        layout.rect(MET3, x - half, low, x + half, high)
+        width = SUPPLY_WIDTH if net in layout.supplies else TRUNK_WIDTH
+        layout.rect(MET3, x - width / 2, low, x + width / 2, high)
+        layout.trunks.append([net, snap(x), snap(low), snap(high), width])
 
     for net in layout.ports:
         side = 1 if net in layout.right else -1
@@ -866,8 +869,11 @@ def mos_nets(device):
 
 
 def write(layout):
+    """The cell's GDS, and beside it its trunks, where a level above joins the cell's nets."""
     BUILD.mkdir(parents=True, exist_ok=True)
     layout.lib.write_gds(str(BUILD / f"{layout.name}.gds"))
+    trunks = [dict(zip(("net", "x", "y0", "y1", "width"), trunk)) for trunk in layout.trunks]
+    (BUILD / f"{layout.name}.trunks.json").write_text(json.dumps(trunks, indent=1) + "\n")
     (x0, y0), (x1, y1) = layout.top.bounding_box()
     print(f"{layout.name}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2, "
           f"{len(layout.top.references)} devices")
