@@ -26,7 +26,7 @@ Rln load_n 0 1k
 Cln load_n 0 1p
 
 .control
-save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n) v(rf_in) v(rf_src) v(vdd) i(vdd)
+save v(xdut.rf_p) v(xdut.rf_n) v(load_p) v(load_n) v(rf_in) v(rf_src) v(vdd) i(vdd) v(if_p)
 + v(xdut.lo_p) v(xdut.lo_n) v({$core}gm_s1) v({$core}gm_s2)
 * 50 ns of settling, then a 50 ns window that holds whole periods of RF, LO and IF. Against a 5 ps
 * step, 10 ps moved the gain and both isolations by under 0.05 dB at every locked corner.
@@ -37,6 +37,10 @@ tran 10p 100n 0 10p
 meas tran ivdd avg i(vdd) from=50n to=100n
 let power_mw = -ivdd * v(vdd)[0] * 1000
 print power_mw
+
+* IF OUTPUT DC LEVEL
+meas tran if_dc avg v(if_p) from=50n to=100n
+print if_dc
 
 * VECTORS FOR THE FFT
 let rf_p = v(xdut.rf_p)
