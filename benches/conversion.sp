@@ -39,8 +39,7 @@ let power_mw = -ivdd * v(vdd)[0] * 1000
 print power_mw
 
 * IF OUTPUT DC LEVEL
-meas tran if_dc avg v(if_p) from=50n to=100n
-print if_dc
+meas tran if_dc_v avg v(if_p) from=50n to=100n
 
 * VECTORS FOR THE FFT
 let rf_p = v(xdut.rf_p)

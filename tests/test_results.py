@@ -202,3 +202,20 @@ def test_sample_values_fail_on_a_missing_figure(tmp_path):
         results.sample_values(tmp_path, "conversion_iq", "image_rejection_db")
     with pytest.raises(results.ResultsError):
         results.sample_values(tmp_path / "nowhere", "conversion_iq", "image_rejection_db")
+
+
+def test_printed_reads_the_ngspice_log(tmp_path):
+    run = tmp_path / "conversion" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("if_dc_v             =  9.138300e-01 from=  5.0e-08 to=  1.0e-07\n")
+    assert results.printed(tmp_path, "conversion", "if_dc_v", "tt") == pytest.approx(0.91383)
+
+
+def test_printed_refuses_two_values_or_none(tmp_path):
+    run = tmp_path / "conversion" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("power_mw = 9.2\npower_mw = 9.3\n")
+    with pytest.raises(results.ResultsError, match="2 values of power_mw"):
+        results.printed(tmp_path, "conversion", "power_mw", "tt")
+    with pytest.raises(results.ResultsError, match="no if_dc_v printed"):
+        results.printed(tmp_path, "conversion", "if_dc_v", "tt")
