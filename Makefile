@@ -54,6 +54,7 @@ test: unit check-size layout antenna
 layout:
 	$(PYTHON) layout/mixer_core.py
 	$(PYTHON) layout/mixer_core_iq.py
+	$(PYTHON) layout/if_buffer.py
 
 # The kit's antenna rules, which signoff does not run, by Magic on every drawn cell
 antenna: layout
@@ -62,6 +63,7 @@ antenna: layout
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/mixer_core.gds doc/mixer_core.png
 	$(PYTHON_EXE) layout/plot.py build/layout/mixer_core_iq.gds doc/mixer_core_iq.png
+	$(PYTHON_EXE) layout/plot.py build/layout/if_buffer.gds doc/if_buffer.png
 
 # MODEL
 # The model testbenches need the drawn core, since they fit and compare on the extracted netlist.

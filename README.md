@@ -250,8 +250,8 @@ Other targets:
 | make tables | gm/ID, ID/W, fT and gm/gds of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at each locked corner and finger width, in build/tables |
 | make size GM_ID_SW=18 | widths and junction areas from the tables and sizing/targets.toml, written into the device lines in spice/ |
 | make check-landing | the gm/ID of each gm/ID-sized device, simulated alone at tt at its intended current and 0.9 V across drain and source, and a failure if one is more than 2 % off |
-| make layout | the single and the I/Q core drawn into build/layout/mixer_core.gds and mixer_core_iq.gds, see Layout below |
-| make plot | doc/mixer_core.png and doc/mixer_core_iq.png from the drawn cores |
+| make layout | the single and the I/Q core and the IF buffer drawn into build/layout/mixer_core.gds, mixer_core_iq.gds and if_buffer.gds, see Layout below |
+| make plot | doc/mixer_core.png, doc/mixer_core_iq.png and doc/if_buffer.png from the drawn cells |
 | make model CORNER=ss | model/coqara.va compiled by OpenVAF, then the compression, model and lo_power testbenches at that corner through `signoff sim`, the fitted card and the records kept in build/model |
 | make sweeps | make model at each locked corner in turn, then the long records on the fitted model beside the transistors' LO-power records, written to doc/records |
 | make stages | the landed NMOS-only stage (commit 3062981, in a worktree under build/stages with its own drawn core) beside the current-reuse stage at equal stage current, at the locked corners and the crossings, written to doc/records/gm_stage_comparison.csv and .md |
