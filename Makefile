@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/coqara.toml
-LAYOUTS := $(addprefix build/layout/,mixer_core.gds mixer_core_iq.gds)
+LAYOUTS := $(addprefix build/layout/,mixer_core.gds mixer_core_iq.gds if_buffer.gds)
 
 GM_ID_SW ?= 18
 CORNER ?= tt
