@@ -15,10 +15,10 @@ VIA_CLEAR = 0.32              # from a via's centre to the edge of another net's
 
 
 def sinks(parts):
-    """The two sinks as A B B A B A A B with dummies, each in units of 3, 3, 3 and 4 fingers.
+    """The two sinks as A B B A B A A B with dummies, in units of 3, 3, 3 and 4 fingers.
 
-    The sinks keep the 13 fingers of the nb_buf master's width, which no set of equal units holds.
-    The 4-finger units take the centre, which leaves the two centroids 0.2 um apart."""
+    Each sink keeps 13 fingers of the nb_buf master's width, so its units cannot all be equal. The
+    4-finger units take the centre, which leaves the two centroids 0.2 um apart."""
     device = parts["XMsink_p"]
     finger = round(device["w"] / device["nf"], 3)
     if sum(SINK_UNITS) != device["nf"]:
