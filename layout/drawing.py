@@ -207,7 +207,8 @@ class Device:
     def __init__(self, cell):
         self.cell = cell
         self.box = Box.of(cell)
-        self.sides = sorted((b for b in shapes(cell, LI) if b.height > 0.8 * self.box.height
+        # The n-well of a long, narrow PMOS reaches well past its ring, so the sides are measured loosely.
+        self.sides = sorted((b for b in shapes(cell, LI) if b.height > 0.6 * self.box.height
                              and (b.x0 < self.box.x0 + 0.4 or b.x1 > self.box.x1 - 0.4)), key=lambda b: b.cx)
         if len(self.sides) != 2:
             sys.exit(f"{cell.name}: expected two ring sides on li1, found {len(self.sides)}")
@@ -219,9 +220,10 @@ class Mos(Device):
         super().__init__(cell)
         diff = shapes(cell, DIFF)[0]
 
+        # A long gate's contacts are as tall as a narrow finger's strips, but wider than tall.
         def strips(layer):
             return sorted((b for b in shapes(cell, layer) if b.x0 >= diff.x0 - 0.01 and b.x1 <= diff.x1 + 0.01
-                           and b.height > 0.5 * diff.height), key=lambda b: b.cx)
+                           and b.height > 0.5 * diff.height and b.height > b.width), key=lambda b: b.cx)
 
         self.strips = strips(LI)
         if len(self.strips) != fingers + 1:
@@ -365,10 +367,12 @@ def mos_row(layout, geometry, units, order, bulk, y_base, pmos, inner="d", diode
 
     diodes lists gate nets that are drains too, which keep their track among the fingers."""
     outer = "s" if inner == "d" else "d"
-    reference = geometry[next(u.cell for u in units if not u.dummy)]
-    low, high = reference.span
-    gate_low = min((b.y0 for b in reference.pads_top), default=high + 0.16)
-    gate_high = max((b.y1 for b in reference.pads_bottom), default=low - 0.16)
+    # Units of unequal finger width share the tracks that the narrowest of them can hold.
+    cells = [geometry[cell] for cell in dict.fromkeys(u.cell for u in units if not u.dummy)]
+    low = max(c.span[0] for c in cells)
+    high = min(c.span[1] for c in cells)
+    gate_low = min((b.y0 for c in cells for b in c.pads_top), default=high + 0.16)
+    gate_high = max((b.y1 for c in cells for b in c.pads_bottom), default=low - 0.16)
     mid_low = max(low + 0.16, gate_high + 0.32 + TRACK_SPACE)
     mid_high = min(high - 0.16, gate_low - 0.32 - TRACK_SPACE)
 
@@ -388,7 +392,7 @@ def mos_row(layout, geometry, units, order, bulk, y_base, pmos, inner="d", diode
             sys.exit(f"row {' '.join(order)}: fingers too short for {len(mid)} tracks")
     centres, width = fit
 
-    box = reference.box
+    box = Box(0.0, min(c.box.y0 for c in cells), 0.0, max(c.box.y1 for c in cells))
     above = [net for i, net in enumerate(aside) if i % 2 == 0]
     below = [net for i, net in enumerate(aside) if i % 2 == 1]
     y0 = y_base - box.y0 + len(below) * OUTER_PITCH
@@ -465,6 +469,83 @@ def mos_row(layout, geometry, units, order, bulk, y_base, pmos, inner="d", diode
         layout.rect(NWELL, row_x0, y0 + box.y0, row_x1, y0 + box.y1)
     top = y0 + box.y1 + len(above) * OUTER_PITCH
     layout.blocks.append((y_base, top, row_x1 + 0.3))
+    return top
+
+
+SMALL_GAP = 0.9           # between unit boxes in a row of small devices, room for a drain jog
+
+
+def small_row(layout, geometry, units, above, bulk, y_base, pmos, below=()):
+    """Places single-finger MOS units too short for tracks among their fingers; returns the top edge.
+
+    Every track runs outside the row, the nets of above over it and those of below under it, nearest
+    first. Each source is the bulk and is tied to the ring's left side, where the bulk track runs.
+    The drain leaves to the right across the ring and the gate from its top or bottom contact, both
+    on met1, which crosses the met2 tracks freely up to its own. The row has no met3, so a MIM may
+    sit over it."""
+    boxes = [geometry[u.cell].box for u in units]
+    box_low = min(b.y0 for b in boxes)
+    box_high = max(b.y1 for b in boxes)
+    y0 = y_base - box_low + len(below) * OUTER_PITCH
+    ys = {net: y0 + box_high + (i + 0.6) * OUTER_PITCH for i, net in enumerate(above)}
+    ys.update({net: y0 + box_low - (i + 0.6) * OUTER_PITCH for i, net in enumerate(below)})
+    ys[bulk] = y0
+
+    widths = [b.width for b in boxes]
+    x = -(sum(widths) + SMALL_GAP * (len(units) - 1)) / 2
+    row_x0 = x
+    reached = {}            # net: x of the ties, drains and gates its track serves
+    for unit, cell_width in zip(units, widths):
+        device = geometry[unit.cell]
+        nets = unit.nets
+        if len(device.strips) != 2 or nets["s"] != bulk:
+            sys.exit(f"{unit.cell}: a small unit needs one finger and its source on {bulk}")
+        dx = x - device.box.x0
+        layout.place(device.cell, dx, y0)
+        yc = y0 + sum(device.span) / 2
+
+        # source to the ring, ring to the bulk track
+        source, drain = device.strips
+        side = device.sides[0]
+        layout.rect(MET1, dx + side.cx - 0.13, yc - 0.13, dx + source.cx + 0.115, yc + 0.13)
+        layout.ring_tie(dx + side.cx, yc)
+        reached.setdefault(bulk, []).append(dx + side.cx)
+
+        # drain out past the right side of the ring
+        xd = dx + device.box.x1 + 0.35
+        yd = ys[nets["d"]]
+        layout.rect(MET1, dx + drain.cx - 0.115, yc - 0.13, xd + 0.13, yc + 0.13)
+        layout.rect(MET1, xd - 0.13, min(yc, yd) - 0.13, xd + 0.13, max(yc, yd) + 0.13)
+        layout.via1(xd, yd)
+        reached.setdefault(nets["d"], []).append(xd)
+
+        # gate from the contact that faces its track
+        yg = ys[nets["g"]]
+        pads = device.pads_top if yg > yc else device.pads_bottom
+        pad = max(pads, key=lambda b: b.width)
+        xg = dx + pad.cx
+        if yg > yc:
+            layout.rect(MET1, xg - 0.13, y0 + pad.cy, xg + 0.13, yg + 0.13)
+        else:
+            layout.rect(MET1, xg - 0.13, yg - 0.13, xg + 0.13, y0 + pad.cy)
+        layout.via1(xg, yg)
+        reached.setdefault(nets["g"], []).append(xg)
+
+        # The other contact is left alone, so it grows outwards to the least area of met1.
+        for other in device.pads_bottom if yg > yc else device.pads_top:
+            low, high = (other.y0 - 0.09, other.y1) if yg > yc else (other.y0, other.y1 + 0.09)
+            layout.rect(MET1, dx + other.x0, y0 + low, dx + other.x1, y0 + high)
+        x += cell_width + SMALL_GAP
+
+    row_x1 = x - SMALL_GAP
+    for net, y in ys.items():
+        xs = reached.get(net)
+        if xs:
+            layout.track(net, y, SUPPLY_WIDTH if net == bulk else 0.5, min(xs) - 0.3, max(xs) + 0.3)
+    if pmos:
+        layout.rect(NWELL, row_x0, y0 + box_low, row_x1, y0 + box_high)
+    top = y0 + box_high + len(above) * OUTER_PITCH
+    layout.blocks.append((y_base, top, max(-row_x0, row_x1) + 0.5))
     return top
 
 
@@ -635,18 +716,22 @@ def mim_band(layout, geometry, caps, y_base, gap=MIM_GAP, centre=None, exit_y=No
 def stack(layout, geometry, plan, y=0.0):
     """Places the plan's entries from y upwards, each centred on x = 0, and returns the top.
 
-    Entries: ("mos", units, order, bulk, pmos[, inner]), ("res", units, bulk), ("mim", caps, ...) with
-    the further arguments of mim_band, and ("over", units, bulk, caps, ...) with those of over(), a
-    resistor row with a band of MIMs over it. Rows without n-well sit closer together."""
+    Entries: ("mos", units, order, bulk, pmos[, inner]), ("small", units, above, bulk, pmos, below),
+    ("res", units, bulk), ("mim", caps, ...) with the further arguments of mim_band, and ("over",
+    units, bulk, caps, ...) with those of over(), a resistor row with a band of MIMs over it. Rows
+    without n-well sit closer together."""
     previous = None
     for entry in plan:
         kind = entry[0]
-        pmos = kind == "mos" and entry[4]
+        pmos = kind in ("mos", "small") and entry[4]
         if previous is not None:
             y += ROW_GAP if pmos or previous else SAME_WELL_GAP
         if kind == "mos":
             _, units, order, bulk, *options = entry
             y = mos_row(layout, geometry, units, order, bulk, y, *options)
+        elif kind == "small":
+            _, units, above, bulk, *options = entry
+            y = small_row(layout, geometry, units, above, bulk, y, *options)
         elif kind == "res":
             _, units, bulk = entry
             y = res_row(layout, geometry, units, bulk, y)
