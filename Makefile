@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/coqara.toml
-LAYOUTS := $(addprefix build/layout/,mixer_core.gds mixer_core_iq.gds if_buffer.gds bias_gen.gds)
+LAYOUTS := $(addprefix build/layout/,mixer_core.gds mixer_core_iq.gds if_buffer.gds bias_gen.gds mixer.gds)
 
 GM_ID_SW ?= 18
 CORNER ?= tt
@@ -56,6 +56,8 @@ layout:
 	$(PYTHON) layout/mixer_core_iq.py
 	$(PYTHON) layout/if_buffer.py
 	$(PYTHON) layout/bias_gen.py
+	$(PYTHON) layout/mixer.py
+	$(PYTHON) layout/lef.py mixer
 
 # The kit's antenna rules, which signoff does not run, by Magic on every drawn cell
 antenna: layout
@@ -66,6 +68,7 @@ plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/mixer_core_iq.gds doc/mixer_core_iq.png
 	$(PYTHON_EXE) layout/plot.py build/layout/if_buffer.gds doc/if_buffer.png
 	$(PYTHON_EXE) layout/plot.py build/layout/bias_gen.gds doc/bias_gen.png
+	$(PYTHON_EXE) layout/plot.py build/layout/mixer.gds doc/mixer.png
 
 # MODEL
 # The model testbenches need the drawn core, since they fit and compare on the extracted netlist.
