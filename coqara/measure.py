@@ -6,8 +6,10 @@ import sys
 from collections.abc import Mapping
 from pathlib import Path
 
+import numpy as np
+
 from coqara import iq, raw
-from coqara.tone import compression_point, dbv, largest_tone, mean, tone, worst
+from coqara.tone import WindowError, compression_point, dbv, largest_tone, mean, tone, whole_periods, worst
 
 F_RF = 2.44e9
 F_LO = 2.34e9
@@ -38,6 +40,16 @@ IF_FLOOR = 1e-6
 
 # Whole LO periods at the end of the LO-to-LO record
 LO_LO_WINDOW = 47 / F_LO
+
+SOURCE_OHM = 50
+
+# Two equal RF tones 10 MHz apart, so every tone and product below falls on the 10 MHz grid
+TWO_TONES = (2.44e9, 2.45e9)
+TWO_TONE_WINDOW = 100e-9
+
+# A third-order product this far under its neighbouring IF tone is read as none, since the
+# settling of the IF tones leaks up to about -90 dBc into the neighbouring bins
+PRODUCT_FLOOR_DB = 80
 
 # Vds less Vgs - Vth of each device group, as compression_schematic writes them, and Vsd less
 # Vsg - |Vth| for the PMOS ones
@@ -196,6 +208,124 @@ def compression(plots, options):
 
 def compression_schematic(plots, options):
     return _compression(plots, options, MARGINS)
+
+
+# RF INPUT
+
+def rf_input(plot):
+    """Transfer from the RF source's available voltage to the gates and reflection at rf_in, each
+    in dB at every frequency of the AC sweep, as (figures, rows)."""
+    if plot.types[0].lower() != "frequency":
+        raise MeasureError(f"{plot.source}: expected an AC plot, found a {plot.types[0]} plot")
+    frequency = plot.scale.real
+    transfer = _decibels(plot.find("transfer"), "transfer to the gates", plot.source)
+    reflection = _decibels(plot.find("reflection"), "reflection at rf_in", plot.source)
+
+    nearest = int(np.argmin(np.abs(frequency - F_RF)))
+    if abs(frequency[nearest] - F_RF) > 1:
+        raise MeasureError(f"{plot.source}: the sweep has no point at {F_RF / 1e9:g} GHz")
+
+    figures = {
+        "rf_reflection_db": float(reflection.max()),
+        "rf_reflection_2440mhz_db": float(reflection[nearest]),
+        "rf_transfer_2440mhz_db": float(transfer[nearest]),
+        "rf_transfer_min_db": float(transfer.min()),
+        "rf_transfer_max_db": float(transfer.max()),
+    }
+    return figures, list(zip(frequency.tolist(), transfer.tolist(), reflection.tolist()))
+
+
+def _decibels(values, what, source):
+    magnitude = np.abs(values)
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude == 0):
+        raise MeasureError(f"{source}: the {what} is zero or not finite")
+    return 20 * np.log10(magnitude)
+
+
+def available_dbm(emf):
+    """Available power in dBm of a source of this peak EMF behind 50 ohm."""
+    if not emf > 0:
+        raise MeasureError(f"a source EMF of {emf!r} V has no power in dBm")
+    return 10 * math.log10((emf / 2) ** 2 / (2 * SOURCE_OHM) / 1e-3)
+
+
+# TWO TONES
+
+def two_tone_frequencies():
+    """The RF tones, their IF tones and the IF third-order products, 2 f1 - f2 beside the first
+    tone and 2 f2 - f1 beside the second."""
+    first, second = TWO_TONES
+    intermediate = (first - F_LO, second - F_LO)
+    products = (2 * first - second - F_LO, 2 * second - first - F_LO)
+    return TWO_TONES, intermediate, products
+
+
+def check_two_tone_window(span):
+    """Refuse a window that does not hold whole periods of every tone, the LO and every product."""
+    tones, intermediate, products = two_tone_frequencies()
+    for frequency in tones + (F_LO,) + intermediate + products:
+        try:
+            whole_periods(frequency, 0.0, span)
+        except WindowError as error:
+            raise MeasureError(f"two-tone window: {error}") from None
+
+
+def two_tone_tones(plot, span=TWO_TONE_WINDOW):
+    """Per-tone source EMF, gate and IF amplitudes and the two IF products of one two-tone record."""
+    check_two_tone_window(span)
+    time, start, end = _window(plot, span)
+    tones, intermediate, products = two_tone_frequencies()
+    gate = _differential(plot, "rf_p", "rf_n")
+    load = _differential(plot, "load_p", "load_n")
+
+    # Linear interpolation reads an RF tone about 0.02 dB low at a 10 ps step, so each RF reading
+    # is divided by that of a unit sine on the same time grid.
+    grid = [abs(tone(time, np.sin(2 * math.pi * frequency * time), frequency, start, end)) for frequency in tones]
+    found = {
+        "source": [abs(tone(time, plot.find("rf_src"), frequency, start, end)) / loss
+                   for frequency, loss in zip(tones, grid)],
+        "gate": [abs(tone(time, gate, frequency, start, end)) / loss for frequency, loss in zip(tones, grid)],
+        "intermediate": [abs(tone(time, load, frequency, start, end)) for frequency in intermediate],
+        "products": [abs(tone(time, load, frequency, start, end)) for frequency in products],
+    }
+
+    for name in ("source", "gate", "intermediate", "products"):
+        if not all(math.isfinite(value) for value in found[name]):
+            raise MeasureError(f"{plot.source}: a two-tone {name} amplitude is not finite")
+    if min(found["source"]) == 0 or min(found["gate"]) == 0:
+        raise MeasureError(f"{plot.source}: an RF tone is missing at the source or the gates")
+    if min(found["intermediate"]) < IF_FLOOR:
+        raise MeasureError(f"{plot.source}: an IF tone is missing at the loads (under {IF_FLOOR:.0e} V)")
+    for frequency, product, beside in zip(products, found["products"], found["intermediate"]):
+        if product < beside * 10 ** (-PRODUCT_FLOOR_DB / 20):
+            raise MeasureError(
+                f"{plot.source}: no third-order product at {frequency / 1e6:g} MHz "
+                f"({product:.3g} V, more than {PRODUCT_FLOOR_DB} dB under its IF tone)"
+            )
+    return found
+
+
+def intercept(found):
+    """Input third-order intercept from one level, on the side whose product is the larger against
+    its neighbouring IF tone: the per-tone available power in dBm and the per-tone peak at the
+    gates in mV."""
+    suppression = min(20 * math.log10(beside / product)
+                      for beside, product in zip(found["intermediate"], found["products"]))
+    source = sum(found["source"]) / len(found["source"])
+    gate = sum(found["gate"]) / len(found["gate"])
+    return {
+        "iip3_dbm": available_dbm(source) + suppression / 2,
+        "iip3_gate_mv": float(1e3 * gate * 10 ** (suppression / 40)),
+    }
+
+
+def im3_slope(lower, upper):
+    """Rise of the larger product in dB over the rise of the per-tone source level in dB."""
+    rise = 20 * math.log10(max(upper["products"]) / max(lower["products"]))
+    step = 20 * math.log10(sum(upper["source"]) / sum(lower["source"]))
+    if abs(step) < 1:
+        raise MeasureError(f"two-tone levels only {step:.2f} dB apart")
+    return rise / step
 
 
 def _step_record(plots, options):

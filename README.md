@@ -280,7 +280,7 @@ checks it. The results table above is written into this file by
 |---|---|---|
 | conversion | tran, 3.03 mV peak differential at the gates at tt (a source EMF of 2.5 mV peak), 50 ns settling and a 50 ns window | gain_db, lo_if_isolation_db, lo_rf_isolation_db, power_mw, gate_rf_mv, gate_transfer_db (the differential RF at the gates over the RF source's available voltage, 2.44 GHz), cm_spur_mv (the largest common-mode tone from 10 to 100 GHz at the RF gates, the LO gates and the quad sources) |
 | share_schematic | tran as in conversion, with the core opened into its schematic sub-blocks | rf_share (the Cx current over one side's NMOS and PMOS drain currents as phasors), gain_db |
-| compression | command, `python3 -m coqara.compression`: benches/compression.sp at six RF levels (a source EMF of 2.5, 14, 20, 26, 32 and 40 mV), each a deck in its own folder, beside the whole fit of the model, then the model at the same levels | p1db_mv, gain_small_db, p1db_error_db, and the model's P1dB, gain and parameters behind them |
+| compression | command, `python3 -m coqara.compression`: benches/compression.sp at six RF levels (a source EMF of 2.5, 14, 20, 26, 32 and 40 mV), benches/rf_input.sp and benches/two_tone.sp at two levels, each a deck in its own folder, beside the whole fit of the model, then the model through the compression and two-tone decks | p1db_mv, p1db_dbm, gain_small_db, p1db_error_db, the RF input figures and the two-tone figures below, and the model's P1dB, gain and parameters behind them |
 | compression_schematic | tran at the same six levels in one deck | p1db_mv, gain_small_db, least Vds margins of the gm pair, the PMOS transconductors, the quad switches, the load pair and the buffer sinks at that level |
 | offset | op with the LO held high, then low | offset_lo_high_mv, offset_lo_low_mv |
 | ifz | ac from 1 MHz to 5 GHz with a differential test current into ifc, each static LO state | re_z_min_ohm |
@@ -319,6 +319,32 @@ the landed 5 ps step and, for conversion, the landed 150 ns of settling and 100 
 Gain and compression are referred to the differential RF voltage at the gm-stage gates, which
 conversion prints as gate_rf_mv. power_mw is the mean supply current over the window times Vdd.
 It includes the 100 uA reference branch, because the testbench feeds Iref from vdd.
+
+The compression testbench also gives the receiver's view of the input, referred to the RF
+source (50 ohm) at rf_in. p1db_dbm is the source's available power at the 1 dB point, found from
+the gain at each level against the level's source EMF. benches/rf_input.sp is an AC sweep from 2.3
+to 2.6 GHz in 10 MHz steps with the LO source at rest, and its curve is written to rf_input.csv in
+the run folder (frequency, transfer and reflection in dB). benches/two_tone.sp drives two equal
+tones at 2.440 and 2.450 GHz from the one source, with the LO at 2.34 GHz and 0 dBm, so the IF
+tones fall at 100 and 110 MHz and the third-order products at 90 and 120 MHz. It settles for 150
+ns, because the IF tones settle with a time constant of up to 25 ns and their drift leaks into the
+product bins, and then reads a 100 ns window that holds whole periods of every tone. It runs at a
+per-tone source EMF of 3 and 6 mV (-46.5 and -40.5 dBm available), on the transistors and on the
+fitted model.
+
+| Figure | Meaning |
+|---|---|
+| rf_reflection_db | largest reflection at rf_in over the sweep, (Zin - 50) / (Zin + 50) |
+| rf_reflection_2440mhz_db, rf_transfer_2440mhz_db | reflection, and transfer from the source's available voltage to the gates, at 2.44 GHz |
+| rf_transfer_min_db, rf_transfer_max_db | least and largest transfer over the sweep |
+| iip3_dbm | per-tone available power at the intercept, from the lower level |
+| iip3_gate_mv | per-tone differential peak at the gates at the intercept |
+| im3_slope | rise of the larger product over the rise of the tones, both in dB, between the two levels |
+| iip3_model_dbm, im3_slope_model, iip3_error_db | the same on the model, and its IIP3 less the transistors' |
+
+The intercept is taken on the worse side, the product that is larger against its neighbouring IF
+tone (90 MHz against 100 MHz, 120 MHz against 110 MHz). A product more than 80 dB under its IF
+tone is read as missing and fails the testbench.
 
 Once mixer_core has a layout, the whole-mixer testbenches simulate the extracted core, whose
 devices are renumbered. They therefore read only nets at the mixer_core level: its ports and
@@ -450,7 +476,8 @@ conversion testbench without the probes inside the core, which the model lacks).
 is the model's gain less that of the extracted transistors, held by the locked row model_gain. The
 compression testbench runs both through benches/compression.sp at each level, and its
 p1db_error_db, the same for the 1 dB compression point, is held by the row model_compression
-within 1 dB, since the blocker desense in the datasheet comes from the model. Each testbench
+within 1 dB, since the blocker desense in the datasheet comes from the model. Its iip3_error_db,
+the same for the two-tone IIP3, is set against 1 dB by the stretch row model_iip3. Each testbench
 writes its decks, card and records in its own run folder and nothing that another testbench reads.
 
 `make sweeps` runs the compression, model and lo_power testbenches at each locked corner, then
