@@ -96,6 +96,7 @@ stages: install
 # The run records come from the last whole run, written with the README table by make results.
 results:
 	$(PYTHON) -m coqara.results build/signoff/coqara/report.json --records doc/records
+	$(PYTHON) -m coqara.pins
 	$(PYTHON) -m coqara.results build/signoff/coqara_iq/report.json --pair --records doc/records/iq
 
 datasheet:

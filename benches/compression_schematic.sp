@@ -34,6 +34,13 @@ XCx_p gm_p gm_s1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCx_n gm_n gm_s2 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 Xbuf ifc_p ifc_n if_p if_n nb_buf vdd 0 if_buffer
 
+* SINK COPY
+* The drawn buffer has no device to read a threshold from, so one finger of a sink sits here at
+* the sinks' operating point, copied from nb_buf and if_p.
+Esink_d sink_d 0 if_p 0 1
+Esink_g sink_g 0 nb_buf 0 1
+XMsink_copy sink_d sink_g 0 0 sky130_fd_pr__nfet_01v8 l=0.25 nf=1 w=9.36 ad=2.7144 as=2.7144 pd=19.3 ps=19.3
+
 * IF LOADS
 Ccp if_p load_p 100n
 Rlp load_p 0 1k
@@ -48,7 +55,7 @@ set gm_pair = @m.xgm.xmin_p.msky130_fd_pr__nfet_01v8
 set gm_pmos = @m.xgm.xmip_p.msky130_fd_pr__pfet_01v8
 set switch = @m.xquad.xmsw_1p.msky130_fd_pr__nfet_01v8
 set load_pair = @m.xload.xmcc_p.msky130_fd_pr__pfet_01v8
-set sink = @m.xbuf.xmsink_p.msky130_fd_pr__nfet_01v8
+set sink = @m.xmsink_copy.msky130_fd_pr__nfet_01v8
 set load_pair_gate_p = xload.gate_p
 set load_pair_gate_n = xload.gate_n
 set gm_pmos_gate_p = xgm.pg_p

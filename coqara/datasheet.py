@@ -43,6 +43,16 @@ RECORDS = {
     "compression.csv": (("corner", "netlist", "level_mv", "gain_db", "status"), ("level_mv", "gain_db")),
     "load_z.csv": (("corner", "f_hz", "re_z_ohm", "im_z_ohm", "status"), ("f_hz", "re_z_ohm", "im_z_ohm")),
     "fit.csv": (("corner", "parameter", "value", "unit"), ("value",)),
+    "pins.csv": (("pin", "layer", "x0_um", "y0_um", "x1_um", "y1_um"), ("x0_um", "y0_um", "x1_um", "y1_um")),
+    "operating_point.csv": (("corner", "if_dc_v", "power_mw", "supply_total_ma", "supply_gm_ma", "supply_load_ma",
+                             "supply_buffer_ma", "supply_bias_ma", "supply_reference_ma"),
+                            ("if_dc_v", "power_mw", "supply_total_ma", "supply_gm_ma", "supply_load_ma",
+                             "supply_buffer_ma", "supply_bias_ma", "supply_reference_ma")),
+    "input.csv": (("corner", "p1db_mv", "p1db_dbm", "iip3_dbm", "iip3_gate_mv", "im3_slope", "iip3_model_dbm",
+                   "iip3_error_db", "rf_reflection_db", "rf_reflection_2440mhz_db", "rf_transfer_2440mhz_db"),
+                  ("p1db_mv", "p1db_dbm", "iip3_dbm", "iip3_gate_mv", "im3_slope", "iip3_model_dbm",
+                   "iip3_error_db", "rf_reflection_db", "rf_reflection_2440mhz_db", "rf_transfer_2440mhz_db")),
+    "rf_input.csv": (("corner", "f_hz", "transfer_db", "reflection_db"), ("f_hz", "transfer_db", "reflection_db")),
     "iq/run_rows.csv": (("row", "worst", "unit", "limit", "where", "status", "netlist", "stretch"),
                         ("worst",)),
     "iq/quadrature.csv": (("corner", "sample", "image_rejection_db", "iq_gain_error_db", "iq_phase_error_deg"),
@@ -423,6 +433,124 @@ NOISE_NOTE = (
 )
 
 
+# MACRO, OPERATING POINT AND RF INPUT
+
+PIN_ROLES = {
+    "rf_p": ("input", "RF, from balun_rf's secondary"), "rf_n": ("input", "RF, from balun_rf's secondary"),
+    "lo_p": ("input", "LO, from balun_lo's secondary"), "lo_n": ("input", "LO, from balun_lo's secondary"),
+    "vcm_rf": ("output", "Common mode for balun_rf's centre tap"),
+    "vcm_lo": ("output", "Common mode for balun_lo's centre tap"),
+    "if_p": ("output", "IF, DC-coupled"), "if_n": ("output", "IF, DC-coupled"),
+    "iref": ("input", "Bias reference, 100 uA from vdd"), "en": ("input", "Enable, asserted high"),
+    "vdd": ("supply", "1.8 V nominal"), "vss": ("supply", "Ground"),
+}
+INPUT_AGREEMENT_DB = 1.0
+
+
+def macro_size(folder):
+    for line in (Path(folder) / "pins.csv").read_text().splitlines():
+        if line.startswith("# size:"):
+            width, _, height = line[7:].replace("um", "").partition(" x ")
+            return float(width), float(height)
+    raise DatasheetError(f"{Path(folder) / 'pins.csv'}: no '# size:' line")
+
+
+def macro_section(record, size, layout, base):
+    unknown = [row["pin"] for row in record.rows if row["pin"] not in PIN_ROLES]
+    if unknown:
+        raise DatasheetError(f"{record.name}: no role for {', '.join(unknown)}")
+    rows = [(row["pin"], PIN_ROLES[row["pin"]][0], PIN_ROLES[row["pin"]][1], row["layer"],
+             f"{row['x0_um']:.2f} to {row['x1_um']:.2f}", f"{row['y0_um']:.2f} to {row['y1_um']:.2f}")
+            for row in record.rows]
+    lines = ["## On-chip macro", "",
+             "The on-chip part of coqara is the macro mixer: bias_gen below, mixer_core in the middle and "
+             "if_buffer on top, joined by straight wires in a channel on each side and fed by a supply grid "
+             "of met3 runners and met5 straps. The two baluns are off the macro. "
+             f"The macro is {size[0]:.2f} by {size[1]:.2f} um ({size[0] * size[1]:,.0f} um2). "
+             "`make layout` writes its LEF abstract to build/layout/mixer.lef.", "",
+             f"Pin positions are in um from the macro's lower left corner ({run_text(record)}). Each pin is "
+             "a vertical met3 runner. The IF outputs leave at the top edge and every other signal at the "
+             "bottom edge. vdd and vss run the full height on both sides.", ""]
+    lines += table(("Pin", "Direction", "Description", "Layer", "x (um)", "y (um)"), rows)
+    return lines + ["", image("Layout of the mixer macro", layout, base)]
+
+
+def operating_section(record):
+    corners = {row["corner"]: row for row in record.rows}
+    missing = [corner for corner in CORNERS if corner not in corners]
+    if missing:
+        raise DatasheetError(f"{record.name}: no {', '.join(missing)}")
+    lines = ["## Operating point", "",
+             f"These figures come from {run_text(record)}. The IF outputs are DC-coupled, so a following "
+             "stage that takes them directly must accept their DC level.", ""]
+    lines += table(("Corner", "IF output DC level", "Power"),
+                   [(corner, quantity(corners[corner]["if_dc_v"], "V"), quantity(corners[corner]["power_mw"], "mW"))
+                    for corner in CORNERS])
+    lines += ["", "Both come from the conversion testbench on the extracted mixer, and the power includes the "
+              "100 uA reference. The supply current of each block comes from share_schematic, which opens "
+              "the core into its schematic sub-blocks and feeds the drawn bias network and buffer from their "
+              "own sensing sources. The gm stage draws its current through the PMOS pair, and the quad "
+              "through the load.", ""]
+    branches = (("supply_gm_ma", "gm stage"), ("supply_load_ma", "quad and load"),
+                ("supply_buffer_ma", "IF buffer"), ("supply_bias_ma", "bias network"),
+                ("supply_reference_ma", "iref"), ("supply_total_ma", "total from vdd"))
+    lines += table(["Branch"] + list(CORNERS),
+                   [[label] + [quantity(corners[corner][column], "mA") for corner in CORNERS]
+                    for column, label in branches])
+    return lines
+
+
+def plot_rf_input(curves, path):
+    figure, (transfer, reflection) = _figure(2)
+    for (corner,), (f_hz, gain, loss) in curves.items():
+        transfer.plot(f_hz / 1e9, gain, color=COLOURS.get(corner, "grey"), label=corner)
+        reflection.plot(f_hz / 1e9, loss, color=COLOURS.get(corner, "grey"), label=corner)
+    transfer.set_ylabel("Transfer to the gates (dB)")
+    reflection.set_ylabel("Reflection at rf_in (dB)")
+    reflection.set_xlabel("Frequency (GHz)")
+    for axis in (transfer, reflection):
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize="small")
+    transfer.set_title("RF input, extracted mixer, LO at rest")
+    _save(figure, path)
+
+
+def input_section(record, curves_record, plot, base):
+    corners = {row["corner"]: row for row in record.rows}
+    missing = [corner for corner in CORNERS if corner not in corners]
+    if missing:
+        raise DatasheetError(f"{record.name}: no {', '.join(missing)}")
+    agree = all(abs(corners[corner]["iip3_error_db"]) <= INPUT_AGREEMENT_DB for corner in CORNERS)
+    lines = ["## RF input", "",
+             f"These figures come from the compression testbench of {run_text(record)}, on the extracted "
+             "mixer behind balun_rf. Powers are the RF source's available power at rf_in from 50 ohm. The "
+             "transfer runs from the source's available voltage to the differential voltage at the gm-stage "
+             "gates, and the reflection is (Zin - 50) / (Zin + 50) at rf_in, with the LO source at rest. "
+             "rf_in is not matched to 50 ohm, so a receiver that needs a match must add it.", "",
+             image("Transfer and reflection at rf_in", plot, base), ""]
+    header = ("Corner", "Transfer at 2.44 GHz", "Reflection at 2.44 GHz", "Worst reflection, 2.3 to 2.6 GHz",
+              "P1dB at the gates", "Input P1dB")
+    lines += table(header, [(corner, quantity(row["rf_transfer_2440mhz_db"], "dB"),
+                             quantity(row["rf_reflection_2440mhz_db"], "dB"), quantity(row["rf_reflection_db"], "dB"),
+                             quantity(row["p1db_mv"], "mV"), quantity(row["p1db_dbm"], "dBm"))
+                            for corner, row in ((c, corners[c]) for c in CORNERS)])
+    lines += ["", "The two-tone IIP3 uses equal tones at 2.440 and 2.450 GHz with the LO at 2.34 GHz, and reads "
+              "the products at 90 and 120 MHz in a window that holds whole periods of every tone. It is taken "
+              "on the worse side from the lower of two levels, and the slope between the levels is given. "
+              "The model runs through the same decks.", ""]
+    header = ("Corner", "IIP3, transistors", "IIP3 at the gates", "Slope", "IIP3, model", "Model less transistors")
+    lines += table(header, [(corner, quantity(row["iip3_dbm"], "dBm"), quantity(row["iip3_gate_mv"], "mV"),
+                             quantity(row["im3_slope"]), quantity(row["iip3_model_dbm"], "dBm"),
+                             quantity(row["iip3_error_db"], "dB"))
+                            for corner, row in ((c, corners[c]) for c in CORNERS)])
+    lines += ["", "The model's IIP3 is within 1 dB of the transistors' at every corner, which the stretch row "
+              "model_iip3 holds." if agree else
+              "The model's IIP3 is not within 1 dB of the transistors' at every corner (stretch row model_iip3, "
+              "listed in signoff/pending), so the transistor figures are the datasheet's IIP3. The model is "
+              "fitted to gain and compression only."]
+    return lines
+
+
 def results_section(record, heading="## Results"):
     binding = [row for row in record.rows if row["stretch"] == "no"]
     stretch = [row for row in record.rows if row["stretch"] == "yes"]
@@ -714,11 +842,11 @@ def failed_section(records):
 
 # DATASHEET
 
-def build(records, records_folder, layout, out, plots, pair_layout):
+def build(records, records_folder, layout, out, plots, pair_layout, macro_layout):
     base = out.parent
     paths = {name: plots / name for name in (
         "gain_corner.png", "gain_band.png", "lo_power.png", "desense.png", "compression.png", "load_z.png",
-        "image_rejection.png")}
+        "image_rejection.png", "rf_input.png")}
     quadrature = quadrature_points(records["iq/quadrature.csv"])
 
     gain_values = gain_corner_values(records["run_values.csv"])
@@ -728,11 +856,15 @@ def build(records, records_folder, layout, out, plots, pair_layout):
                      ("blocker_gate_mv", "desense_db", "blocker_dbm"))
     compression = series(records["compression.csv"], ("corner", "netlist"), ("level_mv", "gain_db"))
     load_z = series(records["load_z.csv"], ("corner",), ("f_hz", "re_z_ohm"))
+    rf_input = series(records["rf_input.csv"], ("corner",), ("f_hz", "transfer_db", "reflection_db"))
 
     sections = [
         [f"<!-- Generated by python3 -m coqara.datasheet from {records_folder}; do not edit by hand. -->",
          "", DESIGN],
+        macro_section(records["pins.csv"], macro_size(records_folder), macro_layout, base),
+        operating_section(records["operating_point.csv"]),
         results_section(records["run_rows.csv"]),
+        input_section(records["input.csv"], records["rf_input.csv"], paths["rf_input.png"], base),
         gain_corner_section(records["run_values.csv"], gain_values, paths["gain_corner.png"], base),
         model_section(records["fit.csv"]),
         ["## Sweeps", "",
@@ -760,6 +892,7 @@ def build(records, records_folder, layout, out, plots, pair_layout):
         "compression.png": (plot_compression, compression),
         "load_z.png": (plot_load_z, load_z),
         "image_rejection.png": (plot_image_rejection, quadrature),
+        "rf_input.png": (plot_rf_input, rf_input),
     }
     return text, drawings
 
@@ -788,16 +921,17 @@ def main(argv=None):
     parser.add_argument("--records", type=Path, default=Path("doc/records"))
     parser.add_argument("--layout", type=Path, default=Path("doc/mixer_core.png"))
     parser.add_argument("--pair-layout", type=Path, default=Path("doc/mixer_core_iq.png"))
+    parser.add_argument("--macro-layout", type=Path, default=Path("doc/mixer.png"))
     parser.add_argument("--out", type=Path, default=Path("doc/datasheet.md"))
     parser.add_argument("--plots", type=Path, default=Path("doc/plots"))
     options = parser.parse_args(argv)
     try:
-        for layout in (options.layout, options.pair_layout):
+        for layout in (options.layout, options.pair_layout, options.macro_layout):
             if not layout.is_file():
                 raise DatasheetError(f"{layout}: no layout image")
         records = read_records(options.records)
         text, drawings = build(records, options.records, options.layout, options.out, options.plots,
-                               options.pair_layout)
+                               options.pair_layout, options.macro_layout)
         publish(text, drawings, options.out, options.plots)
     except (OSError, csv.Error, DatasheetError) as error:
         message = " ".join(str(error).split())

@@ -13,10 +13,14 @@ SUPPLIES = ("vss", "vdd")              # outermost runners, vdd last
 
 # Each net runs in one channel beside the stack. Nets that a cell brings out on both sides go to
 # the side named here; a differential pair is split by its cells' own trunks.
-LEFT = {"rf_p", "lo_p", "ifc_p", "if_p", "nb_gm", "nb_sw", "pb_load", "vcm_rf", "iref"}
-RIGHT = {"rf_n", "lo_n", "ifc_n", "if_n", "nb_buf", "vcm_lo", "en"}
-# Pins leave at the bottom edge, but the IF outputs at the top.
+LEFT = {"ifc_p", "if_p", "nb_gm", "nb_sw", "pb_load", "vcm_rf", "iref"}
+RIGHT = {"ifc_n", "if_n", "nb_buf", "vcm_lo", "en"}
+# The RF and LO pins leave the core sideways on met4 straight to the macro's edge, because runners
+# beside each other down the channel coupled LO into RF and IF. The IF outputs leave at the top
+# edge and the other pins at the bottom.
+EDGE_PINS = {"rf_p", "rf_n", "lo_p", "lo_n"}
 TOP_PINS = {"if_p", "if_n"}
+MET4_LABEL = (71, 5)
 
 MET5 = (72, 20)
 VIA4 = (71, 44)
@@ -84,9 +88,9 @@ class Assembly:
         half = 0.3 + (rows - 1) * 0.25
         self.rect(MET3, x - 0.3, y - half, x + 0.3, y + half)
 
-    def stub(self, net, side, trunk, runner_x, width, rows):
-        """A met4 stub from a trunk out to its runner, at the height nearest the trunk's middle that
-        keeps clear of every other met4."""
+    def stub(self, net, side, trunk, runner_x, width, rows, runner=True):
+        """A met4 stub from a trunk out to its runner, or to the edge for a pin, at the height nearest
+        the trunk's middle that keeps clear of every other met4."""
         low, high = trunk["y0"] + width / 2 + 0.3, trunk["y1"] - width / 2 - 0.3
         middle = (low + high) / 2
         candidates = sorted((snap(low + step * 0.1) for step in range(int((high - low) / 0.1) + 1)),
@@ -97,7 +101,8 @@ class Assembly:
                 self.met4.append(box)
                 self.rect(MET4, *box)
                 self.via3(trunk["x"], y, rows)
-                self.via3(runner_x, y, rows)
+                if runner:
+                    self.via3(runner_x, y, rows)
                 self.stubs.setdefault((net, side), []).append(y)
                 return y
         sys.exit(f"{net}: no room for a stub from the trunk at x = {trunk['x']}")
@@ -145,7 +150,7 @@ def main():
         for cell in cells:
             for trunk in sorted(cell.trunks, key=lambda t: -t["y0"]):
                 net = trunk["net"]
-                if net in SUPPLIES or (trunk["x"] > 0) != (side > 0) or (net, side) in runners:
+                if net in SUPPLIES or net in EDGE_PINS or (trunk["x"] > 0) != (side > 0) or (net, side) in runners:
                     continue
                 both = any(t["net"] == net and (t["x"] > 0) != (side > 0) for t in cell.trunks)
                 if both and net not in (LEFT if side < 0 else RIGHT):
@@ -158,11 +163,19 @@ def main():
             offset += SUPPLY_PITCH
 
     # STUBS
+    edge = max(abs(x) for x in runners.values()) + SUPPLY_RUNNER / 2
+    for cell in cells:
+        for trunk in cell.trunks:
+            if trunk["net"] in EDGE_PINS:
+                side = 1 if trunk["x"] > 0 else -1
+                y = assembly.stub(trunk["net"], side, trunk, side * edge, STUB_WIDTH, 1, runner=False)
+                assembly.top.add(gdstk.Label(trunk["net"], (snap(side * (edge - 0.3)), y), layer=MET4_LABEL[0],
+                                             texttype=MET4_LABEL[1]))
     for cell in cells:
         for trunk in cell.trunks:
             side = 1 if trunk["x"] > 0 else -1
             net = trunk["net"]
-            if (net, side) not in runners:
+            if (net, side) not in runners or net in EDGE_PINS:
                 continue
             if net in SUPPLIES:
                 count = max(1, round((trunk["y1"] - trunk["y0"]) / SUPPLY_STUB_STEP))
@@ -176,14 +189,15 @@ def main():
     # Every port of every cell reaches a runner, and every net joins two cells or is a pin.
     for cell in cells:
         for net in set(net_of[cell.instance].values()):
-            if not any(t["net"] == net and (net, 1 if t["x"] > 0 else -1) in runners for t in cell.trunks):
+            if net not in EDGE_PINS and not any(t["net"] == net and (net, 1 if t["x"] > 0 else -1) in runners
+                                                for t in cell.trunks):
                 sys.exit(f"{cell.name}: net {net} reaches no runner")
     for (net, side), x in runners.items():
         joined = len(assembly.stubs.get((net, side), []))
         if joined < 2 and net not in PORTS:
             sys.exit(f"{net}: joined at {joined} trunk only")
     for net in PORTS:
-        if not any(n == net for n, _ in runners):
+        if not any(n == net for n, _ in runners) and not any(n == net for n, _ in assembly.stubs):
             sys.exit(f"pin {net} has no runner")
 
     # RUNNER WIRES AND PINS

@@ -36,12 +36,14 @@ Current-Reuse and Cross-Coupled Techniques" (IEEE Access, 2019), Sections III.B 
 ## Cells
 
 Each cell is one hand-written SPICE subcircuit in spice/, with the intent of each size beside the
-device. The leaf cells listed for sign-off are mixer_core, if_buffer, bias_gen, balun_rf and
-balun_lo. The top cell coqara is included by the testbenches.
+device. mixer is the on-chip part of coqara, bias_gen, mixer_core and if_buffer with the IP's pins,
+and it is drawn as one macro. The top cell coqara, the two baluns around mixer, is included by the
+testbenches.
 
 | Cell | Ports |
 |---|---|
 | coqara | rf_in lo_in if_p if_n iref en vdd vss |
+| mixer | rf_p rf_n lo_p lo_n vcm_rf vcm_lo if_p if_n iref en vdd vss |
 | mixer_core | rf_p rf_n lo_p lo_n ifc_p ifc_n nb_gm nb_sw pb_load vdd vss |
 | gm_stage | rf_p rf_n gm_p gm_n nb_gm vdd vss |
 | quad | gm_s1 gm_s2 lo_p lo_n ifc_p ifc_n nb_sw vss |
@@ -240,8 +242,8 @@ make bench CONFIG=signoff/coqara_iq.toml BENCHES=conversion_iq    # a testbench 
 make test                        # unit tests, the sizing check and signoff run on each configuration
 ```
 
-`make bench` installs the Python package and draws the core first, since signoff simulates the
-extracted core, and the model and compression testbenches compile the model themselves.
+`make bench` installs the Python package and draws every cell first, since signoff simulates the
+extracted mixer, and the model and compression testbenches compile the model themselves.
 
 Other targets:
 
@@ -250,13 +252,14 @@ Other targets:
 | make tables | gm/ID, ID/W, fT and gm/gds of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at each locked corner and finger width, in build/tables |
 | make size GM_ID_SW=18 | widths and junction areas from the tables and sizing/targets.toml, written into the device lines in spice/ |
 | make check-landing | the gm/ID of each gm/ID-sized device, simulated alone at tt at its intended current and 0.9 V across drain and source, and a failure if one is more than 2 % off |
-| make layout | the single and the I/Q core and the IF buffer drawn into build/layout/mixer_core.gds, mixer_core_iq.gds and if_buffer.gds, see Layout below |
-| make plot | doc/mixer_core.png, doc/mixer_core_iq.png and doc/if_buffer.png from the drawn cells |
+| make layout | the single and the I/Q core, the IF buffer, the bias network and the assembled mixer drawn into build/layout/mixer_core.gds, mixer_core_iq.gds, if_buffer.gds, bias_gen.gds and mixer.gds, and the mixer's LEF abstract written by Magic to build/layout/mixer.lef, see Layout below |
+| make antenna | the kit's antenna rules (Magic's antennacheck with the sky130A rules) on every drawn cell, which fails on any violation; make test runs it |
+| make plot | doc/mixer_core.png, doc/mixer_core_iq.png, doc/if_buffer.png, doc/bias_gen.png and doc/mixer.png from the drawn cells |
 | make model CORNER=ss | model/coqara.va compiled by OpenVAF, then the compression, model and lo_power testbenches at that corner through `signoff sim`, the fitted card and the records kept in build/model |
 | make sweeps | make model at each locked corner in turn, then the long records on the fitted model beside the transistors' LO-power records, written to doc/records |
 | make stages | the landed NMOS-only stage (commit 3062981, in a worktree under build/stages with its own drawn core) beside the current-reuse stage at equal stage current, at the locked corners and the crossings, written to doc/records/gm_stage_comparison.csv and .md |
 | make timestep | the conversion, compression and step testbenches at each locked corner with their landed settling and time step and as committed, written to doc/records/time_step.csv |
-| make results | the results tables above and doc/records/run_rows.csv and run_values.csv, and the I/Q pair's records in doc/records/iq, from the last whole runs in build/signoff/coqara and build/signoff/coqara_iq |
+| make results | the results tables above and doc/records/run_rows.csv, run_values.csv, operating_point.csv, input.csv and rf_input.csv, and the I/Q pair's records in doc/records/iq, from the last whole runs in build/signoff/coqara and build/signoff/coqara_iq, then doc/records/pins.csv from build/layout/mixer.gds |
 | make datasheet | doc/datasheet.md and its plots in doc/plots, from doc/records |
 
 The mixer has no logic, so there is no RTL, no logic testbench and no OpenROAD flow. Python
