@@ -14,6 +14,7 @@ def folder(tmp_path):
     shutil.copytree(RECORDS, tmp_path / "records")
     (tmp_path / "mixer_core.png").write_bytes(b"placeholder")
     (tmp_path / "mixer_core_iq.png").write_bytes(b"placeholder")
+    (tmp_path / "mixer.png").write_bytes(b"placeholder")
     return tmp_path
 
 
@@ -21,6 +22,7 @@ def run(folder):
     out = folder / "doc" / "datasheet.md"
     code = datasheet.main(["--records", str(folder / "records"), "--layout", str(folder / "mixer_core.png"),
                            "--pair-layout", str(folder / "mixer_core_iq.png"),
+                           "--macro-layout", str(folder / "mixer.png"),
                            "--out", str(out), "--plots", str(folder / "doc" / "plots")])
     return code, out
 
@@ -210,3 +212,39 @@ def test_pair_without_samples_fails(folder):
     code, out = run(folder)
     assert code != 0
     assert not out.exists()
+
+
+# MACRO, OPERATING POINT AND RF INPUT
+
+def test_macro_gives_its_size_and_pins(folder):
+    code, out = run(folder)
+    assert code == 0
+    text = section(out.read_text(), "On-chip macro")
+    assert "100.00 by 200.00 um (20,000 um2)" in text
+    assert "| lo_n | input | LO, from balun_lo's secondary | met4 | 80.00 to 100.00 | 60.00 to 60.60 |" in text
+
+
+def test_operating_point_gives_every_corner(folder):
+    code, out = run(folder)
+    assert code == 0
+    text = section(out.read_text(), "Operating point")
+    assert "| ss_cold | 0.26 V | 6.3 mW |" in text
+    assert "| total from vdd | 5.1 mA | 3.9 mA | 6.7 mA |" in text
+
+
+def test_operating_point_without_a_corner_fails(folder):
+    path = folder / "records" / "operating_point.csv"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("ff_hot")))
+    code, _ = run(folder)
+    assert code == 1
+
+
+def test_input_says_whether_the_model_agrees(folder):
+    code, out = run(folder)
+    assert code == 0
+    assert "within 1 dB of the transistors' at every corner, which" in section(out.read_text(), "RF input")
+    path = folder / "records" / "input.csv"
+    path.write_text(path.read_text().replace("-20.0,0.8,", "-14.4,6.4,"))
+    code, out = run(folder)
+    assert code == 0
+    assert "so the transistor figures are the datasheet's IIP3" in section(out.read_text(), "RF input")
