@@ -209,8 +209,8 @@ Review of the next generation
 The plan for the later work (the current-reuse gm stage, the I/Q pair, the drawn buffer, bias
 network and assembled mixer, and the CI time) was reviewed against the landed netlists, the
 landed whole run and crossings and the gm/ID tables, by hand. N2 is closed by the current-reuse
-stage, and N1 and N4 by the I/Q pair and its drawn core. The drawn buffer, bias network and
-assembled mixer are not built yet and stand in signoff/pending.
+stage, and N1 and N4 by the I/Q pair and its drawn core. The buffer, the bias network and the
+assembled mixer are drawn, and signoff/coqara.toml runs on the extracted mixer.
 
 .. list-table::
    :header-rows: 1
@@ -339,14 +339,14 @@ unmet after three recorded attempts.
      - signoff's spec/table.md, spec/values.csv and `signoff sim` call every coqara row "met on the
        schematic", although every run folder's cells.spice holds the extracted mixer_core.
      - minor
-     - The README says where signoff's label differs, and the results table, the records and the
+     - Closed. The README says where signoff's label differs, and the results table, the records and the
        datasheet keep tagging each figure from its testbench. Nothing fails, so it is no pending
        row.
      - The README's Results section.
    * - W6
      - coqara/tables.py bounded each ngspice run by a time-out in seconds.
      - minor
-     - The time-out is gone. Each sweep point has ngspice's own iteration limits, written in the
+     - Closed. The time-out is gone. Each sweep point has ngspice's own iteration limits, written in the
        deck, and a run that fails ends as any failed run does. The unit tests' ngspice runs lost
        their time-outs too.
      - make check-size in CI.
@@ -354,7 +354,7 @@ unmet after three recorded attempts.
      - On a fresh clone `make bench BENCHES=conversion` printed every row "not measured", since
        build/layout/mixer_core.gds did not exist.
      - serious
-     - make bench installs the Python package and draws the core before its testbenches. The
+     - Closed. make bench installs the Python package and draws every cell before its testbenches. The
        model and compression testbenches compile the model themselves.
      - `make bench` on a fresh clone of commit 77774ac with an empty HOME: it installed the
        package, drew the core and ran all thirteen testbenches at tt in 8 min 10 s, every one
@@ -363,7 +363,7 @@ unmet after three recorded attempts.
      - The model's gain rose with LO power up to +6 dBm at every corner, while the extracted
        transistors fall above 0 dBm (18.79, 18.58 and 17.97 dB at 0, +3 and +6 dBm at tt).
      - serious
-     - The ON switches' output conductance at strong LO drive, g_t cosh(v_lo / v_t), is in the
+     - Closed. The ON switches' output conductance at strong LO drive, g_t cosh(v_lo / v_t), is in the
        model, fitted from the load at 0, 3 and 6 dBm. make sweeps runs the extracted transistors
        at -6, -3, 0, +3 and +6 dBm beside the model at each corner, and the datasheet compares
        them.
@@ -375,7 +375,7 @@ unmet after three recorded attempts.
      - The model's gain rose from the lowest RF level to the next, by 0.11 dB at tt and 0.25 dB at
        ss_cold, though nothing in its equations expands.
      - minor
-     - The crossing term took abs(ddt()), which rectified the trapezoidal rule's ringing into IF
+     - Closed. The crossing term took abs(ddt()), which rectified the trapezoidal rule's ringing into IF
        conductance that followed the step pattern. The crossing's rate now comes from an internal
        node that follows it through t_x.
      - doc/records/compression.csv of make sweeps: the model's curve at the landed ten levels

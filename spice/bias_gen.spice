@@ -10,12 +10,12 @@ XMref_q pbias iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=2 w=11.1 ad=1.6095 a
 * and temperature where a fixed reference current let them fall by 6 dB from cold to hot. Long
 * devices keep the current within 5% over the supply range.
 * The NMOS are drawn in fingers of 12.37 um (XMr_sink 9.7 um) and the PMOS in fingers of
-* 21.455 um, so that XMc_l, XMr_sink and XMs_tail share the pairs' common-centroid rows.
+* 21.46 um, so that XMc_l, XMr_sink and XMs_tail share the pairs' common-centroid rows.
 XMc_d nb_c nb_c vss vss sky130_fd_pr__nfet_01v8 l=1 nf=2 w=24.74 ad=3.5873 as=7.1746 pd=25.32 ps=50.64 $ W/L near a gm pair finger's, gm/ID 12 at 0.08 mA at tt
 XMc_k pc nb_c rs vss sky130_fd_pr__nfet_01v8 l=1 nf=8 w=98.96 ad=14.3492 as=17.9365 pd=101.28 ps=126.6 $ four units of XMc_d
 XRs rs vss vss sky130_fd_pr__res_high_po_2p85 l=7 $ 0.94 kohm at tt
-XMc_pd nb_c pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=4 w=85.82 ad=12.4439 as=18.6658 pd=86.98 ps=130.47 $ gm/ID 8 at 0.08 mA at tt, long for output resistance
-XMc_pk pc pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=4 w=85.82 ad=12.4439 as=18.6658 pd=86.98 ps=130.47 $ gm/ID 8 at 0.08 mA at tt
+XMc_pd nb_c pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=4 w=85.84 ad=12.4468 as=18.6702 pd=87 ps=130.5 $ gm/ID 8 at 0.08 mA at tt, long for output resistance
+XMc_pk pc pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=4 w=85.84 ad=12.4468 as=18.6702 pd=87 ps=130.5 $ gm/ID 8 at 0.08 mA at tt
 
 * START-UP
 * The core also rests with no current. su is pulled up while the core is off, so the kick device
@@ -31,13 +31,13 @@ XMc_l pb_load nb_c vss vss sky130_fd_pr__nfet_01v8 l=1 nf=2 w=24.74 ad=3.5873 as
 * PMOS MASTERS
 XMpd pb_load pb_load vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 nf=2 w=24.6 ad=3.567 as=7.134 pd=25.18 ps=50.36 $ 0.08 mA at tt, ML's density, so ML carries 0.55 of it
 * The iref branches hang from their own master at L = 1 um, since a short PMOS follows its Vds.
-XMpq pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=4 w=86.3 ad=12.5135 as=18.7703 pd=87.46 ps=131.19 $ gm/ID 10 at 0.1 mA, branch master
+XMpq pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=4 w=86.28 ad=12.5106 as=18.7659 pd=87.44 ps=131.16 $ gm/ID 10 at 0.1 mA, branch master
 
 * BRANCHES
-* Fingers of 21.575 um, as in XMpq, so the master sits among its branches in one row.
-XMp_sw nb_sw pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=2 w=43.15 ad=6.25675 as=12.5135 pd=43.73 ps=87.46 $ gm/ID 10 at 0.05 mA
-XMp_buf nb_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=2 w=43.15 ad=6.25675 as=12.5135 pd=43.73 ps=87.46 $ gm/ID 10 at 0.05 mA
-XMp_lo cm_lo pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=2 w=43.15 ad=6.25675 as=12.5135 pd=43.73 ps=87.46 $ gm/ID 10 at 0.05 mA
+* Fingers of 21.57 um, as in XMpq, so the master sits among its branches in one row.
+XMp_sw nb_sw pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=2 w=43.14 ad=6.2553 as=12.5106 pd=43.72 ps=87.44 $ gm/ID 10 at 0.05 mA
+XMp_buf nb_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=2 w=43.14 ad=6.2553 as=12.5106 pd=43.72 ps=87.44 $ gm/ID 10 at 0.05 mA
+XMp_lo cm_lo pbias vdd vdd sky130_fd_pr__pfet_01v8 l=1 nf=2 w=43.14 ad=6.2553 as=12.5106 pd=43.72 ps=87.44 $ gm/ID 10 at 0.05 mA
 
 * NMOS MASTERS
 XMd_sw nb_sw nb_sw vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=1 w=5.55 ad=1.6095 as=1.6095 pd=11.68 ps=11.68 $ gm/ID 10 at 0.05 mA, one quad source finger
@@ -51,7 +51,7 @@ XMd_buf nb_buf nb_buf vss vss sky130_fd_pr__nfet_01v8 l=0.25 nf=1 w=9.36 ad=2.71
 XMr_p nb_gm nb_gm vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=7.35 ad=2.1315 as=2.1315 pd=15.28 ps=15.28 $ 1/20 of XMip_p
 XMr_ref rd rd vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 nf=1 w=7.35 ad=2.1315 as=2.1315 pd=15.28 ps=15.28 $ matches XMr_p at the reference current
 XMr_sink rd nb_c vss vss sky130_fd_pr__nfet_01v8 l=1 nf=2 w=19.4 ad=2.813 as=5.626 pd=19.98 ps=39.96 $ 0.062 mA at tt, 0.78 of XMc_d, which sets the stage current
-XMs_tail st pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=2 w=42.91 ad=6.22195 as=12.4439 pd=43.49 ps=86.98 $ 0.04 mA, half of XMc_pk, slews Cd_rf at 20 V/us
+XMs_tail st pc vdd vdd sky130_fd_pr__pfet_01v8 l=2 nf=2 w=42.92 ad=6.2234 as=12.4468 pd=43.5 ps=87 $ 0.04 mA, half of XMc_pk, slews Cd_rf at 20 V/us
 XMs_ref cm_rf rd st vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 nf=2 w=40 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ low threshold, the inputs sit only 0.76 V under vdd at ff_hot
 XMs_rep sd nb_gm st vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 nf=2 w=40 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ a replica that carries too little lifts cm_rf
 XMs_d sd sd vss vss sky130_fd_pr__nfet_01v8 l=1 nf=1 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror

@@ -438,6 +438,40 @@ the row core_iq_gain and the capacitance of each differential pair and of each I
 
 These are from the whole `signoff run signoff/core_iq.toml` of commit 7296b30.
 
+### The buffer, the bias network and the assembled mixer
+
+layout/if_buffer.py draws if_buffer with the followers nearest the core and the sinks above them,
+each pair A B B A B A A B with dummies, and XRg_p and XRg_n beside the follower row. Each sink has
+13 fingers, drawn as units of 3, 3, 3 and 4 with the 4-finger units in the middle, so the two
+centroids sit 0.2 um apart. layout/bias_gen.py draws bias_gen with the beta multiplier's NMOS in
+one row that is its own mirror image (S L K K D K K K K D K K L S between dummies, where D is
+XMc_d, K XMc_k, L XMc_l and S XMr_sink), its PMOS pair interdigitated beside the servo's tail, the
+servo pair and the two replicas' PMOS in common centroid, each mirror master beside its branches,
+and XCd_rf, XCd_lo and XCd_sw over the resistors and the enable devices. signoff/buffer.toml and
+signoff/bias.toml sign each off alone, with the rows buffer_gain and bias_startup.
+
+![Layout of if_buffer](doc/if_buffer.png)
+
+![Layout of bias_gen](doc/bias_gen.png)
+
+layout/mixer.py assembles the macro mixer from the three drawn cells, bias_gen at the bottom,
+mixer_core in the middle and if_buffer on top, centred on one axis. Every drawn cell writes its
+trunks beside its GDS, and the assembly joins each net of spice/mixer.spice between cells by a
+met3 runner in a channel on its side of the stack, reached from each trunk by a short met4 stub.
+RF and LO leave the core sideways on met4 straight to the macro's edge, the IF outputs leave at
+the top edge and the bias network's pins at the bottom. vdd and vss run the full height outermost
+on both sides, joined by met5 straps across the macro. signoff/mixer.toml signs the macro off with
+the row mixer_gain, and signoff/coqara.toml simulates it, extracted flat, in every whole-mixer
+testbench. The planted fault buffer_bias_on_nb_sw wires the buffer's nb_buf trunk to the nb_sw
+runner in a copy of the assembly script, and LVS catches it.
+
+![Layout of the mixer macro](doc/mixer.png)
+
+`make layout` also writes the macro's LEF abstract with Magic to build/layout/mixer.lef, taking the
+pin order from spice/mixer.spice and marking vdd and vss as power and ground. The datasheet's On-chip
+macro section gives each pin's position. `make antenna` runs Magic's antenna check with the kit's
+rules on every drawn cell, which signoff does not run, and fails on any violation; it finds none.
+
 ## Model
 
 model/coqara.va is a continuous-time Verilog-A model of everything behind the two baluns, and

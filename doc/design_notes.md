@@ -701,3 +701,124 @@ sources and the IF nets of the I half carried 6 to 8 % more wiring capacitance t
 - The phase still reads 0.3 degree short of 90, against 0.01 degree on the schematic. The largest
   twin differences left are in the load group, where the I and Q units alternate, and the
   couplings of rf_n to the I load and of rf_p to the Q load under and beside each C_g.
+
+# The drawn buffer, bias network and assembled mixer
+
+layout/if_buffer.py and layout/bias_gen.py draw the two blocks on layout/drawing.py, and
+layout/mixer.py stacks bias_gen, mixer_core and if_buffer on one axis and joins their trunks. Each
+cell writes its trunks beside its GDS (build/layout/CELL.trunks.json). The assembly reads them and
+the nets of spice/mixer.spice, and runs each net between cells on a met3 runner in a channel beside
+the stack, reached from each trunk by a met4 stub at a height that clears every other met4. vdd
+and vss run outermost on both sides, joined across the macro by met5 straps. The figures below are
+from `signoff sim` and `signoff run` of the configurations named, on the commits of this work.
+
+| Cell | Size | Notes |
+|---|---|---|
+| if_buffer | 50.7 x 24.7 um, 1,254 um2 | followers and sinks each A B B A B A A B with dummies, XRg beside the followers |
+| bias_gen | 85.8 x 181.5 um, 15,572 um2 | beta multiplier rows in common centroid, masters beside their branches, XCd over the resistors |
+| mixer | 121.1 x 396.4 um, 48,016 um2 | bias_gen, mixer_core and if_buffer stacked, two runner channels, met5 supply straps |
+
+signoff/buffer.toml, bias.toml and mixer.toml end SIGNOFF PASS. buffer_gain reads 22.87, 22.99 and
+22.34 dB at tt, ss_cold and ff_hot against 22.87 dB at tt on the schematic. bias_startup reads
+79.0, 53.9 and 113.3 uA. The planted fault buffer_bias_on_nb_sw (the buffer's nb_buf trunk wired to
+the nb_sw runner) is caught by LVS.
+
+## Device currents that an extracted block cannot give
+
+The startup and enable testbenches read the constant-gm core's current as the drain current of
+XMc_d (`@m.xdut.xbias.xmc_d...[id]`). An extracted block has renumbered devices, so once bias_gen
+was drawn the figure had no source. compression_schematic read the buffer sinks' threshold in the
+same way.
+
+- Fix: the core current is the drop across Rs over the drop of a copy of Rs in the testbench at a
+  known 60 uA. The drawn Rs is one segment of the schematic's length, and the new figure read
+  78.93 uA at tt on the schematic against 78.76 uA from XMc_d. The sinks' threshold comes from one
+  sink finger in the testbench, held at the sinks' operating point by two controlled sources.
+
+## Inner nets that the configurations name apart
+
+The whole-mixer testbenches probe nets inside the blocks (the quad sources, the bias network's
+inner nodes, the buffer's gates). A drawn mixer is extracted flat, so `xdut.xmixer.xcore.gm_s1`
+of the schematic mixer becomes `xdut.xmixer.xcore_gm_s1`, while signoff/core.toml, buffer.toml and
+bias.toml keep the schematic mixer around their one drawn block.
+
+- Fix: each configuration sets the ngspice variables core, bias and buffer in its spice init, and
+  the decks probe `v({$core}gm_s1)`. A deck run without them fails on the unknown variable.
+
+## The model's block testbenches on a flat mixer
+
+With only the mixer listed, the compression testbench stopped on `unknown subckt ... mixer`, and
+the model's block testbenches could not run, since they need sense sources at ifc_p and ifc_n,
+which the flat mixer does not bring out.
+
+- Fix: signoff/coqara.toml lists mixer and also its three drawn blocks, each extracted alone. Every
+  whole-mixer row runs on the extracted mixer, and the model is fitted on the drawn blocks and held
+  to the extracted mixer by model_gain and model_compression.
+
+## LO coupled into RF and IF by the assembly's runners
+
+The first assembly ran every pin down the channels to the bottom edge. lo_p's runner lay beside
+rf_p's for most of the bias cell's height, with 19.1 fF between them on the left and 8.9 fF
+between lo_n and rf_n on the right, and lo_n ran beside nb_buf (6.2 fF). The whole run gave
+lo_rf_isolation 33.8 dB (78.6 dB with the core alone drawn) and lo_if_isolation 39.1 dB (65.8 dB).
+
+- Cause: long parallel runners of LO and RF, placed in a different order on the two sides, so the
+  coupling did not cancel between p and n.
+- Fix: the RF and LO pins leave the core's trunks sideways on met4 straight to the macro's edge,
+  and only the pins of the bias network and the IF outputs use runners. LO now couples to nothing
+  outside the core by more than 1.2 fF, and the conversion testbench at tt reads lo_rf_isolation
+  67.0 dB and lo_if_isolation 56.7 dB.
+- The isolation is still about 10 dB under the core-alone figures. What is left was not traced.
+
+## Drawing the bias network
+
+- The ring of XMst_pu (l = 8, w = 0.42 um) is only 73% of its cell's height, so the ring sides
+  were not found. The threshold is now 60%.
+- The wide gate pads of the same device passed for source and drain strips. Only shapes taller
+  than wide count as strips now.
+- The small rows failed the minimum met1 area (m1.6, 14 in KLayout and 42 in Magic) on the gate
+  contacts that no wire uses. Each is grown outwards to 0.093 um2.
+- XRv_lo in three segments of 10 um read about 8% high, since each segment adds its heads: rep_lo
+  rose from 0.347 to 0.374 V and cm_lo from 1.049 to 1.079 V. It is one 30 um segment now.
+- Once the resistor row grew taller than the capacitor band, the exits of the XCd_rf and XCd_lo top
+  plates landed outside the capm, and LVS found them open. They now drop to the centre-tap track
+  under the row.
+- The devices that share a common-centroid row were split to equal finger widths, with W and L
+  kept (XMc_d, XMc_l and XMr_sink nf 2, XMc_k nf 8, XMc_pd and XMc_pk nf 4, XMs_tail nf 2, XMpq
+  nf 4, the three branches nf 2). The core current moved from 78.93 to 79.01 uA at tt.
+
+## Sinks of thirteen fingers
+
+Each sink has 13 fingers of the nb_buf master's width, which two devices cannot share in an exact
+common centroid. Units of 3, 3, 3 and 4 fingers, the 4-finger units in the middle, leave the two
+centroids 0.2 um apart on a 37 um row. Twelve fingers at the same W would break the sizing check,
+which solves the sink's width from its gm/ID, so the netlist was left as sized.
+
+## Two-tone products under the IF tones' settling
+
+With 50 ns of settling the third-order products at tt read 0.3 to 0.6 dB low, and at ss_cold they
+sat only about 8 dB over the leak of the IF tones into their bins.
+
+- Cause: the IF tones settle with a time constant of 20 to 25 ns, and their drift over the window
+  spreads into the bins 10 MHz away, where the products fall. Single-tone runs, which have no
+  product, read -66 dBc there at tt and -60 dBc at ss_cold after 50 ns.
+- Fix: the two-tone deck settles for 150 ns, after which the leak is -102 dBc at tt and -91 dBc
+  at ss_cold. The tones run at 3 and 6 mV EMF each, where the slope between them is 2.7 to 3.1.
+
+## The model's IIP3
+
+The model's two-tone IIP3 misses the stretch row model_iip3 (within 1 dB of the transistors') at
+every corner: +1.6, +6.9 and -2.4 dB at tt, ss_cold and ff_hot in the whole run.
+
+- Cause: the model's tanh gm stage and the knee of its load are fitted to the compression curve
+  alone. The transistors' IIP3 sits 4.7 to 10.2 dB above their input P1dB depending on the
+  corner, and a fit to compression cannot follow that.
+- Left: the datasheet gives the transistors' IIP3, and signoff/pending lists the row as
+  target_model_iip3. A fit of the third-order term to the two-tone runs would be the fix.
+
+## Checks met on the way with the drawn blocks
+
+- Magic's `feedback why` prints its reason rather than returning it, so the first antenna script
+  read every reason as empty. layout/antenna.py now pairs each area with the `Feedback #N:` line.
+- A planted long gate wire (a minimum nfet with 600 um of met1 on its gate) gives 11 antenna areas
+  and the same device alone none, which tests/test_antenna.py checks.
