@@ -786,6 +786,10 @@ lo_rf_isolation 33.8 dB (78.6 dB with the core alone drawn) and lo_if_isolation 
 - The devices that share a common-centroid row were split to equal finger widths, with W and L
   kept (XMc_d, XMc_l and XMr_sink nf 2, XMc_k nf 8, XMc_pd and XMc_pk nf 4, XMs_tail nf 2, XMpq
   nf 4, the three branches nf 2). The core current moved from 78.93 to 79.01 uA at tt.
+- Those splits first kept each total W to the last digit, with fingers of 21.455 and 21.575 um,
+  and `make check-size` failed, since make size rounds each finger to 0.01 um. The netlist now
+  carries what make size writes (XMc_pd and XMc_pk 85.84 um, XMpq 86.28 um, the branches 43.14
+  um, XMs_tail 42.92 um), 0.02% from before.
 
 ## Sinks of thirteen fingers
 
