@@ -226,14 +226,18 @@ def channel_table(spec_folder, bench_views, area, core_report):
     return "\n".join(lines)
 
 
-def extraction_table(extracted, schematic, low_supply, transfer, area, core_report):
+def extraction_table(extracted, schematic, low_supply, transfer, area, core_report, mixer_report):
+    mixer_area = mixer_report["figures"]["mixer.area_um2"]
     lines = [
-        f"The drawn core takes {area:,.0f} um2. Its own run, `signoff run signoff/core.toml`, "
-        f"ended SIGNOFF {core_report['verdict']}. The conversion gain at each corner from the same "
-        "whole run, on both netlists and on the extracted core at 1.62 V, and the transfer from the "
-        "RF source's available voltage to the gates at 2.44 GHz that the conversion testbench prints:",
+        f"The drawn core takes {area:,.0f} um2 and the assembled mixer {mixer_area:,.0f} um2. Their own "
+        f"runs, `signoff run signoff/core.toml` and `signoff run signoff/mixer.toml`, ended SIGNOFF "
+        f"{core_report['verdict']} and SIGNOFF {mixer_report['verdict']}. The conversion gain at each "
+        "corner from the same whole run, with the core opened into its schematic sub-blocks (beside "
+        "the drawn bias network and buffer), on the extracted mixer and on the extracted mixer at "
+        "1.62 V, and the transfer from the RF source's available voltage to the gates at 2.44 GHz "
+        "that the conversion testbench prints:",
         "",
-        "| Corner | Schematic core | Extracted core | Extraction loss | Extracted core at 1.62 V | RF source to gates |",
+        "| Corner | Schematic core | Extracted mixer | Extraction loss | Extracted mixer at 1.62 V | RF source to gates |",
         "|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
@@ -379,6 +383,7 @@ def main(argv=None):
     parser.add_argument("--pair", action="store_true",
                         help="the I/Q pair's run: its own configuration, core report and README table")
     parser.add_argument("--core-report", type=Path)
+    parser.add_argument("--mixer-report", type=Path, default=Path("build/signoff/mixer/report.json"))
     parser.add_argument("--config", type=Path)
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
@@ -411,7 +416,7 @@ def main(argv=None):
                 extraction_table(corner_values(values, "gain"), corner_values(values, "gain_schematic"),
                                  corner_values(values, "gain_low_supply", "vdd=1.62"),
                                  printed_values(values.parent, "conversion", "gate_transfer_db"),
-                                 area, core_report),
+                                 area, core_report, json.loads(options.mixer_report.read_text())),
             ])
         options.readme.write_text(f"{head}{start}\n{body}\n{end}{tail}")
         if options.records:

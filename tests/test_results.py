@@ -90,7 +90,9 @@ def test_extraction_loss(project):
     transfer = {"tt": 9.5, "ss_cold": 9.75, "ff_hot": 9.25}
     text = results.extraction_table(results.corner_values(values, "gain"),
                                     results.corner_values(values, "gain_schematic"),
-                                    results.corner_values(values, "gain_low_supply", "vdd=1.62"), transfer, 26000.0, {"verdict": "PASS"})
+                                    results.corner_values(values, "gain_low_supply", "vdd=1.62"), transfer, 26000.0, {"verdict": "PASS"},
+                                    {"verdict": "PASS", "figures": {"mixer.area_um2": 48000.0}})
+    assert "the assembled mixer 48,000 um2" in text
     assert "| tt | 20.50 dB | 18.00 dB | 2.50 dB | 17.00 dB | 9.50 dB |" in text
     assert "| ff_hot | 19.25 dB | 18.20 dB | 1.05 dB | 16.50 dB | 9.25 dB |" in text
 

@@ -123,13 +123,13 @@ at tt), since ML sets the compression. These come from `make stages` of commit f
 (doc/records/gm_stage_comparison.md).
 
 A figure tagged extracted comes from a testbench of the whole mixer, in which signoff supplies
-mixer_core as the netlist that Magic extracts from build/layout/mixer_core.gds (each run folder's
-cells.spice opens with `* mixer_core, extracted by Magic`). A figure tagged schematic comes from a
-testbench that opens the core into its schematic sub-blocks. The other cells are schematics in
-both. A figure tagged model comes from the model or compression testbench, which hold the
+mixer as the flat netlist that Magic extracts from build/layout/mixer.gds, with bias_gen,
+mixer_core and if_buffer drawn. A figure tagged schematic comes from a testbench that opens the core
+into its schematic sub-blocks, beside the drawn bias network and buffer. The baluns are schematics
+in both. A figure tagged model comes from the model or compression testbench, which hold the
 Verilog-A model to the extracted transistors at the same corner (see Model below). signoff's own
 spec/table.md, spec/values.csv and `signoff sim` lines call every row of signoff/coqara.toml "met
-on the schematic", although each run folder's cells.spice holds the extracted mixer_core, so the
+on the schematic", although each run folder's cells.spice holds the extracted mixer, so the
 tags here come from the testbench and the netlist that it ran. The noise figure is an estimate from
 `.noise` on the schematic core with the quad frozen in each LO state, since ngspice has no periodic
 noise analysis. It leaves out the quad's switching-transition noise, noise folded from LO
@@ -281,8 +281,8 @@ checks it. The results table above is written into this file by
 
 | Testbench | Analysis | Figures |
 |---|---|---|
-| conversion | tran, 3.03 mV peak differential at the gates at tt (a source EMF of 2.5 mV peak), 50 ns settling and a 50 ns window | gain_db, lo_if_isolation_db, lo_rf_isolation_db, power_mw, gate_rf_mv, gate_transfer_db (the differential RF at the gates over the RF source's available voltage, 2.44 GHz), cm_spur_mv (the largest common-mode tone from 10 to 100 GHz at the RF gates, the LO gates and the quad sources) |
-| share_schematic | tran as in conversion, with the core opened into its schematic sub-blocks | rf_share (the Cx current over one side's NMOS and PMOS drain currents as phasors), gain_db |
+| conversion | tran, 3.03 mV peak differential at the gates at tt (a source EMF of 2.5 mV peak), 50 ns settling and a 50 ns window | gain_db, lo_if_isolation_db, lo_rf_isolation_db, power_mw, gate_rf_mv, gate_transfer_db (the differential RF at the gates over the RF source's available voltage, 2.44 GHz), if_dc_v (the mean of if_p over the window), cm_spur_mv (the largest common-mode tone from 10 to 100 GHz at the RF gates, the LO gates and the quad sources) |
+| share_schematic | tran as in conversion, with the core opened into its schematic sub-blocks, and the bias network, the buffer and the reference each on its own sensing source from vdd | rf_share (the Cx current over one side's NMOS and PMOS drain currents as phasors), gain_db, and the mean supply current of each block over the window (supply_gm_ma, supply_load_ma, supply_buffer_ma, supply_bias_ma, supply_reference_ma, supply_total_ma) |
 | compression | command, `python3 -m coqara.compression`: benches/compression.sp at six RF levels (a source EMF of 2.5, 14, 20, 26, 32 and 40 mV), benches/rf_input.sp and benches/two_tone.sp at two levels, each a deck in its own folder, beside the whole fit of the model, then the model through the compression and two-tone decks | p1db_mv, p1db_dbm, gain_small_db, p1db_error_db, the RF input figures and the two-tone figures below, and the model's P1dB, gain and parameters behind them |
 | compression_schematic | tran at the same six levels in one deck | p1db_mv, gain_small_db, least Vds margins of the gm pair, the PMOS transconductors, the quad switches, the load pair and the buffer sinks at that level |
 | offset | op with the LO held high, then low | offset_lo_high_mv, offset_lo_low_mv |
@@ -349,12 +349,18 @@ The intercept is taken on the worse side, the product that is larger against its
 tone (90 MHz against 100 MHz, 120 MHz against 110 MHz). A product more than 80 dB under its IF
 tone is read as missing and fails the testbench.
 
-Once mixer_core has a layout, the whole-mixer testbenches simulate the extracted core, whose
-devices are renumbered. They therefore read only nets at the mixer_core level: its ports and
-gm_p, gm_n, gm_s1 and gm_s2. A figure that needs a device quantity inside the core comes from a
-testbench that instantiates gm_stage, quad, if_load and the two Cx capacitors itself, so it stays
-on the schematic core. These carry `schematic` in their names, except noise, whose name the
-noise_figure row reads.
+The whole-mixer testbenches simulate the extracted mixer, whose devices are renumbered, so they
+read nets and never device quantities inside it. A net inside a block is named through the ngspice
+variables core, bias and buffer, which each configuration sets in its spice init:
+`xdut.xmixer.xcore_` where the mixer is extracted flat (signoff/coqara.toml and mixer.toml), and
+`xdut.xmixer.xcore.` where the mixer is a schematic around one drawn block (core.toml, buffer.toml
+and bias.toml). The core's nets that they read are its ports and gm_p, gm_n, gm_s1 and gm_s2. The
+bias network's core current is the drop across Rs over that of a copy of Rs in the testbench at 60
+uA. A figure that needs a device quantity inside the core comes from a testbench that instantiates
+gm_stage, quad, if_load and the two Cx capacitors itself, so it stays on the schematic core. These
+carry `schematic` in their names, except noise, whose name the noise_figure row reads. The buffer
+sinks' threshold in compression_schematic comes from one sink finger in the testbench, held at the
+sinks' operating point.
 
 The static-LO testbenches replace balun_lo by two floating sources of plus and minus the LO peak
 from vcm_lo, because the balun shorts DC across its secondary. The FFT measurement in
