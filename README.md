@@ -172,8 +172,8 @@ couple through no shared resistor. bias_gen, its mirror gates and its servo are 
 single mixer unchanged.
 
 signoff/coqara_iq.toml holds the pair to the specification's rows channel by channel, with
-mixer_core_iq extracted from build/layout/mixer_core_iq.gds, and signoff/core_iq.toml holds the
-drawn core. Each testbench prints its figure once for the I channel and then for the Q channel. The
+mixer_core_iq, both if_buffer and bias_gen each extracted from its own layout, and
+signoff/core_iq.toml holds the drawn core. Each testbench prints its figure once for the I channel and then for the Q channel. The
 offset testbench is the exception: signoff takes one value a sample for a three-sigma row, so it
 prints the larger offset of the two channels under the row's name and each channel under a name of
 its own. The image rejection is that of an ideal IF combiner, 10 log((1 + g^2 + 2 g cos phi) /
