@@ -811,11 +811,12 @@ sat only about 8 dB over the leak of the IF tones into their bins.
 
 ## The model's IIP3
 
-The model's two-tone IIP3 misses the stretch row model_iip3 (within 1 dB of the transistors') at
-every corner: +1.6, +6.9 and -2.4 dB at tt, ss_cold and ff_hot in the whole run.
+The model's two-tone IIP3 misses the stretch row model_iip3 (within 1 dB of the transistors' at
+every corner) at ss_cold and ff_hot. The model less the transistors reads +1.00, +6.75 and -2.59 dB
+at tt, ss_cold and ff_hot in the whole run of commit 838bfff.
 
 - Cause: the model's tanh gm stage and the knee of its load are fitted to the compression curve
-  alone. The transistors' IIP3 sits 4.7 to 10.2 dB above their input P1dB depending on the
+  alone. The transistors' IIP3 sits 4.7 to 10.3 dB above their input P1dB depending on the
   corner, and a fit to compression cannot follow that.
 - Left: the datasheet gives the transistors' IIP3, and signoff/pending lists the row as
   target_model_iip3. A fit of the third-order term to the two-tone runs would be the fix.
