@@ -216,18 +216,20 @@ def test_pair_without_samples_fails(folder):
 
 # MACRO, OPERATING POINT AND RF INPUT
 
-def test_macro_gives_its_size_and_pins(folder):
+def generated_section(folder, heading):
     code, out = run(folder)
     assert code == 0
-    text = section(out.read_text(), "On-chip macro")
+    return section(out.read_text(), heading)
+
+
+def test_macro_gives_its_size_and_pins(folder):
+    text = generated_section(folder, "On-chip macro")
     assert "100.00 by 200.00 um (20,000 um2)" in text
     assert "| lo_n | input | LO, from balun_lo's secondary | met4 | 80.00 to 100.00 | 60.00 to 60.60 |" in text
 
 
 def test_operating_point_gives_every_corner(folder):
-    code, out = run(folder)
-    assert code == 0
-    text = section(out.read_text(), "Operating point")
+    text = generated_section(folder, "Operating point")
     assert "| ss_cold | 0.26 V | 6.3 mW |" in text
     assert "| total from vdd | 5.1 mA | 3.9 mA | 6.7 mA |" in text
 
@@ -240,11 +242,7 @@ def test_operating_point_without_a_corner_fails(folder):
 
 
 def test_input_says_whether_the_model_agrees(folder):
-    code, out = run(folder)
-    assert code == 0
-    assert "within 1 dB of the transistors' at every corner, which" in section(out.read_text(), "RF input")
+    assert "within 1 dB of the transistors' at every corner, which" in generated_section(folder, "RF input")
     path = folder / "records" / "input.csv"
     path.write_text(path.read_text().replace("-20.0,0.8,", "-14.4,6.4,"))
-    code, out = run(folder)
-    assert code == 0
-    assert "so the transistor figures are the datasheet's IIP3" in section(out.read_text(), "RF input")
+    assert "so the transistor figures are the datasheet's IIP3" in generated_section(folder, "RF input")
