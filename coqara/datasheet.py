@@ -468,9 +468,11 @@ def macro_section(record, size, layout, base):
              "of met3 runners and met5 straps. The two baluns are off the macro. "
              f"The macro is {size[0]:.2f} by {size[1]:.2f} um ({size[0] * size[1]:,.0f} um2). "
              "`make layout` writes its LEF abstract to build/layout/mixer.lef.", "",
-             f"Pin positions are in um from the macro's lower left corner ({run_text(record)}). Each pin is "
-             "a vertical met3 runner. The IF outputs leave at the top edge and every other signal at the "
-             "bottom edge. vdd and vss run the full height on both sides.", ""]
+             f"Pin positions are in um from the macro's lower left corner ({run_text(record)}). The RF "
+             "and LO pins are met4 wires from the core straight to the side edges, the IF outputs met3 "
+             "runners that reach the top edge, and the bias network's pins met3 runners that reach the "
+             "bottom edge. vdd and vss are met3 runners the full height of both sides, joined across "
+             "by met5 straps, and the table gives the left ones.", ""]
     lines += table(("Pin", "Direction", "Description", "Layer", "x (um)", "y (um)"), rows)
     return lines + ["", image("Layout of the mixer macro", layout, base)]
 

@@ -60,6 +60,7 @@ def views(config, root=Path(".")):
             elif "coqara.compression" in command:
                 found[name] = whole
                 found[f"{name}.p1db_error_db"] = "model"
+                found[f"{name}.iip3_error_db"] = "model"
             continue
         deck = (root / bench["deck"]).read_text()
         found[name] = whole if WHOLE_MIXER.search(deck) else "schematic"

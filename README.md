@@ -69,51 +69,54 @@ From the whole `signoff run signoff/coqara.toml` of 2026-12-22 (signoff 1.6c), v
 
 | Row | Worst figure | Limit | Where | Status |
 |---|---|---|---|---|
-| gain_typical | 21.33 dB (extracted) | at least 16 | tt | met |
-| gain | 21.07 dB (extracted) | at least 16 | ff_hot | met |
-| p1db | 35.16 mV (extracted) | at least 25 | ff_hot | met |
-| lo_if_isolation | 65.82 dB (extracted) | at least 35 | ff_hot | met |
-| lo_if_isolation_mismatch | 50.93 dB (extracted) | at least 35 | tt sample 2 | met |
-| offset_lo_high | 27.32 mV (extracted) | at least -40, at most 40 | ss_cold | met |
-| offset_lo_low | 24.46 mV (extracted) | at least -40, at most 40 | ss_cold | met |
-| if_stability | 47.95 ohm (extracted) | at least 0 | ss_cold | met |
-| if_stability_mismatch | 51.58 ohm (extracted) | at least 0 | tt sample 2 | met |
-| supply_step | -114.6 dBV (extracted) | at most -60 | ss_cold | met |
-| power | 9.23 mW (extracted) | at most 18 | tt | met |
-| model_gain | -0.2358 dB (model) | at least -1, at most 1 | ss_cold | met |
-| gain_low_supply | 19.22 dB (extracted) | at least 16 | ff_hot vdd=1.62 | met |
-| gate_oscillation | 0.8251 mV (extracted) | at most 10 | ss_cold | met |
-| gm_pair_headroom | 346 mV (schematic) | at least 0 | ss_cold | met |
-| pmos_headroom | 376.7 mV (schematic) | at least 0 | ff_hot | met |
-| k_if | 1.951 (schematic) | at most 3 | ff_hot | met |
-| k_1ghz | 2.067 (schematic) | at most 3 | ss_cold | met |
-| off_current | 0.01701 uA (extracted) | at most 1 | ff_hot | met |
+| gain_typical | 21.06 dB (extracted) | at least 16 | tt | met |
+| gain | 20.84 dB (extracted) | at least 16 | ss_cold | met |
+| p1db | 36.49 mV (extracted) | at least 25 | ff_hot | met |
+| lo_if_isolation | 56.57 dB (extracted) | at least 35 | ss_cold | met |
+| lo_if_isolation_mismatch | 49.06 dB (extracted) | at least 35 | tt sample 2 | met |
+| offset_lo_high | 27.65 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| offset_lo_low | -21.68 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| if_stability | 51.14 ohm (extracted) | at least 0 | ss_cold | met |
+| if_stability_mismatch | 55 ohm (extracted) | at least 0 | tt sample 10 | met |
+| supply_step | -107 dBV (extracted) | at most -60 | ss_cold | met |
+| power | 9.226 mW (extracted) | at most 18 | tt | met |
+| model_gain | 0.1934 dB (model) | at least -1, at most 1 | ff_hot | met |
+| gain_low_supply | 19 dB (extracted) | at least 16 | ff_hot vdd=1.62 | met |
+| gate_oscillation | 0.7895 mV (extracted) | at most 10 | ss_cold | met |
+| gm_pair_headroom | 346.4 mV (schematic) | at least 0 | ss_cold | met |
+| pmos_headroom | 376.4 mV (schematic) | at least 0 | ff_hot | met |
+| k_if | 1.953 (schematic) | at most 3 | ff_hot | met |
+| k_1ghz | 1.902 (schematic) | at most 3 | ff_hot | met |
+| off_current | 0.01723 uA (extracted) | at most 1 | ff_hot | met |
 | off_operating_point | 0.0701 mV (extracted) | at most 1 | tt | met |
 | off_operating_point_core | 0.003407 mV (schematic) | at most 1 | tt | met |
-| enable_settling | 132.2 ns (extracted) | at most 200 | ff_hot | met |
-| startup | 53.68 uA (extracted) | at least 25 | ss_cold | met |
-| enable_start | 53.68 uA (extracted) | at least 25 | ss_cold | met |
-| servo_phase_margin | 92.6 deg (extracted) | at least 60 | ss_cold | met |
-| servo_start | 513.9 ns (extracted) | at most 1000 | ss_cold | met |
-| model_compression | -0.4018 dB (model) | at least -1, at most 1 | ff_hot | met |
-| noise_figure | 5.317 dB (schematic) | at most 10 | ff_hot | stretch, met |
-| lo_rf_isolation | 78.6 dB (extracted) | at least 45 | ss_cold | stretch, met |
+| enable_settling | 98.77 ns (extracted) | at most 200 | ff_hot | met |
+| startup | 53.9 uA (extracted) | at least 25 | ss_cold | met |
+| enable_start | 53.9 uA (extracted) | at least 25 | ss_cold | met |
+| servo_phase_margin | 91.86 deg (extracted) | at least 60 | ss_cold | met |
+| servo_start | 539.1 ns (extracted) | at most 1000 | ss_cold | met |
+| model_compression | -0.6981 dB (model) | at least -1, at most 1 | ff_hot | met |
+| noise_figure | 5.314 dB (schematic) | at most 10 | ff_hot | stretch, met |
+| lo_rf_isolation | 66.79 dB (extracted) | at least 45 | ss_cold | stretch, met |
 | rf_share | 0.8135 (schematic) | at least 0.7 | tt | stretch, met |
-| gain_schematic | 22.32 dB (schematic) | at least 18 | ff_hot | stretch, met |
+| gain_schematic | 22.35 dB (schematic) | at least 18 | ff_hot | stretch, met |
+| model_iip3 | 6.748 dB (model) | at least -1, at most 1 | ss_cold | stretch, missed |
 
-The drawn core takes 14,778 um2. Its own run, `signoff run signoff/core.toml`, ended SIGNOFF PASS. The conversion gain at each corner from the same whole run, on both netlists and on the extracted core at 1.62 V, and the transfer from the RF source's available voltage to the gates at 2.44 GHz that the conversion testbench prints:
+The drawn core takes 14,778 um2 and the assembled mixer 48,014 um2. Their own runs, `signoff run signoff/core.toml` and `signoff run signoff/mixer.toml`, ended SIGNOFF PASS and SIGNOFF PASS. The conversion gain at each corner from the same whole run, with the core opened into its schematic sub-blocks (beside the drawn bias network and buffer), on the extracted mixer and on the extracted mixer at 1.62 V, and the transfer from the RF source's available voltage to the gates at 2.44 GHz that the conversion testbench prints:
 
-| Corner | Schematic core | Extracted core | Extraction loss | Extracted core at 1.62 V | RF source to gates |
+| Corner | Schematic core | Extracted mixer | Extraction loss | Extracted mixer at 1.62 V | RF source to gates |
 |---|---|---|---|---|---|
-| tt | 22.87 dB | 21.33 dB | 1.54 dB | 20.42 dB | 9.45 dB |
-| ss_cold | 23.00 dB | 21.16 dB | 1.85 dB | 21.16 dB | 9.43 dB |
-| ff_hot | 22.32 dB | 21.07 dB | 1.26 dB | 19.22 dB | 9.57 dB |
+| tt | 22.87 dB | 21.06 dB | 1.82 dB | 20.15 dB | 9.54 dB |
+| ss_cold | 22.97 dB | 20.84 dB | 2.13 dB | 20.84 dB | 9.54 dB |
+| ff_hot | 22.35 dB | 20.85 dB | 1.51 dB | 19.00 dB | 9.65 dB |
 <!-- results end -->
 
 The verdict is OPEN and not PASS only because two planted faults of signoff/coqara.toml,
 no_gate_resistor and lo_centre_tap_on_rf, are no longer caught by the rows they are aimed at,
 since neither slip hurts the current-reuse design. Both stay in as misses listed in
-signoff/pending, with the design targets that are not reached. Every row is met.
+signoff/pending, with the design targets that are not reached. Every binding row is met. The
+stretch row model_iip3 is missed at ss_cold and ff_hot, since the model is fitted to gain and
+compression alone, so the datasheet gives the transistors' IIP3.
 
 At equal stage current (2.36 mA at tt), the current-reuse stage gives 4.0, 4.4 and 3.4 dB more
 gain than the landed NMOS-only stage with a tail on each tree's own extracted core at tt, ss_cold
@@ -181,53 +184,59 @@ its own. The image rejection is that of an ideal IF combiner, 10 log((1 + g^2 + 
 the project holds it at 30 dB or more at every corner and in each of 10 mismatch samples at tt.
 
 <!-- I/Q results start: written by python3 -m coqara.results --pair -->
-From the whole `signoff run signoff/coqara_iq.toml` of 2026-12-22 (signoff 1.6c), verdict SIGNOFF PASS. Each figure names the netlist it comes from.
+From the whole `signoff run signoff/coqara_iq.toml` of 2026-12-22 (signoff 1.6c), verdict SIGNOFF OPEN. Each figure names the netlist it comes from.
 
 | Row | Worst figure | Limit | Where | Status |
 |---|---|---|---|---|
-| iq_gain_typical | 21.09 dB (extracted) | at least 16 | tt | met |
-| iq_gain | 20.86 dB (extracted) | at least 16 | ss_cold | met |
-| iq_p1db | 35.07 mV (extracted) | at least 25 | ff_hot | met |
-| iq_lo_if_isolation | 55.22 dB (extracted) | at least 35 | ff_hot | met |
-| iq_lo_if_isolation_mismatch | 49.75 dB (extracted) | at least 35 | tt sample 3 | met |
-| iq_offset_lo_high | 34.88 mV (extracted) | at least -40, at most 40 | ss_cold | met |
-| iq_offset_lo_low | -37.02 mV (extracted) | at least -40, at most 40 | ss_cold | met |
-| iq_if_stability | 52.75 ohm (extracted) | at least 0 | ss_cold | met |
-| iq_if_stability_mismatch | 54.7 ohm (extracted) | at least 0 | tt sample 2 | met |
-| iq_supply_step | -115.7 dBV (extracted) | at most -60 | tt | met |
-| iq_power | 11.22 mW (extracted) | at most 18 | tt | met |
-| iq_gain_low_supply | 19.29 dB (extracted) | at least 16 | ff_hot vdd=1.62 | met |
-| iq_image_rejection | 50.9 dB (extracted) | at least 30 | ss_cold | met |
-| iq_image_rejection_mismatch | 38.13 dB (extracted) | at least 30 | tt sample 2 | met |
-| iq_gate_oscillation | 0.3902 mV (extracted) | at most 10 | ss_cold | met |
-| iq_k_if | 1.845 (schematic) | at most 3 | ff_hot | met |
-| iq_k_1ghz | 1.889 (schematic) | at most 3 | ff_hot | met |
-| iq_offset_lo_high_i | 26.95 mV (extracted) | at least -40, at most 40 | ss_cold | met |
-| iq_offset_lo_high_q | 28.03 mV (extracted) | at least -40, at most 40 | ss_cold | met |
-| iq_offset_lo_low_i | -25.81 mV (extracted) | at least -40, at most 40 | ss_cold | met |
-| iq_offset_lo_low_q | -30.28 mV (extracted) | at least -40, at most 40 | ss_cold | met |
-| iq_servo_phase_margin | 92.98 deg (extracted) | at least 60 | ss_cold | met |
-| iq_servo_start | 519 ns (extracted) | at most 1000 | ss_cold | met |
-| iq_noise_figure | 5.914 dB (schematic) | at most 10 | ff_hot | stretch, met |
+| iq_gain_typical | 21 dB (extracted) | at least 16 | tt | met |
+| iq_gain | 20.71 dB (extracted) | at least 16 | ss_cold | met |
+| iq_p1db | 35.43 mV (extracted) | at least 25 | ff_hot | met |
+| iq_lo_if_isolation | 56.14 dB (extracted) | at least 35 | ff_hot | met |
+| iq_lo_if_isolation_mismatch | 51.3 dB (extracted) | at least 35 | tt sample 9 | met |
+| iq_offset_lo_high | -38.82 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| iq_offset_lo_low | 40.79 mV (extracted) | at least -40, at most 40 | ss_cold | open, in signoff/pending |
+| iq_if_stability | 56.72 ohm (extracted) | at least 0 | ss_cold | met |
+| iq_if_stability_mismatch | 59.71 ohm (extracted) | at least 0 | tt sample 7 | met |
+| iq_supply_step | -115.2 dBV (extracted) | at most -60 | tt | met |
+| iq_power | 11.21 mW (extracted) | at most 18 | tt | met |
+| iq_gain_low_supply | 19.24 dB (extracted) | at least 16 | ff_hot vdd=1.62 | met |
+| iq_image_rejection | 51 dB (extracted) | at least 30 | ss_cold | met |
+| iq_image_rejection_mismatch | 40.46 dB (extracted) | at least 30 | tt sample 3 | met |
+| iq_gate_oscillation | 0.3896 mV (extracted) | at most 10 | ss_cold | met |
+| iq_k_if | 1.846 (schematic) | at most 3 | ff_hot | met |
+| iq_k_1ghz | 1.728 (schematic) | at most 3 | ff_hot | met |
+| iq_offset_lo_high_i | -31.21 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| iq_offset_lo_high_q | -32.3 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| iq_offset_lo_low_i | 31.71 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| iq_offset_lo_low_q | -30.84 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| iq_servo_phase_margin | 92.23 deg (extracted) | at least 60 | ss_cold | met |
+| iq_servo_start | 543.2 ns (extracted) | at most 1000 | ss_cold | met |
+| iq_noise_figure | 5.909 dB (schematic) | at most 10 | ff_hot | stretch, met |
 | iq_lo_rf_isolation | 80.09 dB (extracted) | at least 45 | ss_cold | stretch, met |
-| iq_gain_error | 0.02666 dB (extracted) | at least -0.55, at most 0.55 | ff_hot | stretch, met |
-| iq_phase_error | -0.2811 deg (extracted) | at least -3.6, at most 3.6 | ss_cold | stretch, met |
+| iq_gain_error | 0.02732 dB (extracted) | at least -0.55, at most 0.55 | ff_hot | stretch, met |
+| iq_phase_error | -0.2736 deg (extracted) | at least -3.6, at most 3.6 | ss_cold | stretch, met |
 | iq_lo_lo_isolation | 119.4 dB (extracted) | at least 40 | ss_cold | stretch, met |
 
 The drawn I/Q core takes 26,123 um2. Its own run, `signoff run signoff/core_iq.toml`, ended SIGNOFF PASS. Each channel at each corner from the same whole run (extracted core, I / Q):
 
 | Corner | Gain | Gain at 1.62 V | P1dB | LO-IF isolation |
 |---|---|---|---|---|
-| tt | 21.09 / 21.12 dB | 20.23 / 20.25 dB | 44.4 / 44.1 mV | 56.5 / 56.2 dB |
-| ss_cold | 20.86 / 20.88 dB | 20.86 / 20.88 dB | 52.4 / 52.1 mV | 57.5 / 57.1 dB |
-| ff_hot | 21.14 / 21.17 dB | 19.29 / 19.32 dB | 35.3 / 35.1 mV | 55.5 / 55.2 dB |
+| tt | 21.00 / 21.02 dB | 20.13 / 20.16 dB | 45.0 / 44.7 mV | 57.5 / 57.1 dB |
+| ss_cold | 20.71 / 20.74 dB | 20.71 / 20.74 dB | 53.4 / 53.1 mV | 58.5 / 58.2 dB |
+| ff_hot | 21.08 / 21.11 dB | 19.24 / 19.27 dB | 35.7 / 35.4 mV | 56.4 / 56.1 dB |
 <!-- I/Q results end -->
 
-Both configurations of the pair end SIGNOFF PASS, and the planted fault q_lo_exchanged, which turns
-the Q quad's LO round in spice/coqara_iq.spice, is caught by iq_image_rejection. At the crossings
-of the specification's ranges (doc/crossings.md) every row holds except the stricter offset
-reading, the larger of the two channels in each sample, which reads -41.0 mV at three sigma at ff,
--40 C, high passives, while each channel alone reads -33.6 mV or less. signoff/pending lists it.
+signoff/core_iq.toml ends SIGNOFF PASS. signoff/coqara_iq.toml ends SIGNOFF OPEN on one row,
+iq_offset_lo_low, in the offset testbench's stricter reading, the larger of the two channels in
+each sample with its sign. With the buffers and the bias network drawn it reads 40.79 mV at three
+sigma at ss_cold, while each channel's own three sigma over the same 30 samples, the rows
+iq_offset_lo_low_i and iq_offset_lo_low_q, reads 31.7 mV or less. signoff takes one value a sample
+for a three-sigma row, so it cannot judge the row per channel as the row describes, and
+signoff/pending lists it as a tool limit with the channels' own rows standing in. The planted fault
+q_lo_exchanged, which turns the Q quad's LO round in spice/coqara_iq.spice, is caught by
+iq_image_rejection. At the crossings of the specification's ranges (doc/crossings.md), run before
+the buffers and the bias network were drawn, every row holds except the same stricter offset
+reading, -41.0 mV at ff, -40 C, high passives, with each channel alone at -33.6 mV or less.
 
 ## Use
 

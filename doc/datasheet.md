@@ -42,6 +42,50 @@ We sign off at three corners.
 | ss_cold | ss | 1.62 V | -40 C | high |
 | ff_hot | ff | 1.98 V | 85 C | low |
 
+## On-chip macro
+
+The on-chip part of coqara is the macro mixer: bias_gen below, mixer_core in the middle and if_buffer on top, joined by straight wires in a channel on each side and fed by a supply grid of met3 runners and met5 straps. The two baluns are off the macro. The macro is 121.12 by 396.42 um (48,014 um2). `make layout` writes its LEF abstract to build/layout/mixer.lef.
+
+Pin positions are in um from the macro's lower left corner (`make layout of commit 6993b98, build/layout/mixer.gds`). The RF and LO pins are met4 wires from the core straight to the side edges, the IF outputs met3 runners that reach the top edge, and the bias network's pins met3 runners that reach the bottom edge. vdd and vss are met3 runners the full height of both sides, joined across by met5 straps, and the table gives the left ones.
+
+| Pin | Direction | Description | Layer | x (um) | y (um) |
+|---|---|---|---|---|---|
+| rf_p | input | RF, from balun_rf's secondary | met4 | 0.00 to 22.40 | 253.46 to 254.06 |
+| rf_n | input | RF, from balun_rf's secondary | met4 | 98.72 to 121.12 | 254.09 to 254.69 |
+| lo_p | input | LO, from balun_lo's secondary | met4 | 0.00 to 46.62 | 278.19 to 278.80 |
+| lo_n | input | LO, from balun_lo's secondary | met4 | 74.50 to 121.12 | 287.88 to 288.48 |
+| vcm_rf | output | Common mode for balun_rf's centre tap | met3 | 10.10 to 10.70 | 0.00 to 42.51 |
+| vcm_lo | output | Common mode for balun_lo's centre tap | met3 | 108.02 to 108.62 | 0.00 to 42.51 |
+| if_p | output | IF, DC-coupled | met3 | 7.70 to 8.30 | 379.07 to 396.42 |
+| if_n | output | IF, DC-coupled | met3 | 110.42 to 111.02 | 382.48 to 396.42 |
+| iref | input | Bias reference, 100 uA from vdd | met3 | 11.30 to 11.90 | 0.00 to 66.91 |
+| en | input | Enable, asserted high | met3 | 105.62 to 106.22 | 0.00 to 59.51 |
+| vdd | supply | 1.8 V nominal | met3 | 0.30 to 2.30 | 0.00 to 396.42 |
+| vss | supply | Ground | met3 | 3.30 to 5.30 | 0.00 to 396.42 |
+
+![Layout of the mixer macro](mixer.png)
+
+## Operating point
+
+These figures come from `signoff run signoff/coqara.toml, 2026-12-22, signoff 1.6c, SIGNOFF OPEN`. The IF outputs are DC-coupled, so a following stage that takes them directly must accept their DC level.
+
+| Corner | IF output DC level | Power |
+|---|---|---|
+| tt | 0.5156 V | 9.226 mW |
+| ss_cold | 0.2958 V | 6.275 mW |
+| ff_hot | 0.7552 V | 13.26 mW |
+
+Both come from the conversion testbench on the extracted mixer, and the power includes the 100 uA reference. The supply current of each block comes from share_schematic, which opens the core into its schematic sub-blocks and feeds the drawn bias network and buffer from their own sensing sources. The gm stage draws its current through the PMOS pair, and the quad through the load.
+
+| Branch | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gm stage | 2.351 mA | 1.552 mA | 3.434 mA |
+| quad and load | 0.8724 mA | 0.8301 mA | 0.9017 mA |
+| IF buffer | 1.171 mA | 0.9916 mA | 1.319 mA |
+| bias network | 0.643 mA | 0.4966 mA | 0.8337 mA |
+| iref | 0.1 mA | 0.1 mA | 0.1 mA |
+| total from vdd | 5.137 mA | 3.971 mA | 6.588 mA |
+
 ## Results
 
 These figures come from the last whole sign-off run, `signoff run signoff/coqara.toml, 2026-12-22, signoff 1.6c, SIGNOFF OPEN`. Each row gives its worst figure over the corners, samples and supplies, and where it was found.
@@ -50,33 +94,33 @@ A figure tagged extracted comes from the whole mixer with the core extracted fro
 
 | Row | Description | Worst | Limit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| gain_typical | Conversion gain at the typical corner, differential RF at the gm-stage gates to differential IF at the load | 21.33 dB | at least 16 | tt | met | extracted |
-| gain | Conversion gain at every corner, extracted core | 21.07 dB | at least 16 | ff_hot | met | extracted |
-| p1db | Input 1 dB compression, peak differential RF at the gm-stage gates, extracted core | 35.16 mV | at least 25 | ff_hot | met | extracted |
-| lo_if_isolation | LO-frequency voltage at the IF load below the LO source's available voltage, extracted core | 65.82 dB | at least 35 | ff_hot | met | extracted |
-| lo_if_isolation_mismatch | LO-frequency voltage at the IF load, worst of 10 fixed-seed mismatch samples at typical, extracted core | 50.93 dB | at least 35 | tt sample 2 | met | extracted |
-| offset_lo_high | Differential IF output DC offset, untrimmed, LO held high, mean and three sigma | 27.32 mV | at least -40, at most 40 | ss_cold | met | extracted |
-| offset_lo_low | Differential IF output DC offset, untrimmed, LO held low, mean and three sigma | 24.46 mV | at least -40, at most 40 | ss_cold | met | extracted |
-| if_stability | Least real part of the differential IF-node impedance from 1 MHz to 5 GHz, quad in each static state | 47.95 ohm | at least 0 | ss_cold | met | extracted |
-| if_stability_mismatch | Least real part of the differential IF-node impedance, every one of 10 mismatch samples at typical | 51.58 ohm | at least 0 | tt sample 2 | met | extracted |
-| supply_step | Largest tone between 10 MHz and 1 GHz in the differential IF load voltage, from 100 ns after a supply step with RF off | -114.6 dBV | at most -60 | ss_cold | met | extracted |
-| power | Supply power with the LO running, reference branch included | 9.23 mW | at most 18 | tt | met | extracted |
-| model_gain | Model conversion gain less that of the extracted transistors at the same corner | -0.24 dB | at least -1, at most 1 | ss_cold | met | model |
-| gain_low_supply | Conversion gain at 1.62 V at every corner | 19.22 dB | at least 16 | ff_hot vdd=1.62 | met | extracted |
-| gate_oscillation | Largest common-mode tone from 10 to 100 GHz at the RF gates, the LO gates and the quad sources | 0.8251 mV | at most 10 | ss_cold | met | extracted |
-| gm_pair_headroom | Least Vds less Vgs - Vth of the gm pair at the 1 dB compression point, schematic core | 346 mV | at least 0 | ss_cold | met | schematic |
-| pmos_headroom | Least Vsd less Vsg - |Vth| of the PMOS transconductors at the 1 dB compression point, schematic core | 376.7 mV | at least 0 | ff_hot | met | schematic |
-| k_if | Load boost k = 1 / (R_L0 Re Y) at 100 MHz, quad in each static state, schematic core | 1.951 | at most 3 | ff_hot | met | schematic |
-| k_1ghz | Load boost k at 1 GHz, quad in each static state, schematic core | 2.067 | at most 3 | ss_cold | met | schematic |
-| off_current | Supply current with en low, the bench's reference branch left out | 0.01701 uA | at most 1 | ff_hot | met | extracted |
+| gain_typical | Conversion gain at the typical corner, differential RF at the gm-stage gates to differential IF at the load | 21.06 dB | at least 16 | tt | met | extracted |
+| gain | Conversion gain at every corner, extracted core | 20.84 dB | at least 16 | ss_cold | met | extracted |
+| p1db | Input 1 dB compression, peak differential RF at the gm-stage gates, extracted core | 36.49 mV | at least 25 | ff_hot | met | extracted |
+| lo_if_isolation | LO-frequency voltage at the IF load below the LO source's available voltage, extracted core | 56.57 dB | at least 35 | ss_cold | met | extracted |
+| lo_if_isolation_mismatch | LO-frequency voltage at the IF load, worst of 10 fixed-seed mismatch samples at typical, extracted core | 49.06 dB | at least 35 | tt sample 2 | met | extracted |
+| offset_lo_high | Differential IF output DC offset, untrimmed, LO held high, mean and three sigma | 27.65 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| offset_lo_low | Differential IF output DC offset, untrimmed, LO held low, mean and three sigma | -21.68 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| if_stability | Least real part of the differential IF-node impedance from 1 MHz to 5 GHz, quad in each static state | 51.14 ohm | at least 0 | ss_cold | met | extracted |
+| if_stability_mismatch | Least real part of the differential IF-node impedance, every one of 10 mismatch samples at typical | 55 ohm | at least 0 | tt sample 10 | met | extracted |
+| supply_step | Largest tone between 10 MHz and 1 GHz in the differential IF load voltage, from 100 ns after a supply step with RF off | -107 dBV | at most -60 | ss_cold | met | extracted |
+| power | Supply power with the LO running, reference branch included | 9.226 mW | at most 18 | tt | met | extracted |
+| model_gain | Model conversion gain less that of the extracted transistors at the same corner | 0.19 dB | at least -1, at most 1 | ff_hot | met | model |
+| gain_low_supply | Conversion gain at 1.62 V at every corner | 19.00 dB | at least 16 | ff_hot vdd=1.62 | met | extracted |
+| gate_oscillation | Largest common-mode tone from 10 to 100 GHz at the RF gates, the LO gates and the quad sources | 0.7895 mV | at most 10 | ss_cold | met | extracted |
+| gm_pair_headroom | Least Vds less Vgs - Vth of the gm pair at the 1 dB compression point, schematic core | 346.4 mV | at least 0 | ss_cold | met | schematic |
+| pmos_headroom | Least Vsd less Vsg - |Vth| of the PMOS transconductors at the 1 dB compression point, schematic core | 376.4 mV | at least 0 | ff_hot | met | schematic |
+| k_if | Load boost k = 1 / (R_L0 Re Y) at 100 MHz, quad in each static state, schematic core | 1.953 | at most 3 | ff_hot | met | schematic |
+| k_1ghz | Load boost k at 1 GHz, quad in each static state, schematic core | 1.902 | at most 3 | ff_hot | met | schematic |
+| off_current | Supply current with en low, the bench's reference branch left out | 0.01723 uA | at most 1 | ff_hot | met | extracted |
 | off_operating_point | Largest move of a bias or signal node with en low when gmin changes tenfold | 0.0701 mV | at most 1 | tt | met | extracted |
 | off_operating_point_core | Largest move of a net inside the schematic core with en low when gmin changes tenfold | 0.003407 mV | at most 1 | tt | met | schematic |
-| enable_settling | From en rising until the IF output stays within 1 mV of its final value | 132.2 ns | at most 200 | ff_hot | met | extracted |
-| startup | Constant-gm core current 0.5 us after a 1 us supply ramp with en tied high | 53.68 uA | at least 25 | ss_cold | met | extracted |
-| enable_start | Constant-gm core current 200 ns after en rises | 53.68 uA | at least 25 | ss_cold | met | extracted |
-| servo_phase_margin | Phase margin of the gm-stage servo loop, broken at nb_gm | 92.6 deg | at least 60 | ss_cold | met | extracted |
-| servo_start | From en rising until the replica current, 1/20 of one side of the stage, stays within 2% of its final value | 513.9 ns | at most 1000 | ss_cold | met | extracted |
-| model_compression | Model 1 dB compression point less that of the extracted transistors at the same corner | -0.40 dB | at least -1, at most 1 | ff_hot | met | model |
+| enable_settling | From en rising until the IF output stays within 1 mV of its final value | 98.77 ns | at most 200 | ff_hot | met | extracted |
+| startup | Constant-gm core current 0.5 us after a 1 us supply ramp with en tied high | 53.9 uA | at least 25 | ss_cold | met | extracted |
+| enable_start | Constant-gm core current 200 ns after en rises | 53.9 uA | at least 25 | ss_cold | met | extracted |
+| servo_phase_margin | Phase margin of the gm-stage servo loop, broken at nb_gm | 91.86 deg | at least 60 | ss_cold | met | extracted |
+| servo_start | From en rising until the replica current, 1/20 of one side of the stage, stays within 2% of its final value | 539.1 ns | at most 1000 | ss_cold | met | extracted |
+| model_compression | Model 1 dB compression point less that of the extracted transistors at the same corner | -0.70 dB | at least -1, at most 1 | ff_hot | met | model |
 
 Every binding row is met.
 
@@ -86,12 +130,35 @@ Stretch rows come from the same run, `signoff run signoff/coqara.toml, 2026-12-2
 
 | Row | Description | Worst | Limit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| noise_figure | Double-sideband noise figure, an estimate from .noise with the quad frozen at its LO phases | 5.32 dB | at most 10 | ff_hot | met | schematic |
-| lo_rf_isolation | LO-frequency voltage at the RF port below the LO source's available voltage | 78.60 dB | at least 45 | ss_cold | met | extracted |
+| noise_figure | Double-sideband noise figure, an estimate from .noise with the quad frozen at its LO phases | 5.31 dB | at most 10 | ff_hot | met | schematic |
+| lo_rf_isolation | LO-frequency voltage at the RF port below the LO source's available voltage | 66.79 dB | at least 45 | ss_cold | met | extracted |
 | rf_share | Share of one side's RF current, NMOS and PMOS together, that reaches the quad through Cx, schematic core | 0.8135 | at least 0.7 | tt | met | schematic |
-| gain_schematic | Conversion gain of the schematic core, which keeps 2 dB above the limit for extraction | 22.32 dB | at least 18 | ff_hot | met | schematic |
+| gain_schematic | Conversion gain of the schematic core, which keeps 2 dB above the limit for extraction | 22.35 dB | at least 18 | ff_hot | met | schematic |
+| model_iip3 | Model two-tone IIP3 less that of the extracted transistors at the same corner, per-tone available power at rf_in | 6.75 dB | at least -1, at most 1 | ss_cold | missed | model |
 
 The noise figure is an estimate from `.noise` with the quad frozen at its LO phases, because ngspice has no periodic noise analysis.
+
+## RF input
+
+These figures come from the compression testbench of `signoff run signoff/coqara.toml, 2026-12-22, signoff 1.6c, SIGNOFF OPEN`, on the extracted mixer behind balun_rf. Powers are the RF source's available power at rf_in from 50 ohm. The transfer runs from the source's available voltage to the differential voltage at the gm-stage gates, and the reflection is (Zin - 50) / (Zin + 50) at rf_in, with the LO source at rest. rf_in is not matched to 50 ohm, so a receiver that needs a match must add it.
+
+![Transfer and reflection at rf_in](plots/rf_input.png)
+
+| Corner | Transfer at 2.44 GHz | Reflection at 2.44 GHz | Worst reflection, 2.3 to 2.6 GHz | P1dB at the gates | Input P1dB |
+|---|---|---|---|---|---|
+| tt | 9.78 dB | -1.52 dB | -1.43 dB | 44.32 mV | -26.60 dBm |
+| ss_cold | 9.78 dB | -1.42 dB | -1.35 dB | 51.74 mV | -25.25 dBm |
+| ff_hot | 9.82 dB | -1.51 dB | -1.42 dB | 36.49 mV | -28.40 dBm |
+
+The two-tone IIP3 uses equal tones at 2.440 and 2.450 GHz with the LO at 2.34 GHz, and reads the products at 90 and 120 MHz in a window that holds whole periods of every tone. It is taken on the worse side from the lower of two levels, and the slope between the levels is given. The model runs through the same decks.
+
+| Corner | IIP3, transistors | IIP3 at the gates | Slope | IIP3, model | Model less transistors |
+|---|---|---|---|---|---|
+| tt | -18.75 dBm | 109.8 mV | 2.843 | -17.75 dBm | 1.00 dB |
+| ss_cold | -20.52 dBm | 89.48 mV | 2.721 | -13.77 dBm | 6.75 dB |
+| ff_hot | -18.13 dBm | 119.3 mV | 3.111 | -20.73 dBm | -2.59 dB |
+
+The model's IIP3 is not within 1 dB of the transistors' at every corner (stretch row model_iip3, listed in signoff/pending), so the transistor figures are the datasheet's IIP3. The model is fitted to gain and compression only.
 
 ### Gain per corner
 
@@ -101,9 +168,9 @@ The conversion gain at each corner, from `signoff run signoff/coqara.toml, 2026-
 
 | Corner | gain (extracted) | gain_schematic (schematic) |
 |---|---|---|
-| tt | 21.33 dB | 22.87 dB |
-| ss_cold | 21.16 dB | 23.00 dB |
-| ff_hot | 21.07 dB | 22.32 dB |
+| tt | 21.06 dB | 22.87 dB |
+| ss_cold | 20.84 dB | 22.97 dB |
+| ff_hot | 20.85 dB | 22.35 dB |
 
 ## Model
 
@@ -111,44 +178,44 @@ The behavioural model is fitted at each corner from block testbenches and then c
 
 | Corner | Gain, model | Gain, transistors | Gain error | P1dB, model | P1dB, transistors | P1dB error |
 |---|---|---|---|---|---|---|
-| tt | 21.20 dB | 21.33 dB | -0.13 dB | 41.97 mV | 42.53 mV | -0.12 dB |
-| ss_cold | 20.92 dB | 21.16 dB | -0.24 dB | 50.48 mV | 49.68 mV | 0.14 dB |
-| ff_hot | 21.05 dB | 21.07 dB | -0.02 dB | 33.57 mV | 35.16 mV | -0.40 dB |
+| tt | 21.16 dB | 21.06 dB | 0.10 dB | 42.18 mV | 44.32 mV | -0.43 dB |
+| ss_cold | 20.85 dB | 20.84 dB | 0.01 dB | 51.64 mV | 51.74 mV | -0.02 dB |
+| ff_hot | 21.04 dB | 20.85 dB | 0.19 dB | 33.67 mV | 36.49 mV | -0.70 dB |
 
 The fitted parameters:
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| a_buf | V/V | 0.8504 | 0.8338 | 0.8609 |
+| a_buf | V/V | 0.8504 | 0.8341 | 0.8609 |
 | c_ft | F | -1.062e-16 | -1.062e-16 | -1.061e-16 |
-| c_l | F | 1.58e-13 | 1.614e-13 | 1.541e-13 |
-| c_lo | F | 2.225e-13 | 2.313e-13 | 2.153e-13 |
-| c_out | F | 2.648e-13 | 2.268e-13 | 3.008e-13 |
-| c_rf | F | 3.901e-13 | 3.834e-13 | 3.947e-13 |
-| c_x | F | 1.249e-14 | 1.409e-14 | 3.456e-16 |
-| g_ft | S | 2.089e-08 | 1.966e-08 | 2.14e-08 |
-| g_lo | S | 1.488e-06 | 1.587e-06 | 1.428e-06 |
-| g_n | S | 0.0001559 | 0.0001399 | 0.0001757 |
-| g_rf | S | 0.0007655 | 0.0006876 | 0.0007403 |
-| g_t |  | 8.635e-06 | 3.282e-08 | 6.668e-05 |
-| gm | S | 0.02342 | 0.02041 | 0.02698 |
-| i_l | A | 2.536e-06 | 2.906e-07 | 0.0003206 |
-| i_sink | A | 0.0005931 | 0.0005096 | 0.0006605 |
-| idd | A | 0.005054 | 0.003821 | 0.006601 |
-| isat | A | 0.002674 | 0.002521 | 0.00288 |
-| r_l0 | ohm | 2612 | 2896 | 2299 |
-| r_out | ohm | 139.5 | 129.3 | 146.2 |
-| share |  | 0.6517 | 0.673 | 0.6146 |
+| c_l | F | 1.659e-13 | 1.693e-13 | 1.621e-13 |
+| c_lo | F | 2.225e-13 | 2.313e-13 | 2.152e-13 |
+| c_out | F | 3.132e-13 | 2.74e-13 | 3.496e-13 |
+| c_rf | F | 3.901e-13 | 3.833e-13 | 3.947e-13 |
+| c_x | F | 1.249e-14 | 1.41e-14 | 3.487e-16 |
+| g_ft | S | 2.089e-08 | 1.966e-08 | 2.139e-08 |
+| g_lo | S | 1.487e-06 | 1.587e-06 | 1.428e-06 |
+| g_n | S | 0.0001561 | 0.00014 | 0.000176 |
+| g_rf | S | 0.0007653 | 0.000686 | 0.0007406 |
+| g_t |  | 8.662e-06 | 3.331e-08 | 6.67e-05 |
+| gm | S | 0.02341 | 0.02035 | 0.02701 |
+| i_l | A | 2.536e-06 | 1.6e-07 | 0.0003206 |
+| i_sink | A | 0.0005932 | 0.0005019 | 0.0006684 |
+| idd | A | 0.005053 | 0.003799 | 0.006624 |
+| isat | A | 0.002674 | 0.002525 | 0.002879 |
+| r_l0 | ohm | 2611 | 2895 | 2298 |
+| r_out | ohm | 139.1 | 130.2 | 144.9 |
+| share |  | 0.6518 | 0.6732 | 0.6144 |
 | tau | s | 1.26e-08 | 1.478e-08 | 1.005e-08 |
-| v_ifc | V | 1.278 | 1.061 | 1.519 |
-| v_iref | V | 0.8001 | 0.8409 | 0.7657 |
+| v_ifc | V | 1.278 | 1.061 | 1.52 |
+| v_iref | V | 0.8001 | 0.8414 | 0.7652 |
 | v_k | V | 0.124 | 0.1095 | 0.1313 |
-| v_l | V | 0.1805 | 0.1306 | 0.6245 |
-| v_out | V | 0.5068 | 0.2855 | 0.7477 |
+| v_l | V | 0.1805 | 0.1191 | 0.6245 |
+| v_out | V | 0.5067 | 0.2858 | 0.747 |
 | v_t |  | 0.5428 | 0.1407 | 1.136 |
 | v_x | V | 0.1116 | 0.09781 | 0.12 |
-| vcm_lo_dc | V | 1.05 | 1.146 | 0.9522 |
-| vcm_rf_dc | V | 0.7889 | 0.8393 | 0.7384 |
+| vcm_lo_dc | V | 1.05 | 1.147 | 0.9517 |
+| vcm_rf_dc | V | 0.7889 | 0.839 | 0.7386 |
 
 ## Sweeps
 
@@ -156,14 +223,14 @@ We run the long sweeps on the model, except the IF-node impedance, which runs on
 
 ### Gain across the band
 
-The model's gain from 2.400 to 2.4835 GHz with the LO 100 MHz below, from `python3 -m coqara.sweeps run of 2026-12-22 on the model cards fitted by signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. Over the band and every corner the gain spans 0.34 dB, from 20.87 dB at ss_cold to 21.21 dB at tt. Note that the model's gm stage and quad carry no frequency dependence of their own, so across the band it shows the baluns, the gate capacitance and the IF load alone.
+The model's gain from 2.400 to 2.4835 GHz with the LO 100 MHz below, from `python3 -m coqara.sweeps run of 2026-12-22 on the model cards fitted by signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. Over the band and every corner the gain spans 0.37 dB, from 20.80 dB at ss_cold to 21.17 dB at tt. Note that the model's gm stage and quad carry no frequency dependence of their own, so across the band it shows the baluns, the gate capacitance and the IF load alone.
 
 ![Gain across the band, model](plots/gain_band.png)
 
 | Corner | Least gain | Greatest gain | Spread |
 |---|---|---|---|
-| tt | 21.15 dB | 21.21 dB | 0.06 dB |
-| ss_cold | 20.87 dB | 20.95 dB | 0.07 dB |
+| tt | 21.11 dB | 21.17 dB | 0.06 dB |
+| ss_cold | 20.80 dB | 20.87 dB | 0.07 dB |
 | ff_hot | 20.97 dB | 20.98 dB | 0.01 dB |
 
 ### LO power
@@ -172,25 +239,25 @@ The gain and LO-IF isolation against the LO power available at lo_in, of the mod
 
 ![Gain and LO-IF isolation against LO power](plots/lo_power.png)
 
-At ss_cold and +6 dBm the model's gain differs from the transistors' by -2.26 dB, more than 0.2 dB, so the LO-power figures that this datasheet gives are the transistors' in the table below, and the model's curve is shown for comparison only. Above 0 dBm the ON switches near or leave saturation at the LO peaks, and the model carries that as one IF conductance, g_t cosh(v_lo / v_t), fitted at 0, 3 and 6 dBm, which does not follow the transistors where the switches go deeper into triode.
+At ss_cold and +6 dBm the model's gain differs from the transistors' by -1.72 dB, more than 0.2 dB, so the LO-power figures that this datasheet gives are the transistors' in the table below, and the model's curve is shown for comparison only. Above 0 dBm the ON switches near or leave saturation at the LO peaks, and the model carries that as one IF conductance, g_t cosh(v_lo / v_t), fitted at 0, 3 and 6 dBm, which does not follow the transistors where the switches go deeper into triode.
 
 | Corner | LO power | Gain, extracted | Gain, model | Model less extracted | LO-IF isolation, extracted |
 |---|---|---|---|---|---|
-| tt | -6 dBm | 20.98 dB | 21.02 dB | +0.04 dB | 65.95 dB |
-| tt | -3 dBm | 21.27 dB | 21.17 dB | -0.09 dB | 65.95 dB |
-| tt | 0 dBm | 21.33 dB | 21.18 dB | -0.15 dB | 65.90 dB |
-| tt | +3 dBm | 21.14 dB | 21.02 dB | -0.12 dB | 65.85 dB |
-| tt | +6 dBm | 20.51 dB | 20.48 dB | -0.03 dB | 65.85 dB |
-| ss_cold | -6 dBm | 20.81 dB | 20.76 dB | -0.05 dB | 65.91 dB |
-| ss_cold | -3 dBm | 21.09 dB | 20.89 dB | -0.20 dB | 65.94 dB |
-| ss_cold | 0 dBm | 21.16 dB | 20.91 dB | -0.25 dB | 65.93 dB |
-| ss_cold | +3 dBm | 20.79 dB | 20.43 dB | -0.37 dB | 65.94 dB |
-| ss_cold | +6 dBm | 14.20 dB | 11.95 dB | -2.26 dB | 66.02 dB |
-| ff_hot | -6 dBm | 20.91 dB | 20.83 dB | -0.08 dB | 65.93 dB |
-| ff_hot | -3 dBm | 21.13 dB | 20.99 dB | -0.13 dB | 65.90 dB |
-| ff_hot | 0 dBm | 21.07 dB | 20.98 dB | -0.09 dB | 65.82 dB |
-| ff_hot | +3 dBm | 20.73 dB | 20.80 dB | +0.06 dB | 65.73 dB |
-| ff_hot | +6 dBm | 20.10 dB | 20.33 dB | +0.23 dB | 65.68 dB |
+| tt | -6 dBm | 20.72 dB | 20.99 dB | +0.26 dB | 56.70 dB |
+| tt | -3 dBm | 21.00 dB | 21.14 dB | +0.13 dB | 56.68 dB |
+| tt | 0 dBm | 21.06 dB | 21.14 dB | +0.08 dB | 56.82 dB |
+| tt | +3 dBm | 20.86 dB | 20.98 dB | +0.12 dB | 57.18 dB |
+| tt | +6 dBm | 20.21 dB | 20.45 dB | +0.23 dB | 57.66 dB |
+| ss_cold | -6 dBm | 20.51 dB | 20.69 dB | +0.17 dB | 56.33 dB |
+| ss_cold | -3 dBm | 20.79 dB | 20.82 dB | +0.03 dB | 56.34 dB |
+| ss_cold | 0 dBm | 20.84 dB | 20.83 dB | -0.01 dB | 56.57 dB |
+| ss_cold | +3 dBm | 20.45 dB | 20.35 dB | -0.10 dB | 57.11 dB |
+| ss_cold | +6 dBm | 13.54 dB | 11.82 dB | -1.72 dB | 60.73 dB |
+| ff_hot | -6 dBm | 20.70 dB | 20.82 dB | +0.12 dB | 56.56 dB |
+| ff_hot | -3 dBm | 20.91 dB | 20.98 dB | +0.07 dB | 56.57 dB |
+| ff_hot | 0 dBm | 20.85 dB | 20.97 dB | +0.13 dB | 56.76 dB |
+| ff_hot | +3 dBm | 20.50 dB | 20.79 dB | +0.28 dB | 57.16 dB |
+| ff_hot | +6 dBm | 19.87 dB | 20.33 dB | +0.45 dB | 57.84 dB |
 
 ### Blocker desense
 
@@ -200,12 +267,12 @@ The wanted tone's gain drop against a blocker at the gates, on the model, from `
 
 | Corner | Blocker | 1 dB desense at the gates | At rf_in |
 |---|---|---|---|
-| tt | 2.48 GHz | 30.28 mV | -30.22 dBm |
-| tt | 2.55 GHz | 32.28 mV | -29.89 dBm |
-| ss_cold | 2.48 GHz | 36.44 mV | -28.76 dBm |
-| ss_cold | 2.55 GHz | 39.19 mV | -28.37 dBm |
-| ff_hot | 2.48 GHz | 23.51 mV | -32.46 dBm |
-| ff_hot | 2.55 GHz | 24.72 mV | -32.28 dBm |
+| tt | 2.48 GHz | 30.58 mV | -30.13 dBm |
+| tt | 2.55 GHz | 32.64 mV | -29.82 dBm |
+| ss_cold | 2.48 GHz | 37.63 mV | -28.49 dBm |
+| ss_cold | 2.55 GHz | 40.88 mV | -28.00 dBm |
+| ff_hot | 2.48 GHz | 23.64 mV | -32.42 dBm |
+| ff_hot | 2.55 GHz | 24.97 mV | -32.20 dBm |
 
 ### Compression
 
@@ -215,12 +282,12 @@ Gain against the RF level at the gm-stage gates on the model and the extracted n
 
 | Corner | Netlist | Gain at the lowest level | 1 dB compression |
 |---|---|---|---|
-| tt | extracted | 21.33 dB | 42.53 mV |
-| tt | model | 21.18 dB | 41.89 mV |
-| ss_cold | extracted | 21.16 dB | 49.68 mV |
-| ss_cold | model | 20.91 dB | 50.4 mV |
-| ff_hot | extracted | 21.07 dB | 35.16 mV |
-| ff_hot | model | 20.98 dB | 33.52 mV |
+| tt | extracted | 21.06 dB | 44.32 mV |
+| tt | model | 21.14 dB | 42.11 mV |
+| ss_cold | extracted | 20.84 dB | 51.74 mV |
+| ss_cold | model | 20.83 dB | 51.56 mV |
+| ff_hot | extracted | 20.85 dB | 36.49 mV |
+| ff_hot | model | 20.97 dB | 33.62 mV |
 
 ### IF-node impedance
 
@@ -230,9 +297,9 @@ The differential impedance at the IF node with the quad static, on the extracted
 
 | Corner | Least Re Z | At |
 |---|---|---|
-| tt | 52.91 ohm | 5 GHz |
-| ss_cold | 49.06 ohm | 5 GHz |
-| ff_hot | 56.3 ohm | 5 GHz |
+| tt | 56.76 ohm | 5 GHz |
+| ss_cold | 52.25 ohm | 5 GHz |
+| ff_hot | 60.82 ohm | 5 GHz |
 
 ## Layout
 
@@ -246,73 +313,73 @@ coqara_iq shares one current-reuse gm stage between two quads, each with its own
 
 ### Results of the pair
 
-These figures come from the last whole sign-off run, `signoff run signoff/coqara_iq.toml, 2026-12-22, signoff 1.6c, SIGNOFF PASS`. Each row gives its worst figure over the corners, samples and supplies, and where it was found.
+These figures come from the last whole sign-off run, `signoff run signoff/coqara_iq.toml, 2026-12-22, signoff 1.6c, SIGNOFF OPEN`. Each row gives its worst figure over the corners, samples and supplies, and where it was found.
 
 A figure tagged extracted comes from the whole mixer with the core extracted from its layout, one tagged schematic from a testbench that opens the core into its schematic sub-blocks, and one tagged model from the behavioural model's testbench.
 
 | Row | Description | Worst | Limit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| iq_gain_typical | Conversion gain of each channel at the typical corner, differential RF at the gm-stage gates to differential IF at the load | 21.09 dB | at least 16 | tt | met | extracted |
-| iq_gain | Conversion gain of each channel at every corner | 20.86 dB | at least 16 | ss_cold | met | extracted |
-| iq_p1db | Input 1 dB compression of each channel, peak differential RF at the gm-stage gates | 35.07 mV | at least 25 | ff_hot | met | extracted |
-| iq_lo_if_isolation | LO-frequency voltage at each channel's IF load below one LO source's available voltage, both LOs running | 55.22 dB | at least 35 | ff_hot | met | extracted |
-| iq_lo_if_isolation_mismatch | LO-frequency voltage at each channel's IF load, worst of 10 fixed-seed mismatch samples at typical | 49.75 dB | at least 35 | tt sample 3 | met | extracted |
-| iq_offset_lo_high | Differential IF output DC offset of each channel, untrimmed, its LO held high, mean and three sigma | 34.88 mV | at least -40, at most 40 | ss_cold | met | extracted |
-| iq_offset_lo_low | Differential IF output DC offset of each channel, untrimmed, its LO held low, mean and three sigma | -37.02 mV | at least -40, at most 40 | ss_cold | met | extracted |
-| iq_if_stability | Least real part of each channel's differential IF-node impedance from 1 MHz to 5 GHz, both quads in each static state | 52.75 ohm | at least 0 | ss_cold | met | extracted |
-| iq_if_stability_mismatch | Least real part of each channel's differential IF-node impedance, every one of 10 mismatch samples at typical | 54.7 ohm | at least 0 | tt sample 2 | met | extracted |
-| iq_supply_step | Largest tone between 10 MHz and 1 GHz in each channel's differential IF load voltage, from 100 ns after a supply step with RF off | -115.7 dBV | at most -60 | tt | met | extracted |
-| iq_power | Supply power of the I/Q pair with both LOs running, reference branch included | 11.22 mW | at most 18 | tt | met | extracted |
-| iq_gain_low_supply | Conversion gain of each channel at 1.62 V at every corner | 19.29 dB | at least 16 | ff_hot vdd=1.62 | met | extracted |
-| iq_image_rejection | Image rejection of an ideal IF combiner on the two channels, at every corner without mismatch | 50.90 dB | at least 30 | ss_cold | met | extracted |
-| iq_image_rejection_mismatch | Image rejection of an ideal IF combiner, every one of 10 fixed-seed mismatch samples at typical | 38.13 dB | at least 30 | tt sample 2 | met | extracted |
-| iq_gate_oscillation | Largest common-mode tone from 10 to 100 GHz at the RF gates and both LO pairs | 0.3902 mV | at most 10 | ss_cold | met | extracted |
-| iq_k_if | Load boost k = 1 / (R_L0 Re Y) of each channel at 100 MHz, both quads in each static state, schematic core | 1.845 | at most 3 | ff_hot | met | schematic |
-| iq_k_1ghz | Load boost k of each channel at 1 GHz, both quads in each static state, schematic core | 1.889 | at most 3 | ff_hot | met | schematic |
-| iq_offset_lo_high_i | Differential IF output DC offset of the I channel alone, its LO held high, mean and three sigma | 26.95 mV | at least -40, at most 40 | ss_cold | met | extracted |
-| iq_offset_lo_high_q | Differential IF output DC offset of the Q channel alone, its LO held high, mean and three sigma | 28.03 mV | at least -40, at most 40 | ss_cold | met | extracted |
-| iq_offset_lo_low_i | Differential IF output DC offset of the I channel alone, its LO held low, mean and three sigma | -25.81 mV | at least -40, at most 40 | ss_cold | met | extracted |
-| iq_offset_lo_low_q | Differential IF output DC offset of the Q channel alone, its LO held low, mean and three sigma | -30.28 mV | at least -40, at most 40 | ss_cold | met | extracted |
-| iq_servo_phase_margin | Phase margin of the gm-stage servo loop with the I/Q core, broken at nb_gm | 92.98 deg | at least 60 | ss_cold | met | extracted |
-| iq_servo_start | From en rising until the replica current stays within 2% of its final value | 519 ns | at most 1000 | ss_cold | met | extracted |
+| iq_gain_typical | Conversion gain of each channel at the typical corner, differential RF at the gm-stage gates to differential IF at the load | 21.00 dB | at least 16 | tt | met | extracted |
+| iq_gain | Conversion gain of each channel at every corner | 20.71 dB | at least 16 | ss_cold | met | extracted |
+| iq_p1db | Input 1 dB compression of each channel, peak differential RF at the gm-stage gates | 35.43 mV | at least 25 | ff_hot | met | extracted |
+| iq_lo_if_isolation | LO-frequency voltage at each channel's IF load below one LO source's available voltage, both LOs running | 56.14 dB | at least 35 | ff_hot | met | extracted |
+| iq_lo_if_isolation_mismatch | LO-frequency voltage at each channel's IF load, worst of 10 fixed-seed mismatch samples at typical | 51.30 dB | at least 35 | tt sample 9 | met | extracted |
+| iq_offset_lo_high | Differential IF output DC offset of each channel, untrimmed, its LO held high, mean and three sigma | -38.82 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| iq_offset_lo_low | Differential IF output DC offset of each channel, untrimmed, its LO held low, mean and three sigma | 40.79 mV | at least -40, at most 40 | ss_cold | open, in signoff/pending | extracted |
+| iq_if_stability | Least real part of each channel's differential IF-node impedance from 1 MHz to 5 GHz, both quads in each static state | 56.72 ohm | at least 0 | ss_cold | met | extracted |
+| iq_if_stability_mismatch | Least real part of each channel's differential IF-node impedance, every one of 10 mismatch samples at typical | 59.71 ohm | at least 0 | tt sample 7 | met | extracted |
+| iq_supply_step | Largest tone between 10 MHz and 1 GHz in each channel's differential IF load voltage, from 100 ns after a supply step with RF off | -115.2 dBV | at most -60 | tt | met | extracted |
+| iq_power | Supply power of the I/Q pair with both LOs running, reference branch included | 11.21 mW | at most 18 | tt | met | extracted |
+| iq_gain_low_supply | Conversion gain of each channel at 1.62 V at every corner | 19.24 dB | at least 16 | ff_hot vdd=1.62 | met | extracted |
+| iq_image_rejection | Image rejection of an ideal IF combiner on the two channels, at every corner without mismatch | 51.00 dB | at least 30 | ss_cold | met | extracted |
+| iq_image_rejection_mismatch | Image rejection of an ideal IF combiner, every one of 10 fixed-seed mismatch samples at typical | 40.46 dB | at least 30 | tt sample 3 | met | extracted |
+| iq_gate_oscillation | Largest common-mode tone from 10 to 100 GHz at the RF gates and both LO pairs | 0.3896 mV | at most 10 | ss_cold | met | extracted |
+| iq_k_if | Load boost k = 1 / (R_L0 Re Y) of each channel at 100 MHz, both quads in each static state, schematic core | 1.846 | at most 3 | ff_hot | met | schematic |
+| iq_k_1ghz | Load boost k of each channel at 1 GHz, both quads in each static state, schematic core | 1.728 | at most 3 | ff_hot | met | schematic |
+| iq_offset_lo_high_i | Differential IF output DC offset of the I channel alone, its LO held high, mean and three sigma | -31.21 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| iq_offset_lo_high_q | Differential IF output DC offset of the Q channel alone, its LO held high, mean and three sigma | -32.3 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| iq_offset_lo_low_i | Differential IF output DC offset of the I channel alone, its LO held low, mean and three sigma | 31.71 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| iq_offset_lo_low_q | Differential IF output DC offset of the Q channel alone, its LO held low, mean and three sigma | -30.84 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| iq_servo_phase_margin | Phase margin of the gm-stage servo loop with the I/Q core, broken at nb_gm | 92.23 deg | at least 60 | ss_cold | met | extracted |
+| iq_servo_start | From en rising until the replica current stays within 2% of its final value | 543.2 ns | at most 1000 | ss_cold | met | extracted |
 
-Every binding row is met.
+These binding rows are not met: iq_offset_lo_low (open, in signoff/pending).
 
 #### Stretch rows
 
-Stretch rows come from the same run, `signoff run signoff/coqara_iq.toml, 2026-12-22, signoff 1.6c, SIGNOFF PASS`, and do not decide the verdict.
+Stretch rows come from the same run, `signoff run signoff/coqara_iq.toml, 2026-12-22, signoff 1.6c, SIGNOFF OPEN`, and do not decide the verdict.
 
 | Row | Description | Worst | Limit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
 | iq_noise_figure | Double-sideband noise figure of each channel, an estimate from .noise with the quads frozen at their LO phases | 5.91 dB | at most 10 | ff_hot | met | schematic |
 | iq_lo_rf_isolation | LO-frequency voltage at the RF port below one LO source's available voltage, both LOs running | 80.09 dB | at least 45 | ss_cold | met | extracted |
 | iq_gain_error | Q channel gain less I channel gain | 0.03 dB | at least -0.55, at most 0.55 | ff_hot | met | extracted |
-| iq_phase_error | I output phase less Q output phase at the IF, less 90 degrees | -0.2811 deg | at least -3.6, at most 3.6 | ss_cold | met | extracted |
+| iq_phase_error | I output phase less Q output phase at the IF, less 90 degrees | -0.2736 deg | at least -3.6, at most 3.6 | ss_cold | met | extracted |
 | iq_lo_lo_isolation | LO-frequency voltage at lo_q_in, its source quiet, below the I source's available voltage | 119.40 dB | at least 40 | ss_cold | met | extracted |
 
 The noise figure is an estimate from `.noise` with the quad frozen at its LO phases, because ngspice has no periodic noise analysis.
 
 ### Quadrature
 
-The image rejection, gain error and phase error at each corner and in each mismatch sample at tt, from `signoff run signoff/coqara_iq.toml, 2026-12-22, signoff 1.6c, SIGNOFF PASS`. The least over the samples is 38.13 dB.
+The image rejection, gain error and phase error at each corner and in each mismatch sample at tt, from `signoff run signoff/coqara_iq.toml, 2026-12-22, signoff 1.6c, SIGNOFF OPEN`. The least over the samples is 40.46 dB.
 
 ![Image rejection over the mismatch samples](plots/image_rejection.png)
 
 | Run | Image rejection | Gain error (Q less I) | Phase error |
 |---|---|---|---|
-| tt | 51.09 dB | 0.03 dB | -0.2702 deg |
-| ss_cold | 50.90 dB | 0.03 dB | -0.2811 deg |
-| ff_hot | 51.19 dB | 0.03 dB | -0.2626 deg |
-| tt, sample 1 | 49.13 dB | 0.03 dB | -0.3573 deg |
-| tt, sample 2 | 38.13 dB | -0.20 dB | -0.561 deg |
-| tt, sample 3 | 51.73 dB | -0.02 dB | -0.2723 deg |
-| tt, sample 4 | 52.66 dB | 0.02 dB | -0.2393 deg |
-| tt, sample 5 | 43.09 dB | -0.11 dB | -0.2816 deg |
-| tt, sample 6 | 40.06 dB | 0.17 dB | -0.147 deg |
-| tt, sample 7 | 43.85 dB | -0.11 dB | -0.1183 deg |
-| tt, sample 8 | 53.07 dB | 0.02 dB | -0.2154 deg |
-| tt, sample 9 | 48.35 dB | 0.03 dB | -0.3938 deg |
-| tt, sample 10 | 39.37 dB | 0.19 dB | -0.1599 deg |
+| tt | 51.16 dB | 0.03 dB | -0.2641 deg |
+| ss_cold | 51.00 dB | 0.03 dB | -0.2736 deg |
+| ff_hot | 51.24 dB | 0.03 dB | -0.2573 deg |
+| tt, sample 1 | 48.85 dB | 0.06 dB | -0.1802 deg |
+| tt, sample 2 | 44.20 dB | -0.10 dB | -0.3154 deg |
+| tt, sample 3 | 40.46 dB | -0.14 dB | -0.5548 deg |
+| tt, sample 4 | 52.61 dB | 0.00 dB | -0.2681 deg |
+| tt, sample 5 | 40.97 dB | 0.15 dB | -0.12 deg |
+| tt, sample 6 | 42.61 dB | 0.12 dB | -0.2672 deg |
+| tt, sample 7 | 47.54 dB | -0.04 dB | -0.3878 deg |
+| tt, sample 8 | 44.47 dB | -0.08 dB | -0.4315 deg |
+| tt, sample 9 | 48.89 dB | -0.05 dB | -0.2819 deg |
+| tt, sample 10 | 46.01 dB | -0.03 dB | -0.5401 deg |
 
 ### Layout of the I/Q core
 
