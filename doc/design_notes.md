@@ -821,6 +821,22 @@ at tt, ss_cold and ff_hot in the whole run of commit 838bfff.
 - Left: the datasheet gives the transistors' IIP3, and signoff/pending lists the row as
   target_model_iip3. A fit of the third-order term to the two-tone runs would be the fix.
 
+## The pair's offset on the stricter reading
+
+With the buffers and the bias network drawn, iq_offset_lo_low read 40.79 mV at three sigma at
+ss_cold against 40 mV, where the last run with them as schematics read -37.02 mV. The row takes the
+larger of the two channels in each sample with its sign, since signoff takes one value a sample for
+a three-sigma row. Each channel alone reads 31.7 mV or less over the same 30 samples (sigma 9.96
+and 10.23 mV for I and Q at ss_cold), and the larger-channel reading has a sigma of 13.1 mV.
+
+- Cause: the drawn cells renumber the devices, so each sample draws a different set of mismatches,
+  and a statistic with about 40 mV at three sigma lands on either side of the limit. The quad
+  sources (gm/ID 10, 11.1 um2 each) and the load pair's 9 um units carry most of each channel's
+  sigma, and neither can grow without a master of their own in bias_gen or a new load.
+- Left: signoff/pending lists the row with a reason starting 'tool:', since the row describes
+  each channel's own three sigma and signoff cannot take two values a sample for it. The project's
+  rows iq_offset_lo_low_i and iq_offset_lo_low_q stand in.
+
 ## Checks met on the way with the drawn blocks
 
 - Magic's `feedback why` prints its reason rather than returning it, so the first antenna script
