@@ -830,9 +830,10 @@ a three-sigma row. Each channel alone reads 31.7 mV or less over the same 30 sam
 and 10.23 mV for I and Q at ss_cold), and the larger-channel reading has a sigma of 13.1 mV.
 
 - Cause: the drawn cells renumber the devices, so each sample draws a different set of mismatches,
-  and a statistic with about 40 mV at three sigma lands on either side of the limit. The quad
-  sources (gm/ID 10, 11.1 um2 each) and the load pair's 9 um units carry most of each channel's
-  sigma, and neither can grow without a master of their own in bias_gen or a new load.
+  and a statistic with about 40 mV at three sigma lands on either side of the limit. By a hand
+  estimate from area scaling, not simulated, the quad sources (gm/ID 10, 11.1 um2 each) and the
+  load pair's 9 um units are the largest terms of each channel's sigma, and neither can grow
+  without a mirror master of its own in bias_gen or a new load.
 - Left: signoff/pending lists the row with a reason starting 'tool:', since the row describes
   each channel's own three sigma and signoff cannot take two values a sample for it. The project's
   rows iq_offset_lo_low_i and iq_offset_lo_low_q stand in.
