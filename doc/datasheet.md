@@ -46,7 +46,7 @@ We sign off at three corners.
 
 The on-chip part of coqara is the macro mixer: bias_gen below, mixer_core in the middle and if_buffer on top, joined by straight wires in a channel on each side and fed by a supply grid of met3 runners and met5 straps. The two baluns are off the macro. The macro is 121.12 by 396.42 um (48,014 um2). `make layout` writes its LEF abstract to build/layout/mixer.lef.
 
-Pin positions are in um from the macro's lower left corner (`make layout of commit 6993b98, build/layout/mixer.gds`). The RF and LO pins are met4 wires from the core straight to the side edges, the IF outputs met3 runners that reach the top edge, and the bias network's pins met3 runners that reach the bottom edge. vdd and vss are met3 runners the full height of both sides, joined across by met5 straps, and the table gives the left ones.
+Pin positions are in um from the macro's lower left corner (`make layout, build/layout/mixer.gds as layout/mixer.py draws it from spice/ and the drawn cells`). The RF and LO pins are met4 wires from the core straight to the side edges, the IF outputs met3 runners that reach the top edge, and the bias network's pins met3 runners that reach the bottom edge. vdd and vss are met3 runners the full height of both sides, joined across by met5 straps, and the table gives the left ones.
 
 | Pin | Direction | Description | Layer | x (um) | y (um) |
 |---|---|---|---|---|---|
