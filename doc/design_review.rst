@@ -287,7 +287,7 @@ unmet after three recorded attempts.
        extracted compression took 430 to 460 s a corner, the model testbench repeated it, and the
        faults check took 913 s, mostly the model fault's compression.
      - serious
-     - The transistor compression runs once per corner in the command testbench compression,
+     - Closed. The transistor compression runs once per corner in the command testbench compression,
        which fits the model beside its levels and prints p1db_mv and p1db_error_db. The gain
        comparison is the model testbench, with a small-signal fit, and lo_centre_tap_on_rf is
        aimed at it. Levels and fit transients are decks of their own, side by side on one thread
@@ -301,7 +301,13 @@ unmet after three recorded attempts.
        documents changed), took 18 min 12 s and 104.7 core-minutes with identical figures. Between
        the two, one conversion run of the extracted core alone went from 36 s to 48 s of CPU on
        this machine, so the core-minutes follow the host by a third, and 82 core-minutes leave too
-       little margin for it.
+       little margin for it. With the I/Q pair, the drawn buffer and bias network, the assembled
+       mixer extracted flat in every whole-mixer testbench and the two-tone and input testbenches
+       in compression, a fresh-clone `bash .ci/run` of commit a9b6d83 with an empty HOME took
+       17 min 54 s and 104.6 core-minutes of user time (plus 2.1 of sys), within the aims of
+       30 min and 180 core-minutes for the whole CI. The coqara run takes the most, its spec
+       check 426 s, and within it the compression testbench, whose two-tone decks run 250 ns on
+       the flat mixer at each corner.
    * - W2
      - The least gain on the extracted core is 16.98 dB at ff_hot and 1.62 V (gain_low_supply)
        and at the crossing ff, 85 C, 1.62 V, under 1 dB above the limit.
