@@ -31,6 +31,18 @@ def section(text, heading):
     return text.split(f"## {heading}\n", 1)[1].split("\n## ", 1)[0]
 
 
+def assert_refused(folder):
+    code, out = run(folder)
+    assert code != 0
+    assert not out.exists()
+
+
+def generated_section(folder, heading):
+    code, out = run(folder)
+    assert code == 0
+    return section(out.read_text(), heading)
+
+
 # ONE DB POINTS
 
 def test_one_db_point_interpolates_linearly_in_level():
@@ -156,9 +168,7 @@ def test_lo_power_pairs_the_model_with_the_transistors_at_the_same_powers():
 
 
 def test_lo_power_agreement_is_told_with_its_worst_point(folder):
-    code, out = run(folder)
-    assert code == 0
-    text = section(out.read_text(), "Sweeps")
+    text = generated_section(folder, "Sweeps")
     assert "within 0.15 dB" in text
     assert "ss_cold and +3 dBm" in text
     assert "| ss_cold | +3 dBm | 18.45 dB | 18.60 dB | +0.15 dB | 62.50 dB |" in text
@@ -169,9 +179,7 @@ def test_lo_power_agreement_is_told_with_its_worst_point(folder):
 def test_lo_power_beyond_the_agreement_gives_the_transistors(folder, model_gain):
     # A model 0.5 dB off at tt and 0 dBm, low or high, is the worst point either way.
     _rewrite(folder / "records" / "lo_power.csv", "tt,0,model,18.80", f"tt,0,model,{model_gain}")
-    code, out = run(folder)
-    assert code == 0
-    text = section(out.read_text(), "Sweeps")
+    text = generated_section(folder, "Sweeps")
     assert f"At tt and 0 dBm the model's gain differs from the transistors' by {float(model_gain) - 18.85:+.2f} dB" in text
     assert "are the transistors' in the table below" in text
     assert "At weak LO drive the model's commutation" in text
@@ -179,9 +187,7 @@ def test_lo_power_beyond_the_agreement_gives_the_transistors(folder, model_gain)
 
 def test_lo_power_beyond_the_agreement_at_strong_lo_names_the_switches(folder):
     _rewrite(folder / "records" / "lo_power.csv", "ss_cold,3,model,18.60", "ss_cold,3,model,17.60")
-    code, out = run(folder)
-    assert code == 0
-    text = section(out.read_text(), "Sweeps")
+    text = generated_section(folder, "Sweeps")
     assert "At ss_cold and +3 dBm the model's gain differs from the transistors' by -0.85 dB" in text
     assert "Above 0 dBm the ON switches" in text
 
@@ -189,17 +195,13 @@ def test_lo_power_beyond_the_agreement_at_strong_lo_names_the_switches(folder):
 def test_lo_power_without_a_common_point_fails(folder):
     path = folder / "records" / "lo_power.csv"
     path.write_text("".join(line for line in path.read_text().splitlines(keepends=True) if ",extracted," not in line))
-    code, out = run(folder)
-    assert code != 0
-    assert not out.exists()
+    assert_refused(folder)
 
 
 # I/Q PAIR
 
 def test_pair_section_gives_the_least_sample(folder):
-    code, out = run(folder)
-    assert code == 0
-    text = section(out.read_text(), "The I/Q pair")
+    text = generated_section(folder, "The I/Q pair")
     assert "The least over the samples is 34.75 dB." in text
     assert "| tt, sample 2 | 34.75 dB | -0.20 dB | 0.5 deg |" in text
     assert "| iq_image_rejection |" in text
@@ -209,18 +211,10 @@ def test_pair_section_gives_the_least_sample(folder):
 def test_pair_without_samples_fails(folder):
     path = folder / "records" / "iq" / "quadrature.csv"
     path.write_text("\n".join(line for line in path.read_text().splitlines() if ",," in line or line.startswith(("#", "corner"))) + "\n")
-    code, out = run(folder)
-    assert code != 0
-    assert not out.exists()
+    assert_refused(folder)
 
 
 # MACRO, OPERATING POINT AND RF INPUT
-
-def generated_section(folder, heading):
-    code, out = run(folder)
-    assert code == 0
-    return section(out.read_text(), heading)
-
 
 def test_macro_gives_its_size_and_pins(folder):
     text = generated_section(folder, "On-chip macro")
