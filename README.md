@@ -65,7 +65,7 @@ in parallel with 1 pF.
 ## Results
 
 <!-- results start: written by python3 -m coqara.results -->
-From the whole `signoff run signoff/coqara.toml` of 2026-12-22 (signoff 1.6c), verdict SIGNOFF OPEN. Each figure names the netlist it comes from.
+From the whole `signoff run signoff/coqara.toml` of 2026-12-23 (signoff 1.6c), verdict SIGNOFF OPEN. Each figure names the netlist it comes from.
 
 | Row | Worst figure | Limit | Where | Status |
 |---|---|---|---|---|
@@ -184,7 +184,7 @@ its own. The image rejection is that of an ideal IF combiner, 10 log((1 + g^2 + 
 the project holds it at 30 dB or more at every corner and in each of 10 mismatch samples at tt.
 
 <!-- I/Q results start: written by python3 -m coqara.results --pair -->
-From the whole `signoff run signoff/coqara_iq.toml` of 2026-12-22 (signoff 1.6c), verdict SIGNOFF OPEN. Each figure names the netlist it comes from.
+From the whole `signoff run signoff/coqara_iq.toml` of 2026-12-23 (signoff 1.6c), verdict SIGNOFF OPEN. Each figure names the netlist it comes from.
 
 | Row | Worst figure | Limit | Where | Status |
 |---|---|---|---|---|

@@ -67,7 +67,7 @@ Pin positions are in um from the macro's lower left corner (`make layout, build/
 
 ## Operating point
 
-These figures come from `signoff run signoff/coqara.toml, 2026-12-22, signoff 1.6c, SIGNOFF OPEN`. The IF outputs are DC-coupled, so a following stage that takes them directly must accept their DC level.
+These figures come from `signoff run signoff/coqara.toml, 2026-12-23, signoff 1.6c, SIGNOFF OPEN`. The IF outputs are DC-coupled, so a following stage that takes them directly must accept their DC level.
 
 | Corner | IF output DC level | Power |
 |---|---|---|
@@ -88,7 +88,7 @@ Both come from the conversion testbench on the extracted mixer, and the power in
 
 ## Results
 
-These figures come from the last whole sign-off run, `signoff run signoff/coqara.toml, 2026-12-22, signoff 1.6c, SIGNOFF OPEN`. Each row gives its worst figure over the corners, samples and supplies, and where it was found.
+These figures come from the last whole sign-off run, `signoff run signoff/coqara.toml, 2026-12-23, signoff 1.6c, SIGNOFF OPEN`. Each row gives its worst figure over the corners, samples and supplies, and where it was found.
 
 A figure tagged extracted comes from the whole mixer with the core extracted from its layout, one tagged schematic from a testbench that opens the core into its schematic sub-blocks, and one tagged model from the behavioural model's testbench.
 
@@ -126,7 +126,7 @@ Every binding row is met.
 
 ### Stretch rows
 
-Stretch rows come from the same run, `signoff run signoff/coqara.toml, 2026-12-22, signoff 1.6c, SIGNOFF OPEN`, and do not decide the verdict.
+Stretch rows come from the same run, `signoff run signoff/coqara.toml, 2026-12-23, signoff 1.6c, SIGNOFF OPEN`, and do not decide the verdict.
 
 | Row | Description | Worst | Limit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -140,7 +140,7 @@ The noise figure is an estimate from `.noise` with the quad frozen at its LO pha
 
 ## RF input
 
-These figures come from the compression testbench of `signoff run signoff/coqara.toml, 2026-12-22, signoff 1.6c, SIGNOFF OPEN`, on the extracted mixer behind balun_rf. Powers are the RF source's available power at rf_in from 50 ohm. The transfer runs from the source's available voltage to the differential voltage at the gm-stage gates, and the reflection is (Zin - 50) / (Zin + 50) at rf_in, with the LO source at rest. rf_in is not matched to 50 ohm, so a receiver that needs a match must add it.
+These figures come from the compression testbench of `signoff run signoff/coqara.toml, 2026-12-23, signoff 1.6c, SIGNOFF OPEN`, on the extracted mixer behind balun_rf. Powers are the RF source's available power at rf_in from 50 ohm. The transfer runs from the source's available voltage to the differential voltage at the gm-stage gates, and the reflection is (Zin - 50) / (Zin + 50) at rf_in, with the LO source at rest. rf_in is not matched to 50 ohm, so a receiver that needs a match must add it.
 
 ![Transfer and reflection at rf_in](plots/rf_input.png)
 
@@ -162,7 +162,7 @@ The model's IIP3 is not within 1 dB of the transistors' at every corner (stretch
 
 ### Gain per corner
 
-The conversion gain at each corner, from `signoff run signoff/coqara.toml, 2026-12-22, signoff 1.6c, SIGNOFF OPEN`.
+The conversion gain at each corner, from `signoff run signoff/coqara.toml, 2026-12-23, signoff 1.6c, SIGNOFF OPEN`.
 
 ![Conversion gain per corner](plots/gain_corner.png)
 
@@ -313,7 +313,7 @@ coqara_iq shares one current-reuse gm stage between two quads, each with its own
 
 ### Results of the pair
 
-These figures come from the last whole sign-off run, `signoff run signoff/coqara_iq.toml, 2026-12-22, signoff 1.6c, SIGNOFF OPEN`. Each row gives its worst figure over the corners, samples and supplies, and where it was found.
+These figures come from the last whole sign-off run, `signoff run signoff/coqara_iq.toml, 2026-12-23, signoff 1.6c, SIGNOFF OPEN`. Each row gives its worst figure over the corners, samples and supplies, and where it was found.
 
 A figure tagged extracted comes from the whole mixer with the core extracted from its layout, one tagged schematic from a testbench that opens the core into its schematic sub-blocks, and one tagged model from the behavioural model's testbench.
 
@@ -347,7 +347,7 @@ These binding rows are not met: iq_offset_lo_low (open, in signoff/pending).
 
 #### Stretch rows
 
-Stretch rows come from the same run, `signoff run signoff/coqara_iq.toml, 2026-12-22, signoff 1.6c, SIGNOFF OPEN`, and do not decide the verdict.
+Stretch rows come from the same run, `signoff run signoff/coqara_iq.toml, 2026-12-23, signoff 1.6c, SIGNOFF OPEN`, and do not decide the verdict.
 
 | Row | Description | Worst | Limit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -361,7 +361,7 @@ The noise figure is an estimate from `.noise` with the quad frozen at its LO pha
 
 ### Quadrature
 
-The image rejection, gain error and phase error at each corner and in each mismatch sample at tt, from `signoff run signoff/coqara_iq.toml, 2026-12-22, signoff 1.6c, SIGNOFF OPEN`. The least over the samples is 40.46 dB.
+The image rejection, gain error and phase error at each corner and in each mismatch sample at tt, from `signoff run signoff/coqara_iq.toml, 2026-12-23, signoff 1.6c, SIGNOFF OPEN`. The least over the samples is 40.46 dB.
 
 ![Image rejection over the mismatch samples](plots/image_rejection.png)
 
