@@ -248,7 +248,7 @@ make bench                       # every testbench at tt, through signoff sim
 make bench CORNER=ss TEMP=-40    # the locked corner of that process, at another temperature
 make bench BENCHES=conversion    # one testbench
 make bench CONFIG=signoff/coqara_iq.toml BENCHES=conversion_iq    # a testbench of the I/Q pair
-make test                        # unit tests, the sizing check and signoff run on each configuration
+make test                        # unit tests, the sizing check, the antenna check and signoff run on each configuration
 ```
 
 `make bench` installs the Python package and draws every cell first, since signoff simulates the
