@@ -844,3 +844,6 @@ and 10.23 mV for I and Q at ss_cold), and the larger-channel reading has a sigma
   read every reason as empty. layout/antenna.py now pairs each area with the `Feedback #N:` line.
 - A planted long gate wire (a minimum nfet with 600 um of met1 on its gate) gives 11 antenna areas
   and the same device alone none, which tests/test_antenna.py checks.
+- The pin record first named the commit that generated it, which can never be the commit that
+  holds it, so `make results` on a clean clone could not give the committed file back. It now names
+  make layout and the GDS as its run; its positions come from the deterministic layout scripts.
