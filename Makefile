@@ -14,7 +14,7 @@ BENCHES ?= conversion share_schematic compression compression_schematic offset i
 # Locked corners by process name or by their own name
 corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(error no locked corner for CORNER=$(1)))))
 
-.PHONY: install tables size check-size check-landing bench test unit layout antenna plot model sweeps timestep stages results datasheet clean
+.PHONY: install tables size check-size check-landing bench test unit layout antenna plot model sweeps timestep results datasheet clean
 
 # SIZING
 tables:
@@ -84,13 +84,6 @@ sweeps: install layout
 # The settling, window and time step of the transient testbenches against the landed ones
 timestep: install layout
 	$(PYTHON) -m coqara.timestep record
-
-# GM-STAGE COMPARISON
-# The landed stage of 3062981 in a worktree under build/stages beside the current one, at equal stage
-# current, at the locked corners and the crossings. Each tree draws its own core, so no layout
-# prerequisite: a core that can't be drawn fails its extracted figures in the record.
-stages: install
-	$(PYTHON) -m coqara.stages --records doc/records
 
 # DATASHEET
 # The run records come from the last whole run, written with the README table by make results.

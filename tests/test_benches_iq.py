@@ -9,7 +9,7 @@ from test_benches import ROOT, _core_instances, _deck, _netlist, check_core_nets
 
 # Whole-pair decks simulate mixer_core_iq as signoff supplies it, extracted once its layout exists.
 WHOLE_PAIR = ("conversion_iq", "lo_lo_iq", "compression_iq", "offset_iq", "ifz_iq", "step_iq")
-OPENED_CORE = ("wires_iq_schematic", "ifz_iq_schematic", "noise_iq")
+OPENED_CORE = ("ifz_iq_schematic", "noise_iq")
 
 CORE_PORTS = {
     "rf_p", "rf_n", "lo_i_p", "lo_i_n", "lo_q_p", "lo_q_n", "ifc_i_p", "ifc_i_n", "ifc_q_p", "ifc_q_n",
