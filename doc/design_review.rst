@@ -43,14 +43,14 @@ the schematic, and each names the run that gave it.
      - G_p counted in k, a near 0.105, R_B C_C of 8 ns nominal (6.5 ns or more at the low-passive
        corner), k checked at 1 GHz.
      - k_if and k_1ghz from the ifz_schematic bench at every corner, and at the crossings in
-       doc/crossings.md.
+       the crossings record (Crossings).
    * - R5
      - The gain at ff_hot kept about 0.5 dB of margin.
      - serious
      - A 3.0 mA tail and the gain budget at ff_hot. The first cut still kept only 0.8 dB there,
        which V1 below mends.
      - Row gain at every corner, and the crossing at ss, 85 C and low resistance in
-       doc/crossings.md.
+       the crossings record (Crossings).
    * - R6
      - Headroom was checked at DC only, and the buffer sinks reach triode at the signal peak at
        ss_cold.
@@ -115,7 +115,7 @@ are the locked ones and the three crossings).
        crossings. The supply dependence at ff is split in the design notes. The core has its
        own start-up circuit.
      - Rows gain, k_if, k_1ghz, the project's gain_low_supply (1.62 V at every corner), startup
-       and enable_start. The crossings in doc/crossings.md.
+       and enable_start. The crossings record (Crossings).
    * - V2
      - The gm drains sat at 0.50 V at ss_cold, so the gm pair kept 0.25 V of Vds there.
      - serious
@@ -231,10 +231,10 @@ assembled mixer are drawn, and signoff/coqara.toml runs on the extracted mixer.
        28-finger stage met 18 dB a channel with doubled gm-drain wiring on the schematic (21.81 dB
        at ss_cold, 19.61 dB at ff, 85 C, 1.62 V). The drawn core then gave more gain than that
        budget and P1dB became the binding row, so the pair went back to the single mixer's stage
-       with load units of 9 um (doc/design_notes.md, P1dB under its limit on the larger stage).
+       with load units of 9 um (Design notes, P1dB under its limit on the larger stage).
      - The whole run of commit 7296b30 on the extracted core: iq_gain 20.86 dB or more a channel,
        iq_gain_low_supply 19.29 dB or more, iq_p1db 34.8 mV or more, core_iq_gain 20.86 dB or more,
-       and the crossings of the pair (doc/crossings.md).
+       and the crossings of the pair (Crossings, I/Q pair).
    * - N2
      - The reuse stage has no tail. A diode replica sets its current only at Vds = Vgs, while the
        pair sits at vdd less the PMOS Vsg, so the stage would carry 1.9 mA at ss_cold and 6.2 mA
@@ -243,11 +243,12 @@ assembled mixer are drawn, and signoff/coqara.toml runs on the extracted mixer.
      - Closed. vcm_rf comes from a servo in bias_gen that holds a replica of one finger of each
        device (the NMOS in the core beside the pair, the PMOS diode in bias_gen) at the core's
        current. The pair sits at the replica's Vds, so each side carries 19.6 times the replica.
-     - make stages (doc/records/gm_stage_comparison.md): at equal stage current at tt (2.36 mA)
+     - The stage comparison of 2026-12-22 (Design notes, The reuse stage against the NMOS-only
+       stage): at equal stage current at tt (2.36 mA)
        the reuse stage carries 1.57 mA at ss_cold and 3.43 mA at ff_hot, against 1.59 and 3.43 mA
        for the landed tail, and 3.18 to 3.35 mA at the crossings. The whole run of commit f089d26 reads a servo phase
        margin of 92.6 degrees or more and a start-up of 514 ns or less at the locked corners,
-       and the crossings 91.5 degrees and 435 ns (doc/crossings.md).
+       and the crossings 91.5 degrees and 435 ns (Crossings).
    * - N3
      - The planned CI cuts left the costliest items alone. The extracted compression and the model
        testbench, which repeated it, were 2,800 of the 5,300 core-seconds of the four costliest
@@ -315,9 +316,9 @@ unmet after three recorded attempts.
      - Closed. The current-reuse gm stage at 2.4 mA at tt and the compact core.
      - The whole run of commit f089d26: gain 21.33, 21.16 and 21.07 dB at tt, ss_cold and ff_hot,
        gain_low_supply 20.42, 21.16 and 19.22 dB, and 19.22 dB at the crossing ff, 85 C, 1.62 V
-       (doc/crossings.md). The design target of 21 dB at 1.62 V is not reached at tt and ff_hot.
+       (Crossings). The design target of 21 dB at 1.62 V is not reached at tt and ff_hot.
        More stage current would take P1dB at ff_hot, now 35.16 mV, under its 35 mV target
-       (doc/design_notes.md).
+       (Design notes, Gain traded for P1dB).
    * - W3
      - The core loses 2.0 to 2.4 dB to extraction. It is a 95 by 277 um column with the two Cx in
        a band of their own, so gm_s carries 188 fF and gm_p 156 fF of extracted wiring.

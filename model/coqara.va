@@ -8,7 +8,7 @@ module coqara_va(rf_p, rf_n, lo_p, lo_n, vcm_rf, vcm_lo, if_p, if_n, iref, en, v
     electrical ifc_p, ifc_n, lag, lo_lag;
 
     // BIAS AND SUPPLY
-    parameter real idd = 7m from [0:inf);          // supply current with en high, reference left out
+    parameter real idd = 5m from [0:inf);          // supply current with en high, reference left out
     parameter real v_iref = 0.8 from (0:inf);      // reference pin at its 100 uA
     parameter real vcm_rf_dc = 0.8;                // RF gate common mode
     parameter real vcm_lo_dc = 1.0;                // LO gate common mode
@@ -50,7 +50,7 @@ module coqara_va(rf_p, rf_n, lo_p, lo_n, vcm_rf, vcm_lo, if_p, if_n, iref, en, v
     parameter real r_out = 50 from (0:inf);
     parameter real c_out = 0.2p from [0:inf);
     parameter real v_out = 0.5;                    // output at rest
-    parameter real i_sink = 1.3m from (0:inf);     // sink current, the most that an output can pull down
+    parameter real i_sink = 0.6m from (0:inf);     // sink current, the most that an output can pull down
 
     real on, v_rf, v_lo, v_d, x_c, steer, i_q, i_load, x_l, i_lim, i_lin, x_p, x_n, s_lin;
 

@@ -118,12 +118,10 @@ signoff/pending, with the design targets that are not reached. Every binding row
 stretch row model_iip3 is missed at ss_cold and ff_hot, since the model is fitted to gain and
 compression alone, so the datasheet gives the transistors' IIP3.
 
-At equal stage current (2.36 mA at tt), the current-reuse stage gives 4.0, 4.4 and 3.4 dB more
-gain than the landed NMOS-only stage with a tail on each tree's own extracted core at tt, ss_cold
-and ff_hot, and 3.4 to 4.1 dB more at the crossings. Its noise-figure estimate is 3.3 dB lower
-(5.1 against 8.4 dB at tt), and its P1dB is lower in proportion to its gain (42.5 against 70.3 mV
-at tt), since ML sets the compression. These come from `make stages` of commit f089d26
-(doc/records/gm_stage_comparison.md).
+At equal stage current (2.36 mA at tt), the current-reuse stage gave 4.0, 4.4 and 3.4 dB more
+gain than the earlier NMOS-only stage with a tail at tt, ss_cold and ff_hot, and a noise-figure
+estimate 3.3 dB lower, in a comparison run once on commit f089d26 (Design notes, The reuse stage
+against the NMOS-only stage).
 
 A figure tagged extracted comes from a testbench of the whole mixer, in which signoff supplies
 mixer as the flat netlist that Magic extracts from build/layout/mixer.gds, with bias_gen,
@@ -234,7 +232,7 @@ iq_offset_lo_low_i and iq_offset_lo_low_q, reads 31.7 mV or less. signoff takes 
 for a three-sigma row, so it cannot judge the row per channel as the row describes, and
 signoff/pending lists it as a tool limit with the channels' own rows standing in. The planted fault
 q_lo_exchanged, which turns the Q quad's LO round in spice/coqara_iq.spice, is caught by
-iq_image_rejection. At the crossings of the specification's ranges (doc/crossings.md), run before
+iq_image_rejection. At the crossings of the specification's ranges (Crossings, I/Q pair), run before
 the buffers and the bias network were drawn, every row holds except the same stricter offset
 reading, -41.0 mV at ff, -40 C, high passives, with each channel alone at -33.6 mV or less.
 
@@ -266,7 +264,6 @@ Other targets:
 | make plot | doc/mixer_core.png, doc/mixer_core_iq.png, doc/if_buffer.png, doc/bias_gen.png and doc/mixer.png from the drawn cells |
 | make model CORNER=ss | model/coqara.va compiled by OpenVAF, then the compression, model and lo_power testbenches at that corner through `signoff sim`, the fitted card and the records kept in build/model |
 | make sweeps | make model at each locked corner in turn, then the long records on the fitted model beside the transistors' LO-power records, written to doc/records |
-| make stages | the landed NMOS-only stage (commit 3062981, in a worktree under build/stages with its own drawn core) beside the current-reuse stage at equal stage current, at the locked corners and the crossings, written to doc/records/gm_stage_comparison.csv and .md |
 | make timestep | the conversion, compression and step testbenches at each locked corner with their landed settling and time step and as committed, written to doc/records/time_step.csv |
 | make results | the results tables above and doc/records/run_rows.csv, run_values.csv, operating_point.csv, input.csv and rf_input.csv, and the I/Q pair's records in doc/records/iq, from the last whole runs in build/signoff/coqara and build/signoff/coqara_iq, then doc/records/pins.csv from build/layout/mixer.gds |
 | make datasheet | doc/datasheet.md and its plots in doc/plots, from doc/records |
@@ -321,7 +318,6 @@ then for the Q channel:
 | step_iq | tran as in step | if_tone_dbv, step_mv |
 | noise_iq | .noise with both quads frozen, schematic core | nf_dsb_db |
 | servo_iq | the servo testbench with the I/Q core | servo_pm_deg, servo_start_ns and the others of servo |
-| wires_iq_schematic | conversion_iq on the schematic core with estimated wiring on the gm drains, quad sources and IF nodes, the budget before drawing, read by no row | the figures of conversion_iq |
 
 The conversion, compression and RF-share testbenches settle for 50 ns before a 50 ns window, which
 holds whole periods of RF, LO and IF. They, the step testbench and the fit's transients run at a

@@ -509,6 +509,27 @@ tree, and one `signoff sim` of the crossings, started beside it, found no drawn 
   runs its own compression levels. The landed stage then reads 70.3 mV of extracted P1dB at tt, as
   its own compression testbench did. `make stages` is run alone.
 
+## The reuse stage against the NMOS-only stage
+
+The two stages were compared once at equal stage current (2.36 mA at tt), each on its own tree's
+extracted core, by `make stages` of 2026-12-22. That run took the landed stage from commit 3062981
+in a worktree and the reuse stage from commit f089d26 with uncommitted changes in the tree, so it
+cannot be repeated, and the target was later retired: it edited devices (XMp_gm, XMd_gm) that the
+product no longer has. Its figures stay here as that run gave them.
+
+| Case | Gain, extracted, NMOS-only / reuse | P1dB, extracted, NMOS-only / reuse | NF estimate, NMOS-only / reuse |
+|---|---|---|---|
+| tt | 17.35 / 21.33 dB | 70.3 / 42.5 mV | 8.42 / 5.11 dB |
+| ss_cold | 16.76 / 21.16 dB | 79.8 / 49.7 mV | 8.35 / 4.74 dB |
+| ff_hot | 17.66 / 21.07 dB | 58.5 / 35.2 mV | 8.14 / 5.32 dB |
+| ss_hot_low | 16.95 / 21.07 dB | 56.5 / 31.2 mV | 9.06 / 5.54 dB |
+| ff_cold_high | 18.87 / 22.58 dB | 71.2 / 48.9 mV | 7.09 / 4.35 dB |
+| ff_hot_lowv | 15.83 / 19.22 dB | 67.4 / 41.4 mV | 8.65 / 5.64 dB |
+
+The reuse stage gave 3.4 to 4.4 dB more gain and a noise estimate about 3.3 dB lower. Its P1dB was
+lower in proportion to its gain, since ML sets the compression. At equal current at tt, the reuse
+stage's servo held 1.57 mA at ss_cold and 3.43 mA at ff_hot, against 1.59 and 3.43 mA for the tail.
+
 # The I/Q pair
 
 The pair shares one reuse stage between two quads. Each quad runs at about half the single quad's
@@ -518,7 +539,7 @@ the two quads together load the gm drains as the single quad did.
 ## A channel short of 18 dB with the drains' wiring doubled
 
 Before drawing, each channel was held to 18 dB on the schematic with estimated wiring on the core
-(benches/wires_iq_schematic.sp): 272 fF on each gm drain, twice the single core's extracted 136
+(a testbench since dropped, wires_iq_schematic): 272 fF on each gm drain, twice the single core's extracted 136
 fF, since each drain reaches two Cx, and 80 fF on each IF node. With the single stage of 20
 fingers a side:
 
@@ -601,7 +622,7 @@ statistic needs one value a sample".
   iq_offset_lo_high_i, _q and iq_offset_lo_low_i, _q hold to the same limit. The larger of two
   spreads wider than either channel, so the locked rows are the stricter reading.
 - At the crossing ff_cold_high the locked reading is -41.0 mV at three sigma with the LO held low,
-  while each channel alone reads -33.6 mV or less (doc/crossings.md). signoff/pending lists it.
+  while each channel alone reads -33.6 mV or less (Crossings, I/Q pair). signoff/pending lists it.
 
 ## Compression levels for the drawn pair
 
@@ -619,7 +640,11 @@ worse channel, whole runs of commits 7296b30 and e9fd595).
   now reads post.log, command.log or run.log, and fails when a figure is missing or printed other
   than once a channel.
 - wires_iq_schematic first had no measurement and wrote no LO vectors, so it printed nothing. It
-  now writes the vectors of conversion_iq and runs its measurement.
+  then wrote the vectors of conversion_iq and ran its measurement.
+- Once the core was drawn, no row read wires_iq_schematic, and it was dropped. What it showed is
+  in the section above: with 272 fF on each gm drain and 85 fF on each quad source a channel kept
+  21.81 dB at ss_cold and 19.61 dB at ff_hot and 1.62 V on the 28-finger stage, and the drawn core
+  then carried 188 fF on gm_p and 125 fF on gm_i1.
 
 # The drawn I/Q core
 
