@@ -688,6 +688,25 @@ def lo_text(dbm):
     return f"{dbm:+.0f} dBm" if dbm else "0 dBm"
 
 
+def lo_drive_range(curves):
+    """The extracted gain's largest move from its own 0 dBm figure over the LO powers run at every
+    corner, with its corner and power, and the lowest and highest power of that common range."""
+    extracted = {corner: (points, gains) for (corner, netlist), (points, gains, _) in curves.items()
+                 if netlist == "extracted"}
+    if not extracted:
+        raise DatasheetError("lo_power.csv: no LO power of the extracted transistors")
+    common = set.intersection(*(set(points.tolist()) for points, _ in extracted.values()))
+    if 0 not in common or len(common) < 2:
+        raise DatasheetError("lo_power.csv: the extracted transistors lack 0 dBm or another common LO power")
+    worst = None
+    for corner, (points, gains) in extracted.items():
+        reference = gains[list(points).index(0)]
+        for dbm, gain in zip(points, gains):
+            if dbm in common and (worst is None or abs(gain - reference) > abs(worst[0])):
+                worst = (gain - reference, corner, dbm)
+    return worst, min(common), max(common)
+
+
 def lo_power_section(record, curves, plot, base):
     differences = lo_power_differences(curves)
     worst = max(((corner, point) for corner, points in differences.items() for point in points),
@@ -709,6 +728,10 @@ def lo_power_section(record, curves, plot, base):
                   f"{fitted - extracted:+.2f} dB, more than {LO_POWER_AGREEMENT_DB} dB, so the LO-power "
                   "figures that this datasheet gives are the transistors' in the table below, and the "
                   "model's curve is shown for comparison only. " + (STRONG_LO if dbm > 0 else WEAK_LO), ""]
+    (move, far_corner, far_dbm), low, high = lo_drive_range(curves)
+    lines += [f"From {lo_text(low)} to {lo_text(high)} of LO the extracted gain stays within "
+              f"{abs(move):.2f} dB of its own 0 dBm figure at every corner, the largest move being "
+              f"{move:+.2f} dB at {far_corner} and {lo_text(far_dbm)}.", ""]
     rows = [(corner, lo_text(dbm), quantity(extracted, "dB"), quantity(fitted, "dB"),
              f"{fitted - extracted:+.2f} dB", quantity(isolation, "dB"))
             for corner, points in differences.items()

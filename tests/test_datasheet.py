@@ -192,6 +192,36 @@ def test_lo_power_beyond_the_agreement_at_strong_lo_names_the_switches(folder):
     assert "Above 0 dBm the ON switches" in text
 
 
+def test_lo_drive_range_is_the_largest_move_from_0_dbm():
+    (move, corner, dbm), low, high = datasheet.lo_drive_range(_lo_curves())
+    # ff_hot failed at +3 dBm, so the range common to every corner ends at 0 dBm
+    assert (round(move, 2), corner, dbm, low, high) == (-2.1, "ss_cold", -6, -6, 0)
+
+
+def test_lo_drive_range_takes_a_rise_as_well_as_a_fall():
+    record = datasheet.read_record(RECORDS, "lo_power.csv")
+    curves = _lo_curves(record)
+    points, gains, isolations = curves[("tt", "extracted")]
+    gains = gains.copy()
+    gains[list(points).index(-3)] = 21.5
+    curves[("tt", "extracted")] = (points, gains, isolations)
+    (move, corner, dbm), _, _ = datasheet.lo_drive_range(curves)
+    assert (round(move, 2), corner, dbm) == (2.65, "tt", -3)
+
+
+def test_lo_drive_range_is_told(folder):
+    text = generated_section(folder, "Sweeps")
+    assert "From -6 dBm to 0 dBm of LO the extracted gain stays within 2.10 dB of its own 0 dBm" in text
+    assert "-2.10 dB at ss_cold and -6 dBm" in text
+
+
+def test_lo_drive_range_without_0_dbm_fails(folder):
+    path = folder / "records" / "lo_power.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not (",0,extracted," in line)))
+    assert_refused(folder)
+
+
 def test_lo_power_without_a_common_point_fails(folder):
     path = folder / "records" / "lo_power.csv"
     path.write_text("".join(line for line in path.read_text().splitlines(keepends=True) if ",extracted," not in line))
