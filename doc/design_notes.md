@@ -533,7 +533,7 @@ stage's servo held 1.57 mA at ss_cold and 3.43 mA at ff_hot, against 1.59 and 3.
 # The I/Q pair
 
 The pair shares one reuse stage between two quads. Each quad runs at about half the single quad's
-current (4 source fingers of the nb_sw master against 9) with switches of half the width, and each if_load_iq has twice RL at the same I_L RL0, so
+current (four source fingers' worth of the nb_sw master against nine) with switches of half the width, and each if_load_iq has twice RL at the same I_L RL0, so
 the two quads together load the gm drains as the single quad did.
 
 ## A channel short of 18 dB with the drains' wiring doubled
@@ -849,19 +849,51 @@ at tt, ss_cold and ff_hot in the whole run of commit 838bfff.
 ## The pair's offset on the stricter reading
 
 With the buffers and the bias network drawn, iq_offset_lo_low read 40.79 mV at three sigma at
-ss_cold against 40 mV, where the last run with them as schematics read -37.02 mV. The row takes the
-larger of the two channels in each sample with its sign, since signoff takes one value a sample for
-a three-sigma row. Each channel alone reads 31.7 mV or less over the same 30 samples (sigma 9.96
-and 10.23 mV for I and Q at ss_cold), and the larger-channel reading has a sigma of 13.1 mV.
+ss_cold against 40 mV, and iq_offset_lo_high -38.82 mV, where the last run with them as schematics
+read -37.02 mV. The locked rows take the larger of the two channels in each sample with its sign,
+since signoff takes one value a sample for a three-sigma row, and that reading spreads wider than
+either channel. Each channel alone read 31.7 mV or less over the same 30 samples.
 
-- Cause: the drawn cells renumber the devices, so each sample draws a different set of mismatches,
-  and a statistic with about 40 mV at three sigma lands on either side of the limit. By a hand
-  estimate from area scaling, not simulated, the quad sources (gm/ID 10, 11.1 um2 each) and the
-  load pair's 9 um units are the largest terms of each channel's sigma, and neither can grow
-  without a mirror master of its own in bias_gen or a new load.
-- Left: signoff/pending lists the row with a reason starting 'tool:', since the row describes
-  each channel's own three sigma and signoff cannot take two values a sample for it. The project's
-  rows iq_offset_lo_low_i and iq_offset_lo_low_q stand in.
+- Cause: the offset testbench was rerun at ss_cold on the same 30 seeds with mismatch left on one
+  group of devices at a time (in a copy of the run folders, every other instance given a large
+  mult, which in the kit only divides its mismatch term). The quad sources carry almost all of
+  it. Each source was 11.1 um2 at gm/ID 10, so about 1.4 mV of threshold difference became about
+  9.5 mV at the IF output. The hand estimate had put the load pair beside them, but ML carries
+  only 21 uA and gives 2 mV.
+
+| Group with mismatch | sigma, I / Q, LO high |
+|---|---|
+| every device | 9.77 / 10.45 mV |
+| quad sources | 9.20 / 9.93 mV |
+| load pair ML | 2.04 / 2.03 mV |
+| IF buffers | 2.06 / 1.99 mV |
+| RL | 1.05 / 1.55 mV |
+| rest of the core | 1.35 / 1.47 mV |
+| switches | 0.18 / 0.17 mV |
+| bias_gen and XMpd_iq | 0 |
+
+- Fix: the I/Q quad sources are drawn at L = 0.7 um and W = 25.52 um (17.9 um2, 1.61 times the
+  area), at the W/L that carries what four L = 0.5 um fingers of the nb_sw master do at tt. Their
+  gm/ID falls from 10.0 to 9.2 at the same current, which helps as much as the area. Each
+  channel's sigma at ss_cold fell to 6.7 to 7.6 mV. The drawn I/Q core grew to 85.9 by 305.7 um.
+- A master at the sources' own density, in parallel with XMd_sw, would take about half of the
+  0.05 mA on nb_sw. Without it the sources drift from the L = 0.5 um mirror by +3.8% at ss_cold
+  and -3.3% at ff_hot, which the quads tolerate. Growing the load pair units by half would lower
+  each channel's sigma by about 1%, so they stay at 9 um.
+
+| Corner | iq_offset_lo_high, before / after | iq_offset_lo_low, before / after |
+|---|---|---|
+| tt | -32.15 / -24.14 mV | 33.44 / 24.02 mV |
+| ss_cold | -38.82 / -28.65 mV | 40.79 / 28.06 mV |
+| ff_hot | 27.31 / -21.03 mV | 28.02 / -21.71 mV |
+| ff_cold_high | -42.92 / -31.18 mV | 45.37 / 30.53 mV |
+
+These are `signoff sim signoff/coqara_iq.toml offset_iq --corner C --samples 30` and the same on
+signoff/crossings/coqara_iq.toml at ff_cold_high, on commits 540c0f2 (before) and 7ec825b
+(after). On commit 7ec825b conversion_iq read 20.70 dB of gain and 51.0 dB of image rejection at
+worst over the corners and 41.68 dB over 10 samples at tt, compression_iq 34.18 mV at ff_hot
+(35.4 mV before, since the IF node sits 14 mV higher there), and core_iq.toml ended SIGNOFF PASS.
+The whole run's figures are in the README.
 
 ## Checks met on the way with the drawn blocks
 
