@@ -19,8 +19,20 @@ RIGHT = {"ifc_n", "if_n", "nb_buf", "vcm_lo", "en"}
 # beside each other down the channel coupled LO into RF and IF. The IF outputs leave at the top
 # edge and the other pins at the bottom.
 EDGE_PINS = {"rf_p", "rf_n", "lo_p", "lo_n"}
+LO_PINS = ("lo_p", "lo_n")
 TOP_PINS = {"if_p", "if_n"}
 MET4_LABEL = (71, 5)
+
+# Each LO exit crosses the core's RF, PMOS gate and IF trunks on a met5 bridge over a met4 shield on
+# vss. A met4 stub put 0.14 to 0.18 fF between each LO net and each of those nets on its own side,
+# where nothing cancels between p and n. The shield reaches well past the bridge, because Magic
+# still finds a few aF around a narrower one.
+SHIELDED = {"rf_p", "rf_n", "pg_p", "pg_n", "ifc_p", "ifc_n"}
+BRIDGE_WIDTH = 1.6      # met5 minimum
+SHIELD_MARGIN = 4.0     # beyond the outer edges of the trunks it covers
+SHIELD_OVERLAP = 6.0    # beyond the bridge's edges
+SHIELD_SPACE = 0.6      # to the LO pads
+VIA4_PAD = 1.2
 
 MET5 = (72, 20)
 VIA4 = (71, 44)
@@ -35,8 +47,12 @@ STUB_WIDTH = 0.6
 SUPPLY_STUB = 1.2
 SUPPLY_STUB_STEP = 20.0   # most spacing of the stubs along a supply trunk
 MET4_SPACE = 0.3
+WIDE_MET4_SPACE = 0.4   # to met4 wider than 3 um
 STRAP_WIDTH = 2.0
 STRAP_STEP = 40.0
+# The LO exits keep this far from a strap, since a strap beside one LO exit and not the other
+# loaded lo_n 1.9 fF more than lo_p and turned the LO into common mode at vcm_lo.
+STRAP_CLEAR = 4.0
 EDGE = 1.0              # from the pins' runner ends to the macro's edge
 
 
@@ -56,6 +72,7 @@ class Cell:
         trunks = json.loads((BUILD / f"{subckt}.trunks.json").read_text())
         self.trunks = [dict(t, net=net_of[t["net"]], y0=t["y0"] + self.dy, y1=t["y1"] + self.dy)
                        for t in trunks if t["net"] in net_of]
+        self.inner = [dict(t, y0=t["y0"] + self.dy, y1=t["y1"] + self.dy) for t in trunks]    # by the cell's own names
         self.met4 = [gdstk_box(p, self.dy) for p in self.cell.get_polygons(layer=MET4[0], datatype=MET4[1])]
 
 
@@ -74,6 +91,7 @@ class Assembly:
         self.top = gdstk.Cell(TOP)
         self.lib.add(self.top)
         self.met4 = []      # boxes of met4 already drawn or in the cells, none of which a stub may touch
+        self.met5 = []      # (y0, y1) of the LO bridges, which the straps keep clear of
         self.stubs = {}     # (net, side) -> [y, ...]
 
     def rect(self, layer, x0, y0, x1, y1):
@@ -106,6 +124,62 @@ class Assembly:
                 self.stubs.setdefault((net, side), []).append(y)
                 return y
         sys.exit(f"{net}: no room for a stub from the trunk at x = {trunk['x']}")
+
+    def lo_exits(self, cell, edge):
+        """Both LO pins at one height, so that each exit is the mirror image of the other, with the
+        core's RF, PMOS gate and IF trunks crossed on a shielded met5 bridge."""
+        trunks = [t for t in cell.trunks if t["net"] in LO_PINS]
+        if sorted(t["net"] for t in trunks) != sorted(LO_PINS):
+            sys.exit(f"{cell.name}: one LO trunk a side expected")
+        low = max(t["y0"] for t in trunks) + STUB_WIDTH / 2 + 0.3
+        high = min(t["y1"] for t in trunks) - STUB_WIDTH / 2 - 0.3
+        if low > high:
+            sys.exit(f"{cell.name}: the LO trunks share no height for a pair of exits")
+        y = snap((low + high) / 2)
+        for trunk in trunks:
+            side = 1 if trunk["x"] > 0 else -1
+            start = abs(trunk["x"])
+            crossed = [t for t in cell.inner if (t["x"] > 0) == (side > 0) and abs(t["x"]) > start
+                       and t["y0"] < y < t["y1"]]
+            quiet = [t for t in crossed if t["net"] in SHIELDED]
+            if not quiet:
+                sys.exit(f"{trunk['net']}: no RF or IF trunk to shield")
+            ground = [t for t in crossed if t["net"] == "vss" and abs(t["x"]) > max(abs(q["x"]) for q in quiet)]
+            if not ground:
+                sys.exit(f"{trunk['net']}: no vss trunk beyond the RF and IF trunks to tie the shield to")
+            ground = min(ground, key=lambda t: abs(t["x"]))
+            inner = min(abs(t["x"]) - t["width"] / 2 for t in quiet) - SHIELD_MARGIN
+            outer = abs(ground["x"]) + ground["width"] / 2
+            pads = (inner - SHIELD_SPACE - VIA4_PAD / 2, outer + SHIELD_SPACE + VIA4_PAD / 2)
+            if pads[0] - VIA4_PAD / 2 < start + 0.3:
+                sys.exit(f"{trunk['net']}: no room for the bridge inside the RF and IF trunks")
+
+            # Stubs, pads and shield
+            shield_half = BRIDGE_WIDTH / 2 + SHIELD_OVERLAP
+            boxes = [(start - 0.3, y - STUB_WIDTH / 2, pads[0], y + STUB_WIDTH / 2),
+                     (pads[1], y - STUB_WIDTH / 2, edge, y + STUB_WIDTH / 2),
+                     (inner, y - shield_half, outer, y + shield_half)]
+            boxes += [(x - VIA4_PAD / 2, y - VIA4_PAD / 2, x + VIA4_PAD / 2, y + VIA4_PAD / 2) for x in pads]
+            boxes = [(min(side * x0, side * x1), y0, max(side * x0, side * x1), y1) for x0, y0, x1, y1 in boxes]
+            if any(overlaps(box, other, MET4_SPACE) for box in boxes for other in self.met4):
+                sys.exit(f"{trunk['net']}: the LO exit meets met4 of a cell at y = {y}")
+            for box in boxes:
+                self.rect(MET4, *box)
+            grow = WIDE_MET4_SPACE - MET4_SPACE
+            x0, y0, x1, y1 = boxes[2]
+            self.met4 += boxes[:2] + [(x0 - grow, y0 - grow, x1 + grow, y1 + grow)] + boxes[3:]
+            self.via3(trunk["x"], y)
+            self.via3(ground["x"], y, 3)
+
+            # Bridge
+            for x in pads:
+                self.rect(VIA4, side * x - 0.4, y - 0.4, side * x + 0.4, y + 0.4)
+            self.rect(MET5, side * (pads[0] - BRIDGE_WIDTH / 2), y - BRIDGE_WIDTH / 2,
+                      side * (pads[1] + BRIDGE_WIDTH / 2), y + BRIDGE_WIDTH / 2)
+            self.met5.append((y - BRIDGE_WIDTH / 2, y + BRIDGE_WIDTH / 2))
+            self.stubs.setdefault((trunk["net"], side), []).append(y)
+            self.top.add(gdstk.Label(trunk["net"], (snap(side * (edge - 0.3)), y), layer=MET4_LABEL[0],
+                                     texttype=MET4_LABEL[1]))
 
 
 def nets_of(instances):
@@ -164,9 +238,13 @@ def main():
 
     # STUBS
     edge = max(abs(x) for x in runners.values()) + SUPPLY_RUNNER / 2
+    core = [cell for cell in cells if any(t["net"] in LO_PINS for t in cell.trunks)]
+    if len(core) != 1:
+        sys.exit("the LO pins must come from one cell")
+    assembly.lo_exits(core[0], edge)
     for cell in cells:
         for trunk in cell.trunks:
-            if trunk["net"] in EDGE_PINS:
+            if trunk["net"] in EDGE_PINS and trunk["net"] not in LO_PINS:
                 side = 1 if trunk["x"] > 0 else -1
                 y = assembly.stub(trunk["net"], side, trunk, side * edge, STUB_WIDTH, 1, runner=False)
                 assembly.top.add(gdstk.Label(trunk["net"], (snap(side * (edge - 0.3)), y), layer=MET4_LABEL[0],
@@ -228,7 +306,9 @@ def main():
         net = SUPPLIES[index % 2]
         box = [(runners[(net, side)] - 0.6, strap_y - 0.6, runners[(net, side)] + 0.6, strap_y + 0.6)
                for side in (-1, 1)]
-        if any(overlaps(b, other, MET4_SPACE) for b in box for other in assembly.met4):
+        if any(overlaps(b, other, MET4_SPACE) for b in box for other in assembly.met4) or any(
+                strap_y - STRAP_WIDTH / 2 < y1 + STRAP_CLEAR and y0 - STRAP_CLEAR < strap_y + STRAP_WIDTH / 2
+                for y0, y1 in assembly.met5):
             strap_y += 0.5
             continue
         assembly.rect(MET5, -half, strap_y - STRAP_WIDTH / 2, half, strap_y + STRAP_WIDTH / 2)
