@@ -157,7 +157,7 @@ class Assembly:
             # Stubs, pads and shield
             shield_half = BRIDGE_WIDTH / 2 + SHIELD_OVERLAP
             boxes = [(start - 0.3, y - STUB_WIDTH / 2, pads[0], y + STUB_WIDTH / 2),
-                     (pads[1], y - STUB_WIDTH / 2, edge, y + STUB_WIDTH / 2),
+                     (pads[1], y - STUB_WIDTH / 2, edge + 0.3, y + STUB_WIDTH / 2),
                      (inner, y - shield_half, outer, y + shield_half)]
             boxes += [(x - VIA4_PAD / 2, y - VIA4_PAD / 2, x + VIA4_PAD / 2, y + VIA4_PAD / 2) for x in pads]
             boxes = [(min(side * x0, side * x1), y0, max(side * x0, side * x1), y1) for x0, y0, x1, y1 in boxes]
