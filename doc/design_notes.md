@@ -793,7 +793,41 @@ lo_rf_isolation 33.8 dB (78.6 dB with the core alone drawn) and lo_if_isolation 
   and only the pins of the bias network and the IF outputs use runners. LO now couples to nothing
   outside the core by more than 1.2 fF, and the conversion testbench at tt reads lo_rf_isolation
   67.0 dB and lo_if_isolation 56.7 dB.
-- The isolation is still about 10 dB under the core-alone figures. What is left was not traced.
+- The isolation was then still about 10 dB under the core-alone figures.
+
+## The rest of the assembly's LO leakage
+
+The assembly still lost about 10 dB of isolation against the core alone, LO-IF 56.6 against 65.7
+dB and LO-RF 66.8 against 78.6 dB at ss_cold. We traced it by extraction and by editing copies of
+the extracted netlist, each run through the conversion testbench at ss_cold. That harness gave
+the whole run's figures back exactly (56.57 and 66.79 dB on the assembly, 65.72 and 78.60 dB on
+the core alone).
+
+- Cause, LO-IF: the lo_n exit ran 0.3 um beside a vss met5 strap and the lo_p exit did not, so
+  lo_n carried 30.57 fF against lo_p's 28.65 fF. The LO balun turned that imbalance into common
+  mode, and vcm_lo carried 2.1 mV at f_LO against 40 uV with the core alone. That common mode
+  reached the IF through the quad. Adding 1.92 fF on lo_p in the netlist gave 61.9 dB, and also
+  setting the LO-to-ifc capacitance back to the core's values gave 67.1 dB. The reverse, 1.92 fF
+  on lo_n with the assembly's LO-to-ifc extras added to the core alone, took it from 65.7 to 54.7
+  dB.
+- Cause, LO-RF: each met4 exit crossed the core's rf, pg and ifc trunks on its own side, 0.14 to
+  0.18 fF a crossing and nothing to cancel between p and n. Removing those 0.67 fF of LO-to-RF
+  and LO-to-PMOS-gate coupling gave 77.9 dB, and adding the same four capacitors to the core
+  alone took it from 78.6 to 67.2 dB.
+- The supply carries no LO in these testbenches, since vdd is an ideal source and Magic extracts
+  no resistance. The bias network's outputs pick up a little LO where the exits cross their
+  runners (392 uV on pb_load and 118 uV on nb_buf at ss_cold), and removing those couplings moved
+  neither isolation.
+- Fix: both LO exits leave at one height, as mirror images, and cross the rf, pg and ifc trunks on
+  a met5 bridge over a vss met4 shield tied to the core's vss trunk. The shield reaches 4 um past
+  the trunks and 6 um past the bridge, since narrower shields (1 and 0.7 um, then 2 and 1.5 um,
+  then 4 and 3 um) left 64.4 to 65.5 dB LO-IF and 73.8 to 76.3 dB LO-RF at ss_cold through
+  fringe capacitance. The met5 straps keep 4 um from the bridges. lo_p and lo_n now carry 30.60
+  and 30.67 fF, and the macro keeps its size.
+- A first shield sat 0.3 um from a supply stub, which KLayout (m4.5ab) and Magic (met4.5b) flag
+  beside met4 wider than 3 um. The shield now keeps 0.4 um clear around it.
+- LO-RF is still 1.4 to 1.5 dB under the core alone, and that remainder was not traced. No supply
+  impedance was simulated.
 
 ## Drawing the bias network
 
