@@ -37,17 +37,21 @@ def point_figures(path, dbm):
             "lo_if_isolation_db": measure._ratio_db(emf_of(dbm) / 2, leak, "LO at the IF loads")}
 
 
-def bench(root, folder, header, netlist):
-    """The transistors through the conversion testbench at each LO power, side by side."""
+def run_powers(root, folder, header, netlist, powers):
+    """The transistors through the conversion testbench at these LO powers, side by side."""
     folder.mkdir(parents=True, exist_ok=True)
     text = model.whole_deck(root / "benches" / "model_conversion.sp", header, netlist, model.top_subcircuit(root))
-    places = {dbm: folder / name_of(dbm) for dbm in LO_DBM}
+    places = {dbm: folder / name_of(dbm) for dbm in powers}
     model.run_all([(place, "conversion", lo_deck(text, dbm)) for dbm, place in places.items()])
     figures = {}
     for dbm, place in places.items():
         for key, value in point_figures(place / "conversion.raw", dbm).items():
             figures[f"{name_of(dbm)}_{key}"] = value
     return figures
+
+
+def bench(root, folder, header, netlist):
+    return run_powers(root, folder, header, netlist, LO_DBM)
 
 
 def main(argv=None):

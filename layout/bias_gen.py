@@ -10,6 +10,7 @@ PAIRS = [("cm_rf", "cm_lo"), ("vcm_rf", "vcm_lo"), ("rs", "rep_lo"), ("nb_c", "p
          ("nb_gm", "sd"), ("nb_sw", "pbias"), ("iref", "en"), ("en_b", "su"), ("pb_load", "nb_buf")]
 LANES = ["rs", "nb_gm", "rd", "nb_c", "en_b", "iref", "nb_sw", "pb_load", "cm_rf", "vcm_rf", "vdd", "vss"]
 DECOUPLING_GAP = -3.0     # XCd_rf and XCd_lo 2 um apart, capm to capm
+DROP_CLEARANCE = 1.65     # capm edge to the track that a plate drops to, for the capm and met3 spacings
 
 
 def fingers(parts, name):
@@ -118,6 +119,15 @@ def covered(layout, geometry, rows, caps, gap, y):
     mark = len(layout.tracks)
     top = stack(layout, geometry, rows, y + lift)
     centre = y + lift + height / 2
+
+    # A row shorter than the band would leave a downward plate no room to drop, so the band rises.
+    for cell, top_net, bottom_net, top_exit, bottom_exit, *_ in caps:
+        half = geometry[cell].capm.height / 2
+        for net, exit in ((top_net, top_exit), (bottom_net, bottom_exit)):
+            if exit == "down":
+                lowest = min(t[1] for t in layout.tracks[mark:] if t[0] == net)
+                centre = max(centre, lowest + DROP_CLEARANCE + half)
+
     entries = []
     landing = {}
     for cell, top_net, bottom_net, top_exit, bottom_exit, *offsets in caps:

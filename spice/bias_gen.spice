@@ -60,8 +60,11 @@ XMs_o cm_rf sd vss vss sky130_fd_pr__nfet_01v8 l=1 nf=1 w=8 ad=2.32 as=2.32 pd=1
 * LO COMMON-MODE REPLICA
 * A diode at the switches' density above a poly resistor, so the quad sources keep I R of Vds
 * whatever the threshold does.
+* The drop is kept short of the sources' first-cut 0.35 V. With a +6 dBm LO the gates peak 0.76 V
+* above vcm_lo, and at ss_cold the ON switches must stay saturated there with the IF nodes of the
+* low-gain mode. The common sources ride up with the LO, so the sources keep their Vds at -6 dBm.
 XMr_lo cm_lo cm_lo rep_lo vss sky130_fd_pr__nfet_01v8 l=0.15 nf=2 w=22.48 ad=3.2596 as=6.5192 pd=23.06 ps=46.12 $ gm/ID 18 at 0.05 mA, switch density
-XRv_lo rep_lo vss vss sky130_fd_pr__res_high_po_1p41 l=30 $ 0.35 V of quad source Vds at 0.05 mA
+XRv_lo rep_lo vss vss sky130_fd_pr__res_high_po_2p85 l=26 $ 0.17 V of quad source Vds at 0.05 mA with no LO
 
 * CENTRE-TAP RESISTORS
 * The gm pair and the quad are source followers for the common mode, and behind a balun's

@@ -1,10 +1,13 @@
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from coqara import lo_power, model, sweeps, timestep
+from coqara import lo_drive, lo_power, model, sweeps, timestep
 
 ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases"
 
 
 def test_each_power_replaces_the_lo_source():
@@ -53,3 +56,49 @@ def test_time_step_runs_change_only_the_tran_lines():
     assert timestep.COMPRESSION_TRAN in (ROOT / "benches" / "compression.sp").read_text()
     with pytest.raises(model.ModelError):
         timestep.replaced(text, "tran 1p 1n", "tran 2p 2n")
+
+
+# LO DRIVE ROW
+
+def test_drive_change_is_strong_less_nominal():
+    figures = {"lo_p0_gain_db": 20.84, "lo_p6_gain_db": 20.05, "lo_m6_gain_db": 19.0}
+    assert lo_drive.gain_change(figures) == pytest.approx(-0.79)
+
+
+def test_drive_change_keeps_the_sign_of_a_rise():
+    assert lo_drive.gain_change({"lo_p0_gain_db": 18.0, "lo_p6_gain_db": 18.4}) == pytest.approx(0.4)
+
+
+def test_drive_change_without_either_point_fails():
+    with pytest.raises(model.ModelError, match="at 6 dBm"):
+        lo_drive.gain_change({"lo_p0_gain_db": 20.0, "lo_m6_gain_db": 19.0})
+    with pytest.raises(model.ModelError, match="at 0 dBm"):
+        lo_drive.gain_change({"lo_p6_gain_db": 20.0})
+
+
+def _ideal_run(folder, gain):
+    text = (CASES / "conversion.sp").read_text()
+    for old in ("{2*lo_sign}", "{-2*lo_sign}"):
+        assert old in text
+        text = text.replace(old, old.replace("2", f"{gain:g}"))
+    folder.mkdir(parents=True)
+    (folder / "conversion.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, capture_output=True, text=True,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder / "conversion.raw"
+
+
+def test_drive_change_of_an_ideal_mixer(tmp_path):
+    figures = {}
+    for dbm, gain in ((0, 2), (6, 1)):
+        for key, value in lo_power.point_figures(_ideal_run(tmp_path / lo_power.name_of(dbm), gain), dbm).items():
+            figures[f"{lo_power.name_of(dbm)}_{key}"] = value
+    assert figures["lo_p0_gain_db"] == pytest.approx(6.0206, abs=0.01)
+    assert lo_drive.gain_change(figures) == pytest.approx(-6.0206, abs=0.01)
+
+
+def test_drive_bench_fails_outside_signoff(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert lo_drive.main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
