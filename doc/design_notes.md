@@ -929,6 +929,45 @@ worst over the corners and 41.68 dB over 10 samples at tt, compression_iq 34.18 
 (35.4 mV before, since the IF node sits 14 mV higher there), and core_iq.toml ended SIGNOFF PASS.
 The whole run's figures are in the README.
 
+## Gain that collapsed with a strong LO
+
+make sweeps on the extracted mixer read 20.84 dB at 0 dBm of LO and 13.54 dB at +6 dBm at ss_cold,
+and 0.97 dB lost at +6 dBm at ff_hot.
+
+- Cause: vcm_lo sat at 1.147 V at ss_cold with the IF nodes at 1.085 V, so at the +6 dBm peaks,
+  0.76 V above vcm_lo, the ON switches were 105 mV into triode.
+- Fix: XRv_lo, under the LO common-mode replica, drops about 0.17 V in place of 0.35 V
+  (res_high_po_2p85, l = 26 um), so vcm_lo falls by about 0.2 V at every corner. That trades the
+  switches' margin at +6 dBm against the quad sources' margin at -6 dBm, where the common sources
+  sit lowest. Their sum is about 0.17 V at ss_cold.
+- Margins, from hand runs on copies of the extracted netlists (switch margin V(ifc) - V(lo) + Vth
+  at the LO peak, source margin the lowest V(gm_s1) at -6 dBm less V(nb_sw) - Vth): at ss_cold
+  71 mV for the switches at +6 dBm (34 mV with pb_load tied to vdd, the low-gain mode's IF level)
+  and 93 mV for the sources; at tt 308 (255) and 57 mV; at ff_hot 583 (514) and 21 mV. With
+  pb_load tied to vdd the gain moved by -0.83, -0.52 and -0.77 dB from 0 to +6 dBm at ss_cold,
+  tt and ff_hot. The sources' 21 mV at ff_hot and -6 dBm is thin. A replica that tracks their
+  Vdsat or the IF level would be the next lever.
+- What is left at +6 dBm, 0.6 to 0.94 dB at tt and ff_hot, is not triode: the switches keep 390 mV
+  at ff_hot even before the change, and with vcm_lo 175 mV lower ff_hot still read -0.95 dB. From
+  0 to +6 dBm the RF at the quad's common sources rises by 0.94 dB and at the gm drains by about
+  0.85 dB. A likely cause, not proven, is that the common sources ride up with the LO peaks (their
+  lowest point moves from 0.52 to 0.79 V at ff_hot) and part of the RF current is lost to their
+  capacitance.
+- The lower source Vds carries slightly less quad current, so the IF nodes sit about 20 mV higher,
+  the gain rose by 0.36 to 0.44 dB, and P1dB at ff_hot fell by about 4 mV.
+- The shorter resistor left the bias network's resistor row lower than its capacitor band. With
+  res_high_po_1p41 at l = 12 um layout/bias_gen.py stopped, since the top plates had no track to
+  drop to. With res_high_po_2p85 at l = 26 um the drop track sat 0.655 um from the capm edge, and
+  DRC failed on capm.11, capm.2b_a, met3.2 and met3.3d (l = 28 um passed at 1.655 um and l = 27 um
+  failed at 1.155 um). The band now rises so that every drop keeps 1.65 um from the capm.
+- The row lo_drive_loss holds the gain at +6 dBm less the gain at 0 dBm within 1 dB at every
+  corner, on the testbench lo_drive (the conversion deck at both LO powers side by side, about 62
+  s of CPU a corner for the two decks, derived from the five-deck lo_power run).
+
+Figures are from `signoff sim signoff/coqara.toml lo_power --corner C` on commits 540c0f2 (before)
+and 8bff4d2 (after). The whole run's figures are in the README and the datasheet's LO power
+section.
+
 ## Checks met on the way with the drawn blocks
 
 - Magic's `feedback why` prints its reason rather than returning it, so the first antenna script
