@@ -57,6 +57,8 @@ def views(config, root=Path(".")):
             command = bench.get("command", "")
             if "coqara.model" in command:
                 found[name] = "model"
+            elif "coqara.lo_drive" in command:
+                found[name] = whole
             elif "coqara.compression" in command:
                 found[name] = whole
                 found[f"{name}.p1db_error_db"] = "model"

@@ -166,6 +166,15 @@ def test_compression_bench_tags_the_model_error_apart(project):
     assert results.view_of(found, "nothing.gain_db") is None
 
 
+def test_lo_drive_bench_runs_the_whole_mixer(project):
+    config = project / "coqara.toml"
+    config.write_text(config.read_text() + '\n[[bench]]\nname = "lo_drive"\n'
+                      'command = "python3 -m coqara.lo_drive"\n')
+    assert results.views(config, root=project)["lo_drive"] == "extracted"
+    config.write_text(config.read_text().replace('layout = "build/layout/mixer_core.gds"\n', ""))
+    assert results.views(config, root=project)["lo_drive"] == "schematic"
+
+
 # I/Q PAIR
 
 def _log(folder, text, name="post.log"):

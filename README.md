@@ -69,46 +69,47 @@ From the whole `signoff run signoff/coqara.toml` of 2026-12-23 (signoff 1.6c), v
 
 | Row | Worst figure | Limit | Where | Status |
 |---|---|---|---|---|
-| gain_typical | 21.06 dB (extracted) | at least 16 | tt | met |
-| gain | 20.84 dB (extracted) | at least 16 | ss_cold | met |
-| p1db | 36.49 mV (extracted) | at least 25 | ff_hot | met |
-| lo_if_isolation | 56.57 dB (extracted) | at least 35 | ss_cold | met |
-| lo_if_isolation_mismatch | 49.06 dB (extracted) | at least 35 | tt sample 2 | met |
-| offset_lo_high | 27.65 mV (extracted) | at least -40, at most 40 | ss_cold | met |
-| offset_lo_low | -21.68 mV (extracted) | at least -40, at most 40 | ss_cold | met |
-| if_stability | 51.14 ohm (extracted) | at least 0 | ss_cold | met |
-| if_stability_mismatch | 55 ohm (extracted) | at least 0 | tt sample 10 | met |
-| supply_step | -107 dBV (extracted) | at most -60 | ss_cold | met |
-| power | 9.226 mW (extracted) | at most 18 | tt | met |
-| model_gain | 0.1934 dB (model) | at least -1, at most 1 | ff_hot | met |
-| gain_low_supply | 19 dB (extracted) | at least 16 | ff_hot vdd=1.62 | met |
-| gate_oscillation | 0.7895 mV (extracted) | at most 10 | ss_cold | met |
-| gm_pair_headroom | 346.4 mV (schematic) | at least 0 | ss_cold | met |
-| pmos_headroom | 376.4 mV (schematic) | at least 0 | ff_hot | met |
-| k_if | 1.953 (schematic) | at most 3 | ff_hot | met |
-| k_1ghz | 1.902 (schematic) | at most 3 | ff_hot | met |
+| gain_typical | 21.4 dB (extracted) | at least 16 | tt | met |
+| gain | 21.19 dB (extracted) | at least 16 | ss_cold | met |
+| p1db | 32.47 mV (extracted) | at least 25 | ff_hot | met |
+| lo_if_isolation | 65.83 dB (extracted) | at least 35 | ff_hot | met |
+| lo_if_isolation_mismatch | 52.75 dB (extracted) | at least 35 | tt sample 2 | met |
+| offset_lo_high | 26.68 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| offset_lo_low | -20.83 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| if_stability | 50.58 ohm (extracted) | at least 0 | ss_cold | met |
+| if_stability_mismatch | 54.13 ohm (extracted) | at least 0 | tt sample 10 | met |
+| supply_step | -113.2 dBV (extracted) | at most -60 | ss_cold | met |
+| power | 9.098 mW (extracted) | at most 18 | tt | met |
+| model_gain | 0.1941 dB (model) | at least -1, at most 1 | ff_hot | met |
+| gain_low_supply | 19.46 dB (extracted) | at least 16 | ff_hot vdd=1.62 | met |
+| lo_drive_loss | -0.9403 dB (extracted) | at least -1, at most 1 | ff_hot | met |
+| gate_oscillation | 0.7113 mV (extracted) | at most 10 | ss_cold | met |
+| gm_pair_headroom | 348.2 mV (schematic) | at least 0 | ss_cold | met |
+| pmos_headroom | 393.3 mV (schematic) | at least 0 | ff_hot | met |
+| k_if | 1.979 (schematic) | at most 3 | ff_hot | met |
+| k_1ghz | 2.021 (schematic) | at most 3 | ff_hot | met |
 | off_current | 0.01723 uA (extracted) | at most 1 | ff_hot | met |
 | off_operating_point | 0.0701 mV (extracted) | at most 1 | tt | met |
 | off_operating_point_core | 0.003407 mV (schematic) | at most 1 | tt | met |
-| enable_settling | 98.77 ns (extracted) | at most 200 | ff_hot | met |
+| enable_settling | 160.4 ns (extracted) | at most 200 | ff_hot | met |
 | startup | 53.9 uA (extracted) | at least 25 | ss_cold | met |
-| enable_start | 53.9 uA (extracted) | at least 25 | ss_cold | met |
-| servo_phase_margin | 91.86 deg (extracted) | at least 60 | ss_cold | met |
+| enable_start | 53.89 uA (extracted) | at least 25 | ss_cold | met |
+| servo_phase_margin | 91.85 deg (extracted) | at least 60 | ss_cold | met |
 | servo_start | 539.1 ns (extracted) | at most 1000 | ss_cold | met |
-| model_compression | -0.6981 dB (model) | at least -1, at most 1 | ff_hot | met |
-| noise_figure | 5.314 dB (schematic) | at most 10 | ff_hot | stretch, met |
-| lo_rf_isolation | 66.79 dB (extracted) | at least 45 | ss_cold | stretch, met |
-| rf_share | 0.8135 (schematic) | at least 0.7 | tt | stretch, met |
-| gain_schematic | 22.35 dB (schematic) | at least 18 | ff_hot | stretch, met |
-| model_iip3 | 6.748 dB (model) | at least -1, at most 1 | ss_cold | stretch, missed |
+| model_compression | -0.5148 dB (model) | at least -1, at most 1 | ff_hot | met |
+| noise_figure | 5.305 dB (schematic) | at most 10 | ff_hot | stretch, met |
+| lo_rf_isolation | 77.12 dB (extracted) | at least 45 | ss_cold | stretch, met |
+| rf_share | 0.8169 (schematic) | at least 0.7 | tt | stretch, met |
+| gain_schematic | 22.69 dB (schematic) | at least 18 | ff_hot | stretch, met |
+| model_iip3 | 5.183 dB (model) | at least -1, at most 1 | ss_cold | stretch, missed |
 
-The drawn core takes 14,778 um2 and the assembled mixer 48,014 um2. Their own runs, `signoff run signoff/core.toml` and `signoff run signoff/mixer.toml`, ended SIGNOFF PASS and SIGNOFF PASS. The conversion gain at each corner from the same whole run, with the core opened into its schematic sub-blocks (beside the drawn bias network and buffer), on the extracted mixer and on the extracted mixer at 1.62 V, and the transfer from the RF source's available voltage to the gates at 2.44 GHz that the conversion testbench prints:
+The drawn core takes 14,778 um2 and the assembled mixer 47,530 um2. Their own runs, `signoff run signoff/core.toml` and `signoff run signoff/mixer.toml`, ended SIGNOFF PASS and SIGNOFF PASS. The conversion gain at each corner from the same whole run, with the core opened into its schematic sub-blocks (beside the drawn bias network and buffer), on the extracted mixer and on the extracted mixer at 1.62 V, and the transfer from the RF source's available voltage to the gates at 2.44 GHz that the conversion testbench prints:
 
 | Corner | Schematic core | Extracted mixer | Extraction loss | Extracted mixer at 1.62 V | RF source to gates |
 |---|---|---|---|---|---|
-| tt | 22.87 dB | 21.06 dB | 1.82 dB | 20.15 dB | 9.54 dB |
-| ss_cold | 22.97 dB | 20.84 dB | 2.13 dB | 20.84 dB | 9.54 dB |
-| ff_hot | 22.35 dB | 20.85 dB | 1.51 dB | 19.00 dB | 9.65 dB |
+| tt | 23.15 dB | 21.40 dB | 1.74 dB | 20.52 dB | 9.56 dB |
+| ss_cold | 23.26 dB | 21.19 dB | 2.07 dB | 21.19 dB | 9.55 dB |
+| ff_hot | 22.69 dB | 21.28 dB | 1.41 dB | 19.46 dB | 9.67 dB |
 <!-- results end -->
 
 The verdict is OPEN and not PASS only because two planted faults of signoff/coqara.toml,
@@ -182,46 +183,46 @@ its own. The image rejection is that of an ideal IF combiner, 10 log((1 + g^2 + 
 the project holds it at 30 dB or more at every corner and in each of 10 mismatch samples at tt.
 
 <!-- I/Q results start: written by python3 -m coqara.results --pair -->
-From the whole `signoff run signoff/coqara_iq.toml` of 2026-12-23 (signoff 1.6c), verdict SIGNOFF OPEN. Each figure names the netlist it comes from.
+From the whole `signoff run signoff/coqara_iq.toml` of 2026-12-23 (signoff 1.6c), verdict SIGNOFF PASS. Each figure names the netlist it comes from.
 
 | Row | Worst figure | Limit | Where | Status |
 |---|---|---|---|---|
-| iq_gain_typical | 21 dB (extracted) | at least 16 | tt | met |
-| iq_gain | 20.71 dB (extracted) | at least 16 | ss_cold | met |
-| iq_p1db | 35.43 mV (extracted) | at least 25 | ff_hot | met |
-| iq_lo_if_isolation | 56.14 dB (extracted) | at least 35 | ff_hot | met |
-| iq_lo_if_isolation_mismatch | 51.3 dB (extracted) | at least 35 | tt sample 9 | met |
-| iq_offset_lo_high | -38.82 mV (extracted) | at least -40, at most 40 | ss_cold | met |
-| iq_offset_lo_low | 40.79 mV (extracted) | at least -40, at most 40 | ss_cold | open, in signoff/pending |
-| iq_if_stability | 56.72 ohm (extracted) | at least 0 | ss_cold | met |
-| iq_if_stability_mismatch | 59.71 ohm (extracted) | at least 0 | tt sample 7 | met |
-| iq_supply_step | -115.2 dBV (extracted) | at most -60 | tt | met |
-| iq_power | 11.21 mW (extracted) | at most 18 | tt | met |
-| iq_gain_low_supply | 19.24 dB (extracted) | at least 16 | ff_hot vdd=1.62 | met |
-| iq_image_rejection | 51 dB (extracted) | at least 30 | ss_cold | met |
-| iq_image_rejection_mismatch | 40.46 dB (extracted) | at least 30 | tt sample 3 | met |
-| iq_gate_oscillation | 0.3896 mV (extracted) | at most 10 | ss_cold | met |
-| iq_k_if | 1.846 (schematic) | at most 3 | ff_hot | met |
-| iq_k_1ghz | 1.728 (schematic) | at most 3 | ff_hot | met |
-| iq_offset_lo_high_i | -31.21 mV (extracted) | at least -40, at most 40 | ss_cold | met |
-| iq_offset_lo_high_q | -32.3 mV (extracted) | at least -40, at most 40 | ss_cold | met |
-| iq_offset_lo_low_i | 31.71 mV (extracted) | at least -40, at most 40 | ss_cold | met |
-| iq_offset_lo_low_q | -30.84 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| iq_gain_typical | 21.29 dB (extracted) | at least 16 | tt | met |
+| iq_gain | 20.99 dB (extracted) | at least 16 | ss_cold | met |
+| iq_p1db | 30.4 mV (extracted) | at least 25 | ff_hot | met |
+| iq_lo_if_isolation | 56.87 dB (extracted) | at least 35 | ff_hot | met |
+| iq_lo_if_isolation_mismatch | 52.23 dB (extracted) | at least 35 | tt sample 10 | met |
+| iq_offset_lo_high | -28.02 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| iq_offset_lo_low | 27.39 mV (extracted) | at least -40, at most 40 | ss_cold | open, in signoff/pending |
+| iq_offset_lo_high_i | -20.7 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| iq_offset_lo_high_q | -22.16 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| iq_offset_lo_low_i | 23.62 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| iq_offset_lo_low_q | 21.52 mV (extracted) | at least -40, at most 40 | ss_cold | met |
+| iq_if_stability | 55.98 ohm (extracted) | at least 0 | ss_cold | met |
+| iq_if_stability_mismatch | 58.6 ohm (extracted) | at least 0 | tt sample 8 | met |
+| iq_supply_step | -115.3 dBV (extracted) | at most -60 | tt | met |
+| iq_power | 11.04 mW (extracted) | at most 18 | tt | met |
+| iq_gain_low_supply | 19.65 dB (extracted) | at least 16 | ff_hot vdd=1.62 | met |
+| iq_image_rejection | 50.73 dB (extracted) | at least 30 | ss_cold | met |
+| iq_image_rejection_mismatch | 40.99 dB (extracted) | at least 30 | tt sample 9 | met |
+| iq_gate_oscillation | 0.3283 mV (extracted) | at most 10 | ss_cold | met |
+| iq_k_if | 1.88 (schematic) | at most 3 | ff_hot | met |
+| iq_k_1ghz | 1.921 (schematic) | at most 3 | ff_hot | met |
 | iq_servo_phase_margin | 92.23 deg (extracted) | at least 60 | ss_cold | met |
-| iq_servo_start | 543.2 ns (extracted) | at most 1000 | ss_cold | met |
-| iq_noise_figure | 5.909 dB (schematic) | at most 10 | ff_hot | stretch, met |
-| iq_lo_rf_isolation | 80.09 dB (extracted) | at least 45 | ss_cold | stretch, met |
-| iq_gain_error | 0.02732 dB (extracted) | at least -0.55, at most 0.55 | ff_hot | stretch, met |
-| iq_phase_error | -0.2736 deg (extracted) | at least -3.6, at most 3.6 | ss_cold | stretch, met |
-| iq_lo_lo_isolation | 119.4 dB (extracted) | at least 40 | ss_cold | stretch, met |
+| iq_servo_start | 542.7 ns (extracted) | at most 1000 | ss_cold | met |
+| iq_noise_figure | 5.899 dB (schematic) | at most 10 | ff_hot | stretch, met |
+| iq_lo_rf_isolation | 80.28 dB (extracted) | at least 45 | ss_cold | stretch, met |
+| iq_gain_error | 0.02992 dB (extracted) | at least -0.55, at most 0.55 | ff_hot | stretch, met |
+| iq_phase_error | -0.2701 deg (extracted) | at least -3.6, at most 3.6 | ss_cold | stretch, met |
+| iq_lo_lo_isolation | 119.7 dB (extracted) | at least 40 | tt | stretch, met |
 
-The drawn I/Q core takes 26,123 um2. Its own run, `signoff run signoff/core_iq.toml`, ended SIGNOFF PASS. Each channel at each corner from the same whole run (extracted core, I / Q):
+The drawn I/Q core takes 26,266 um2. Its own run, `signoff run signoff/core_iq.toml`, ended SIGNOFF PASS. Each channel at each corner from the same whole run (extracted core, I / Q):
 
 | Corner | Gain | Gain at 1.62 V | P1dB | LO-IF isolation |
 |---|---|---|---|---|
-| tt | 21.00 / 21.02 dB | 20.13 / 20.16 dB | 45.0 / 44.7 mV | 57.5 / 57.1 dB |
-| ss_cold | 20.71 / 20.74 dB | 20.71 / 20.74 dB | 53.4 / 53.1 mV | 58.5 / 58.2 dB |
-| ff_hot | 21.08 / 21.11 dB | 19.24 / 19.27 dB | 35.7 / 35.4 mV | 56.4 / 56.1 dB |
+| tt | 21.29 / 21.32 dB | 20.42 / 20.45 dB | 40.8 / 40.5 mV | 58.0 / 57.7 dB |
+| ss_cold | 20.99 / 21.02 dB | 20.99 / 21.02 dB | 51.8 / 51.5 mV | 58.7 / 58.3 dB |
+| ff_hot | 21.47 / 21.50 dB | 19.65 / 19.68 dB | 30.6 / 30.4 mV | 57.2 / 56.9 dB |
 <!-- I/Q results end -->
 
 signoff/core_iq.toml ends SIGNOFF PASS. signoff/coqara_iq.toml ends SIGNOFF OPEN on one row,
