@@ -115,9 +115,18 @@ The drawn core takes 14,778 um2 and the assembled mixer 47,530 um2. Their own ru
 The verdict is OPEN and not PASS only because two planted faults of signoff/coqara.toml,
 no_gate_resistor and lo_centre_tap_on_rf, are no longer caught by the rows they are aimed at,
 since neither slip hurts the current-reuse design. Both stay in as misses listed in
-signoff/pending, with the design targets that are not reached. Every binding row is met. The
+signoff/pending, with the design targets that are not reached. The two other circuit faults are
+caught at every corner: lo_balun_ports_exchanged, the LO balun's primary and centre tap in the
+wrong order on its instance in coqara, which the model's block testbenches do not see, by
+model_gain, and quad_drains_uncrossed, one switch drain of the quad's second pair on the wrong IF
+node in the netlist and the drawn core alike, by offset_lo_high. Every binding row is met. The
 stretch row model_iip3 is missed at ss_cold and ff_hot, since the model is fitted to gain and
 compression alone, so the datasheet gives the transistors' IIP3.
+
+The project's row lo_drive_loss holds the gain at +6 dBm of LO within 1 dB of its 0 dBm figure at
+every corner, on the testbench lo_drive. The LO common mode sits about 0.2 V lower than in the
+first cut, so the ON switches stay saturated at the +6 dBm peaks at ss_cold, and the datasheet's LO
+power section gives the range from -6 to +6 dBm.
 
 At equal stage current (2.36 mA at tt), the current-reuse stage gave 4.0, 4.4 and 3.4 dB more
 gain than the earlier NMOS-only stage with a tail at tt, ss_cold and ff_hot, and a noise-figure
@@ -175,10 +184,11 @@ single mixer unchanged.
 
 signoff/coqara_iq.toml holds the pair to the specification's rows channel by channel, with
 mixer_core_iq, both if_buffer and bias_gen each extracted from its own layout, and
-signoff/core_iq.toml holds the drawn core. Each testbench prints its figure once for the I channel and then for the Q channel. The
-offset testbench is the exception: signoff takes one value a sample for a three-sigma row, so it
-prints the larger offset of the two channels under the row's name and each channel under a name of
-its own. The image rejection is that of an ideal IF combiner, 10 log((1 + g^2 + 2 g cos phi) /
+signoff/core_iq.toml holds the drawn core. Each testbench prints its figure once for the I
+channel and then for the Q channel. The offset testbench is the exception: signoff takes one value
+a sample for a three-sigma row, so it prints the larger offset of the two channels under the
+locked rows' names (iq_offset_lo_high and iq_offset_lo_low), and each channel under a name of its
+own, which the locked rows iq_offset_lo_high_i, _q, iq_offset_lo_low_i and _q hold. The image rejection is that of an ideal IF combiner, 10 log((1 + g^2 + 2 g cos phi) /
 (1 + g^2 - 2 g cos phi)), with g the amplitude ratio of the channels and phi the phase error, and
 the project holds it at 30 dB or more at every corner and in each of 10 mismatch samples at tt.
 
@@ -193,7 +203,7 @@ From the whole `signoff run signoff/coqara_iq.toml` of 2026-12-23 (signoff 1.6c)
 | iq_lo_if_isolation | 56.87 dB (extracted) | at least 35 | ff_hot | met |
 | iq_lo_if_isolation_mismatch | 52.23 dB (extracted) | at least 35 | tt sample 10 | met |
 | iq_offset_lo_high | -28.02 mV (extracted) | at least -40, at most 40 | ss_cold | met |
-| iq_offset_lo_low | 27.39 mV (extracted) | at least -40, at most 40 | ss_cold | open, in signoff/pending |
+| iq_offset_lo_low | 27.39 mV (extracted) | at least -40, at most 40 | ss_cold | met |
 | iq_offset_lo_high_i | -20.7 mV (extracted) | at least -40, at most 40 | ss_cold | met |
 | iq_offset_lo_high_q | -22.16 mV (extracted) | at least -40, at most 40 | ss_cold | met |
 | iq_offset_lo_low_i | 23.62 mV (extracted) | at least -40, at most 40 | ss_cold | met |
@@ -225,17 +235,12 @@ The drawn I/Q core takes 26,266 um2. Its own run, `signoff run signoff/core_iq.t
 | ff_hot | 21.47 / 21.50 dB | 19.65 / 19.68 dB | 30.6 / 30.4 mV | 57.2 / 56.9 dB |
 <!-- I/Q results end -->
 
-signoff/core_iq.toml ends SIGNOFF PASS. signoff/coqara_iq.toml ends SIGNOFF OPEN on one row,
-iq_offset_lo_low, in the offset testbench's stricter reading, the larger of the two channels in
-each sample with its sign. With the buffers and the bias network drawn it reads 40.79 mV at three
-sigma at ss_cold, while each channel's own three sigma over the same 30 samples, the rows
-iq_offset_lo_low_i and iq_offset_lo_low_q, reads 31.7 mV or less. signoff takes one value a sample
-for a three-sigma row, so it cannot judge the row per channel as the row describes, and
-signoff/pending lists it as a tool limit with the channels' own rows standing in. The planted fault
+signoff/core_iq.toml and signoff/coqara_iq.toml end SIGNOFF PASS. The I/Q quad sources are drawn
+at L = 0.7 um, 1.6 times the area of the first cut, since they set almost all of each channel's
+offset, so the larger-channel reading holds with margin at every corner. The planted fault
 q_lo_exchanged, which turns the Q quad's LO round in spice/coqara_iq.spice, is caught by
-iq_image_rejection. At the crossings of the specification's ranges (Crossings, I/Q pair), run before
-the buffers and the bias network were drawn, every row holds except the same stricter offset
-reading, -41.0 mV at ff, -40 C, high passives, with each channel alone at -33.6 mV or less.
+iq_image_rejection. The crossings of the specification's ranges are in the crossings record
+(Crossings, I/Q pair).
 
 ## Use
 
@@ -302,6 +307,7 @@ checks it. The results table above is written into this file by
 | startup | tran of a 1 us supply ramp with en tied high | core_current_ua |
 | servo | ac of the gm-stage servo loop broken at nb_gm, by Middlebrook's voltage and current injection in two copies of the mixer, then tran of en rising in a third | servo_pm_deg, servo_crossing_mhz, servo_dc_db, servo_start_ns (until the replica current stays within 2% of its final value), servo_overshoot_pct |
 | model | command, `python3 -m coqara.model`: the small-signal fit beside the transistors through benches/model_conversion.sp, then the model through the same deck | gain_error_db, and the gains and main parameters behind it |
+| lo_drive | command, `python3 -m coqara.lo_drive`: the transistors through benches/model_conversion.sp at 0 and +6 dBm of LO, side by side | lo_p0_gain_db, lo_p6_gain_db, gain_change_db (the gain at +6 dBm less that at 0 dBm) |
 | lo_power | command, `python3 -m coqara.lo_power`: the transistors through benches/model_conversion.sp at -6, -3, 0, +3 and +6 dBm of LO, read by make sweeps and by no row | gain and LO-IF isolation at each LO power |
 | timestep | command, `python3 -m coqara.timestep`: the runs behind the settling, window and step of the transient testbenches, read by make timestep and by no row | the figures of each run |
 
@@ -443,12 +449,12 @@ the row core_iq_gain and the capacitance of each differential pair and of each I
 
 | Figure of the drawn I/Q core | Value |
 |---|---|
-| Area | 26,123 um2 (85.9 by 304.0 um) |
-| gm_p, gm_i1, ifc_i_p | 188.1 fF, 125.4 fF, 81.3 fF |
+| Area | 26,266 um2 (85.9 by 305.7 um) |
+| gm_p, gm_i1, ifc_i_p | 188.1 fF, 125.3 fF, 81.4 fF |
 | Worst differential pair, worst I/Q twin | 4.2 %, 4.5 % (load pair gates) |
-| core_iq_gain, least of three corners | 20.86 dB at ss_cold |
+| core_iq_gain, least of three corners | 21.17 dB at ss_cold |
 
-These are from the whole `signoff run signoff/core_iq.toml` of commit 7296b30.
+These are from the whole `signoff run signoff/core_iq.toml` of commit 3189e50.
 
 ### The buffer, the bias network and the assembled mixer
 
@@ -470,8 +476,10 @@ layout/mixer.py assembles the macro mixer from the three drawn cells, bias_gen a
 mixer_core in the middle and if_buffer on top, centred on one axis. Every drawn cell writes its
 trunks beside its GDS, and the assembly joins each net of spice/mixer.spice between cells by a
 met3 runner in a channel on its side of the stack, reached from each trunk by a short met4 stub.
-RF and LO leave the core sideways on met4 straight to the macro's edge, the IF outputs leave at
-the top edge and the bias network's pins at the bottom. vdd and vss run the full height outermost
+RF and LO leave the core sideways on met4 straight to the macro's edge. The two LO exits leave at
+one height as mirror images and cross the core's RF, PMOS-gate and IF trunks on a met5 bridge over
+a vss met4 shield, so neither LO net couples to a net of its own side or carries more load than
+the other. The IF outputs leave at the top edge and the bias network's pins at the bottom. vdd and vss run the full height outermost
 on both sides, joined by met5 straps across the macro. signoff/mixer.toml signs the macro off with
 the row mixer_gain, and signoff/coqara.toml simulates it, extracted flat, in every whole-mixer
 testbench. The planted fault buffer_bias_on_nb_sw wires the buffer's nb_buf trunk to the nb_sw
@@ -536,9 +544,11 @@ and +6 dBm beside the extracted transistors at the same powers, and the wanted t
 a blocker at 2.48 and 2.55 GHz. The records in doc/records name the run that made them, failed
 points included.
 
-The planted circuit fault lo_centre_tap_on_rf wires balun_lo's centre tap to vcm_rf in a copy of
-spice/coqara.spice. The block testbenches wire bias_gen themselves and do not see it. With the
-tail-less stage, vcm_rf sits 0.26 V under vcm_lo at tt and the switches work at either, so the
-model's gain error stays inside 1 dB and model_gain no longer catches the slip. signoff/pending
-lists it as a miss.
+The planted circuit fault lo_balun_ports_exchanged writes the LO balun's primary and centre tap
+in the wrong order on its instance in a copy of spice/coqara.spice. The block testbenches wire the
+LO and bias_gen themselves and do not see it, and model_gain catches it at every corner. The older
+fault lo_centre_tap_on_rf wires balun_lo's centre tap to vcm_rf. With the tail-less stage and the
+lower LO common mode, vcm_rf sits only about 40 mV under vcm_lo at tt and the switches work at
+either, so the model's gain error stays inside 1 dB and model_gain does not catch the slip.
+signoff/pending lists it as a miss.
 
