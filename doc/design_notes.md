@@ -795,40 +795,6 @@ lo_rf_isolation 33.8 dB (78.6 dB with the core alone drawn) and lo_if_isolation 
   67.0 dB and lo_if_isolation 56.7 dB.
 - The isolation was then still about 10 dB under the core-alone figures.
 
-## The rest of the assembly's LO leakage
-
-The assembly still lost about 10 dB of isolation against the core alone, LO-IF 56.6 against 65.7
-dB and LO-RF 66.8 against 78.6 dB at ss_cold. We traced it by extraction and by editing copies of
-the extracted netlist, each run through the conversion testbench at ss_cold. That harness gave
-the whole run's figures back exactly (56.57 and 66.79 dB on the assembly, 65.72 and 78.60 dB on
-the core alone).
-
-- Cause, LO-IF: the lo_n exit ran 0.3 um beside a vss met5 strap and the lo_p exit did not, so
-  lo_n carried 30.57 fF against lo_p's 28.65 fF. The LO balun turned that imbalance into common
-  mode, and vcm_lo carried 2.1 mV at f_LO against 40 uV with the core alone. That common mode
-  reached the IF through the quad. Adding 1.92 fF on lo_p in the netlist gave 61.9 dB, and also
-  setting the LO-to-ifc capacitance back to the core's values gave 67.1 dB. The reverse, 1.92 fF
-  on lo_n with the assembly's LO-to-ifc extras added to the core alone, took it from 65.7 to 54.7
-  dB.
-- Cause, LO-RF: each met4 exit crossed the core's rf, pg and ifc trunks on its own side, 0.14 to
-  0.18 fF a crossing and nothing to cancel between p and n. Removing those 0.67 fF of LO-to-RF
-  and LO-to-PMOS-gate coupling gave 77.9 dB, and adding the same four capacitors to the core
-  alone took it from 78.6 to 67.2 dB.
-- The supply carries no LO in these testbenches, since vdd is an ideal source and Magic extracts
-  no resistance. The bias network's outputs pick up a little LO where the exits cross their
-  runners (392 uV on pb_load and 118 uV on nb_buf at ss_cold), and removing those couplings moved
-  neither isolation.
-- Fix: both LO exits leave at one height, as mirror images, and cross the rf, pg and ifc trunks on
-  a met5 bridge over a vss met4 shield tied to the core's vss trunk. The shield reaches 4 um past
-  the trunks and 6 um past the bridge, since narrower shields (1 and 0.7 um, then 2 and 1.5 um,
-  then 4 and 3 um) left 64.4 to 65.5 dB LO-IF and 73.8 to 76.3 dB LO-RF at ss_cold through
-  fringe capacitance. The met5 straps keep 4 um from the bridges. lo_p and lo_n now carry 30.60
-  and 30.67 fF, and the macro keeps its size.
-- A first shield sat 0.3 um from a supply stub, which KLayout (m4.5ab) and Magic (met4.5b) flag
-  beside met4 wider than 3 um. The shield now keeps 0.4 um clear around it.
-- LO-RF is still 1.4 to 1.5 dB under the core alone, and that remainder was not traced. No supply
-  impedance was simulated.
-
 ## Drawing the bias network
 
 - The ring of XMst_pu (l = 8, w = 0.42 um) is only 73% of its cell's height, so the ring sides
@@ -879,6 +845,44 @@ at tt, ss_cold and ff_hot in the whole run of commit 838bfff.
   corner, and a fit to compression cannot follow that.
 - Left: the datasheet gives the transistors' IIP3, and signoff/pending lists the row as
   target_model_iip3. A fit of the third-order term to the two-tone runs would be the fix.
+
+## Checks met on the way with the drawn blocks
+
+- Magic's `feedback why` prints its reason rather than returning it, so the first antenna script
+  read every reason as empty. layout/antenna.py now pairs each area with the `Feedback #N:` line.
+- A planted long gate wire (a minimum nfet with 600 um of met1 on its gate) gives 11 antenna areas
+  and the same device alone none, which tests/test_antenna.py checks.
+- The pin record first named the commit that generated it, which can never be the commit that
+  holds it, so `make results` on a clean clone could not give the committed file back. It now names
+  make layout and the GDS as its run; its positions come from the deterministic layout scripts.
+
+# Sign-off repairs
+
+The drawn mixer met every binding row, but its sign-off had come loose: two of the three circuit
+faults no longer bit, the I/Q offset stood at its limit, the gain collapsed with a strong LO, and
+the assembly cost about 10 dB of isolation. Figures below come from `signoff sim` on the commits
+named, from hand runs on copies of extracted netlists where said, or from the whole runs named.
+
+## Planted faults that bite
+
+no_gate_resistor and lo_centre_tap_on_rf stay in as listed misses. Two slips in the single mixer's
+circuit were planted beside them.
+
+- quad_drains_uncrossed writes the drain of XMsw_2p on ifc_p, a copy of the line above it. The
+  layout script reads every device's nets from the netlist, so the drawn core carries the slip
+  too and LVS matches. With the LO held high both common sources feed ifc_p, and offset_lo_high
+  read -958 and -774 mV at three sigma at tt and ss_cold, with every sample at ff_hot between
+  -913 and -812 mV (`signoff sim signoff/coqara.toml offset` on a patched copy of the tree).
+- The first slip aimed at the model was centre_taps_exchanged, vcm_rf and vcm_lo in the wrong
+  order on the mixer's instance in coqara. On the netlists before the LO common mode was lowered,
+  model_gain read 53.7, 81.9 and 32.7 dB at tt, ss_cold and ff_hot. In the whole run of commit
+  3189e50, after vcm_lo fell by about 0.2 V, one corner read -0.09 dB, since the two common modes
+  then differ by only a few tens of mV, so the slip was no longer caught at every corner.
+- Fix: lo_balun_ports_exchanged writes the LO balun's primary and centre tap in the wrong order
+  on its instance in coqara. The LO then arrives as common mode on a quad held at the LO source's
+  DC, and model_gain read 100.3, 89.8 and 91.6 dB at tt, ss_cold and ff_hot on a patched copy of
+  commit 3189e50. The model's block testbenches wire the LO and bias_gen themselves and do not see
+  it.
 
 ## The pair's offset on the stricter reading
 
@@ -965,15 +969,43 @@ and 0.97 dB lost at +6 dBm at ff_hot.
   s of CPU a corner for the two decks, derived from the five-deck lo_power run).
 
 Figures are from `signoff sim signoff/coqara.toml lo_power --corner C` on commits 540c0f2 (before)
-and 8bff4d2 (after). The whole run's figures are in the README and the datasheet's LO power
-section.
+and 8bff4d2 (after). In the whole run of commit 3189e50 lo_drive_loss read -0.60, -0.78 and -0.94
+dB at tt, ss_cold and ff_hot. enable_settling rose from 98.8 to 160.4 ns at ff_hot there, against
+its 200 ns, and was not traced further.
 
-## Checks met on the way with the drawn blocks
+## The rest of the assembly's LO leakage
 
-- Magic's `feedback why` prints its reason rather than returning it, so the first antenna script
-  read every reason as empty. layout/antenna.py now pairs each area with the `Feedback #N:` line.
-- A planted long gate wire (a minimum nfet with 600 um of met1 on its gate) gives 11 antenna areas
-  and the same device alone none, which tests/test_antenna.py checks.
-- The pin record first named the commit that generated it, which can never be the commit that
-  holds it, so `make results` on a clean clone could not give the committed file back. It now names
-  make layout and the GDS as its run; its positions come from the deterministic layout scripts.
+The assembly still lost about 10 dB of isolation against the core alone, LO-IF 56.6 against 65.7
+dB and LO-RF 66.8 against 78.6 dB at ss_cold. We traced it by extraction and by editing copies of
+the extracted netlist, each run through the conversion testbench at ss_cold. That harness gave
+the whole run's figures back exactly (56.57 and 66.79 dB on the assembly, 65.72 and 78.60 dB on
+the core alone).
+
+- Cause, LO-IF: the lo_n exit ran 0.3 um beside a vss met5 strap and the lo_p exit did not, so
+  lo_n carried 30.57 fF against lo_p's 28.65 fF. The LO balun turned that imbalance into common
+  mode, and vcm_lo carried 2.1 mV at f_LO against 40 uV with the core alone. That common mode
+  reached the IF through the quad. Adding 1.92 fF on lo_p in the netlist gave 61.9 dB, and also
+  setting the LO-to-ifc capacitance back to the core's values gave 67.1 dB. The reverse, 1.92 fF
+  on lo_n with the assembly's LO-to-ifc extras added to the core alone, took it from 65.7 to 54.7
+  dB.
+- Cause, LO-RF: each met4 exit crossed the core's rf, pg and ifc trunks on its own side, 0.14 to
+  0.18 fF a crossing and nothing to cancel between p and n. Removing those 0.67 fF of LO-to-RF
+  and LO-to-PMOS-gate coupling gave 77.9 dB, and adding the same four capacitors to the core
+  alone took it from 78.6 to 67.2 dB.
+- The supply carries no LO in these testbenches, since vdd is an ideal source and Magic extracts
+  no resistance. The bias network's outputs pick up a little LO where the exits cross their
+  runners (392 uV on pb_load and 118 uV on nb_buf at ss_cold), and removing those couplings moved
+  neither isolation.
+- Fix: both LO exits leave at one height, as mirror images, and cross the rf, pg and ifc trunks on
+  a met5 bridge over a vss met4 shield tied to the core's vss trunk. The shield reaches 4 um past
+  the trunks and 6 um past the bridge, since narrower shields (1 and 0.7 um, then 2 and 1.5 um,
+  then 4 and 3 um) left 64.4 to 65.5 dB LO-IF and 73.8 to 76.3 dB LO-RF at ss_cold through
+  fringe capacitance. The met5 straps keep 4 um from the bridges. lo_p and lo_n now carry 30.60
+  and 30.67 fF, and the macro keeps its size.
+- A first shield sat 0.3 um from a supply stub, which KLayout (m4.5ab) and Magic (met4.5b) flag
+  beside met4 wider than 3 um. The shield now keeps 0.4 um clear around it.
+- LO-RF is still 1.4 to 1.5 dB under the core alone, and that remainder was not traced. No supply
+  impedance was simulated.
+- In the whole run of commit 3189e50, with the lower LO common mode as well, lo_if_isolation read
+  66.03, 66.14 and 65.83 dB and lo_rf_isolation 77.80, 77.12 and 79.02 dB at tt, ss_cold and
+  ff_hot, against 56.6 and 66.8 dB at worst before.
