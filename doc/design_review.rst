@@ -388,3 +388,92 @@ unmet after three recorded attempts.
      - doc/records/compression.csv of make sweeps: the model's curve at the landed ten levels
        falls monotonically at every corner (18.678, 18.656 and 18.606 dB at the first three
        levels at tt), and the row model_compression.
+
+Review of the drawn mixer
+-------------------------
+
+The landed mixer, with the buffer, the bias network and the assembly drawn, was reviewed by reading
+its netlists, layout, configurations, records and the whole runs of both tops. Each finding below
+is closed by the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - No planted circuit fault moved a figure of the model, and two of the three circuit faults
+       of signoff/coqara.toml (no_gate_resistor, lo_centre_tap_on_rf) were missed.
+     - serious
+     - Closed. Two slips in the single mixer's circuit: quad_drains_uncrossed, one drain of the
+       quad's second pair on the wrong IF node in the netlist and the drawn core, aimed at
+       offset_lo_high; and lo_balun_ports_exchanged, the LO balun's primary and centre tap in the
+       wrong order on its instance in coqara, which the model's block testbenches do not see,
+       aimed at model_gain. The two older faults stay in as listed misses, and the design was not
+       weakened for them.
+     - The faults check of `signoff run signoff/coqara.toml`. On patched copies, offset_lo_high
+       read -958 and -774 mV at tt and ss_cold and -913 to -812 mV a sample at ff_hot, and
+       model_gain 100.3, 89.8 and 91.6 dB at tt, ss_cold and ff_hot (Design notes, Planted
+       faults that bite).
+   * - P2
+     - Both larger-channel offset readings of the I/Q pair sat at the limit: 40.79 and -38.82 mV
+       at ss_cold, and beyond it at the crossing ff_cold_high.
+     - serious
+     - Closed. Mismatch run one group at a time put almost all of each channel's sigma on the
+       I/Q quad sources, so they are drawn at L = 0.7 um with 1.6 times the area and a lower
+       gm/ID, on the same nb_sw master. The load pair units, worth about 1%, stay as they are.
+     - The whole run of commit 3189e50: iq_offset_lo_high -28.02 mV and iq_offset_lo_low 27.39
+       mV at worst (ss_cold), each channel's rows 23.62 mV or less, image rejection 40.99 dB or
+       more over 10 samples. At ff_cold_high -31.18 and 30.53 mV on commit 7ec825b (Design notes,
+       The pair's offset on the stricter reading).
+   * - P3
+     - The gain collapsed with a strong LO: at ss_cold 20.84 dB at 0 dBm and 13.54 dB at +6 dBm,
+       and 0.97 dB lost at ff_hot, since the ON switches reached triode at the LO peaks.
+     - serious
+     - Closed. vcm_lo is about 0.2 V lower (XRv_lo drops 0.17 V in place of 0.35 V), which keeps
+       the switches saturated at +6 dBm, also with the IF nodes of the low-gain mode, and keeps
+       the quad sources' Vds at -6 dBm. The project's row lo_drive_loss holds the +6 dBm point.
+     - lo_drive_loss in the whole run of commit 3189e50: -0.60, -0.78 and -0.94 dB at tt,
+       ss_cold and ff_hot. The LO-power record of make sweeps and the datasheet's LO power
+       section (Design notes, Gain that collapsed with a strong LO).
+   * - P4
+     - The assembly cost about 10 dB of isolation against the core alone: LO-RF 66.8 against
+       78.6 dB and LO-IF 56.6 against 65.8 dB.
+     - serious
+     - Closed. Extraction and edited copies of the extracted netlist showed two paths: the lo_n
+       exit ran beside a vss strap, so the LO nets were loaded unequally and the balun put LO
+       common mode on vcm_lo, and each LO exit crossed its own side's RF, PMOS-gate and IF
+       trunks. Both exits now leave at one height and cross the core's trunks on a met5 bridge
+       over a vss met4 shield.
+     - The whole run of commit 3189e50: lo_if_isolation 65.83 dB and lo_rf_isolation 77.12 dB
+       at worst (Design notes, The rest of the assembly's LO leakage).
+   * - P5
+     - Several records described a superseded circuit: the crossings predated the drawn buffer
+       and bias network, the time-step record was run on the tail stage, the README's conversion
+       row gave 3.03 mV at the gates where the run read 3.75 mV, and the model's defaults
+       belonged to the old buffer.
+     - minor
+     - Closed. The crossings of both tops and make timestep were rerun on the current design,
+       the README's figure now comes from the run, and the model's defaults are those of the
+       drawn buffer (idd 5 mA, i_sink 0.6 mA).
+     - The crossings record (Crossings) and the time-step record of make timestep, both on commit
+       3189e50.
+   * - P6
+     - make stages built a worktree of an old commit and edited devices that the product no
+       longer has, and its record came from a tree with uncommitted changes. The testbench
+       wires_iq_schematic was read by no row.
+     - minor
+     - Closed. coqara/stages.py, the target and its record are retired, and their figures are
+       kept in the design notes with the run that made them. wires_iq_schematic is dropped, with
+       a note of what it showed.
+     - Design notes, The reuse stage against the NMOS-only stage, and Checks met on the way with
+       the pair.
+   * - P7
+     - signoff/pending and the README cited project documents by path and number.
+     - minor
+     - Closed. They cite documents by title and section.
+     - signoff/pending and the README.
