@@ -293,7 +293,7 @@ checks it. The results table above is written into this file by
 
 | Testbench | Analysis | Figures |
 |---|---|---|
-| conversion | tran, 3.03 mV peak differential at the gates at tt (a source EMF of 2.5 mV peak), 50 ns settling and a 50 ns window | gain_db, lo_if_isolation_db, lo_rf_isolation_db, power_mw, gate_rf_mv, gate_transfer_db (the differential RF at the gates over the RF source's available voltage, 2.44 GHz), if_dc_v (the mean of if_p over the window), cm_spur_mv (the largest common-mode tone from 10 to 100 GHz at the RF gates, the LO gates and the quad sources) |
+| conversion | tran, a source EMF of 2.5 mV peak (3.75 mV peak differential at the gates at tt in the whole run of commit 3189e50), 50 ns settling and a 50 ns window | gain_db, lo_if_isolation_db, lo_rf_isolation_db, power_mw, gate_rf_mv, gate_transfer_db (the differential RF at the gates over the RF source's available voltage, 2.44 GHz), if_dc_v (the mean of if_p over the window), cm_spur_mv (the largest common-mode tone from 10 to 100 GHz at the RF gates, the LO gates and the quad sources) |
 | share_schematic | tran as in conversion, with the core opened into its schematic sub-blocks, and the bias network, the buffer and the reference each on its own sensing source from vdd | rf_share (the Cx current over one side's NMOS and PMOS drain currents as phasors), gain_db, and the mean supply current of each block over the window (supply_gm_ma, supply_load_ma, supply_buffer_ma, supply_bias_ma, supply_reference_ma, supply_total_ma) |
 | compression | command, `python3 -m coqara.compression`: benches/compression.sp at six RF levels (a source EMF of 2.5, 14, 20, 26, 32 and 40 mV), benches/rf_input.sp and benches/two_tone.sp at two levels, each a deck in its own folder, beside the whole fit of the model, then the model through the compression and two-tone decks | p1db_mv, p1db_dbm, gain_small_db, p1db_error_db, the RF input figures and the two-tone figures below, and the model's P1dB, gain and parameters behind them |
 | compression_schematic | tran at the same six levels in one deck | p1db_mv, gain_small_db, least Vds margins of the gm pair, the PMOS transconductors, the quad switches, the load pair and the buffer sinks at that level |
