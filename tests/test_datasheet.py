@@ -97,6 +97,11 @@ def _rewrite(path, old, new):
     path.write_text(text.replace(old, new, 1))
 
 
+def _drop_lines(path, part):
+    """The record without its lines that hold this text."""
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True) if part not in line))
+
+
 def _missing_file(records):
     (records / "band.csv").unlink()
 
@@ -216,15 +221,12 @@ def test_lo_drive_range_is_told(folder):
 
 
 def test_lo_drive_range_without_0_dbm_fails(folder):
-    path = folder / "records" / "lo_power.csv"
-    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
-                            if not (",0,extracted," in line)))
+    _drop_lines(folder / "records" / "lo_power.csv", ",0,extracted,")
     assert_refused(folder)
 
 
 def test_lo_power_without_a_common_point_fails(folder):
-    path = folder / "records" / "lo_power.csv"
-    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True) if ",extracted," not in line))
+    _drop_lines(folder / "records" / "lo_power.csv", ",extracted,")
     assert_refused(folder)
 
 
