@@ -28,13 +28,24 @@ def replaced(text, old, new):
     return text.replace(old, new)
 
 
+def with_init(text, config):
+    """The deck with the configuration's spice init lines first in its control block. The conversion
+    deck probes the core through the variables that they set, and a command's own decks get no
+    .spiceinit from signoff."""
+    lines = tomllib.loads(Path(config).read_text()).get("spice", {}).get("init", [])
+    if not lines:
+        raise model.ModelError(f"{config} sets no spice init")
+    return replaced(text, "\n.control\n", "\n.control\n" + "\n".join(lines) + "\n")
+
+
 def bench(root, folder, header, netlist):
     """The conversion testbench at its landed settling, window and step, at the committed window with
     the landed step, and as committed; the compression and step testbenches at a 5 ps step and as
     committed."""
     folder.mkdir(parents=True, exist_ok=True)
     top = model.top_subcircuit(root)
-    conversion = model.whole_deck(root / "benches" / "conversion.sp", header, netlist, top)
+    conversion = with_init(model.whole_deck(root / "benches" / "conversion.sp", header, netlist, top),
+                           root / "signoff" / "coqara.toml")
     levels = model.whole_deck(root / "benches" / "compression.sp", header, netlist, top)
     step = model.whole_deck(root / "benches" / "step.sp", header, netlist, top)
 

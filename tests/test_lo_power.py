@@ -102,3 +102,14 @@ def test_drive_bench_fails_outside_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert lo_drive.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_timestep_conversion_deck_gets_the_probe_variables(tmp_path):
+    config = tmp_path / "coqara.toml"
+    config.write_text('[spice]\ninit = ["set core = xdut.xmixer.xcore_"]\n')
+    deck = timestep.with_init((ROOT / "benches" / "conversion.sp").read_text(), config)
+    control = deck.split("\n.control\n", 1)[1]
+    assert control.startswith("set core = xdut.xmixer.xcore_\n")
+    config.write_text("[spice]\n")
+    with pytest.raises(model.ModelError, match="sets no spice init"):
+        timestep.with_init(deck, config)
