@@ -44,24 +44,24 @@ We sign off at three corners.
 
 ## On-chip macro
 
-The on-chip part of coqara is the macro mixer: bias_gen below, mixer_core in the middle and if_buffer on top, joined by straight wires in a channel on each side and fed by a supply grid of met3 runners and met5 straps. The two baluns are off the macro. The macro is 121.12 by 396.42 um (48,014 um2). `make layout` writes its LEF abstract to build/layout/mixer.lef.
+The on-chip part of coqara is the macro mixer: bias_gen below, mixer_core in the middle and if_buffer on top, joined by straight wires in a channel on each side and fed by a supply grid of met3 runners and met5 straps. The two baluns are off the macro. The macro is 121.12 by 392.42 um (47,530 um2). `make layout` writes its LEF abstract to build/layout/mixer.lef.
 
 Pin positions are in um from the macro's lower left corner (`make layout, build/layout/mixer.gds as layout/mixer.py draws it from spice/ and the drawn cells`). The RF and LO pins are met4 wires from the core straight to the side edges, the IF outputs met3 runners that reach the top edge, and the bias network's pins met3 runners that reach the bottom edge. vdd and vss are met3 runners the full height of both sides, joined across by met5 straps, and the table gives the left ones.
 
 | Pin | Direction | Description | Layer | x (um) | y (um) |
 |---|---|---|---|---|---|
-| rf_p | input | RF, from balun_rf's secondary | met4 | 0.00 to 22.40 | 253.46 to 254.06 |
-| rf_n | input | RF, from balun_rf's secondary | met4 | 98.72 to 121.12 | 254.09 to 254.69 |
-| lo_p | input | LO, from balun_lo's secondary | met4 | 0.00 to 46.62 | 278.19 to 278.80 |
-| lo_n | input | LO, from balun_lo's secondary | met4 | 74.50 to 121.12 | 287.88 to 288.48 |
-| vcm_rf | output | Common mode for balun_rf's centre tap | met3 | 10.10 to 10.70 | 0.00 to 42.51 |
-| vcm_lo | output | Common mode for balun_lo's centre tap | met3 | 108.02 to 108.62 | 0.00 to 42.51 |
-| if_p | output | IF, DC-coupled | met3 | 7.70 to 8.30 | 379.07 to 396.42 |
-| if_n | output | IF, DC-coupled | met3 | 110.42 to 111.02 | 382.48 to 396.42 |
-| iref | input | Bias reference, 100 uA from vdd | met3 | 11.30 to 11.90 | 0.00 to 66.91 |
-| en | input | Enable, asserted high | met3 | 105.62 to 106.22 | 0.00 to 59.51 |
-| vdd | supply | 1.8 V nominal | met3 | 0.30 to 2.30 | 0.00 to 396.42 |
-| vss | supply | Ground | met3 | 3.30 to 5.30 | 0.00 to 396.42 |
+| rf_p | input | RF, from balun_rf's secondary | met4 | 0.00 to 22.40 | 249.46 to 250.06 |
+| rf_n | input | RF, from balun_rf's secondary | met4 | 98.72 to 121.12 | 250.09 to 250.69 |
+| lo_p | input | LO, from balun_lo's secondary | met4 | 0.00 to 16.30 | 279.05 to 279.65 |
+| lo_n | input | LO, from balun_lo's secondary | met4 | 104.82 to 121.12 | 279.05 to 279.65 |
+| vcm_rf | output | Common mode for balun_rf's centre tap | met3 | 10.10 to 10.70 | 0.00 to 38.51 |
+| vcm_lo | output | Common mode for balun_lo's centre tap | met3 | 108.02 to 108.62 | 0.00 to 38.51 |
+| if_p | output | IF, DC-coupled | met3 | 7.70 to 8.30 | 375.07 to 392.42 |
+| if_n | output | IF, DC-coupled | met3 | 110.42 to 111.02 | 378.48 to 392.42 |
+| iref | input | Bias reference, 100 uA from vdd | met3 | 11.30 to 11.90 | 0.00 to 62.91 |
+| en | input | Enable, asserted high | met3 | 105.62 to 106.22 | 0.00 to 55.51 |
+| vdd | supply | 1.8 V nominal | met3 | 0.30 to 2.30 | 0.00 to 392.42 |
+| vss | supply | Ground | met3 | 3.30 to 5.30 | 0.00 to 392.42 |
 
 ![Layout of the mixer macro](mixer.png)
 
@@ -71,20 +71,20 @@ These figures come from `signoff run signoff/coqara.toml, 2026-12-23, signoff 1.
 
 | Corner | IF output DC level | Power |
 |---|---|---|
-| tt | 0.5156 V | 9.226 mW |
-| ss_cold | 0.2958 V | 6.275 mW |
-| ff_hot | 0.7552 V | 13.26 mW |
+| tt | 0.5365 V | 9.098 mW |
+| ss_cold | 0.3161 V | 6.181 mW |
+| ff_hot | 0.7756 V | 13.1 mW |
 
 Both come from the conversion testbench on the extracted mixer, and the power includes the 100 uA reference. The supply current of each block comes from share_schematic, which opens the core into its schematic sub-blocks and feeds the drawn bias network and buffer from their own sensing sources. The gm stage draws its current through the PMOS pair, and the quad through the load.
 
 | Branch | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gm stage | 2.351 mA | 1.552 mA | 3.434 mA |
-| quad and load | 0.8724 mA | 0.8301 mA | 0.9017 mA |
-| IF buffer | 1.171 mA | 0.9916 mA | 1.319 mA |
-| bias network | 0.643 mA | 0.4966 mA | 0.8337 mA |
+| gm stage | 2.35 mA | 1.552 mA | 3.434 mA |
+| quad and load | 0.8413 mA | 0.8011 mA | 0.8688 mA |
+| IF buffer | 1.131 mA | 0.9622 mA | 1.272 mA |
+| bias network | 0.6434 mA | 0.4971 mA | 0.834 mA |
 | iref | 0.1 mA | 0.1 mA | 0.1 mA |
-| total from vdd | 5.137 mA | 3.971 mA | 6.588 mA |
+| total from vdd | 5.066 mA | 3.912 mA | 6.509 mA |
 
 ## Results
 
@@ -94,33 +94,34 @@ A figure tagged extracted comes from the whole mixer with the core extracted fro
 
 | Row | Description | Worst | Limit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| gain_typical | Conversion gain at the typical corner, differential RF at the gm-stage gates to differential IF at the load | 21.06 dB | at least 16 | tt | met | extracted |
-| gain | Conversion gain at every corner, extracted core | 20.84 dB | at least 16 | ss_cold | met | extracted |
-| p1db | Input 1 dB compression, peak differential RF at the gm-stage gates, extracted core | 36.49 mV | at least 25 | ff_hot | met | extracted |
-| lo_if_isolation | LO-frequency voltage at the IF load below the LO source's available voltage, extracted core | 56.57 dB | at least 35 | ss_cold | met | extracted |
-| lo_if_isolation_mismatch | LO-frequency voltage at the IF load, worst of 10 fixed-seed mismatch samples at typical, extracted core | 49.06 dB | at least 35 | tt sample 2 | met | extracted |
-| offset_lo_high | Differential IF output DC offset, untrimmed, LO held high, mean and three sigma | 27.65 mV | at least -40, at most 40 | ss_cold | met | extracted |
-| offset_lo_low | Differential IF output DC offset, untrimmed, LO held low, mean and three sigma | -21.68 mV | at least -40, at most 40 | ss_cold | met | extracted |
-| if_stability | Least real part of the differential IF-node impedance from 1 MHz to 5 GHz, quad in each static state | 51.14 ohm | at least 0 | ss_cold | met | extracted |
-| if_stability_mismatch | Least real part of the differential IF-node impedance, every one of 10 mismatch samples at typical | 55 ohm | at least 0 | tt sample 10 | met | extracted |
-| supply_step | Largest tone between 10 MHz and 1 GHz in the differential IF load voltage, from 100 ns after a supply step with RF off | -107 dBV | at most -60 | ss_cold | met | extracted |
-| power | Supply power with the LO running, reference branch included | 9.226 mW | at most 18 | tt | met | extracted |
+| gain_typical | Conversion gain at the typical corner, differential RF at the gm-stage gates to differential IF at the load | 21.40 dB | at least 16 | tt | met | extracted |
+| gain | Conversion gain at every corner, extracted core | 21.19 dB | at least 16 | ss_cold | met | extracted |
+| p1db | Input 1 dB compression, peak differential RF at the gm-stage gates, extracted core | 32.47 mV | at least 25 | ff_hot | met | extracted |
+| lo_if_isolation | LO-frequency voltage at the IF load below the LO source's available voltage, extracted core | 65.83 dB | at least 35 | ff_hot | met | extracted |
+| lo_if_isolation_mismatch | LO-frequency voltage at the IF load, worst of 10 fixed-seed mismatch samples at typical, extracted core | 52.75 dB | at least 35 | tt sample 2 | met | extracted |
+| offset_lo_high | Differential IF output DC offset, untrimmed, LO held high, mean and three sigma | 26.68 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| offset_lo_low | Differential IF output DC offset, untrimmed, LO held low, mean and three sigma | -20.83 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| if_stability | Least real part of the differential IF-node impedance from 1 MHz to 5 GHz, quad in each static state | 50.58 ohm | at least 0 | ss_cold | met | extracted |
+| if_stability_mismatch | Least real part of the differential IF-node impedance, every one of 10 mismatch samples at typical | 54.13 ohm | at least 0 | tt sample 10 | met | extracted |
+| supply_step | Largest tone between 10 MHz and 1 GHz in the differential IF load voltage, from 100 ns after a supply step with RF off | -113.2 dBV | at most -60 | ss_cold | met | extracted |
+| power | Supply power with the LO running, reference branch included | 9.098 mW | at most 18 | tt | met | extracted |
 | model_gain | Model conversion gain less that of the extracted transistors at the same corner | 0.19 dB | at least -1, at most 1 | ff_hot | met | model |
-| gain_low_supply | Conversion gain at 1.62 V at every corner | 19.00 dB | at least 16 | ff_hot vdd=1.62 | met | extracted |
-| gate_oscillation | Largest common-mode tone from 10 to 100 GHz at the RF gates, the LO gates and the quad sources | 0.7895 mV | at most 10 | ss_cold | met | extracted |
-| gm_pair_headroom | Least Vds less Vgs - Vth of the gm pair at the 1 dB compression point, schematic core | 346.4 mV | at least 0 | ss_cold | met | schematic |
-| pmos_headroom | Least Vsd less Vsg - |Vth| of the PMOS transconductors at the 1 dB compression point, schematic core | 376.4 mV | at least 0 | ff_hot | met | schematic |
-| k_if | Load boost k = 1 / (R_L0 Re Y) at 100 MHz, quad in each static state, schematic core | 1.953 | at most 3 | ff_hot | met | schematic |
-| k_1ghz | Load boost k at 1 GHz, quad in each static state, schematic core | 1.902 | at most 3 | ff_hot | met | schematic |
+| gain_low_supply | Conversion gain at 1.62 V at every corner | 19.46 dB | at least 16 | ff_hot vdd=1.62 | met | extracted |
+| lo_drive_loss | Conversion gain at +6 dBm of LO less that at 0 dBm, extracted mixer | -0.94 dB | at least -1, at most 1 | ff_hot | met | extracted |
+| gate_oscillation | Largest common-mode tone from 10 to 100 GHz at the RF gates, the LO gates and the quad sources | 0.7113 mV | at most 10 | ss_cold | met | extracted |
+| gm_pair_headroom | Least Vds less Vgs - Vth of the gm pair at the 1 dB compression point, schematic core | 348.2 mV | at least 0 | ss_cold | met | schematic |
+| pmos_headroom | Least Vsd less Vsg - |Vth| of the PMOS transconductors at the 1 dB compression point, schematic core | 393.3 mV | at least 0 | ff_hot | met | schematic |
+| k_if | Load boost k = 1 / (R_L0 Re Y) at 100 MHz, quad in each static state, schematic core | 1.979 | at most 3 | ff_hot | met | schematic |
+| k_1ghz | Load boost k at 1 GHz, quad in each static state, schematic core | 2.021 | at most 3 | ff_hot | met | schematic |
 | off_current | Supply current with en low, the bench's reference branch left out | 0.01723 uA | at most 1 | ff_hot | met | extracted |
 | off_operating_point | Largest move of a bias or signal node with en low when gmin changes tenfold | 0.0701 mV | at most 1 | tt | met | extracted |
 | off_operating_point_core | Largest move of a net inside the schematic core with en low when gmin changes tenfold | 0.003407 mV | at most 1 | tt | met | schematic |
-| enable_settling | From en rising until the IF output stays within 1 mV of its final value | 98.77 ns | at most 200 | ff_hot | met | extracted |
+| enable_settling | From en rising until the IF output stays within 1 mV of its final value | 160.4 ns | at most 200 | ff_hot | met | extracted |
 | startup | Constant-gm core current 0.5 us after a 1 us supply ramp with en tied high | 53.9 uA | at least 25 | ss_cold | met | extracted |
-| enable_start | Constant-gm core current 200 ns after en rises | 53.9 uA | at least 25 | ss_cold | met | extracted |
-| servo_phase_margin | Phase margin of the gm-stage servo loop, broken at nb_gm | 91.86 deg | at least 60 | ss_cold | met | extracted |
+| enable_start | Constant-gm core current 200 ns after en rises | 53.89 uA | at least 25 | ss_cold | met | extracted |
+| servo_phase_margin | Phase margin of the gm-stage servo loop, broken at nb_gm | 91.85 deg | at least 60 | ss_cold | met | extracted |
 | servo_start | From en rising until the replica current, 1/20 of one side of the stage, stays within 2% of its final value | 539.1 ns | at most 1000 | ss_cold | met | extracted |
-| model_compression | Model 1 dB compression point less that of the extracted transistors at the same corner | -0.70 dB | at least -1, at most 1 | ff_hot | met | model |
+| model_compression | Model 1 dB compression point less that of the extracted transistors at the same corner | -0.51 dB | at least -1, at most 1 | ff_hot | met | model |
 
 Every binding row is met.
 
@@ -130,11 +131,11 @@ Stretch rows come from the same run, `signoff run signoff/coqara.toml, 2026-12-2
 
 | Row | Description | Worst | Limit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| noise_figure | Double-sideband noise figure, an estimate from .noise with the quad frozen at its LO phases | 5.31 dB | at most 10 | ff_hot | met | schematic |
-| lo_rf_isolation | LO-frequency voltage at the RF port below the LO source's available voltage | 66.79 dB | at least 45 | ss_cold | met | extracted |
-| rf_share | Share of one side's RF current, NMOS and PMOS together, that reaches the quad through Cx, schematic core | 0.8135 | at least 0.7 | tt | met | schematic |
-| gain_schematic | Conversion gain of the schematic core, which keeps 2 dB above the limit for extraction | 22.35 dB | at least 18 | ff_hot | met | schematic |
-| model_iip3 | Model two-tone IIP3 less that of the extracted transistors at the same corner, per-tone available power at rf_in | 6.75 dB | at least -1, at most 1 | ss_cold | missed | model |
+| noise_figure | Double-sideband noise figure, an estimate from .noise with the quad frozen at its LO phases | 5.30 dB | at most 10 | ff_hot | met | schematic |
+| lo_rf_isolation | LO-frequency voltage at the RF port below the LO source's available voltage | 77.12 dB | at least 45 | ss_cold | met | extracted |
+| rf_share | Share of one side's RF current, NMOS and PMOS together, that reaches the quad through Cx, schematic core | 0.8169 | at least 0.7 | tt | met | schematic |
+| gain_schematic | Conversion gain of the schematic core, which keeps 2 dB above the limit for extraction | 22.69 dB | at least 18 | ff_hot | met | schematic |
+| model_iip3 | Model two-tone IIP3 less that of the extracted transistors at the same corner, per-tone available power at rf_in | 5.18 dB | at least -1, at most 1 | ss_cold | missed | model |
 
 The noise figure is an estimate from `.noise` with the quad frozen at its LO phases, because ngspice has no periodic noise analysis.
 
@@ -146,17 +147,17 @@ These figures come from the compression testbench of `signoff run signoff/coqara
 
 | Corner | Transfer at 2.44 GHz | Reflection at 2.44 GHz | Worst reflection, 2.3 to 2.6 GHz | P1dB at the gates | Input P1dB |
 |---|---|---|---|---|---|
-| tt | 9.78 dB | -1.52 dB | -1.43 dB | 44.32 mV | -26.60 dBm |
-| ss_cold | 9.78 dB | -1.42 dB | -1.35 dB | 51.74 mV | -25.25 dBm |
-| ff_hot | 9.82 dB | -1.51 dB | -1.42 dB | 36.49 mV | -28.40 dBm |
+| tt | 9.76 dB | -1.54 dB | -1.45 dB | 40.32 mV | -27.44 dBm |
+| ss_cold | 9.76 dB | -1.45 dB | -1.38 dB | 48.45 mV | -25.84 dBm |
+| ff_hot | 9.81 dB | -1.51 dB | -1.42 dB | 32.47 mV | -29.43 dBm |
 
 The two-tone IIP3 uses equal tones at 2.440 and 2.450 GHz with the LO at 2.34 GHz, and reads the products at 90 and 120 MHz in a window that holds whole periods of every tone. It is taken on the worse side from the lower of two levels, and the slope between the levels is given. The model runs through the same decks.
 
 | Corner | IIP3, transistors | IIP3 at the gates | Slope | IIP3, model | Model less transistors |
 |---|---|---|---|---|---|
-| tt | -18.75 dBm | 109.8 mV | 2.843 | -17.75 dBm | 1.00 dB |
-| ss_cold | -20.52 dBm | 89.48 mV | 2.721 | -13.77 dBm | 6.75 dB |
-| ff_hot | -18.13 dBm | 119.3 mV | 3.111 | -20.73 dBm | -2.59 dB |
+| tt | -19.36 dBm | 102.5 mV | 2.84 | -18.16 dBm | 1.21 dB |
+| ss_cold | -20.98 dBm | 84.98 mV | 2.69 | -15.80 dBm | 5.18 dB |
+| ff_hot | -19.13 dBm | 106.6 mV | 3.197 | -21.71 dBm | -2.58 dB |
 
 The model's IIP3 is not within 1 dB of the transistors' at every corner (stretch row model_iip3, listed in signoff/pending), so the transistor figures are the datasheet's IIP3. The model is fitted to gain and compression only.
 
@@ -168,53 +169,53 @@ The conversion gain at each corner, from `signoff run signoff/coqara.toml, 2026-
 
 | Corner | gain (extracted) | gain_schematic (schematic) |
 |---|---|---|
-| tt | 21.06 dB | 22.87 dB |
-| ss_cold | 20.84 dB | 22.97 dB |
-| ff_hot | 20.85 dB | 22.35 dB |
+| tt | 21.40 dB | 23.15 dB |
+| ss_cold | 21.19 dB | 23.26 dB |
+| ff_hot | 21.28 dB | 22.69 dB |
 
 ## Model
 
-The behavioural model is fitted at each corner from block testbenches and then checked against the transistor testbenches for gain and 1 dB compression. The figures and parameters below come from `signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`.
+The behavioural model is fitted at each corner from block testbenches and then checked against the transistor testbenches for gain and 1 dB compression. The figures and parameters below come from `signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-23, signoff 1.6c`.
 
 | Corner | Gain, model | Gain, transistors | Gain error | P1dB, model | P1dB, transistors | P1dB error |
 |---|---|---|---|---|---|---|
-| tt | 21.16 dB | 21.06 dB | 0.10 dB | 42.18 mV | 44.32 mV | -0.43 dB |
-| ss_cold | 20.85 dB | 20.84 dB | 0.01 dB | 51.64 mV | 51.74 mV | -0.02 dB |
-| ff_hot | 21.04 dB | 20.85 dB | 0.19 dB | 33.67 mV | 36.49 mV | -0.70 dB |
+| tt | 21.53 dB | 21.40 dB | 0.12 dB | 39.56 mV | 40.32 mV | -0.17 dB |
+| ss_cold | 21.23 dB | 21.19 dB | 0.04 dB | 46.94 mV | 48.45 mV | -0.27 dB |
+| ff_hot | 21.48 dB | 21.28 dB | 0.19 dB | 30.6 mV | 32.47 mV | -0.51 dB |
 
 The fitted parameters:
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| a_buf | V/V | 0.8504 | 0.8341 | 0.8609 |
+| a_buf | V/V | 0.8515 | 0.8362 | 0.8615 |
 | c_ft | F | -1.062e-16 | -1.062e-16 | -1.061e-16 |
-| c_l | F | 1.659e-13 | 1.693e-13 | 1.621e-13 |
-| c_lo | F | 2.225e-13 | 2.313e-13 | 2.152e-13 |
-| c_out | F | 3.132e-13 | 2.74e-13 | 3.496e-13 |
-| c_rf | F | 3.901e-13 | 3.833e-13 | 3.947e-13 |
-| c_x | F | 1.249e-14 | 1.41e-14 | 3.487e-16 |
-| g_ft | S | 2.089e-08 | 1.966e-08 | 2.139e-08 |
-| g_lo | S | 1.487e-06 | 1.587e-06 | 1.428e-06 |
-| g_n | S | 0.0001561 | 0.00014 | 0.000176 |
-| g_rf | S | 0.0007653 | 0.000686 | 0.0007406 |
-| g_t |  | 8.662e-06 | 3.331e-08 | 6.67e-05 |
+| c_l | F | 1.633e-13 | 1.673e-13 | 1.584e-13 |
+| c_lo | F | 2.205e-13 | 2.293e-13 | 2.132e-13 |
+| c_out | F | 3.135e-13 | 2.725e-13 | 3.501e-13 |
+| c_rf | F | 3.9e-13 | 3.833e-13 | 3.946e-13 |
+| c_x | F | 7.955e-17 | 1.053e-14 | 2.633e-16 |
+| g_ft | S | 2.013e-08 | 1.908e-08 | 2.012e-08 |
+| g_lo | S | 1.487e-06 | 1.576e-06 | 1.422e-06 |
+| g_n | S | 0.0001587 | 0.0001417 | 0.0001803 |
+| g_rf | S | 0.0007781 | 0.0007042 | 0.0007495 |
+| g_t |  | 5.339e-05 | 1.781e-06 | 5.132e-05 |
 | gm | S | 0.02341 | 0.02035 | 0.02701 |
-| i_l | A | 2.536e-06 | 1.6e-07 | 0.0003206 |
-| i_sink | A | 0.0005932 | 0.0005019 | 0.0006684 |
-| idd | A | 0.005053 | 0.003799 | 0.006624 |
-| isat | A | 0.002674 | 0.002525 | 0.002879 |
-| r_l0 | ohm | 2611 | 2895 | 2298 |
-| r_out | ohm | 139.1 | 130.2 | 144.9 |
-| share |  | 0.6518 | 0.6732 | 0.6144 |
-| tau | s | 1.26e-08 | 1.478e-08 | 1.005e-08 |
-| v_ifc | V | 1.278 | 1.061 | 1.52 |
+| i_l | A | 2.536e-06 | 7.3e-07 | 0.00073 |
+| i_sink | A | 0.0005963 | 0.0005061 | 0.0006709 |
+| idd | A | 0.00503 | 0.00378 | 0.006599 |
+| isat | A | 0.002625 | 0.002464 | 0.002833 |
+| r_l0 | ohm | 2612 | 2896 | 2298 |
+| r_out | ohm | 138.9 | 129.9 | 144.8 |
+| share |  | 0.6447 | 0.666 | 0.6078 |
+| tau | s | 1.211e-08 | 1.439e-08 | 9.661e-09 |
+| v_ifc | V | 1.298 | 1.081 | 1.538 |
 | v_iref | V | 0.8001 | 0.8414 | 0.7652 |
-| v_k | V | 0.124 | 0.1095 | 0.1313 |
-| v_l | V | 0.1805 | 0.1191 | 0.6245 |
-| v_out | V | 0.5067 | 0.2858 | 0.747 |
-| v_t |  | 0.5428 | 0.1407 | 1.136 |
-| v_x | V | 0.1116 | 0.09781 | 0.12 |
-| vcm_lo_dc | V | 1.05 | 1.147 | 0.9517 |
+| v_k | V | 0.1293 | 0.1146 | 0.1334 |
+| v_l | V | 0.1762 | 0.1524 | 0.7913 |
+| v_out | V | 0.5233 | 0.3027 | 0.7627 |
+| v_t |  | 1.29 | 0.3666 | 1.048 |
+| v_x | V | 0.1131 | 0.09913 | 0.122 |
+| vcm_lo_dc | V | 0.8278 | 0.9167 | 0.7455 |
 | vcm_rf_dc | V | 0.7889 | 0.839 | 0.7386 |
 
 ## Sweeps
@@ -223,83 +224,85 @@ We run the long sweeps on the model, except the IF-node impedance, which runs on
 
 ### Gain across the band
 
-The model's gain from 2.400 to 2.4835 GHz with the LO 100 MHz below, from `python3 -m coqara.sweeps run of 2026-12-22 on the model cards fitted by signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. Over the band and every corner the gain spans 0.37 dB, from 20.80 dB at ss_cold to 21.17 dB at tt. Note that the model's gm stage and quad carry no frequency dependence of their own, so across the band it shows the baluns, the gate capacitance and the IF load alone.
+The model's gain from 2.400 to 2.4835 GHz with the LO 100 MHz below, from `python3 -m coqara.sweeps run of 2026-12-23 on the model cards fitted by signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-23, signoff 1.6c`. Over the band and every corner the gain spans 0.30 dB, from 21.19 dB at ss_cold to 21.49 dB at tt. Note that the model's gm stage and quad carry no frequency dependence of their own, so across the band it shows the baluns, the gate capacitance and the IF load alone.
 
 ![Gain across the band, model](plots/gain_band.png)
 
 | Corner | Least gain | Greatest gain | Spread |
 |---|---|---|---|
-| tt | 21.11 dB | 21.17 dB | 0.06 dB |
-| ss_cold | 20.80 dB | 20.87 dB | 0.07 dB |
-| ff_hot | 20.97 dB | 20.98 dB | 0.01 dB |
+| tt | 21.49 dB | 21.49 dB | 0.01 dB |
+| ss_cold | 21.19 dB | 21.25 dB | 0.06 dB |
+| ff_hot | 21.40 dB | 21.41 dB | 0.01 dB |
 
 ### LO power
 
-The gain and LO-IF isolation against the LO power available at lo_in, of the model and of the extracted transistors, from `python3 -m coqara.sweeps run of 2026-12-22 on the model cards fitted by signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. The isolation is taken against the available voltage of the LO source at each power.
+The gain and LO-IF isolation against the LO power available at lo_in, of the model and of the extracted transistors, from `python3 -m coqara.sweeps run of 2026-12-23 on the model cards fitted by signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-23, signoff 1.6c`. The isolation is taken against the available voltage of the LO source at each power.
 
 ![Gain and LO-IF isolation against LO power](plots/lo_power.png)
 
-At ss_cold and +6 dBm the model's gain differs from the transistors' by -1.72 dB, more than 0.2 dB, so the LO-power figures that this datasheet gives are the transistors' in the table below, and the model's curve is shown for comparison only. Above 0 dBm the ON switches near or leave saturation at the LO peaks, and the model carries that as one IF conductance, g_t cosh(v_lo / v_t), fitted at 0, 3 and 6 dBm, which does not follow the transistors where the switches go deeper into triode.
+At ff_hot and +6 dBm the model's gain differs from the transistors' by +0.44 dB, more than 0.2 dB, so the LO-power figures that this datasheet gives are the transistors' in the table below, and the model's curve is shown for comparison only. Above 0 dBm the ON switches near or leave saturation at the LO peaks, and the model carries that as one IF conductance, g_t cosh(v_lo / v_t), fitted at 0, 3 and 6 dBm, which does not follow the transistors where the switches go deeper into triode.
+
+From -6 dBm to +6 dBm of LO the extracted gain stays within 0.94 dB of its own 0 dBm figure at every corner, the largest move being -0.94 dB at ff_hot and +6 dBm.
 
 | Corner | LO power | Gain, extracted | Gain, model | Model less extracted | LO-IF isolation, extracted |
 |---|---|---|---|---|---|
-| tt | -6 dBm | 20.72 dB | 20.99 dB | +0.26 dB | 56.70 dB |
-| tt | -3 dBm | 21.00 dB | 21.14 dB | +0.13 dB | 56.68 dB |
-| tt | 0 dBm | 21.06 dB | 21.14 dB | +0.08 dB | 56.82 dB |
-| tt | +3 dBm | 20.86 dB | 20.98 dB | +0.12 dB | 57.18 dB |
-| tt | +6 dBm | 20.21 dB | 20.45 dB | +0.23 dB | 57.66 dB |
-| ss_cold | -6 dBm | 20.51 dB | 20.69 dB | +0.17 dB | 56.33 dB |
-| ss_cold | -3 dBm | 20.79 dB | 20.82 dB | +0.03 dB | 56.34 dB |
-| ss_cold | 0 dBm | 20.84 dB | 20.83 dB | -0.01 dB | 56.57 dB |
-| ss_cold | +3 dBm | 20.45 dB | 20.35 dB | -0.10 dB | 57.11 dB |
-| ss_cold | +6 dBm | 13.54 dB | 11.82 dB | -1.72 dB | 60.73 dB |
-| ff_hot | -6 dBm | 20.70 dB | 20.82 dB | +0.12 dB | 56.56 dB |
-| ff_hot | -3 dBm | 20.91 dB | 20.98 dB | +0.07 dB | 56.57 dB |
-| ff_hot | 0 dBm | 20.85 dB | 20.97 dB | +0.13 dB | 56.76 dB |
-| ff_hot | +3 dBm | 20.50 dB | 20.79 dB | +0.28 dB | 57.16 dB |
-| ff_hot | +6 dBm | 19.87 dB | 20.33 dB | +0.45 dB | 57.84 dB |
+| tt | -6 dBm | 21.03 dB | 21.31 dB | +0.27 dB | 65.98 dB |
+| tt | -3 dBm | 21.34 dB | 21.48 dB | +0.14 dB | 66.02 dB |
+| tt | 0 dBm | 21.40 dB | 21.49 dB | +0.08 dB | 66.03 dB |
+| tt | +3 dBm | 21.24 dB | 21.37 dB | +0.13 dB | 66.03 dB |
+| tt | +6 dBm | 20.81 dB | 21.05 dB | +0.24 dB | 66.06 dB |
+| ss_cold | -6 dBm | 20.77 dB | 21.07 dB | +0.30 dB | 66.02 dB |
+| ss_cold | -3 dBm | 21.08 dB | 21.20 dB | +0.12 dB | 66.10 dB |
+| ss_cold | 0 dBm | 21.19 dB | 21.22 dB | +0.03 dB | 66.14 dB |
+| ss_cold | +3 dBm | 21.07 dB | 21.09 dB | +0.03 dB | 66.19 dB |
+| ss_cold | +6 dBm | 20.41 dB | 20.48 dB | +0.08 dB | 66.29 dB |
+| ff_hot | -6 dBm | 21.22 dB | 21.24 dB | +0.02 dB | 65.87 dB |
+| ff_hot | -3 dBm | 21.34 dB | 21.41 dB | +0.07 dB | 65.86 dB |
+| ff_hot | 0 dBm | 21.28 dB | 21.41 dB | +0.13 dB | 65.83 dB |
+| ff_hot | +3 dBm | 20.95 dB | 21.23 dB | +0.28 dB | 65.80 dB |
+| ff_hot | +6 dBm | 20.34 dB | 20.78 dB | +0.44 dB | 65.78 dB |
 
 ### Blocker desense
 
-The wanted tone's gain drop against a blocker at the gates, on the model, from `python3 -m coqara.sweeps run of 2026-12-22 on the model cards fitted by signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. The 1 dB desense point is interpolated linearly in blocker level between the two points around it and is given at the gates (mV peak differential) and as the power available at rf_in (dBm).
+The wanted tone's gain drop against a blocker at the gates, on the model, from `python3 -m coqara.sweeps run of 2026-12-23 on the model cards fitted by signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-23, signoff 1.6c`. The 1 dB desense point is interpolated linearly in blocker level between the two points around it and is given at the gates (mV peak differential) and as the power available at rf_in (dBm).
 
 ![Blocker desense, model](plots/desense.png)
 
 | Corner | Blocker | 1 dB desense at the gates | At rf_in |
 |---|---|---|---|
-| tt | 2.48 GHz | 30.58 mV | -30.13 dBm |
-| tt | 2.55 GHz | 32.64 mV | -29.82 dBm |
-| ss_cold | 2.48 GHz | 37.63 mV | -28.49 dBm |
-| ss_cold | 2.55 GHz | 40.88 mV | -28.00 dBm |
-| ff_hot | 2.48 GHz | 23.64 mV | -32.42 dBm |
-| ff_hot | 2.55 GHz | 24.97 mV | -32.20 dBm |
+| tt | 2.48 GHz | 28.28 mV | -30.86 dBm |
+| tt | 2.55 GHz | 30.67 mV | -30.34 dBm |
+| ss_cold | 2.48 GHz | 34.09 mV | -29.28 dBm |
+| ss_cold | 2.55 GHz | 36.86 mV | -28.87 dBm |
+| ff_hot | 2.48 GHz | 21.09 mV | -33.53 dBm |
+| ff_hot | 2.55 GHz | 22.49 mV | -33.16 dBm |
 
 ### Compression
 
-Gain against the RF level at the gm-stage gates on the model and the extracted netlist, from `python3 -m coqara.sweeps run of 2026-12-22 on the model cards fitted by signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. The 1 dB point is where the gain falls 1 dB below its value at the lowest level, interpolated linearly in the logarithm of the level, as the compression testbench does. The model runs at more levels than the transistors, so its 1 dB point here can differ slightly from the model table above, which compares both at the compression testbench's own levels.
+Gain against the RF level at the gm-stage gates on the model and the extracted netlist, from `python3 -m coqara.sweeps run of 2026-12-23 on the model cards fitted by signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-23, signoff 1.6c`. The 1 dB point is where the gain falls 1 dB below its value at the lowest level, interpolated linearly in the logarithm of the level, as the compression testbench does. The model runs at more levels than the transistors, so its 1 dB point here can differ slightly from the model table above, which compares both at the compression testbench's own levels.
 
 ![Compression, model and extracted](plots/compression.png)
 
 | Corner | Netlist | Gain at the lowest level | 1 dB compression |
 |---|---|---|---|
-| tt | extracted | 21.06 dB | 44.32 mV |
-| tt | model | 21.14 dB | 42.11 mV |
-| ss_cold | extracted | 20.84 dB | 51.74 mV |
-| ss_cold | model | 20.83 dB | 51.56 mV |
-| ff_hot | extracted | 20.85 dB | 36.49 mV |
-| ff_hot | model | 20.97 dB | 33.62 mV |
+| tt | extracted | 21.40 dB | 40.32 mV |
+| tt | model | 21.49 dB | 39.48 mV |
+| ss_cold | extracted | 21.19 dB | 48.45 mV |
+| ss_cold | model | 21.22 dB | 46.85 mV |
+| ff_hot | extracted | 21.28 dB | 32.47 mV |
+| ff_hot | model | 21.41 dB | 30.54 mV |
 
 ### IF-node impedance
 
-The differential impedance at the IF node with the quad static, on the extracted netlist, from `signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-22, signoff 1.6c`. Re Z stays positive at every corner.
+The differential impedance at the IF node with the quad static, on the extracted netlist, from `signoff sim signoff/coqara.toml compression, model and lo_power --corner tt, ss_cold and ff_hot in turn, 2026-12-23, signoff 1.6c`. Re Z stays positive at every corner.
 
 ![Re Z at the IF node, extracted](plots/load_z.png)
 
 | Corner | Least Re Z | At |
 |---|---|---|
-| tt | 56.76 ohm | 5 GHz |
-| ss_cold | 52.25 ohm | 5 GHz |
-| ff_hot | 60.82 ohm | 5 GHz |
+| tt | 56.15 ohm | 5 GHz |
+| ss_cold | 51.86 ohm | 5 GHz |
+| ff_hot | 59.92 ohm | 5 GHz |
 
 ## Layout
 
@@ -313,73 +316,73 @@ coqara_iq shares one current-reuse gm stage between two quads, each with its own
 
 ### Results of the pair
 
-These figures come from the last whole sign-off run, `signoff run signoff/coqara_iq.toml, 2026-12-23, signoff 1.6c, SIGNOFF OPEN`. Each row gives its worst figure over the corners, samples and supplies, and where it was found.
+These figures come from the last whole sign-off run, `signoff run signoff/coqara_iq.toml, 2026-12-23, signoff 1.6c, SIGNOFF PASS`. Each row gives its worst figure over the corners, samples and supplies, and where it was found.
 
 A figure tagged extracted comes from the whole mixer with the core extracted from its layout, one tagged schematic from a testbench that opens the core into its schematic sub-blocks, and one tagged model from the behavioural model's testbench.
 
 | Row | Description | Worst | Limit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| iq_gain_typical | Conversion gain of each channel at the typical corner, differential RF at the gm-stage gates to differential IF at the load | 21.00 dB | at least 16 | tt | met | extracted |
-| iq_gain | Conversion gain of each channel at every corner | 20.71 dB | at least 16 | ss_cold | met | extracted |
-| iq_p1db | Input 1 dB compression of each channel, peak differential RF at the gm-stage gates | 35.43 mV | at least 25 | ff_hot | met | extracted |
-| iq_lo_if_isolation | LO-frequency voltage at each channel's IF load below one LO source's available voltage, both LOs running | 56.14 dB | at least 35 | ff_hot | met | extracted |
-| iq_lo_if_isolation_mismatch | LO-frequency voltage at each channel's IF load, worst of 10 fixed-seed mismatch samples at typical | 51.30 dB | at least 35 | tt sample 9 | met | extracted |
-| iq_offset_lo_high | Differential IF output DC offset of each channel, untrimmed, its LO held high, mean and three sigma | -38.82 mV | at least -40, at most 40 | ss_cold | met | extracted |
-| iq_offset_lo_low | Differential IF output DC offset of each channel, untrimmed, its LO held low, mean and three sigma | 40.79 mV | at least -40, at most 40 | ss_cold | open, in signoff/pending | extracted |
-| iq_if_stability | Least real part of each channel's differential IF-node impedance from 1 MHz to 5 GHz, both quads in each static state | 56.72 ohm | at least 0 | ss_cold | met | extracted |
-| iq_if_stability_mismatch | Least real part of each channel's differential IF-node impedance, every one of 10 mismatch samples at typical | 59.71 ohm | at least 0 | tt sample 7 | met | extracted |
-| iq_supply_step | Largest tone between 10 MHz and 1 GHz in each channel's differential IF load voltage, from 100 ns after a supply step with RF off | -115.2 dBV | at most -60 | tt | met | extracted |
-| iq_power | Supply power of the I/Q pair with both LOs running, reference branch included | 11.21 mW | at most 18 | tt | met | extracted |
-| iq_gain_low_supply | Conversion gain of each channel at 1.62 V at every corner | 19.24 dB | at least 16 | ff_hot vdd=1.62 | met | extracted |
-| iq_image_rejection | Image rejection of an ideal IF combiner on the two channels, at every corner without mismatch | 51.00 dB | at least 30 | ss_cold | met | extracted |
-| iq_image_rejection_mismatch | Image rejection of an ideal IF combiner, every one of 10 fixed-seed mismatch samples at typical | 40.46 dB | at least 30 | tt sample 3 | met | extracted |
-| iq_gate_oscillation | Largest common-mode tone from 10 to 100 GHz at the RF gates and both LO pairs | 0.3896 mV | at most 10 | ss_cold | met | extracted |
-| iq_k_if | Load boost k = 1 / (R_L0 Re Y) of each channel at 100 MHz, both quads in each static state, schematic core | 1.846 | at most 3 | ff_hot | met | schematic |
-| iq_k_1ghz | Load boost k of each channel at 1 GHz, both quads in each static state, schematic core | 1.728 | at most 3 | ff_hot | met | schematic |
-| iq_offset_lo_high_i | Differential IF output DC offset of the I channel alone, its LO held high, mean and three sigma | -31.21 mV | at least -40, at most 40 | ss_cold | met | extracted |
-| iq_offset_lo_high_q | Differential IF output DC offset of the Q channel alone, its LO held high, mean and three sigma | -32.3 mV | at least -40, at most 40 | ss_cold | met | extracted |
-| iq_offset_lo_low_i | Differential IF output DC offset of the I channel alone, its LO held low, mean and three sigma | 31.71 mV | at least -40, at most 40 | ss_cold | met | extracted |
-| iq_offset_lo_low_q | Differential IF output DC offset of the Q channel alone, its LO held low, mean and three sigma | -30.84 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| iq_gain_typical | Conversion gain of each channel at the typical corner, differential RF at the gm-stage gates to differential IF at the load | 21.29 dB | at least 16 | tt | met | extracted |
+| iq_gain | Conversion gain of each channel at every corner | 20.99 dB | at least 16 | ss_cold | met | extracted |
+| iq_p1db | Input 1 dB compression of each channel, peak differential RF at the gm-stage gates | 30.4 mV | at least 25 | ff_hot | met | extracted |
+| iq_lo_if_isolation | LO-frequency voltage at each channel's IF load below one LO source's available voltage, both LOs running | 56.87 dB | at least 35 | ff_hot | met | extracted |
+| iq_lo_if_isolation_mismatch | LO-frequency voltage at each channel's IF load, worst of 10 fixed-seed mismatch samples at typical | 52.23 dB | at least 35 | tt sample 10 | met | extracted |
+| iq_offset_lo_high | Differential IF output DC offset of each channel, untrimmed, its LO held high, mean and three sigma | -28.02 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| iq_offset_lo_low | Differential IF output DC offset of each channel, untrimmed, its LO held low, mean and three sigma | 27.39 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| iq_offset_lo_high_i | Differential IF output DC offset of the I channel alone, untrimmed, its LO held high, mean and three sigma | -20.7 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| iq_offset_lo_high_q | Differential IF output DC offset of the Q channel alone, untrimmed, its LO held high, mean and three sigma | -22.16 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| iq_offset_lo_low_i | Differential IF output DC offset of the I channel alone, untrimmed, its LO held low, mean and three sigma | 23.62 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| iq_offset_lo_low_q | Differential IF output DC offset of the Q channel alone, untrimmed, its LO held low, mean and three sigma | 21.52 mV | at least -40, at most 40 | ss_cold | met | extracted |
+| iq_if_stability | Least real part of each channel's differential IF-node impedance from 1 MHz to 5 GHz, both quads in each static state | 55.98 ohm | at least 0 | ss_cold | met | extracted |
+| iq_if_stability_mismatch | Least real part of each channel's differential IF-node impedance, every one of 10 mismatch samples at typical | 58.6 ohm | at least 0 | tt sample 8 | met | extracted |
+| iq_supply_step | Largest tone between 10 MHz and 1 GHz in each channel's differential IF load voltage, from 100 ns after a supply step with RF off | -115.3 dBV | at most -60 | tt | met | extracted |
+| iq_power | Supply power of the I/Q pair with both LOs running, reference branch included | 11.04 mW | at most 18 | tt | met | extracted |
+| iq_gain_low_supply | Conversion gain of each channel at 1.62 V at every corner | 19.65 dB | at least 16 | ff_hot vdd=1.62 | met | extracted |
+| iq_image_rejection | Image rejection of an ideal IF combiner on the two channels, at every corner without mismatch | 50.73 dB | at least 30 | ss_cold | met | extracted |
+| iq_image_rejection_mismatch | Image rejection of an ideal IF combiner, every one of 10 fixed-seed mismatch samples at typical | 40.99 dB | at least 30 | tt sample 9 | met | extracted |
+| iq_gate_oscillation | Largest common-mode tone from 10 to 100 GHz at the RF gates and both LO pairs | 0.3283 mV | at most 10 | ss_cold | met | extracted |
+| iq_k_if | Load boost k = 1 / (R_L0 Re Y) of each channel at 100 MHz, both quads in each static state, schematic core | 1.88 | at most 3 | ff_hot | met | schematic |
+| iq_k_1ghz | Load boost k of each channel at 1 GHz, both quads in each static state, schematic core | 1.921 | at most 3 | ff_hot | met | schematic |
 | iq_servo_phase_margin | Phase margin of the gm-stage servo loop with the I/Q core, broken at nb_gm | 92.23 deg | at least 60 | ss_cold | met | extracted |
-| iq_servo_start | From en rising until the replica current stays within 2% of its final value | 543.2 ns | at most 1000 | ss_cold | met | extracted |
+| iq_servo_start | From en rising until the replica current stays within 2% of its final value | 542.7 ns | at most 1000 | ss_cold | met | extracted |
 
-These binding rows are not met: iq_offset_lo_low (open, in signoff/pending).
+Every binding row is met.
 
 #### Stretch rows
 
-Stretch rows come from the same run, `signoff run signoff/coqara_iq.toml, 2026-12-23, signoff 1.6c, SIGNOFF OPEN`, and do not decide the verdict.
+Stretch rows come from the same run, `signoff run signoff/coqara_iq.toml, 2026-12-23, signoff 1.6c, SIGNOFF PASS`, and do not decide the verdict.
 
 | Row | Description | Worst | Limit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| iq_noise_figure | Double-sideband noise figure of each channel, an estimate from .noise with the quads frozen at their LO phases | 5.91 dB | at most 10 | ff_hot | met | schematic |
-| iq_lo_rf_isolation | LO-frequency voltage at the RF port below one LO source's available voltage, both LOs running | 80.09 dB | at least 45 | ss_cold | met | extracted |
+| iq_noise_figure | Double-sideband noise figure of each channel, an estimate from .noise with the quads frozen at their LO phases | 5.90 dB | at most 10 | ff_hot | met | schematic |
+| iq_lo_rf_isolation | LO-frequency voltage at the RF port below one LO source's available voltage, both LOs running | 80.28 dB | at least 45 | ss_cold | met | extracted |
 | iq_gain_error | Q channel gain less I channel gain | 0.03 dB | at least -0.55, at most 0.55 | ff_hot | met | extracted |
-| iq_phase_error | I output phase less Q output phase at the IF, less 90 degrees | -0.2736 deg | at least -3.6, at most 3.6 | ss_cold | met | extracted |
-| iq_lo_lo_isolation | LO-frequency voltage at lo_q_in, its source quiet, below the I source's available voltage | 119.40 dB | at least 40 | ss_cold | met | extracted |
+| iq_phase_error | I output phase less Q output phase at the IF, less 90 degrees | -0.2701 deg | at least -3.6, at most 3.6 | ss_cold | met | extracted |
+| iq_lo_lo_isolation | LO-frequency voltage at lo_q_in, its source quiet, below the I source's available voltage | 119.70 dB | at least 40 | tt | met | extracted |
 
 The noise figure is an estimate from `.noise` with the quad frozen at its LO phases, because ngspice has no periodic noise analysis.
 
 ### Quadrature
 
-The image rejection, gain error and phase error at each corner and in each mismatch sample at tt, from `signoff run signoff/coqara_iq.toml, 2026-12-23, signoff 1.6c, SIGNOFF OPEN`. The least over the samples is 40.46 dB.
+The image rejection, gain error and phase error at each corner and in each mismatch sample at tt, from `signoff run signoff/coqara_iq.toml, 2026-12-23, signoff 1.6c, SIGNOFF PASS`. The least over the samples is 40.99 dB.
 
 ![Image rejection over the mismatch samples](plots/image_rejection.png)
 
 | Run | Image rejection | Gain error (Q less I) | Phase error |
 |---|---|---|---|
-| tt | 51.16 dB | 0.03 dB | -0.2641 deg |
-| ss_cold | 51.00 dB | 0.03 dB | -0.2736 deg |
-| ff_hot | 51.24 dB | 0.03 dB | -0.2573 deg |
-| tt, sample 1 | 48.85 dB | 0.06 dB | -0.1802 deg |
-| tt, sample 2 | 44.20 dB | -0.10 dB | -0.3154 deg |
-| tt, sample 3 | 40.46 dB | -0.14 dB | -0.5548 deg |
-| tt, sample 4 | 52.61 dB | 0.00 dB | -0.2681 deg |
-| tt, sample 5 | 40.97 dB | 0.15 dB | -0.12 deg |
-| tt, sample 6 | 42.61 dB | 0.12 dB | -0.2672 deg |
-| tt, sample 7 | 47.54 dB | -0.04 dB | -0.3878 deg |
-| tt, sample 8 | 44.47 dB | -0.08 dB | -0.4315 deg |
-| tt, sample 9 | 48.89 dB | -0.05 dB | -0.2819 deg |
-| tt, sample 10 | 46.01 dB | -0.03 dB | -0.5401 deg |
+| tt | 50.92 dB | 0.03 dB | -0.2613 deg |
+| ss_cold | 50.73 dB | 0.03 dB | -0.2701 deg |
+| ff_hot | 50.94 dB | 0.03 dB | -0.2583 deg |
+| tt, sample 1 | 50.47 dB | -0.03 dB | -0.2819 deg |
+| tt, sample 2 | 45.02 dB | 0.09 dB | -0.2314 deg |
+| tt, sample 3 | 46.35 dB | 0.07 dB | -0.2853 deg |
+| tt, sample 4 | 45.00 dB | 0.10 dB | -0.1146 deg |
+| tt, sample 5 | 46.67 dB | -0.04 dB | -0.447 deg |
+| tt, sample 6 | 47.02 dB | 0.07 dB | -0.2536 deg |
+| tt, sample 7 | 41.63 dB | -0.13 dB | -0.4168 deg |
+| tt, sample 8 | 54.98 dB | 0.01 dB | -0.1946 deg |
+| tt, sample 9 | 40.99 dB | 0.15 dB | -0.2128 deg |
+| tt, sample 10 | 51.84 dB | -0.02 dB | -0.275 deg |
 
 ### Layout of the I/Q core
 
