@@ -973,6 +973,19 @@ and 8bff4d2 (after). In the whole run of commit 3189e50 lo_drive_loss read -0.60
 dB at tt, ss_cold and ff_hot. enable_settling rose from 98.8 to 160.4 ns at ff_hot there, against
 its 200 ns, and was not traced further.
 
+## The strong LO at the crossings
+
+At the crossings of the specification's ranges the gain at +6 dBm of LO fell 1.47 dB below its 0
+dBm figure at ff_cold_high (ff, -40 C, 1.98 V, high passives) and 1.04 dB at ff_hot_lowv (ff, 85
+C, 1.62 V), against the 1 dB of lo_drive_loss, while ss_hot_low read -0.26 dB (`signoff sim
+signoff/crossings/coqara.toml lo_drive` on the design of commit 3189e50). The locked corners hold.
+
+- Cause: not traced. Both crossings are fast corners, where the switches keep several hundred mV
+  of margin at the LO peaks (583 mV at ff_hot), so the loss is the part that the lower LO common
+  mode does not reach, the same one left at ff_hot (Gain that collapsed with a strong LO).
+- Left: signoff/pending lists the crossings as crossing_lo_drive. A smaller common-source
+  capacitance, or a replica that sets vcm_lo from the IF level, is the next lever.
+
 ## The rest of the assembly's LO leakage
 
 The assembly still lost about 10 dB of isolation against the core alone, LO-IF 56.6 against 65.7
