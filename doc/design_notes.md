@@ -345,12 +345,17 @@ of it.
   side took 42 to 49 s each, so a full machine costs about a quarter more CPU per run than the
   figures alone.
 - doc/records/time_step.csv, from make timestep, holds the runs behind the settling and the step.
-  With the landed 5 ps step, 50 ns of settling and a 50 ns window moved the conversion gain by
-  -0.007, -0.015 and -0.002 dB at tt, ss_cold and ff_hot against the landed 150 ns and 100 ns, and
-  every other figure by less. The 10 ps step then moved the gain by +0.012, +0.013 and +0.011 dB,
-  P1dB by -0.008, -0.011 and -0.009 dB, LO-RF isolation by at most 0.036 dB and the step
-  testbench's IF tone by 0.03 dB. cm_spur_mv, which sits at the numerical floor of the run, fell
-  from 0.61 to 0.54 mV at tt, against the 487 mV of the oscillating core and the row's 10 mV.
+  They were first made on the NMOS-only stage with a tail (18.8 dB and 12.8 mW at tt). Rerun on
+  the drawn mixer of commit 3189e50, 50 ns of settling and a 50 ns window at the 5 ps step moved
+  the conversion gain by +0.000, -0.002 and -0.000 dB at tt, ss_cold and ff_hot against 150 ns
+  and 100 ns. The 10 ps step then moved the gain by +0.011, +0.013 and +0.011 dB, P1dB by -0.030,
+  -0.042 and -0.022 mV, LO-RF isolation by at most 0.035 dB, LO-IF isolation by at most 0.004 dB
+  and the step testbench's IF tone by 0.03 dB. cm_spur_mv, which sits at the numerical floor of
+  the run, fell from 0.80 to 0.71 mV at ss_cold, against the row's 10 mV.
+- That rerun first failed at its first corner: the conversion deck probes the core through the
+  ngspice variables that the configuration's spice init sets, and a command testbench's own decks
+  get no .spiceinit from signoff, so ngspice stopped on `core: no such variable`. The timestep
+  testbench now puts signoff/coqara.toml's init lines first in the deck's control block.
 - An exploratory run at a 20 ps step, outside make timestep, took as long as at 10 ps, since
   ngspice's own error control then sets the step, and moved the gain by up to 0.03 dB.
 
