@@ -7,7 +7,7 @@ XMsw_2p ifc_n lo_p gm_s2 vss sky130_fd_pr__nfet_01v8 l=0.15 nf=8 w=89.92 ad=13.0
 XMsw_2n ifc_p lo_n gm_s2 vss sky130_fd_pr__nfet_01v8 l=0.15 nf=8 w=89.92 ad=13.0384 as=16.298 pd=92.24 ps=115.3 $ gm/ID 18 at 0.2 mA
 
 * CURRENT SOURCES
-XMsrc_1 gm_s1 nb_sw vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=9 w=49.95 ad=8.0475 as=8.0475 pd=58.4 ps=58.4 $ gm/ID 10 at 0.45 mA, 9 fingers of the nb_sw master, 0.4 mA at its 0.35 V of Vds, about 5 mV of offset sigma by hand
+XMsrc_1 gm_s1 nb_sw vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=9 w=49.95 ad=8.0475 as=8.0475 pd=58.4 ps=58.4 $ gm/ID 10 at 0.45 mA, 9 fingers of the nb_sw master, 0.4 mA when sized at 0.35 V of Vds, about 5 mV of offset sigma by hand
 XMsrc_2 gm_s2 nb_sw vss vss sky130_fd_pr__nfet_01v8 l=0.5 nf=9 w=49.95 ad=8.0475 as=8.0475 pd=58.4 ps=58.4 $ gm/ID 10 at 0.45 mA, 9 fingers of the nb_sw master
 
 * KEEPERS
