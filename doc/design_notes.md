@@ -1027,3 +1027,23 @@ the core alone).
 - In the whole run of commit 3189e50, with the lower LO common mode as well, lo_if_isolation read
   66.03, 66.14 and 65.83 dB and lo_rf_isolation 77.80, 77.12 and 79.02 dB at tt, ss_cold and
   ff_hot, against 56.6 and 66.8 dB at worst before.
+
+## CI over its time
+
+The clean-clone run of `bash .ci/run` on commit f0cee7e, with an empty HOME, passed in 47 min 24 s
+and 298 core-minutes of user time, against the aim of 30 min and 180 core-minutes and the 17 min
+08 s and 98 core-minutes of the last landing. signoff/coqara.toml's spec alone took 1,212 s, and
+in its run folders each conversion run took about 300 s of wall time and each compression corner
+about 750 s.
+
+- What was measured: `signoff sim signoff/coqara.toml conversion --corner tt --samples 0 -j 2`
+  (extraction and two decks) took 115.6 s of CPU on the current mixer and 130.6 s on the landed
+  one of commit 0d6cb82, run side by side on an idle machine. A single run costs no more than it
+  did.
+- What was added: the lo_drive testbench (two conversion decks a corner) and two faults, one of
+  which reruns the model testbench at three corners. By the per-run figures above these add
+  roughly 15 to 20 core-minutes.
+- Cause: not traced. The rest of the growth came while every testbench ran side by side on a fully
+  loaded machine (load average near 29 on 8 cores), where each process's CPU time grows.
+- Left: signoff/pending lists it as target_ci_time.
+
