@@ -126,7 +126,11 @@ compression alone, so the datasheet gives the transistors' IIP3.
 The project's row lo_drive_loss holds the gain at +6 dBm of LO within 1 dB of its 0 dBm figure at
 every corner, on the testbench lo_drive. The LO common mode sits about 0.2 V lower than in the
 first cut, so the ON switches stay saturated at the +6 dBm peaks at ss_cold, and the datasheet's LO
-power section gives the range from -6 to +6 dBm.
+power section gives the range from -6 to +6 dBm. At two crossings of the specification's ranges,
+ff_cold_high and ff_hot_lowv, the +6 dBm point falls 1.47 and 1.04 dB, past the row's 1 dB, and
+signoff/pending lists it as crossing_lo_drive. The clean-clone CI took 47 min 24 s and 298
+core-minutes, over its aim of 30 min and 180 core-minutes, which signoff/pending lists as
+target_ci_time.
 
 At equal stage current (2.36 mA at tt), the current-reuse stage gave 4.0, 4.4 and 3.4 dB more
 gain than the earlier NMOS-only stage with a tail at tt, ss_cold and ff_hot, and a noise-figure

@@ -969,6 +969,9 @@ and 0.97 dB lost at +6 dBm at ff_hot.
   drop to. With res_high_po_2p85 at l = 26 um the drop track sat 0.655 um from the capm edge, and
   DRC failed on capm.11, capm.2b_a, met3.2 and met3.3d (l = 28 um passed at 1.655 um and l = 27 um
   failed at 1.155 um). The band now rises so that every drop keeps 1.65 um from the capm.
+- The first `make results` after the row landed stopped on `row lo_drive_loss has a figure but
+  no known testbench`, since coqara/results.py tags each command testbench by its module and did
+  not know lo_drive. It now tags lo_drive as the whole mixer, extracted where the mixer is drawn.
 - The row lo_drive_loss holds the gain at +6 dBm less the gain at 0 dBm within 1 dB at every
   corner, on the testbench lo_drive (the conversion deck at both LO powers side by side, about 62
   s of CPU a corner for the two decks, derived from the five-deck lo_power run).
