@@ -79,19 +79,14 @@ print off_shift_mv
 option gmin=1e-12
 
 * START-UP
-* settle_ns is the time from en rising until the IF output stays within 1 mV of its final value.
-* core_on_ua is the constant-gm core's current at the end, since a core that never started would
-* also leave a settled output.
-save v(if_p) v({$bias}rs) v(rs_copy)
+* core_on_ua is the constant-gm core's current at the end of the run, 180 to 200 ns after en
+* rises. The IF output is not read: its DC level follows the gm-stage servo and then the 100 us
+* time constant of the IF load's coupling capacitor into 1 kohm, far longer than this run.
+save v({$bias}rs) v(rs_copy)
 tran 20p 220n
-meas tran if_final avg v(if_p) from=200n to=220n
 meas tran rs_drop avg v({$bias}rs) from=200n to=220n
 meas tran copy_drop avg v(rs_copy) from=200n to=220n
 let core_on_ua = 60 * rs_drop / copy_drop
 print core_on_ua
-let error = abs(v(if_p) - if_final)
-meas tran t_last when error=1m fall=last
-let settle_ns = (t_last - 20n) * 1e9
-print settle_ns
 .endc
 .end

@@ -386,6 +386,9 @@ RF from 2.400 to 2.4835 GHz is mixed with a low-side LO 100 MHz below it, to a 1
 | vdd | supply | 1.8 V nominal |
 | vss | supply | Ground |
 
+The IF output does not settle within 200 ns of en at every corner. Its DC level follows the gm-stage
+servo, which settles within servo_start, and then the IF load's coupling capacitor.
+
 ## Operating conditions
 
 | Condition | Value |

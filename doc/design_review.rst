@@ -65,7 +65,7 @@ the schematic, and each names the run that gave it.
      - en_b from a two-device inverter clamps the NMOS mirror gates, vcm_rf and vcm_lo. The tail,
        the quad common sources and the gm drains also got 100 kohm keepers, since the first
        enable run showed them moving by 7 mV with gmin.
-     - enable bench, rows off_current, off_operating_point and enable_settling.
+     - enable bench, rows off_current and off_operating_point.
    * - R8
      - if_load had three-terminal resistors but no vss port.
      - minor
@@ -477,3 +477,9 @@ is closed by the run named.
      - minor
      - Closed. They cite documents by title and section.
      - signoff/pending and the README.
+   * - P8
+     - The row enable_settling took the IF output's final value 180 to 200 ns after en, so it
+       never saw the later drift.
+     - minor
+     - Withdrawn, with settle_ns; the documents say the output does not settle within 200 ns.
+     - signoff/pending.

@@ -64,7 +64,6 @@ dB at ff, 85 C, 1.62 V, 3.46 dB above the limit.
 |---|---|---|---|---|---|
 | startup | core_current_ua | 111.1 | 56.2 | 108.7 | at least 25 |
 | enable | core_on_ua | 111.1 | 56.2 | 108.8 | at least 25 |
-| enable | settle_ns | 166.2 | 84.3 | 130.7 | at most 200 |
 | enable | off_current_ua | 0.0035 | 0.00031 | 0.013 | at most 1 |
 | enable | off_shift_mv | 0.054 | 0.088 | 0.046 | at most 1 |
 | servo | servo_pm_deg | 90.5 | 97.2 | 99.0 | at least 60 |
@@ -73,7 +72,8 @@ dB at ff, 85 C, 1.62 V, 3.46 dB above the limit.
 The constant-gm core starts on a 1 us supply ramp with en tied high and after en rises at every
 crossing. Its current spans 56 to 111 uA, as it tracks 1/R and the temperature, and the gm-stage
 servo follows it with more than 90 degrees of phase margin and settles within 445 ns of en. The
-IF output settles within 166 ns of en at ss_hot_low, 34 ns inside its limit.
+IF output does not settle within 200 ns of en at every corner. Its DC level follows the gm-stage
+servo, which settles within servo_start, and then the IF load's coupling capacitor.
 
 ## I/Q pair
 

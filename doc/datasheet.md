@@ -24,6 +24,9 @@ RF from 2.400 to 2.4835 GHz is mixed with a low-side LO 100 MHz below it, to a 1
 | vdd | supply | 1.8 V nominal |
 | vss | supply | Ground |
 
+The IF output does not settle within 200 ns of en at every corner. Its DC level follows the gm-stage
+servo, which settles within servo_start, and then the IF load's coupling capacitor.
+
 ## Operating conditions
 
 | Condition | Value |
@@ -116,7 +119,6 @@ A figure tagged extracted comes from the whole mixer with the core extracted fro
 | off_current | Supply current with en low, the bench's reference branch left out | 0.01723 uA | at most 1 | ff_hot | met | extracted |
 | off_operating_point | Largest move of a bias or signal node with en low when gmin changes tenfold | 0.0701 mV | at most 1 | tt | met | extracted |
 | off_operating_point_core | Largest move of a net inside the schematic core with en low when gmin changes tenfold | 0.003407 mV | at most 1 | tt | met | schematic |
-| enable_settling | From en rising until the IF output stays within 1 mV of its final value | 160.4 ns | at most 200 | ff_hot | met | extracted |
 | startup | Constant-gm core current 0.5 us after a 1 us supply ramp with en tied high | 53.9 uA | at least 25 | ss_cold | met | extracted |
 | enable_start | Constant-gm core current 200 ns after en rises | 53.89 uA | at least 25 | ss_cold | met | extracted |
 | servo_phase_margin | Phase margin of the gm-stage servo loop, broken at nb_gm | 91.85 deg | at least 60 | ss_cold | met | extracted |

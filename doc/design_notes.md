@@ -978,8 +978,7 @@ and 0.97 dB lost at +6 dBm at ff_hot.
 
 Figures are from `signoff sim signoff/coqara.toml lo_power --corner C` on commits 540c0f2 (before)
 and 8bff4d2 (after). In the whole run of commit 3189e50 lo_drive_loss read -0.60, -0.78 and -0.94
-dB at tt, ss_cold and ff_hot. enable_settling rose from 98.8 to 160.4 ns at ff_hot there, against
-its 200 ns, and was not traced further.
+dB at tt, ss_cold and ff_hot.
 
 ## The strong LO at the crossings
 
