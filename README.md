@@ -102,7 +102,7 @@ From the whole `signoff run signoff/coqara.toml` of 2026-12-23 (signoff 1.6c), v
 | lo_rf_isolation | 77.12 dB (extracted) | at least 45 | ss_cold | stretch, met |
 | rf_share | 0.8169 (schematic) | at least 0.7 | tt | stretch, met |
 | gain_schematic | 22.69 dB (schematic) | at least 18 | ff_hot | stretch, met |
-| model_iip3 | 5.183 dB (model) | at least -1, at most 1 | ss_cold | stretch, missed |
+| model_iip3 | 5.22 dB (model) | at least -1, at most 1 | ss_cold | stretch, missed |
 
 The drawn core takes 14,778 um2 and the assembled mixer 47,530 um2. Their own runs, `signoff run signoff/core.toml` and `signoff run signoff/mixer.toml`, ended SIGNOFF PASS and SIGNOFF PASS. The conversion gain at each corner from the same whole run, with the core opened into its schematic sub-blocks (beside the drawn bias network and buffer), on the extracted mixer and on the extracted mixer at 1.62 V, and the transfer from the RF source's available voltage to the gates at 2.44 GHz that the conversion testbench prints:
 

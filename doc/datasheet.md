@@ -137,7 +137,7 @@ Stretch rows come from the same run, `signoff run signoff/coqara.toml, 2026-12-2
 | lo_rf_isolation | LO-frequency voltage at the RF port below the LO source's available voltage | 77.12 dB | at least 45 | ss_cold | met | extracted |
 | rf_share | Share of one side's RF current, NMOS and PMOS together, that reaches the quad through Cx, schematic core | 0.8169 | at least 0.7 | tt | met | schematic |
 | gain_schematic | Conversion gain of the schematic core, which keeps 2 dB above the limit for extraction | 22.69 dB | at least 18 | ff_hot | met | schematic |
-| model_iip3 | Model two-tone IIP3 less that of the extracted transistors at the same corner, per-tone available power at rf_in | 5.18 dB | at least -1, at most 1 | ss_cold | missed | model |
+| model_iip3 | Model two-tone IIP3 less that of the extracted transistors at the same corner, per-tone available power at rf_in | 5.22 dB | at least -1, at most 1 | ss_cold | missed | model |
 
 The noise figure is an estimate from `.noise` with the quad frozen at its LO phases, because ngspice has no periodic noise analysis.
 
@@ -158,7 +158,7 @@ The two-tone IIP3 uses equal tones at 2.440 and 2.450 GHz with the LO at 2.34 GH
 | Corner | IIP3, transistors | IIP3 at the gates | Slope | IIP3, model | Model less transistors |
 |---|---|---|---|---|---|
 | tt | -19.36 dBm | 102.5 mV | 2.84 | -18.16 dBm | 1.21 dB |
-| ss_cold | -20.98 dBm | 84.98 mV | 2.69 | -15.80 dBm | 5.18 dB |
+| ss_cold | -20.98 dBm | 84.98 mV | 2.69 | -15.76 dBm | 5.22 dB |
 | ff_hot | -19.13 dBm | 106.6 mV | 3.197 | -21.71 dBm | -2.58 dB |
 
 The model's IIP3 is not within 1 dB of the transistors' at every corner (stretch row model_iip3, listed in signoff/pending), so the transistor figures are the datasheet's IIP3. The model is fitted to gain and compression only.
